@@ -1,0 +1,113 @@
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from ovtri import cells as c
+from ovtri import layout
+
+CASES = Path(__file__).parent / "cases"
+
+
+def stale_views(folder, name):
+    for sub, suffix in (("gds", ".gds"), ("lef", ".lef")):
+        path = folder / sub / f"{name}{suffix}"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale")
+    return [folder / "gds" / f"{name}.gds", folder / "lef" / f"{name}.lef"]
+
+
+# kit names
+
+def test_unknown_kit_fails(tmp_path):
+    with pytest.raises(layout.LayoutError, match="unknown kit 'nokit'"):
+        layout.build(c.inv_1(), tmp_path, kit="nokit")
+
+
+def test_unknown_kit_fails_on_the_command_line(capsys):
+    assert layout.main(["--kit", "nokit", "ovtri_inv_1"]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(layout.LayoutError, match="PDK_ROOT"):
+        layout.rcfile("ihp-sg13g2")
+
+
+def test_unknown_cell_fails(capsys):
+    assert layout.main(["ovtri_nothing_1"]) == 2
+    assert "no cell description named ovtri_nothing_1" in capsys.readouterr().err
+
+
+# garbled descriptions
+
+GARBLED = {
+    "zero sites": lambda cell: dataclasses.replace(cell, sites=0),
+    "half site": lambda cell: dataclasses.replace(cell, sites=4.5),
+    "wrong prefix": lambda cell: dataclasses.replace(cell, name="sg13g2_inv_1"),
+    "one island": lambda cell: dataclasses.replace(cell, pmos=None),
+    "wide nmos finger": lambda cell: dataclasses.replace(cell, nmos=c.Island(0.75, cell.nmos.items)),
+    "wide pmos finger": lambda cell: dataclasses.replace(cell, pmos=c.Island(1.17, cell.pmos.items)),
+    "gate first": lambda cell: dataclasses.replace(cell, nmos=c.Island(0.74, cell.nmos.items[1:])),
+    "ends on a gate": lambda cell: dataclasses.replace(cell, nmos=c.Island(0.74, cell.nmos.items[:2])),
+    "empty island": lambda cell: dataclasses.replace(cell, nmos=c.Island(0.74, ())),
+    "pin drawn nowhere": lambda cell: dataclasses.replace(cell, inputs=("A", "B")),
+    "pin without label": lambda cell: dataclasses.replace(cell, pins={"A": (0.72, 2.31)}),
+    "inside-out wire": lambda cell: dataclasses.replace(cell, wires=(c.Wire("Y", (1.3, 0.5, 1.1, 4.5)),)),
+    "short wire box": lambda cell: dataclasses.replace(cell, wires=(c.Wire("Y", (1.1, 0.5, 1.3)),)),
+    "bad contact rows": lambda cell: dataclasses.replace(
+        cell, nmos=c.Island(0.74, cell.nmos.items[:2] + (c.Diff("Y", 1.20, "middle"),))),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_description_fails_and_leaves_no_view(tmp_path, case):
+    cell = GARBLED[case](c.inv_1())
+    views = stale_views(tmp_path, cell.name)
+    with pytest.raises(c.DescriptionError):
+        layout.build(cell, tmp_path)
+    assert not any(path.exists() for path in views)
+
+
+def test_narrow_finger_has_no_contact_row():
+    with pytest.raises(c.DescriptionError, match="too narrow"):
+        layout.contact_rows(0.48, 0.77)
+
+
+def test_contact_rows_of_a_full_nmos_finger():
+    assert layout.contact_rows(0.48, 1.22) == [0.55, 0.99]
+
+
+# Magic failures
+
+@pytest.mark.parametrize("script, message", [
+    ("magic_fails.sh", "Magic exited with 3"),
+    ("magic_no_gds.sh", "wrote no GDS"),
+    ("magic_empty_gds.sh", "wrote no GDS"),
+])
+def test_magic_failure_fails_and_leaves_no_view(tmp_path, script, message):
+    views = stale_views(tmp_path, "ovtri_inv_1")
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.build(c.inv_1(), tmp_path, magic=str(CASES / script))
+    assert not any(path.exists() for path in views)
+
+
+def test_missing_magic_fails(tmp_path):
+    with pytest.raises(layout.LayoutError, match="cannot start Magic"):
+        layout.build(c.inv_1(), tmp_path, magic=str(tmp_path / "no-magic"))
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58\x00\x02")
+    with pytest.raises(layout.LayoutError, match="garbled GDS record|without ENDLIB"):
+        layout.fix_timestamps(path)
+
+
+# repeatable output
+
+def test_two_builds_write_the_same_gds(tmp_path):
+    first = layout.build(c.oplinv_1(), tmp_path / "one")[0].read_bytes()
+    second = layout.build(c.oplinv_1(), tmp_path / "two")[0].read_bytes()
+    assert first == second
