@@ -26,7 +26,7 @@ views: cells verilog
 	cp build/verilog/*.v verilog/
 
 test: library
-	@$(MAKE) --no-print-directory pytest signoff; status=$$?; \
+	@$(MAKE) --no-print-directory -k pytest signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
