@@ -268,7 +268,10 @@ def build(cell, build_dir, kit="ihp-sg13g2", magic="magic"):
     if not raw_lef.is_file() or raw_lef.stat().st_size == 0:
         raise LayoutError(f"{cell.name}: Magic wrote no LEF, see {run / 'magic.log'}")
     fix_timestamps(gds)
-    text = lef.finish(raw_lef.read_text(), cell.name)
+    try:
+        text = lef.finish(raw_lef.read_text(), cell.name)
+    except lef.LefError as error:
+        raise LayoutError(f"{cell.name}: {error}") from error
     gds_out.parent.mkdir(parents=True, exist_ok=True)
     lef_out.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(gds, gds_out.with_suffix(".tmp"))

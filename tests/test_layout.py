@@ -85,6 +85,7 @@ def test_contact_rows_of_a_full_nmos_finger():
     ("magic_fails.sh", "Magic exited with 3"),
     ("magic_no_gds.sh", "wrote no GDS"),
     ("magic_empty_gds.sh", "wrote no GDS"),
+    ("magic_garbled_lef.sh", "has no MACRO ovtri_inv_1"),
 ])
 def test_magic_failure_fails_and_leaves_no_view(tmp_path, script, message):
     views = stale_views(tmp_path, "ovtri_inv_1")
