@@ -4,12 +4,10 @@ export PYTHONPATH := $(CURDIR)
 
 CONFIG := signoff/ovtri.toml
 
-.PHONY: library deps cells verilog extract views test pytest signoff pending clean
+.PHONY: library cells verilog extract views test pytest foot signoff pending clean
 
-library: deps cells verilog extract
-
-deps:
-	@$(TIMED) deps $(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+# the Python packages are installed by .ci/run or by the user, never here
+library: cells verilog extract
 
 cells:
 	@$(TIMED) cells $(PYTHON) -m ovtri.layout --build build
@@ -25,12 +23,16 @@ views: cells verilog
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 
-test: library
-	@$(MAKE) --no-print-directory -k pytest signoff; status=$$?; \
+# pytest and signoff still run after a failed build step, so their reports show why
+test:
+	@$(MAKE) --no-print-directory -k library pytest signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	@$(TIMED) pytest $(PYTHON) -m pytest -q -p no:cacheprovider
+
+foot:
+	@$(TIMED) foot $(PYTHON) -m ovtri.foot --extracted build/extracted
 
 signoff:
 	@$(TIMED) signoff signoff run $(CONFIG)

@@ -45,6 +45,11 @@ def activ_y(kind, width):
     return t.PMOS_ACTIV_Y[0], t.snap(t.PMOS_ACTIV_Y[0] + width)
 
 
+def activ_x(island):
+    reach = t.CONT / 2 + t.CONT_ACTIV_ENCLOSURE
+    return t.snap(island.items[0].x - reach), t.snap(island.items[-1].x + reach)
+
+
 def contact_rows(y1, y2):
     span = y2 - y1 - 2 * t.CONT_ACTIV_ENCLOSURE
     count = int((span + t.CONT_SPACE) // (t.CONT + t.CONT_SPACE) + 1e-9)
@@ -68,6 +73,7 @@ def check_cell(cell):
         raise c.DescriptionError(f"{cell.name}: a cell has both islands or neither")
     if cell.nmos is None:
         return
+    width = t.cell_width(cell.sites)
     for kind, island, limit in (("n", cell.nmos, t.NMOS_FINGER_MAX), ("p", cell.pmos, t.PMOS_FINGER_MAX)):
         if not isinstance(island, c.Island) or not island.items:
             raise c.DescriptionError(f"{cell.name}: {kind}mos island is empty or garbled")
@@ -84,6 +90,11 @@ def check_cell(cell):
         for end in (island.items[0], island.items[-1]):
             if end.x is None:
                 raise c.DescriptionError(f"{cell.name}: {kind}mos island ends need contacts")
+        left, right = activ_x(island)
+        if left < t.SD_EDGE_CLEARANCE or right > t.snap(width - t.SD_EDGE_CLEARANCE):
+            raise c.DescriptionError(
+                f"{cell.name}: {kind}mos Activ from {left} to {right} um comes within "
+                f"{t.SD_EDGE_CLEARANCE} um of a side edge")
     nets = {d.net for d in cell.nmos.items + cell.pmos.items} | {w.net for w in cell.wires}
     for pin in list(cell.inputs) + [cell.output]:
         if pin not in nets:
@@ -132,9 +143,8 @@ def shapes(cell):
 def island_shapes(kind, island):
     diff, fet, dcont = ("ndiff", "nmos", "ndc") if kind == "n" else ("pdiff", "pmos", "pdc")
     y1, y2 = activ_y(kind, island.width)
-    first, last = island.items[0], island.items[-1]
-    reach = t.CONT / 2 + t.CONT_ACTIV_ENCLOSURE
-    out = [(diff, box(first.x - reach, y1, last.x + reach, y2), None)]
+    left, right = activ_x(island)
+    out = [(diff, box(left, y1, right, y2), None)]
     rows = contact_rows(y1, y2)
     for item in island.items:
         if isinstance(item, c.Gate):
@@ -238,6 +248,13 @@ def tcl(cell, gds_name, lef_name):
     return "\n".join(lines) + "\n"
 
 
+def find_magic(magic):
+    path = shutil.which(magic)
+    if path is None:
+        raise LayoutError(f"Magic not found ('{magic}' is not an executable on PATH)")
+    return path
+
+
 def build(cell, build_dir, kit="ihp-sg13g2", magic="magic"):
     rc = rcfile(kit)
     build_dir = Path(build_dir)
@@ -286,24 +303,32 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cell names (default: the whole library)")
     parser.add_argument("--build", default="build")
     parser.add_argument("--kit", default="ihp-sg13g2")
+    parser.add_argument("--magic", default="magic")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     try:
         rcfile(args.kit)
+        magic = find_magic(args.magic)
         chosen = [c.by_name(name) for name in args.cells] if args.cells else c.library()
     except (LayoutError, c.DescriptionError) as error:
         print(f"ovtri.layout: {error}", file=sys.stderr)
         return 2
-    lef.write_site(Path(args.build) / "lef" / f"{t.SITE_NAME}.lef")
+    try:
+        lef.write_site(Path(args.build) / "lef" / f"{t.SITE_NAME}.lef")
+    except OSError as error:
+        print(f"ovtri.layout: cannot write the build folder {args.build} ({error.strerror})", file=sys.stderr)
+        return 1
     failures = []
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {cell.name: pool.submit(build, cell, args.build, args.kit) for cell in chosen}
+        futures = {cell.name: pool.submit(build, cell, args.build, args.kit, magic) for cell in chosen}
         for name, future in futures.items():
             try:
                 gds, _ = future.result()
                 print(f"{name}: {gds}")
             except (LayoutError, c.DescriptionError) as error:
                 failures.append(str(error))
+            except OSError as error:
+                failures.append(f"{name}: cannot write {error.filename} ({error.strerror})")
     for failure in failures:
         print(f"ovtri.layout: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -56,6 +56,10 @@ GARBLED = {
     "pin without label": lambda cell: dataclasses.replace(cell, pins={"A": (0.72, 2.31)}),
     "inside-out wire": lambda cell: dataclasses.replace(cell, wires=(c.Wire("Y", (1.3, 0.5, 1.1, 4.5)),)),
     "short wire box": lambda cell: dataclasses.replace(cell, wires=(c.Wire("Y", (1.1, 0.5, 1.3)),)),
+    "activ near the left edge": lambda cell: dataclasses.replace(
+        cell, nmos=c.Island(0.74, (c.Diff("VSS", 0.445 + 0.15, rail=True),) + cell.nmos.items[1:])),
+    "activ near the right edge": lambda cell: dataclasses.replace(
+        cell, pmos=c.Island(1.12, cell.pmos.items[:-1] + (c.Diff("Y", 1.92 - 0.445 - 0.15),))),
     "bad contact rows": lambda cell: dataclasses.replace(
         cell, nmos=c.Island(0.74, cell.nmos.items[:2] + (c.Diff("Y", 1.20, "middle"),))),
 }
@@ -112,3 +116,38 @@ def test_two_builds_write_the_same_gds(tmp_path):
     first = layout.build(c.oplinv_1(), tmp_path / "one")[0].read_bytes()
     second = layout.build(c.oplinv_1(), tmp_path / "two")[0].read_bytes()
     assert first == second
+
+
+# command line
+
+def test_missing_magic_fails_before_any_build(tmp_path, capsys):
+    folder = tmp_path / "build"
+    assert layout.main(["--build", str(folder), "--magic", str(tmp_path / "no-magic")]) == 2
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("ovtri.layout: Magic not found")
+    assert not folder.exists()
+
+
+def test_build_folder_that_cannot_be_made_fails_in_one_line(tmp_path, capsys):
+    blocker = tmp_path / "file"
+    blocker.write_text("a file where the build folder should go")
+    assert layout.main(["--build", str(blocker / "build"), "ovtri_inv_1"]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("ovtri.layout: cannot write the build folder")
+
+
+def test_run_folder_that_cannot_be_made_fails_in_one_line(tmp_path, capsys):
+    (tmp_path / "magic").write_text("a file where the run folders should go")
+    assert layout.main(["--build", str(tmp_path), "ovtri_inv_1"]) == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("ovtri.layout: ovtri_inv_1: cannot write")
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_activ_at_the_edge_clearance_passes(side):
+    cell = c.inv_1()
+    if side == "left":
+        items = (c.Diff("VSS", 0.45 + 0.15, rail=True),) + cell.nmos.items[1:]
+    else:
+        items = cell.nmos.items[:-1] + (c.Diff("Y", 1.92 - 0.45 - 0.15),)
+    layout.check_cell(dataclasses.replace(cell, nmos=c.Island(0.74, items)))
