@@ -148,6 +148,16 @@ def tap_1():
     return Cell("ovtri_tap_1", 1, "", (), "", nearest_kit="sg13g2_fill_1")
 
 
+# every cell of the plan, drawn or not
+PLAN = (
+    "ovtri_oplinv_1", "ovtri_oplnor3_1", "ovtri_inv_1", "ovtri_tap_1", "ovtri_tiehi_1", "ovtri_tielo_1",
+    "ovtri_oplnand2_1", "ovtri_oplaoi22_1", "ovtri_buf_2", "ovtri_clkdly_1", "ovtri_clkand_2",
+    "ovtri_fill_1", "ovtri_fill_2",
+    "ovtri_oplinv_2", "ovtri_oplinv_4", "ovtri_oplnor3_2", "ovtri_oplnor3_4", "ovtri_oplnand2_2",
+    "ovtri_oplaoi22_2",
+)
+
+
 def library():
     return [inv_1(), oplinv_1(), oplnor3_1(), tiehi_1(), tielo_1(), tap_1()]
 
