@@ -1,9 +1,19 @@
 Design review table
 ===================
 
-This table follows the plan's design review (R1 to R11) and the second plan
-review (S1 to S4). For each finding it names the test or run that covers it,
-or the pending key of the plan item that will cover it when nothing does yet.
+This table follows the reviews of the plan, *ovtri architecture*. Rows R1 to
+R11 are the findings in the opening table of *Design review of the ovtri
+plan*, and rows S1 to S4 come from the second plan review. Rows P1 to P11
+come from the section "Review of the first drawn cells" of *Design review of
+the ovtri plan*. P1 to P8 were found when the six central cells were probed
+on their extracted netlists, in a probe block, with planted faults and with
+bad inputs. P9 to P11 were found in a later reading of the changed plan,
+with small ngspice probes and the kit's rule values. The fixes of the P rows
+stand in the sections Sizing, Cell generator, Clock phases, Speed study,
+Block, and Build and test of *ovtri architecture*.
+
+For each finding the table names the test or run that covers it, or the
+pending key of the plan item that will cover it when nothing does yet.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +34,7 @@ or the pending key of the plan item that will cover it when nothing does yet.
        the benchmarks leave out.
      - Not covered yet. The ``routed`` item of ``signoff run`` will cover it
        once the block exists (``plan:flow:block``, pending as
-       ``ovtri:routed``).
+       ``ovtri:routed:run``).
    * - R2
      - With phases one buffer delay apart, the OPL chains are slower than
        the same chains built from static kit cells. Nothing glitches at such a step, so the loop
@@ -78,10 +88,14 @@ or the pending key of the plan item that will cover it when nothing does yet.
      - One-site cells are drawn as solid ptap1 and ntap1 bars that merge
        with the neighbouring rings. OVT.ring exempts cells with no devices.
      - In part. ``ovtri_tap_1`` is one site of solid bars with no hole and
-       passes drc and abutment in ``signoff run signoff/ovtri.toml``. The
-       cell named for this row, ``ovtri_fill_1``, is not built yet
-       (``plan:cell:ovtri_fill_1``), and the OVT.ring exemption waits for
-       ``plan:check:guard_rules``.
+       passes drc and abutment in ``signoff run signoff/ovtri.toml``. Its
+       ties to the wells are judged only in the LVS of the routed block,
+       because ``signoff`` lvs does not judge a tap's well ties in its own
+       cell (its lvs note reads "a tap's ties to the wells are not judged in
+       its own cell"). The routed block does not exist yet
+       (``plan:flow:block``). The cell named for this row,
+       ``ovtri_fill_1``, is not built yet (``plan:cell:ovtri_fill_1``), and
+       the OVT.ring exemption waits for ``plan:check:guard_rules``.
    * - R7
      - With finger limits of 0.85 and 1.27 um the gate contact pad sits
        0.07 um from the Activ. The poly of a full finger is then a T within
@@ -90,10 +104,20 @@ or the pending key of the plan item that will cover it when nothing does yet.
      - The limits are 0.74 um for NMOS and 1.16 um for PMOS, which keep the
        pad 0.18 um from the Activ. NMOS and PMOS Activ are then 2.18 um
        apart.
-     - In part. The limits are in ``ovtri.template``, and
-       ``tests/test_conformance.py`` checks each Activ finger of the built
-       cells against them. OVT.gate itself waits for the guard-rule check
-       (``plan:check:guard_rules``).
+     - In part. The limits are in ``ovtri.template``. In
+       ``tests/test_conformance.py``, ``test_fingers`` checks that each
+       Activ finger lying wholly in its ring hole stays inside the
+       template's window (0.48 to 1.22 um for NMOS, 3.40 to 4.56 um for
+       PMOS), which bounds its width by the limits. ``test_gate_pads``
+       requires all GatPoly within 0.18 um of such a finger, in x or y, to
+       be straight stripes of the gate length that cross the finger, so a
+       pad closer than 0.18 um fails above, below or beside the finger, and
+       the number of gates found must equal the number in the cell's
+       description. Hand-made shapes 0.01 um inside the gap fail and shapes
+       at the gap pass. Activ that leaves its hole or merges with a ring is
+       skipped by both tests, and only the gate count would notice it. The
+       gate's extension past the Activ and OVT.gate itself wait for the
+       guard-rule check (``plan:check:guard_rules``).
    * - R8
      - Characterisation with all side states swept takes about 21 minutes
        on 2 cores for three corners, against 12 minutes in the budget.
@@ -178,7 +202,138 @@ or the pending key of the plan item that will cover it when nothing does yet.
      - Not covered yet. ``plan:case:qcrit_load`` comes with the upset bench
        (``plan:bench:seu``) and the kit comparison
        (``plan:study:seu_kit_compare``).
+   * - P1
+     - With a foot as narrow as the logic device (0.74 um), the extracted
+       ``ovtri_oplinv_1`` fell 2.0 times slower than sg13g2_inv_1 at FO4
+       (68 ps against 34 ps at tt). A chain of four was only 1.47 times
+       faster than four kit inverters at a 10 ps step.
+     - high
+     - At drive 1 the foot is two 0.74 um fingers, and every logic NMOS is
+       one finger.
+     - Not covered yet. The central OPL cells still have a 0.74 um foot
+       (``plan:sizing:opl_foot``). The speed study at every corner
+       (``plan:bench:speed``) will cover it.
+   * - P2
+     - With a phase step of 10 to 30 ps, held outputs of 10-gate FO4 chains
+       sagged to 0.60 to 0.62 V at tt, which is the switching point of the
+       next gate. The chains then took 1.5 to 2 times longer to settle than
+       their 50 % crossing showed.
+     - high
+     - The step is chosen to keep every held output at 0.7 VDD or more
+       (35 to 50 ps at tt in the sizing study). Speedups are quoted on the
+       settled delay, and the VDD/2 floor of the specification is kept.
+     - Not covered yet. The clocking step sweep (``plan:study:clock_step``)
+       and our own 0.7 VDD rows (``plan:spec:held_output_floor``) will
+       cover it.
+   * - P3
+     - Kit cells are too slow to give the step. At tt and light load,
+       sg13g2_buf_1 and a pair of sg13g2_inv_1 take 57 to 68 ps.
+     - medium
+     - ``ovtri_clkdly_1`` is sized for the chosen step from the same
+       devices as the OPL gates.
+     - Not covered yet. The delay cell (``plan:cell:ovtri_clkdly_1``) and
+       the clocking step sweep (``plan:study:clock_step``) will cover it.
+   * - P4
+     - CLK and A exchanged in ``ovtri_oplinv_1``, in layout and schematic
+       together, passed every check, because !(CLK & A) is symmetric in
+       its two inputs.
+     - high
+     - A test over each extracted OPL netlist holds the foot on VSS and the
+       precharge device between VDD and Y.
+     - Covered. ``tests/test_foot.py`` reads build/extracted/CELL.spice of
+       every OPL cell. The CLK NMOS must have one terminal on VSS, the CLK
+       PMOS must lie between VDD and Y, and no other device may be on CLK.
+       ``test_exchanged_inverter_fails`` applies
+       ``tests/cases/oplinv_clk_a_exchange.patch`` to a copy of the
+       project, builds and extracts the inverter there, and requires the
+       check to report its foot. The ``[[fault]]`` entry
+       ``clk_a_exchange_inv`` of ``signoff/ovtri.toml`` plants the same
+       patch in ``signoff run``, where ``make foot`` must fail.
+   * - P5
+     - A gate moved by 0.05 um in the hand-typed coordinates passed every
+       pytest case and was caught only by the kit's DRC. Series stacks at
+       drive 2 and 4 cannot be wired in Metal1 alone, because poly may not
+       cross the rings.
+     - high
+     - Cells are generated from one diffusion string per island, with
+       fingers, shared gate pads and poly jumpers in the channel between
+       the rings.
+     - Not covered yet. Layout still comes from hand-typed coordinates in
+       ``ovtri/cells.py``. The generator (``plan:tool:generator``), with
+       its test of each description against the CDL, will cover it
+       together with drc and lvs in ``signoff run``.
+   * - P6
+     - In a routed probe block with vertical tracks at offset 0, half of
+       the Metal2 segments were jogs off the grid. The first router pass
+       left 101 violations, against 7 with an offset of 0.24 um.
+     - medium
+     - Tracks in x have an offset of 0.24 um, which the flow reads from
+       the template.
+     - Not covered yet. The template constant ``CONTACT_OFFSET`` (0.24 um)
+       already puts ring contacts and pins on that grid, but no flow reads
+       it for tracks yet. The routed block (``plan:flow:block``, pending as
+       ``ovtri:routed:run``) will cover it.
+   * - P7
+     - A gap of one site between two cells of a row broke Act.b and pSD.b,
+       and a gap of two sites broke NW.b.
+     - high
+     - Every gap in a row is filled before stream-out.
+     - Not covered yet. The ``routed`` item of ``signoff run`` will cover
+       it once the block exists (``plan:flow:block``, pending as
+       ``ovtri:routed:run``).
+   * - P8
+     - ``make library`` installed the package with pip build isolation,
+       which fetched setuptools from the index on every run. With no
+       network the build failed even when every package was present.
+     - medium
+     - The Makefile installs nothing, and ``.ci/run`` installs the Python
+       packages.
+     - Covered. ``PIP_NO_INDEX=1 make test`` with an empty HOME passed on
+       a copy of the work tree, on a machine that has the packages, while
+       the repairs of the first review were made. CI runs ``.ci/run``,
+       which installs the packages and then the same ``make test``.
+   * - P9
+     - Moving one gate from drive 1 to drive 4 adds 15.5 fF of CLK load to
+       its phase. At ss that phase rose 24 ps late, the next step shrank
+       from 60 to 35 ps, and the worst held output of an FO4 chain fell
+       from 0.72 to 0.68 VDD, below our own floor. The loop acts only below
+       VDD/2 and did not see it.
+     - high
+     - Once the loop has chosen the drives, every phase net is padded to
+       the CLK load of the heaviest phase with spare OPL inverters. The
+       step is measured at the CLK pins, and the figures use the padded
+       netlist.
+     - Not covered yet. The padding case (``plan:case:phase_padding``)
+       will cover it, with our own 0.7 VDD rows
+       (``plan:spec:held_output_floor``) judged on the padded benchmarks.
+   * - P10
+     - The channel holds one poly jumper at any x, because two need
+       0.92 um and the channel is 0.48 um. Mirrored, the NAND2 stack with
+       its foot orders its gates A B CLK CLK B A, and its joins need two
+       jumpers at the x of CLK. ``ovtri_oplnand2_2`` could then not be
+       wired, and neither could the NOR3 pull-up at drive 2.
+     - high
+     - In stacks of three the fingers of each device are placed side by
+       side. The generator counts the joins at each x and fails at
+       description time when a cell needs more than the channel holds. A
+       short Metal2 strap, listed as OBS in the LEF, is the last resort.
+     - Not covered yet. The generator (``plan:tool:generator``) and its
+       join-count test over every cell and drive will cover it.
+   * - P11
+     - The speed bench takes about 270 s of CPU a corner (51 s for one
+       chain of OPL NOR3s at ss), which is about 7 minutes on 2 cores for
+       three corners. The budget had no room for it.
+     - medium
+     - The step sweep runs outside CI. CI runs the chosen step only, with
+       one ngspice process a corner, and the three load copies of a gate
+       are one instance with m = 3.
+     - Not covered yet. The speed bench (``plan:bench:speed``) will run
+       the chosen step in CI with the load copies merged, and the sweep is
+       ``plan:study:speed_sweep``. ``.ci/run`` prints the time of each
+       step.
 
 What has been run so far is pytest and ``signoff run signoff/ovtri.toml`` on
-the six built cells. No bench or study behind these rows has been run,
-because none of them is built yet.
+the six built cells, with its two ``[[fault]]`` entries, and the tap's bench
+deck through our own runner ``ovtri.bench`` on a copy of the extracted tap
+with one leaking device (``tests/test_tap_bench.py``). No bench or study
+behind the open rows has been run, because none of them is built yet.

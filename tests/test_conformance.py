@@ -3,9 +3,9 @@ import pytest
 
 from ovtri import layout
 from ovtri import template as t
-from ovtri.cells import library
+from ovtri.cells import Gate, library
 
-LAYERS = {"activ": (1, 0), "cont": (6, 0), "metal1": (8, 0), "boundary": (189, 4)}
+LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "boundary": (189, 4)}
 RAILS = {"VSS": t.VSS_Y, "VDD": t.VDD_Y}
 TAPS = {"ptap1": (t.PTAP_OUTER, t.PTAP_HOLE), "ntap1": (t.NTAP_OUTER, t.NTAP_HOLE)}
 DEVICES = {
@@ -119,6 +119,30 @@ def finger_problems(activ, dbu, sites, kind):
     return problems
 
 
+def gate_stripes(activ, poly, dbu, sites, kind):
+    clearance = units(t.PAD_ACTIV_CLEARANCE, dbu)
+    return [(piece, stripe) for piece in fingers(activ, dbu, sites, kind)
+            for stripe in (poly & db.Region(piece.enlarged(clearance, clearance))).merged().each()]
+
+
+def gate_pad_problems(activ, poly, dbu, sites, kind):
+    length = units(t.GATE_LENGTH, dbu)
+    stripes = gate_stripes(activ, poly, dbu, sites, kind)
+    problems = [f"{kind} finger {piece.left * dbu:.3f} to {piece.right * dbu:.3f} um has no gate"
+                for piece in fingers(activ, dbu, sites, kind)
+                if not any(owner == piece for owner, _ in stripes)]
+    for piece, stripe in stripes:
+        edge = stripe.bbox()
+        where = f"{kind} poly {edge.left * dbu:.3f} to {edge.right * dbu:.3f} um"
+        if not stripe.is_box() or edge.width() != length:
+            problems.append(f"{where} is not a straight {t.GATE_LENGTH} um stripe "
+                            f"within {t.PAD_ACTIV_CLEARANCE} um of the finger")
+        elif not (edge.bottom <= piece.bottom and edge.top >= piece.top
+                  and piece.left <= edge.left and edge.right <= piece.right):
+            problems.append(f"{where} does not cross the finger")
+    return problems
+
+
 def ring_boxes(outer, hole, sites, solid):
     overhang, thickness = t.RING_OVERHANG, t.RING_WIDTH
     right = sites * t.SITE_WIDTH + overhang
@@ -177,6 +201,17 @@ def test_fingers(build, cell):
         assert finger_problems(layers["activ"], dbu, cell.sites, kind) == []
         if getattr(cell, kind) is not None:
             assert fingers(layers["activ"], dbu, cell.sites, kind), f"no {kind} finger"
+
+
+@by_cell
+def test_gate_pads(build, cell):
+    dbu, layers = read_cell(build, cell)
+    for kind in DEVICES:
+        island = getattr(cell, kind)
+        gates = [] if island is None else [item for item in island.items if isinstance(item, Gate)]
+        stripes = gate_stripes(layers["activ"], layers["gatpoly"], dbu, cell.sites, kind)
+        assert len(stripes) == len(gates), f"{len(stripes)} {kind} gates found, {len(gates)} described"
+        assert gate_pad_problems(layers["activ"], layers["gatpoly"], dbu, cell.sites, kind) == []
 
 
 @by_cell
@@ -289,6 +324,99 @@ def test_worst_of_two_fingers_fails(kind, first, second):
     _, (bottom, top), _ = DEVICES[kind]
     pair = finger(bottom, top + first, 0.4, 0.8) + finger(bottom, top + second, 1.0, 1.4)
     assert finger_problems(pair, DBU, 4, kind)
+
+
+def gate(kind, x, gap):
+    _, (bottom, top), _ = DEVICES[kind]
+    half, pad = t.GATE_LENGTH / 2, t.PAD_WIDTH / 2
+    if kind == "nmos":
+        return region((x - half, bottom - t.GATE_EXTENSION, x + half, top + gap),
+                      (x - pad, top + gap, x + pad, top + gap + t.PAD_WIDTH))
+    return region((x - pad, bottom - gap - t.PAD_WIDTH, x + pad, bottom - gap),
+                  (x - half, bottom - gap, x + half, top + t.GATE_EXTENSION))
+
+
+def island(kind):
+    _, (bottom, top), _ = DEVICES[kind]
+    return finger(bottom, top, 0.4, 2.0)
+
+
+@pytest.mark.parametrize("kind", DEVICES)
+def test_pad_at_clearance_passes(kind):
+    poly = gate(kind, 0.8, t.PAD_ACTIV_CLEARANCE)
+    assert len(gate_stripes(island(kind), poly, DBU, 5, kind)) == 1
+    assert gate_pad_problems(island(kind), poly, DBU, 5, kind) == []
+
+
+@pytest.mark.parametrize("kind", DEVICES)
+def test_pad_inside_clearance_fails(kind):
+    poly = gate(kind, 0.8, t.PAD_ACTIV_CLEARANCE - 0.01)
+    assert gate_pad_problems(island(kind), poly, DBU, 5, kind)
+
+
+@pytest.mark.parametrize("kind", DEVICES)
+@pytest.mark.parametrize("first, second", [(0.18, 0.17), (0.17, 0.18)])
+def test_worst_of_two_pads_fails(kind, first, second):
+    poly = gate(kind, 0.8, first) + gate(kind, 1.6, second)
+    problems = gate_pad_problems(island(kind), poly, DBU, 5, kind)
+    closer = 0.8 if first < second else 1.6
+    assert len(problems) == 1 and f"{closer - t.PAD_WIDTH / 2:.3f} to" in problems[0]
+
+
+@pytest.mark.parametrize("kind", DEVICES)
+def test_straight_stripe_passes(kind):
+    _, (bottom, top), _ = DEVICES[kind]
+    half = t.GATE_LENGTH / 2
+    poly = region((0.8 - half, bottom - 0.5, 0.8 + half, top + 0.5))
+    assert len(gate_stripes(island(kind), poly, DBU, 5, kind)) == 1
+    assert gate_pad_problems(island(kind), poly, DBU, 5, kind) == []
+
+
+@pytest.mark.parametrize("kind", DEVICES)
+def test_wider_stripe_fails(kind):
+    _, (bottom, top), _ = DEVICES[kind]
+    half = t.GATE_LENGTH / 2 + 0.005
+    poly = region((0.8 - half, bottom - 0.5, 0.8 + half, top + 0.5))
+    assert gate_pad_problems(island(kind), poly, DBU, 5, kind)
+
+
+@pytest.mark.parametrize("kind", DEVICES)
+@pytest.mark.parametrize("overlap", [0.1, 0.4])
+def test_pad_on_finger_fails(kind, overlap):
+    poly = gate(kind, 0.8, -overlap)
+    assert gate_pad_problems(island(kind), poly, DBU, 5, kind)
+
+
+@pytest.mark.parametrize("kind", DEVICES)
+def test_stripe_widening_near_finger_fails(kind):
+    _, (bottom, top), _ = DEVICES[kind]
+    clearance = t.PAD_ACTIV_CLEARANCE
+    span = (top + 0.1, top + clearance) if kind == "nmos" else (bottom - clearance, bottom - 0.1)
+    poly = gate(kind, 0.8, clearance) + region((0.7, span[0], 0.9, span[1]))
+    assert gate_pad_problems(island(kind), poly, DBU, 5, kind)
+
+
+@pytest.mark.parametrize("kind", DEVICES)
+@pytest.mark.parametrize("gap, fails", [(0.18, False), (0.17, True)])
+def test_pad_beside_finger(kind, gap, fails):
+    _, (bottom, top), _ = DEVICES[kind]
+    middle = (bottom + top) / 2
+    pad = region((2.0 + gap, middle - 0.15, 2.0 + gap + t.PAD_WIDTH, middle + 0.15))
+    poly = gate(kind, 0.8, t.PAD_ACTIV_CLEARANCE) + pad
+    assert bool(gate_pad_problems(island(kind), poly, DBU, 5, kind)) == fails
+
+
+@pytest.mark.parametrize("kind", DEVICES)
+def test_stub_ending_on_finger_fails(kind):
+    _, (bottom, top), _ = DEVICES[kind]
+    half = t.GATE_LENGTH / 2
+    poly = region((0.8 - half, bottom - 0.5, 0.8 + half, (bottom + top) / 2))
+    assert gate_pad_problems(island(kind), poly, DBU, 5, kind)
+
+
+@pytest.mark.parametrize("kind", DEVICES)
+def test_finger_without_gate_fails(kind):
+    assert gate_pad_problems(island(kind), db.Region(), DBU, 5, kind)
 
 
 @pytest.mark.parametrize("sites, solid", [(4, False), (1, True)])

@@ -1,3 +1,7 @@
+import shutil
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from ovtri import cells as c
@@ -41,19 +45,167 @@ def test_site_lef_has_the_template_size():
     assert "SIZE 0.48 BY 5.04 ;" in lef.site_text()
 
 
-@pytest.mark.parametrize("function, expected", [
-    ("!(CLK & (A | B | C))", "~(CLK & (A | B | C))"), ("1", "1'b1"), ("0", "1'b0")])
-def test_functions_become_verilog(function, expected):
-    assert verilog.expression(function) == expected
+# VERILOG MODELS
+
+COMMITTED = Path(__file__).resolve().parent.parent / "verilog"
+OPL_CELLS = [cell.name for cell in c.library() if "CLK" in cell.inputs]
+STATIC = {
+    "ovtri_oplinv_1": lambda level: not level["A"],
+    "ovtri_oplnor3_1": lambda level: not (level["A"] or level["B"] or level["C"]),
+}
 
 
-@pytest.mark.parametrize("function", ["", "A ^^ B", "!(CLK & A));$display"])
-def test_garbled_function_fails(function):
-    with pytest.raises(c.DescriptionError):
-        verilog.expression(function)
+@pytest.mark.parametrize("function, inputs, expected", [
+    ("!A", ("A",), "~A"),
+    ("!(CLK & A)", ("A", "CLK"), "~(CLK & A)"),
+    ("!(CLK & (A | B | C))", ("A", "B", "C", "CLK"), "~(CLK & (A | B | C))"),
+    ("A ^ B", ("A", "B"), "A ^ B"),
+    ("1", (), "1'b1"),
+    ("0", (), "1'b0"),
+])
+def test_functions_become_verilog(function, inputs, expected):
+    assert verilog.expression(function, inputs) == expected
 
 
-def test_opl_models_hold_y_high_while_clk_is_low():
-    for cell in c.library():
-        if "CLK" in cell.inputs:
-            assert verilog.model(cell).count("assign Y = ~(CLK & ") == 1
+@pytest.mark.parametrize("function, inputs, reason", [
+    ("!(CLK & BLACK)", ("A", "CLK"), "names BLACK, which is not an input"),
+    ("!(CLK & (A | B | BLACK))", ("A", "B", "C", "CLK"), "names BLACK, which is not an input"),
+    ("!(CLK & A)", ("A", "B", "CLK"), "does not use the input B"),
+    ("!(CLK & (A | B)", ("A", "B", "CLK"), "leaves a parenthesis open"),
+    ("!(CLK & A))", ("A", "CLK"), "closes a parenthesis that was never opened"),
+    (")A(", ("A",), "where an operand must be"),
+    ("!(CLK & A));$display", ("A", "CLK"), "stray character ';'"),
+    ("!(CLK - A)", ("A", "CLK"), "stray character '-'"),
+    ("", (), "is empty"),
+    (" ", (), "is empty"),
+    ("A ^^ B", ("A", "B"), r"'\^' where an operand must be"),
+    ("A B", ("A", "B"), "'B' where an operator must be"),
+    ("!(A &)", ("A",), r"'\)' where an operand must be"),
+    ("!", (), "ends without an operand"),
+    ("1", ("A",), "is a constant, but the cell has the inputs A"),
+    ("A & 1", ("A",), "constant 1, which may only stand alone"),
+    ("10", (), "constant 1, which may only stand alone"),
+    ("2", (), "stray character '2'"),
+    ("A", (), r"not an input of the cell \(none\)"),
+])
+def test_bad_function_fails(function, inputs, reason):
+    with pytest.raises(c.DescriptionError, match=reason):
+        verilog.expression(function, inputs)
+
+
+def test_bad_function_names_the_cell():
+    cell = c.oplinv_1()
+    cell.function = "!(CLK & BLACK)"
+    with pytest.raises(c.DescriptionError, match="ovtri_oplinv_1: function"):
+        verilog.model(cell)
+
+
+@pytest.mark.parametrize("name", [cell.name for cell in c.library()])
+def test_committed_model_matches_the_description(name):
+    text = verilog.model(c.by_name(name))
+    assert (COMMITTED / f"{name}.v").read_text() == text
+    assert text.index("`celldefine") < text.index("module ") < text.index("`endcelldefine")
+
+
+def simulate(cell, source, folder):
+    """Y of the model in source for every input state, keyed by the state number."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
+    width = len(cell.inputs)
+    ports = [f".{pin}(state[{k}])" for k, pin in enumerate(cell.inputs)] + [f".{cell.output}(y)"]
+    bench = folder / "bench.v"
+    bench.write_text(
+        "`timescale 1ns/1ps\n"
+        "module bench;\n"
+        f"  reg [{width - 1}:0] state;\n"
+        "  wire y;\n"
+        "  integer i;\n"
+        f"  {cell.name} dut ({', '.join(ports)});\n"
+        "  initial begin\n"
+        f"    for (i = 0; i < {2 ** width}; i = i + 1) begin\n"
+        "      state = i;\n"
+        '      #1 $display("%b %b", state, y);\n'
+        "    end\n"
+        "  end\n"
+        "endmodule\n")
+
+    program = folder / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), str(bench), str(source)],
+                              capture_output=True, text=True, timeout=60)
+    assert compiled.returncode == 0 and not compiled.stderr, f"iverilog failed: {compiled.stderr}"
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0 and not run.stderr, f"vvp failed: {run.stderr}"
+    return read_levels(run.stdout, width)
+
+
+def read_levels(text, width):
+    levels = {}
+    for line in text.splitlines():
+        fields = line.split()
+        assert len(fields) == 2 and len(fields[0]) == width, f"unparsed vvp line '{line}'"
+        assert fields[1] in ("0", "1"), f"Y is '{fields[1]}' for state {fields[0]}"
+        levels[int(fields[0], 2)] = fields[1] == "1"
+    assert sorted(levels) == list(range(2 ** width)), "vvp did not report every input state once"
+    return levels
+
+
+def check_opl(cell, source, folder):
+    high = []
+    for state, y in simulate(cell, source, folder).items():
+        level = {pin: bool(state >> k & 1) for k, pin in enumerate(cell.inputs)}
+        named = " ".join(f"{pin}={int(value)}" for pin, value in level.items())
+        if level["CLK"]:
+            high.append((named, y, STATIC[cell.name](level)))
+        else:
+            assert y, f"Y is 0 with CLK low at {named}"
+    assert not all(y for _, y, _ in high), "Y never falls with CLK high"
+    for named, y, static in high:
+        assert y == static, f"Y differs from the static function at {named}"
+
+
+def test_every_opl_cell_has_a_static_function():
+    assert OPL_CELLS and set(OPL_CELLS) == set(STATIC)
+
+
+@pytest.mark.parametrize("name", OPL_CELLS)
+def test_opl_model_evaluates_to_its_function(name, tmp_path):
+    check_opl(c.by_name(name), COMMITTED / f"{name}.v", tmp_path)
+
+
+@pytest.mark.parametrize("assignment, reason", [
+    ("1'b1", "Y never falls with CLK high"),
+    ("~A", "Y is 0 with CLK low"),
+    ("~(CLK | A)", "Y is 0 with CLK low"),
+    ("~(CLK & ~A)", "differs from the static function"),
+    ("1'bx", "Y is 'x'"),
+    ("~(CLK & A", "iverilog failed"),
+])
+def test_opl_check_rejects_a_wrong_model(assignment, reason, tmp_path):
+    source = tmp_path / "wrong.v"
+    text = (COMMITTED / "ovtri_oplinv_1.v").read_text()
+    source.write_text("// Deliberate test bug: the assignment of Y is replaced.\n"
+                      + text.replace("~(CLK & A)", assignment))
+    with pytest.raises(AssertionError, match=reason):
+        check_opl(c.oplinv_1(), source, tmp_path)
+
+
+def test_missing_iverilog_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(AssertionError, match="must be on PATH"):
+        simulate(c.oplinv_1(), COMMITTED / "ovtri_oplinv_1.v", tmp_path)
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("00 1\n01 1\n10 1\n", "every input state once"),
+    ("00 1\n01 1\n10 1\n10 0\n", "every input state once"),
+    ("00 1\n01 1\n10 1\n11 z\n", "Y is 'z'"),
+    ("00 1\n01 1\n10 1\n011 0\n", "unparsed vvp line"),
+    ("00 1\n01 1\n10 1\n11 0\nbench.v:9: $finish called\n", "unparsed vvp line"),
+    ("", "every input state once"),
+])
+def test_garbled_vvp_output_fails(text, reason):
+    with pytest.raises(AssertionError, match=reason):
+        read_levels(text, 2)
+
+
+def test_read_levels_keys_by_state():
+    assert read_levels("00 1\n01 1\n10 1\n11 0\n", 2) == {0: True, 1: True, 2: True, 3: False}

@@ -1,0 +1,187 @@
+"""Run a bench deck on extracted cell netlists at one signoff corner."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "ovtri.limits.toml"
+KIT = "ihp-sg13g2"
+PROCESSES = ("tt", "ss", "ff")
+MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+BENCH_TIMEOUT = 300
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+
+# ngspice often exits 0 after these, so the log is searched as well
+FAULTS = (
+    re.compile(r"^\s*(error|fatal)\b(?!\s*=)", re.IGNORECASE),
+    re.compile(r"\bfatal error\b", re.IGNORECASE),
+    re.compile(r"instance line, ignored", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+# CORNERS
+
+def corners(limits=LIMITS):
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read corners from {limits} ({error})") from error
+    if data.get("kit") != KIT:
+        raise BenchError(f"unknown kit '{data.get('kit')}' in {limits}: benches run on {KIT} only")
+    table = {}
+    for row in data.get("corner", []):
+        try:
+            corner = Corner(str(row["name"]), row["process"], float(row["vdd"]), float(row["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise BenchError(f"garbled corner row {row} in {limits}") from error
+        if corner.process not in PROCESSES:
+            raise BenchError(f"corner {corner.name}: process '{corner.process}' is not one of {PROCESSES}")
+        if corner.name in table:
+            raise BenchError(f"corner {corner.name} is given twice in {limits}")
+        table[corner.name] = corner
+    if not table:
+        raise BenchError(f"{limits} names no corner")
+    return table
+
+
+def corner_by_name(name, limits=LIMITS):
+    table = corners(limits)
+    if name not in table:
+        raise BenchError(f"unknown corner '{name}': {limits} has {', '.join(table)}")
+    return table[name]
+
+
+# KIT FILES
+
+def kit_files():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    kit = Path(root) / KIT
+    models = kit / MODELS
+    if not models.is_file():
+        raise BenchError(f"model file of kit {KIT} not found at {models}")
+    osdi = [kit / "libs.tech/ngspice/osdi" / name for name in OSDI]
+    for path in osdi:
+        if not path.is_file():
+            raise BenchError(f"OSDI model of kit {KIT} not found at {path}")
+    return models, osdi
+
+
+# RUN DECK
+
+def run_text(deck, netlists, corner, models):
+    deck = Path(deck)
+    if not deck.is_file():
+        raise BenchError(f"deck {deck} not found")
+    lines = deck.read_text().splitlines()
+    if not lines:
+        raise BenchError(f"deck {deck} is empty")
+    head = [
+        lines[0],
+        f".lib {models} mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        ".option seed=1",
+    ]
+    for netlist in netlists:
+        path = Path(netlist).resolve()
+        if not path.is_file():
+            raise BenchError(f"netlist {netlist} not found")
+        head.append(f".include {path}")
+    return "\n".join(head + lines[1:]) + "\n"
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        if any(fault.search(line) for fault in FAULTS):
+            raise BenchError(f"ngspice reported an error: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is not a number: '{text}'")
+        if name in found:
+            raise BenchError(f"figure {name} is printed twice")
+        found[name] = value
+    if not found:
+        raise BenchError("the run printed no figure")
+    return found
+
+
+def run(deck, netlists, corner, run_dir, limits=LIMITS, ngspice="ngspice", timeout=BENCH_TIMEOUT):
+    chosen = corner_by_name(corner, limits)
+    models, osdi = kit_files()
+    text = run_text(deck, netlists, chosen, models)
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    log_path = run_dir / "run.log"
+    log_path.unlink(missing_ok=True)
+    init = ["set num_threads=1"] + [f"osdi {path}" for path in osdi]
+    (run_dir / ".spiceinit").write_text("\n".join(init) + "\n")
+    (run_dir / "run.sp").write_text(text)
+
+    try:
+        with log_path.open("w") as log:
+            result = subprocess.run([ngspice, "-b", "run.sp"], cwd=run_dir, stdin=subprocess.DEVNULL,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+    except FileNotFoundError as error:
+        raise BenchError(f"cannot start ngspice ({error})") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"ngspice ran past {timeout} s, see {log_path}") from error
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {log_path}")
+    try:
+        return figures(log_path.read_text())
+    except BenchError as error:
+        raise BenchError(f"{error}, see {log_path}") from error
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ovtri.bench", description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--netlist", action="append", required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--run", required=True)
+    args = parser.parse_args(argv)
+    try:
+        found = run(args.deck, args.netlist, args.corner, args.run)
+    except BenchError as error:
+        print(f"ovtri.bench: {error}", file=sys.stderr)
+        return 2
+    for name, value in found.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

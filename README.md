@@ -19,14 +19,24 @@ The areas are the `area_um2` figures of `signoff run signoff/ovtri.toml`. Cells 
 
 ## Set-up
 
-The library needs the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic 8.3, ngspice 45, Netgen, KLayout and Python 3.11. The Python packages (numpy, scipy, jinja2, pytest, klayout) are installed by `make library`.
+The library needs the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic 8.3, ngspice 45, Netgen, KLayout, Icarus Verilog, GNU patch, the `signoff` command and Python 3.11 with the packages `klayout` and `pytest`. The Makefile installs nothing. `.ci/run` installs the two Python packages into `python3` and then runs `make test`. On a machine that already has them, the build needs no network, and `PIP_NO_INDEX=1 make test` passes.
+
+Users who keep their packages in a virtual environment name its interpreter:
 
 ```
-make library   # installs the Python packages, draws every cell, writes the views and extracts
-make test      # make library, then pytest and signoff run, then prints signoff/pending
+python3 -m venv .venv
+.venv/bin/python -m pip install klayout pytest
+make test PYTHON=.venv/bin/python
 ```
 
-`make views` copies the rebuilt LEF and Verilog over the committed ones after a change to the cells.
+| command | does |
+|---|---|
+| `make library` | draws every cell, writes the LEF and Verilog views under build/ and extracts them with `signoff extract` |
+| `make test` | `make library`, then pytest and `signoff run`, then prints signoff/pending |
+| `make views` | copies the rebuilt LEF and Verilog over the committed ones after a change to the cells |
+| `make foot` | runs the foot check over build/extracted alone |
+
+`make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. It took {TIME} (CI run of {RUN}).
 
 ## Sign-off
 
@@ -37,10 +47,18 @@ The project needs the `signoff` command, which judges the built library against 
 | path | contents |
 |---|---|
 | ovtri/template.py | every number of the row template |
-| ovtri/cells.py | the cell descriptions |
+| ovtri/cells.py | the cell descriptions and the plan's cell list |
 | ovtri/layout.py | Magic Tcl from the descriptions, one run folder per cell |
 | ovtri/lef.py, ovtri/verilog.py | LEF finishing and the Verilog models |
+| ovtri/foot.py | the foot check: in each extracted OPL cell the CLK NMOS has one terminal on VSS, the CLK PMOS lies between VDD and Y, and no other device touches CLK |
+| ovtri/bench.py | our own ngspice runner for a bench deck at one corner |
 | cells/ | schematics in CDL, written by hand |
 | lef/, verilog/ | committed views, equal to the rebuilt ones |
 | benches/ | ngspice decks that `signoff` runs |
+| signoff/ | `ovtri.toml` (the configuration with the `[[fault]]` entries), `ovtri.limits.toml` (the locked specification, never edited) and `pending` (every open item and unbuilt part of the plan) |
+| tests/ | pytest files |
+| tests/cases/ | test inputs we wrote, the planted test bugs among them |
+| tests/faults/ | patches that `signoff run` plants for its `[[fault]]` entries |
+| scripts/timed | runs a build step and prints its wall time |
+| .ci/run | the CI entry: installs what the build uses and runs `make test` |
 | doc/design_review.rst | the review table with the test or run for each finding |
