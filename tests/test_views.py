@@ -143,6 +143,7 @@ def read_levels(text, width):
         fields = line.split()
         assert len(fields) == 2 and len(fields[0]) == width, f"unparsed vvp line '{line}'"
         assert fields[1] in ("0", "1"), f"Y is '{fields[1]}' for state {fields[0]}"
+        assert int(fields[0], 2) not in levels, f"vvp reported state {fields[0]} twice"
         levels[int(fields[0], 2)] = fields[1] == "1"
     assert sorted(levels) == list(range(2 ** width)), "vvp did not report every input state once"
     return levels
@@ -196,7 +197,9 @@ def test_missing_iverilog_fails(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("text, reason", [
     ("00 1\n01 1\n10 1\n", "every input state once"),
-    ("00 1\n01 1\n10 1\n10 0\n", "every input state once"),
+    ("00 1\n01 1\n10 1\n10 0\n", "state 10 twice"),
+    ("00 1\n01 1\n10 1\n11 0\n11 1\n", "state 11 twice"),
+    ("00 1\n01 1\n10 1\n11 1\n11 0\n", "state 11 twice"),
     ("00 1\n01 1\n10 1\n11 z\n", "Y is 'z'"),
     ("00 1\n01 1\n10 1\n011 0\n", "unparsed vvp line"),
     ("00 1\n01 1\n10 1\n11 0\nbench.v:9: $finish called\n", "unparsed vvp line"),
