@@ -1,6 +1,6 @@
 * ovtri_tielo_1: Y = 0, no gate tied to a rail
 .SUBCKT ovtri_tielo_1 Y VDD VSS
 *.PININFO Y:O VDD:B VSS:B
-MN0 Y n1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP0 n1 n1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+MNN1 Y n1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MPN1 n1 n1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 .ENDS

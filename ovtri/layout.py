@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ovtri import cells as c
+from ovtri import generator
 from ovtri import lef
 from ovtri import template as t
 
@@ -33,161 +34,6 @@ def rcfile(kit):
     return path
 
 
-# GEOMETRY
-
-def box(x1, y1, x2, y2):
-    return tuple(t.snap(v) for v in (x1, y1, x2, y2))
-
-
-def activ_y(kind, width):
-    if kind == "n":
-        return t.snap(t.NMOS_ACTIV_Y[1] - width), t.NMOS_ACTIV_Y[1]
-    return t.PMOS_ACTIV_Y[0], t.snap(t.PMOS_ACTIV_Y[0] + width)
-
-
-def activ_x(island):
-    reach = t.CONT / 2 + t.CONT_ACTIV_ENCLOSURE
-    return t.snap(island.items[0].x - reach), t.snap(island.items[-1].x + reach)
-
-
-def contact_rows(y1, y2):
-    span = y2 - y1 - 2 * t.CONT_ACTIV_ENCLOSURE
-    count = int((span + t.CONT_SPACE) // (t.CONT + t.CONT_SPACE) + 1e-9)
-    if count < 1:
-        raise c.DescriptionError(f"finger of {y2 - y1:.3f} um is too narrow for a contact")
-    if count == 1:
-        bottom = (y1 + y2 - t.CONT) / 2
-        return [t.snap(bottom)]
-    first = y1 + t.CONT_ACTIV_ENCLOSURE
-    last = y2 - t.CONT_ACTIV_ENCLOSURE - t.CONT
-    step = (last - first) / (count - 1)
-    return [t.snap(first + n * step) for n in range(count)]
-
-
-def check_cell(cell):
-    if not cell.name.startswith("ovtri_"):
-        raise c.DescriptionError(f"cell name '{cell.name}' does not start with ovtri_")
-    if not isinstance(cell.sites, int) or cell.sites < 1:
-        raise c.DescriptionError(f"{cell.name}: width must be a whole number of sites")
-    if (cell.nmos is None) != (cell.pmos is None):
-        raise c.DescriptionError(f"{cell.name}: a cell has both islands or neither")
-    if cell.nmos is None:
-        return
-    width = t.cell_width(cell.sites)
-    for kind, island, limit in (("n", cell.nmos, t.NMOS_FINGER_MAX), ("p", cell.pmos, t.PMOS_FINGER_MAX)):
-        if not isinstance(island, c.Island) or not island.items:
-            raise c.DescriptionError(f"{cell.name}: {kind}mos island is empty or garbled")
-        if not 0 < island.width <= limit + 1e-9:
-            raise c.DescriptionError(
-                f"{cell.name}: {kind}mos finger {island.width} um is outside 0 to {limit} um")
-        for n, item in enumerate(island.items):
-            want = c.Diff if n % 2 == 0 else c.Gate
-            if not isinstance(item, want):
-                raise c.DescriptionError(
-                    f"{cell.name}: {kind}mos item {n} should be a {want.__name__}")
-        if len(island.items) % 2 == 0:
-            raise c.DescriptionError(f"{cell.name}: {kind}mos island must end in a Diff")
-        for end in (island.items[0], island.items[-1]):
-            if end.x is None:
-                raise c.DescriptionError(f"{cell.name}: {kind}mos island ends need contacts")
-        left, right = activ_x(island)
-        if left < t.SD_EDGE_CLEARANCE or right > t.snap(width - t.SD_EDGE_CLEARANCE):
-            raise c.DescriptionError(
-                f"{cell.name}: {kind}mos Activ from {left} to {right} um comes within "
-                f"{t.SD_EDGE_CLEARANCE} um of a side edge")
-    nets = {d.net for d in cell.nmos.items + cell.pmos.items} | {w.net for w in cell.wires}
-    for pin in list(cell.inputs) + [cell.output]:
-        if pin not in nets:
-            raise c.DescriptionError(f"{cell.name}: pin {pin} is drawn nowhere")
-        if pin not in cell.pins:
-            raise c.DescriptionError(f"{cell.name}: pin {pin} has no label point")
-
-
-def shapes(cell):
-    """Return (magic type, box, net) for every painted shape, in painting order."""
-    check_cell(cell)
-    width = t.cell_width(cell.sites)
-    o = t.RING_OVERHANG
-    out = []
-    out.append(("nwell", box(-t.NWELL_OVERHANG, t.NWELL_Y[0], width + t.NWELL_OVERHANG, t.NWELL_Y[1]), "VDD"))
-
-    # rings or solid bars
-    for tap, cont, outer, hole, rail in (("psd", "psc", t.PTAP_OUTER, t.PTAP_HOLE, t.VSS_Y),
-                                         ("nsd", "nsc", t.NTAP_OUTER, t.NTAP_HOLE, t.VDD_Y)):
-        net = "VSS" if tap == "psd" else "VDD"
-        if cell.nmos is None:
-            out.append((tap, box(-o, outer[0], width + o, outer[1]), net))
-        else:
-            out.append((tap, box(-o, outer[0], width + o, hole[0]), net))
-            out.append((tap, box(-o, hole[1], width + o, outer[1]), net))
-            side = t.RING_WIDTH
-            out.append((tap, box(-o, outer[0], -o + side, outer[1]), net))
-            out.append((tap, box(width + o - side, outer[0], width + o, outer[1]), net))
-        for x in t.ring_contact_xs(width):
-            out.append((cont, box(x - t.CONT / 2, rail - t.CONT / 2, x + t.CONT / 2, rail + t.CONT / 2), net))
-
-    if cell.nmos is not None:
-        for kind, island in (("n", cell.nmos), ("p", cell.pmos)):
-            out.extend(island_shapes(kind, island))
-
-    half = t.RAIL_WIDTH / 2
-    out.append(("m1", box(0, t.VSS_Y - half, width, t.VSS_Y + half), "VSS"))
-    out.append(("m1", box(0, t.VDD_Y - half, width, t.VDD_Y + half), "VDD"))
-    for wire in cell.wires:
-        if len(wire.box) != 4 or wire.box[0] >= wire.box[2] or wire.box[1] >= wire.box[3]:
-            raise c.DescriptionError(f"{cell.name}: wire {wire.net} has a garbled box {wire.box}")
-        out.append(("m1", box(*wire.box), wire.net))
-    return out
-
-
-def island_shapes(kind, island):
-    diff, fet, dcont = ("ndiff", "nmos", "ndc") if kind == "n" else ("pdiff", "pmos", "pdc")
-    y1, y2 = activ_y(kind, island.width)
-    left, right = activ_x(island)
-    out = [(diff, box(left, y1, right, y2), None)]
-    rows = contact_rows(y1, y2)
-    for item in island.items:
-        if isinstance(item, c.Gate):
-            half = t.GATE_LENGTH / 2
-            gx1, gx2 = item.x - half, item.x + half
-            pad_x = t.grid_x(item.pad)
-            if kind == "n":
-                pad = t.NMOS_PAD_Y
-                out.append(("poly", box(gx1, y1 - t.GATE_EXTENSION, gx2, pad[0]), item.net))
-            else:
-                pad = t.PMOS_PAD_Y
-                out.append(("poly", box(gx1, pad[1], gx2, y2 + t.GATE_EXTENSION), item.net))
-            out.append((fet, box(gx1, y1, gx2, y2), item.net))
-            px1 = min(pad_x - t.PAD_WIDTH / 2, gx1)
-            px2 = max(pad_x + t.PAD_WIDTH / 2, gx2)
-            out.append(("poly", box(px1, pad[0], px2, pad[1]), item.net))
-            cy = (pad[0] + pad[1]) / 2
-            out.append(("pc", box(pad_x - t.CONT / 2, cy - t.CONT / 2, pad_x + t.CONT / 2, cy + t.CONT / 2), item.net))
-            out.append(("m1", box(pad_x - t.CONT / 2, cy - t.CONT / 2 - t.M1_ENDCAP,
-                                  pad_x + t.CONT / 2, cy + t.CONT / 2 + t.M1_ENDCAP), item.net))
-        elif item.x is not None:
-            if item.rows == "all":
-                chosen = rows
-            elif item.rows == "top":
-                chosen = rows[-1:]
-            elif item.rows == "bottom":
-                chosen = rows[:1]
-            else:
-                raise c.DescriptionError(f"contact rows '{item.rows}' of {item.net} are not all, top or bottom")
-            x1, x2 = item.x - t.CONT / 2, item.x + t.CONT / 2
-            for y in chosen:
-                out.append((dcont, box(x1, y, x2, y + t.CONT), item.net))
-            m1y1 = chosen[0] - t.M1_ENDCAP
-            m1y2 = chosen[-1] + t.CONT + t.M1_ENDCAP
-            if item.rail:
-                if kind == "n":
-                    m1y1 = t.VSS_Y
-                else:
-                    m1y2 = t.VDD_Y
-            out.append(("m1", box(x1, m1y1, x2, m1y2), item.net))
-    return out
-
-
 def fix_timestamps(path):
     """Copy each creation date over the modification date, which Magic sets to the wall clock."""
     data = bytearray(path.read_bytes())
@@ -209,20 +55,21 @@ def fix_timestamps(path):
 # MAGIC SCRIPT
 
 def tcl(cell, gds_name, lef_name):
-    width = t.cell_width(cell.sites)
+    drawing = generator.draw(cell)
+    width = t.cell_width(drawing.sites)
     lines = [
         f"random seed {MAGIC_SEED}",
         f"cellname rename (UNNAMED) {cell.name}",
         f"load {cell.name}",
     ]
-    for layer, (x1, y1, x2, y2), _ in shapes(cell):
+    for layer, (x1, y1, x2, y2), _ in drawing.shapes:
         lines.append(f"box {x1} {y1} {x2} {y2}")
         lines.append(f"paint {layer}")
 
     # ports in schematic order
     index = 1
     for pin in list(cell.inputs) + ([cell.output] if cell.output else []):
-        x, y = cell.pins[pin]
+        x, y = drawing.pins[pin]
         direction = "input" if pin in cell.inputs else "output"
         lines += [f"box {t.snap(x - 0.05)} {t.snap(y - 0.05)} {t.snap(x + 0.05)} {t.snap(y + 0.05)}",
                   f"label {pin} c m1", f"port make {index}",

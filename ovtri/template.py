@@ -34,6 +34,7 @@ NMOS_ACTIV_Y = (0.48, 1.22)
 PMOS_ACTIV_Y = (3.40, 4.56)
 NMOS_FINGER_MAX = 0.74
 PMOS_FINGER_MAX = 1.16
+FINGERS_MAX = 8             # fingers of one device
 GATE_LENGTH = 0.13
 GATE_EXTENSION = 0.18
 SD_EDGE_CLEARANCE = 0.45
@@ -44,12 +45,27 @@ PMOS_PAD_Y = (2.92, 3.22)
 PAD_WIDTH = 0.30
 PAD_ACTIV_CLEARANCE = 0.18
 
-# CONTACT AND METAL1 RULES USED BY THE GENERATOR
-CONT = 0.16
-CONT_SPACE = 0.18
-CONT_ACTIV_ENCLOSURE = 0.07
-M1_ENDCAP = 0.05
-PIN_WIDTH = 0.21
+# CHANNEL BETWEEN THE RINGS (poly jumpers and Metal1 bridges)
+JUMPER_Y = (2.16, 2.46)
+BRIDGE_Y = (2.18, 2.44)
+
+# ROUTING GRID (pins sit on the x tracks, vias land on the y tracks)
+TRACK_X_PITCH = 0.48
+TRACK_X_OFFSET = 0.24
+PIN_LANDINGS = 2
+
+# KIT RULES USED BY THE GENERATOR
+CONT = 0.16                 # Cnt.a
+CONT_SPACE = 0.18           # Cnt.b
+CONT_ACTIV_ENCLOSURE = 0.07 # Cnt.c
+CONT_GATE_SPACE = 0.11      # Cnt.f
+GATE_SPACE = 0.18           # Gat.b
+POLY_ACTIV_SPACE = 0.07     # Gat.d
+M1_SPACE = 0.18             # M1.b
+M1_ENDCAP = 0.05            # M1.c1
+PIN_WIDTH = 0.21            # Via1 0.19 with M1 enclosure 0.01 on both sides
+VIA1 = 0.19                 # V1.a
+VIA1_ENDCAP = 0.05          # V1.c1
 
 # FINGER LIMIT ARITHMETIC
 FAR_SIDE_CLEARANCE = 0.33   # pSD.j with pSD.c1 below NMOS, pSD gate enclosure with pSD.d1 above PMOS
@@ -74,7 +90,16 @@ def channel_y():
 
 
 def grid_x(index):
-    return snap(CONTACT_OFFSET + index * SITE_WIDTH)
+    return snap(TRACK_X_OFFSET + index * TRACK_X_PITCH)
+
+
+def contacted_pitch():
+    """Gate to gate with a contact between them."""
+    return snap(2 * (CONT / 2 + CONT_GATE_SPACE + GATE_LENGTH / 2))
+
+
+def uncontacted_pitch():
+    return snap(GATE_LENGTH + GATE_SPACE)
 
 
 def nmos_finger_limit():

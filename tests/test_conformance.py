@@ -1,9 +1,9 @@
 import klayout.db as db
 import pytest
 
-from ovtri import layout
+from ovtri import generator, layout
 from ovtri import template as t
-from ovtri.cells import Gate, library
+from ovtri.cells import library
 
 LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "boundary": (189, 4)}
 RAILS = {"VSS": t.VSS_Y, "VDD": t.VDD_Y}
@@ -15,6 +15,8 @@ DEVICES = {
 CONTACT_TOLERANCE = 0.001
 DBU = 0.001
 CELLS = library()
+SITES = {cell.name: generator.draw(cell).sites for cell in CELLS}
+GATES = {cell.name: generator.draw(cell).gates for cell in CELLS}
 
 
 # reading GDS
@@ -179,45 +181,44 @@ by_cell = pytest.mark.parametrize("cell", CELLS, ids=[cell.name for cell in CELL
 @by_cell
 def test_boundary(build, cell):
     dbu, layers = read_cell(build, cell)
-    assert boundary_problems(layers["boundary"], dbu, cell.sites) == []
+    assert boundary_problems(layers["boundary"], dbu, SITES[cell.name]) == []
 
 
 @by_cell
 def test_rails(build, cell):
     dbu, layers = read_cell(build, cell)
-    assert rail_problems(layers["metal1"], dbu, cell.sites) == []
+    assert rail_problems(layers["metal1"], dbu, SITES[cell.name]) == []
 
 
 @by_cell
 def test_rail_contacts(build, cell):
     dbu, layers = read_cell(build, cell)
-    assert rail_contact_problems(layers["cont"], dbu, cell.sites) == []
+    assert rail_contact_problems(layers["cont"], dbu, SITES[cell.name]) == []
 
 
 @by_cell
 def test_fingers(build, cell):
     dbu, layers = read_cell(build, cell)
     for kind in DEVICES:
-        assert finger_problems(layers["activ"], dbu, cell.sites, kind) == []
+        assert finger_problems(layers["activ"], dbu, SITES[cell.name], kind) == []
         if getattr(cell, kind) is not None:
-            assert fingers(layers["activ"], dbu, cell.sites, kind), f"no {kind} finger"
+            assert fingers(layers["activ"], dbu, SITES[cell.name], kind), f"no {kind} finger"
 
 
 @by_cell
 def test_gate_pads(build, cell):
     dbu, layers = read_cell(build, cell)
     for kind in DEVICES:
-        island = getattr(cell, kind)
-        gates = [] if island is None else [item for item in island.items if isinstance(item, Gate)]
-        stripes = gate_stripes(layers["activ"], layers["gatpoly"], dbu, cell.sites, kind)
-        assert len(stripes) == len(gates), f"{len(stripes)} {kind} gates found, {len(gates)} described"
-        assert gate_pad_problems(layers["activ"], layers["gatpoly"], dbu, cell.sites, kind) == []
+        gates = GATES[cell.name][kind[0]]
+        stripes = gate_stripes(layers["activ"], layers["gatpoly"], dbu, SITES[cell.name], kind)
+        assert len(stripes) == gates, f"{len(stripes)} {kind} gates found, {gates} drawn"
+        assert gate_pad_problems(layers["activ"], layers["gatpoly"], dbu, SITES[cell.name], kind) == []
 
 
 @by_cell
 def test_ring(build, cell):
     dbu, layers = read_cell(build, cell)
-    assert ring_problems(layers["activ"], dbu, cell.sites, cell.sites == 1) == []
+    assert ring_problems(layers["activ"], dbu, SITES[cell.name], SITES[cell.name] == 1) == []
 
 
 # hand-made geometry

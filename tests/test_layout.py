@@ -1,4 +1,3 @@
-import dataclasses
 from pathlib import Path
 
 import pytest
@@ -38,49 +37,6 @@ def test_missing_pdk_root_fails(monkeypatch):
 def test_unknown_cell_fails(capsys):
     assert layout.main(["ovtri_nothing_1"]) == 2
     assert "no cell description named ovtri_nothing_1" in capsys.readouterr().err
-
-
-# garbled descriptions
-
-GARBLED = {
-    "zero sites": lambda cell: dataclasses.replace(cell, sites=0),
-    "half site": lambda cell: dataclasses.replace(cell, sites=4.5),
-    "wrong prefix": lambda cell: dataclasses.replace(cell, name="sg13g2_inv_1"),
-    "one island": lambda cell: dataclasses.replace(cell, pmos=None),
-    "wide nmos finger": lambda cell: dataclasses.replace(cell, nmos=c.Island(0.75, cell.nmos.items)),
-    "wide pmos finger": lambda cell: dataclasses.replace(cell, pmos=c.Island(1.17, cell.pmos.items)),
-    "gate first": lambda cell: dataclasses.replace(cell, nmos=c.Island(0.74, cell.nmos.items[1:])),
-    "ends on a gate": lambda cell: dataclasses.replace(cell, nmos=c.Island(0.74, cell.nmos.items[:2])),
-    "empty island": lambda cell: dataclasses.replace(cell, nmos=c.Island(0.74, ())),
-    "pin drawn nowhere": lambda cell: dataclasses.replace(cell, inputs=("A", "B")),
-    "pin without label": lambda cell: dataclasses.replace(cell, pins={"A": (0.72, 2.31)}),
-    "inside-out wire": lambda cell: dataclasses.replace(cell, wires=(c.Wire("Y", (1.3, 0.5, 1.1, 4.5)),)),
-    "short wire box": lambda cell: dataclasses.replace(cell, wires=(c.Wire("Y", (1.1, 0.5, 1.3)),)),
-    "activ near the left edge": lambda cell: dataclasses.replace(
-        cell, nmos=c.Island(0.74, (c.Diff("VSS", 0.445 + 0.15, rail=True),) + cell.nmos.items[1:])),
-    "activ near the right edge": lambda cell: dataclasses.replace(
-        cell, pmos=c.Island(1.12, cell.pmos.items[:-1] + (c.Diff("Y", 1.92 - 0.445 - 0.15),))),
-    "bad contact rows": lambda cell: dataclasses.replace(
-        cell, nmos=c.Island(0.74, cell.nmos.items[:2] + (c.Diff("Y", 1.20, "middle"),))),
-}
-
-
-@pytest.mark.parametrize("case", sorted(GARBLED))
-def test_garbled_description_fails_and_leaves_no_view(tmp_path, case):
-    cell = GARBLED[case](c.inv_1())
-    views = stale_views(tmp_path, cell.name)
-    with pytest.raises(c.DescriptionError):
-        layout.build(cell, tmp_path)
-    assert not any(path.exists() for path in views)
-
-
-def test_narrow_finger_has_no_contact_row():
-    with pytest.raises(c.DescriptionError, match="too narrow"):
-        layout.contact_rows(0.48, 0.77)
-
-
-def test_contact_rows_of_a_full_nmos_finger():
-    assert layout.contact_rows(0.48, 1.22) == [0.55, 0.99]
 
 
 # Magic failures
@@ -141,13 +97,3 @@ def test_run_folder_that_cannot_be_made_fails_in_one_line(tmp_path, capsys):
     assert layout.main(["--build", str(tmp_path), "ovtri_inv_1"]) == 1
     lines = capsys.readouterr().err.splitlines()
     assert len(lines) == 1 and lines[0].startswith("ovtri.layout: ovtri_inv_1: cannot write")
-
-
-@pytest.mark.parametrize("side", ["left", "right"])
-def test_activ_at_the_edge_clearance_passes(side):
-    cell = c.inv_1()
-    if side == "left":
-        items = (c.Diff("VSS", 0.45 + 0.15, rail=True),) + cell.nmos.items[1:]
-    else:
-        items = cell.nmos.items[:-1] + (c.Diff("Y", 1.92 - 0.45 - 0.15),)
-    layout.check_cell(dataclasses.replace(cell, nmos=c.Island(0.74, items)))
