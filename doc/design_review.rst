@@ -258,10 +258,16 @@ pending key of the plan item that will cover it when nothing does yet.
      - Cells are generated from one diffusion string per island, with
        fingers, shared gate pads and poly jumpers in the channel between
        the rings.
-     - Not covered yet. Layout still comes from hand-typed coordinates in
-       ``ovtri/cells.py``. The generator (``plan:tool:generator``), with
-       its test of each description against the CDL, will cover it
-       together with drc and lvs in ``signoff run``.
+     - Covered for drive 1. ``ovtri.generator`` places every cell from its
+       diffusion strings, so no description holds a coordinate. In
+       ``tests/test_generator.py``, ``test_description_gives_the_schematic``
+       merges each description's fingers and compares the device list with
+       the CDL, and ``test_gate_moved_by_50_nm_breaks_a_rule`` moves one
+       gate of a drawn ``ovtri_oplinv_1`` by 0.05 um and requires the
+       contact-to-gate rule (Cnt.f) of the drawn-geometry test to fail.
+       ``signoff run`` passed drc, abutment and lvs on the six generated
+       cells. Drive 2 and 4 of the OPL cells are not drawn yet (the
+       ``plan:cell:`` rows of the drives issue).
    * - P6
      - In a routed probe block with vertical tracks at offset 0, half of
        the Metal2 segments were jogs off the grid. The first router pass
@@ -269,10 +275,14 @@ pending key of the plan item that will cover it when nothing does yet.
      - medium
      - Tracks in x have an offset of 0.24 um, which the flow reads from
        the template.
-     - Not covered yet. The template constant ``CONTACT_OFFSET`` (0.24 um)
-       already puts ring contacts and pins on that grid, but no flow reads
-       it for tracks yet. The routed block (``plan:flow:block``, pending as
-       ``ovtri:routed:run``) will cover it.
+     - Partly covered. The template constants ``TRACK_X_OFFSET`` (0.24 um)
+       and ``TRACK_X_PITCH`` place every pin column, and
+       ``test_drawn_cell_keeps_the_rules`` and
+       ``test_every_pin_has_two_via_landings`` in
+       ``tests/test_generator.py`` hold each pin on that grid with two Via1
+       landings. No flow reads the offset for its tracks yet. The routed
+       block (``plan:flow:block``, pending as ``ovtri:routed:run``) will
+       cover it.
    * - P7
      - A gap of one site between two cells of a row broke Act.b and pSD.b,
        and a gap of two sites broke NW.b.
@@ -317,8 +327,17 @@ pending key of the plan item that will cover it when nothing does yet.
        side. The generator counts the joins at each x and fails at
        description time when a cell needs more than the channel holds. A
        short Metal2 strap, listed as OBS in the LEF, is the last resort.
-     - Not covered yet. The generator (``plan:tool:generator``) and its
-       join-count test over every cell and drive will cover it.
+     - Covered at description time. The generator joins a net's columns
+       with Metal1 in the channel where no other column stands between
+       them, else with one GatPoly jumper, and fails with "needs two
+       channel jumpers" when two jumpers would meet at one x.
+       ``test_every_cell_needs_at_most_one_jumper_at_any_x`` runs the count
+       over every library cell, and
+       ``test_nested_stack_needs_two_jumpers_and_fails_at_description_time``
+       gives the mirrored NAND2 stack with its foot at drive 2, which must
+       fail so. Side-by-side fingers for stacks of three and the Metal2
+       strap are not built yet. They come with the drives issue, whose
+       cells are still ``plan:cell:`` rows.
    * - P11
      - The speed bench takes about 270 s of CPU a corner (51 s for one
        chain of OPL NOR3s at ss), which is about 7 minutes on 2 cores for

@@ -291,6 +291,13 @@ def test_every_pin_has_two_via_landings(cell):
         assert columns, f"{net} label is on no pin column"
         assert max(g.landings(s[1], s[3]) for s in columns) >= t.PIN_LANDINGS
 
+        # the same in a flipped row and a mirrored cell
+        flipped = [(t.ROW_HEIGHT - s[3], t.ROW_HEIGHT - s[1]) for s in columns]
+        assert max(g.landings(low, high) for low, high in flipped) >= t.PIN_LANDINGS
+        mirrored = t.cell_width(drawn.sites) - x
+        steps = (mirrored - t.TRACK_X_OFFSET) / t.TRACK_X_PITCH
+        assert abs(steps - round(steps)) < EPS, f"{net} leaves the grid when the cell is mirrored"
+
 
 @pytest.mark.parametrize("low, high, count", [
     (1.42, 3.20, 4),      # a full wall

@@ -9,8 +9,8 @@ Each NMOS island sits in the hole of a ptap1 ring tied to VSS and each PMOS isla
 | cell | function | sites | area (um2) | nearest kit cell |
 |---|---|---|---|---|
 | ovtri_inv_1 | Y = !A | 4 | 9.68 | sg13g2_inv_1 |
-| ovtri_oplinv_1 | Y = !(CLK & A) | 5 | 12.10 | sg13g2_inv_1 |
-| ovtri_oplnor3_1 | Y = !(CLK & (A \| B \| C)) | 8 | 19.35 | sg13g2_nor3_1 |
+| ovtri_oplinv_1 | Y = !(CLK & A) | 6 | 14.52 | sg13g2_inv_1 |
+| ovtri_oplnor3_1 | Y = !(CLK & (A \| B \| C)) | 9 | 21.77 | sg13g2_nor3_1 |
 | ovtri_tiehi_1 | Y = 1 | 4 | 9.68 | sg13g2_tiehi |
 | ovtri_tielo_1 | Y = 0 | 4 | 9.68 | sg13g2_tielo |
 | ovtri_tap_1 | ring and well ties only | 1 | 2.42 | sg13g2_fill_1 |
@@ -47,8 +47,9 @@ The project needs the `signoff` command, which judges the built library against 
 | path | contents |
 |---|---|
 | ovtri/template.py | every number of the row template |
-| ovtri/cells.py | the cell descriptions and the plan's cell list |
-| ovtri/layout.py | Magic Tcl from the descriptions, one run folder per cell |
+| ovtri/cells.py | the cell descriptions (one diffusion string per island with a width per device) and the plan's cell list |
+| ovtri/generator.py | places and wires a cell from its description: fingers, pad bars on the 0.48 um grid, Metal1 straps and risers, channel bridges and jumpers |
+| ovtri/layout.py | Magic Tcl from the generated shapes, one run folder per cell |
 | ovtri/lef.py, ovtri/verilog.py | LEF finishing and the Verilog models |
 | ovtri/foot.py | the foot check: in each extracted OPL cell the CLK NMOS has one terminal on VSS, the CLK PMOS lies between VDD and Y, and no other device touches CLK |
 | ovtri/bench.py | our own ngspice runner for a bench deck at one corner |
