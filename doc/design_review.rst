@@ -10,7 +10,9 @@ on their extracted netlists, in a probe block, with planted faults and with
 bad inputs. P9 to P11 were found in a later reading of the changed plan,
 with small ngspice probes and the kit's rule values. The fixes of the P rows
 stand in the sections Sizing, Cell generator, Clock phases, Speed study,
-Block, and Build and test of *ovtri architecture*.
+Block, and Build and test of *ovtri architecture*. Rows G1 to G6 come from a
+probe of the cell generator, which drew descriptions beyond the library and
+ran them through signoff drc, abutment, lvs and lef in a scratch clone.
 
 For each finding the table names the test or run that covers it, or the
 pending key of the plan item that will cover it when nothing does yet.
@@ -350,6 +352,61 @@ pending key of the plan item that will cover it when nothing does yet.
        the chosen step in CI with the load copies merged, and the sweep is
        ``plan:study:speed_sweep``. ``.ci/run`` prints the time of each
        step.
+   * - G1
+     - ``ovtri_oplinv_2`` and ``ovtri_oplinv_4`` (widths doubled and
+       quadrupled) were refused with "no Metal1 wiring found", because a
+       net's strap keeps one contact row along the island. A wiring with
+       n1 on the outer row from its first to its second contact and on the
+       inner row beyond exists, with 0.18 um to spare.
+     - high
+     - None yet. A strap that changes rows at one of its own contacts
+       comes with the drives issue.
+     - Not covered yet. ``plan:cell:ovtri_oplinv_2`` and
+       ``plan:cell:ovtri_oplinv_4`` name the refusal.
+   * - G2
+     - Stacks of three (the NAND2 with its foot, the NOR3 pull-up, the
+       AOI22) at drive 2 cannot be drawn, because the generator mirrors the
+       whole string and cannot place a device's fingers side by side with
+       Metal1 joins over the island. At drive 1 the AOI22 drew for only 3
+       of 128 orderings of its strings.
+     - high
+     - None yet. Side-by-side fingers and the Metal2 strap come with the
+       drives issue. The AOI22's description must name a working order.
+     - Not covered yet. The ``plan:cell:`` rows of the drive-2 and drive-4
+       cells and of ``ovtri_oplaoi22_1`` name it.
+   * - G3
+     - An NMOS gate on VSS (string ``VSS A Y VSS VSS``) was drawn with its
+       wall left floating, passed every generator test and failed only
+       signoff lvs.
+     - medium
+     - The generator refuses a gate on a rail, which is what the tie cells
+       are for.
+     - ``test_garbled_description_fails_with_its_reason[gate on a rail]``
+       in ``tests/test_generator.py``.
+   * - G4
+     - ``Y A n1 B n2`` with B of two fingers folded to ``Y A n1 B n2 B n1``,
+       which hid the dangling end n2 inside the string. The cell was drawn
+       with no path to VSS.
+     - medium
+     - Island ends are judged on the described string, before folding.
+     - ``test_garbled_description_fails_with_its_reason[end that folds
+       inside]``.
+   * - G5
+     - An NMOS pad and a PMOS pad of different nets on one column were
+       refused with "no Metal1 wiring found" in every width, and a channel
+       that needed two jumpers was reported before wider cells were tried.
+     - low
+     - The PMOS pad moves one column right. The channel message comes
+       only after every width has been tried.
+     - ``test_pads_of_two_nets_on_one_column_move_apart``.
+   * - G6
+     - The wiring search built every candidate, 10,000 for a two-stage
+       buffer (3.5 to 5.4 s a width), with no bound.
+     - low
+     - At most 100,000 wirings are ranked and 4,000 built at one width,
+       and the search stops 200 wirings after the first that works. A
+       larger search fails with a message.
+     - ``test_wiring_search_is_bounded_by_count``.
 
 What has been run so far is pytest and ``signoff run signoff/ovtri.toml`` on
 the six built cells, with its two ``[[fault]]`` entries, and the tap's bench

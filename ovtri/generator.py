@@ -13,6 +13,9 @@ NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 EPS = 1e-6
 DBU = 0.001
 RISER_CHOICES = 5
+CANDIDATES_LISTED = 100000  # wirings ranked at one cell width
+CANDIDATES_MAX = 4000      # wirings built at one cell width
+CANDIDATES_PAST_BEST = 200  # wirings tried after the first that works
 EXTRA_SITES = 3
 JUMPER_COST = 4.0
 BRIDGE_COST = 0.5
@@ -286,7 +289,21 @@ def align(expanded, contacted, loose):
                     floors["p"][p_number] = n_col
                     moved = True
         if not moved:
+            moved = separate(placed, floors, limit)
+        if not moved:
             return placed, None
+
+
+def separate(placed, floors, limit):
+    """Move a PMOS pad off a column that an NMOS pad of another net holds."""
+    taken = {g[2]: g[0] for g in placed["n"].groups}
+    for number, (net, _, column, _) in enumerate(placed["p"].groups):
+        if column in taken and taken[column] != net:
+            if column + 1 > limit:
+                raise DescriptionError(f"pads of {taken[column]} and {net} meet at x = {col_x(column)} um")
+            floors["p"][number] = column + 1
+            return True
+    return False
 
 
 # WIRING
@@ -420,13 +437,20 @@ class Router:
         choices = [self.riser_choices(kind, net, pads) for kind, net in risers]
         track_names = {kind: sorted(set(self.tracks(kind).values())) for kind in self.placed}
         strap_choices = [track_names[kind] for kind, _ in straps]
+        count = math.prod(len(choice) for choice in choices) * math.prod(len(c) for c in strap_choices)
+        if count > CANDIDATES_LISTED:
+            raise DescriptionError(f"{self.cell.name}: {count} wirings to search, more than {CANDIDATES_LISTED}")
         candidates = []
         for columns in itertools.product(*choices):
             for rows in itertools.product(*strap_choices):
                 candidates.append((self.estimate(risers, columns, straps, rows), columns, rows))
         candidates.sort(key=lambda c: (c[0], c[1], c[2]))
-        crowded, best = None, None
-        for _, columns, rows in candidates:
+        crowded, best, tried_past = None, None, 0
+        for _, columns, rows in candidates[:CANDIDATES_MAX]:
+            if best is not None:
+                tried_past += 1
+                if tried_past > CANDIDATES_PAST_BEST:
+                    break
             try:
                 wiring = self.build(pads, dict(zip(risers, columns)), dict(zip(straps, rows)))
             except ChannelFull as error:
@@ -434,9 +458,7 @@ class Router:
                 continue
             if wiring is not None and (best is None or wiring.cost < best.cost - EPS):
                 best = wiring
-        if best is None and crowded:
-            raise DescriptionError(f"{self.cell.name}: {crowded}")
-        return best
+        return best, crowded
 
     def estimate(self, risers, columns, straps, rows):
         cost = 0.0
@@ -609,6 +631,18 @@ def check_description(cell):
             raise DescriptionError(f"{cell.name}: input {pin} gates no device")
     if cell.output not in diffusion:
         raise DescriptionError(f"{cell.name}: output {cell.output} is on no diffusion")
+    for kind, island_ in (("n", cell.nmos), ("p", cell.pmos)):
+        tokens = island_.tokens()
+        if not tokens:
+            raise DescriptionError(f"{cell.name}: {kind}mos island is empty")
+        for net in tokens[1::2]:
+            if net in RAILS.values():
+                raise DescriptionError(f"{cell.name}: a {kind}mos gate on {net}; tie it through a tie cell")
+        others = [token for other in (cell.nmos, cell.pmos) for token in other.tokens()]
+        for end in (tokens[0], tokens[-1]):
+            used = others.count(end) + (end in cell.inputs) + (end == cell.output)
+            if end != RAILS[kind] and used < 2:
+                raise DescriptionError(f"{cell.name}: island end {end} connects nowhere")
     if RAILS["n"] in cell.pmos.tokens():
         raise DescriptionError(f"{cell.name}: {RAILS['n']} in the pmos island")
     if RAILS["p"] in cell.nmos.tokens():
@@ -651,11 +685,15 @@ def draw(cell):
     expanded = {"n": expand(cell.name, "n", cell.nmos), "p": expand(cell.name, "p", cell.pmos)}
     placed = place_both(cell, expanded)
     least = least_sites(placed)
+    crowded = None
     for sites in range(least, least + EXTRA_SITES + 1):
         router = Router(cell, placed, sites)
-        wiring = router.route()
+        wiring, full = router.route()
         if wiring is not None:
             return finish(cell, router, wiring)
+        crowded = crowded or full
+    if crowded:
+        raise DescriptionError(f"{cell.name}: {crowded}")
     raise DescriptionError(f"{cell.name}: no Metal1 wiring found in {least} to {least + EXTRA_SITES} sites")
 
 

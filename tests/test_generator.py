@@ -140,6 +140,9 @@ GARBLED = {
     "input gating nothing": (changed(inputs=("A", "Y")), "input Y gates no device"),
     "output on no diffusion": (changed(output="A"), "output A is on no diffusion"),
     "end connecting nowhere": (changed(nmos=g.island("n9 A Y", A=0.74)), "island end n9 connects nowhere"),
+    "gate on a rail": (changed(nmos=g.island("VSS A Y VSS VSS", A=0.74, VSS=0.74)), "gate on VSS"),
+    "end that folds inside": (changed(inputs=("A", "B"), nmos=g.island("Y A n1 B n2", A=0.74, B=1.48)),
+                              "island end n2 connects nowhere"),
     "rail in the wrong island": (changed(nmos=g.island("VDD A Y", A=0.74)), "VDD in the nmos island"),
     "gate twice in one island": (changed(nmos=g.island("VSS A Y A VSS", A=0.74)), "gates one net twice"),
     "even fingers inside": (changed(inputs=("A", "B", "C"),
@@ -159,6 +162,18 @@ def test_garbled_description_fails_with_its_reason(case):
 def test_cell_without_devices_needs_whole_sites(sites):
     with pytest.raises(g.DescriptionError, match="whole number of sites"):
         g.draw(dataclasses.replace(c.tap_1(), sites=sites))
+
+
+def test_pads_of_two_nets_on_one_column_move_apart():
+    cell = dataclasses.replace(c.inv_1(), inputs=("A", "B"), pmos=g.island("VDD B Y", B=1.12))
+    drawn = g.draw(cell)
+    assert drawn.pins["A"][0] != drawn.pins["B"][0]
+
+
+def test_wiring_search_is_bounded_by_count(monkeypatch):
+    monkeypatch.setattr(g, "CANDIDATES_LISTED", 1)
+    with pytest.raises(g.DescriptionError, match="wirings to search, more than 1"):
+        g.draw(c.inv_1())
 
 
 def stale_views(folder, name):
