@@ -3,8 +3,10 @@ TIMED := scripts/timed
 export PYTHONPATH := $(CURDIR)
 
 CONFIG := signoff/ovtri.toml
+KIT_CELLS := sg13g2_inv_1 sg13g2_nor3_1
+SPEED_JOBS ?= 2
 
-.PHONY: library cells verilog extract views test pytest foot signoff pending clean
+.PHONY: library cells verilog extract views test pytest foot signoff pending speed-sweep clean
 
 # the Python packages are installed by .ci/run or by the user, never here
 library: cells verilog extract
@@ -15,8 +17,10 @@ cells:
 verilog:
 	@$(TIMED) verilog $(PYTHON) -m ovtri.verilog --out build/verilog
 
+# the kit cells are the speed bench's reference chains
 extract: cells
 	@$(TIMED) extract signoff extract $(CONFIG)
+	@$(TIMED) extract-kit signoff extract $(CONFIG) $(KIT_CELLS)
 
 # copy rebuilt views over the committed ones, for a commit
 views: cells verilog
@@ -36,6 +40,10 @@ foot:
 
 signoff:
 	@$(TIMED) signoff signoff run $(CONFIG)
+
+# the phase step sweep stays out of CI; its tables go into doc/speed.md
+speed-sweep: extract
+	@$(TIMED) speed-sweep $(PYTHON) -m ovtri.speed sweep --jobs $(SPEED_JOBS) --out build/speed
 
 pending:
 	@echo "signoff/pending ($$(grep -c '^[^#[:space:]]' signoff/pending) rows):"

@@ -92,6 +92,15 @@ def kit_files():
 
 # RUN DECK
 
+def header(corner, models):
+    return [
+        f".lib {models} mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        ".option seed=1",
+    ]
+
+
 def run_text(deck, netlists, corner, models):
     deck = Path(deck)
     if not deck.is_file():
@@ -99,13 +108,7 @@ def run_text(deck, netlists, corner, models):
     lines = deck.read_text().splitlines()
     if not lines:
         raise BenchError(f"deck {deck} is empty")
-    head = [
-        lines[0],
-        f".lib {models} mos_{corner.process}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-        ".option seed=1",
-    ]
+    head = [lines[0], *header(corner, models)]
     for netlist in netlists:
         path = Path(netlist).resolve()
         if not path.is_file():
@@ -114,11 +117,16 @@ def run_text(deck, netlists, corner, models):
     return "\n".join(head + lines[1:]) + "\n"
 
 
-def figures(log):
-    found = {}
+def check_log(log):
     for line in log.splitlines():
         if any(fault.search(line) for fault in FAULTS):
             raise BenchError(f"ngspice reported an error: {line.strip()}")
+
+
+def figures(log):
+    check_log(log)
+    found = {}
+    for line in log.splitlines():
         match = FIGURE.match(line)
         if not match:
             continue
@@ -137,11 +145,8 @@ def figures(log):
     return found
 
 
-def run(deck, netlists, corner, run_dir, limits=LIMITS, ngspice="ngspice", timeout=BENCH_TIMEOUT):
-    chosen = corner_by_name(corner, limits)
-    models, osdi = kit_files()
-    text = run_text(deck, netlists, chosen, models)
-
+def simulate(text, run_dir, osdi, ngspice="ngspice", timeout=BENCH_TIMEOUT):
+    """Run one deck in batch in its own folder and return the path of its log."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     log_path = run_dir / "run.log"
@@ -160,6 +165,14 @@ def run(deck, netlists, corner, run_dir, limits=LIMITS, ngspice="ngspice", timeo
         raise BenchError(f"ngspice ran past {timeout} s, see {log_path}") from error
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log_path}")
+    return log_path
+
+
+def run(deck, netlists, corner, run_dir, limits=LIMITS, ngspice="ngspice", timeout=BENCH_TIMEOUT):
+    chosen = corner_by_name(corner, limits)
+    models, osdi = kit_files()
+    text = run_text(deck, netlists, chosen, models)
+    log_path = simulate(text, run_dir, osdi, ngspice, timeout)
     try:
         return figures(log_path.read_text())
     except BenchError as error:
