@@ -212,9 +212,15 @@ pending key of the plan item that will cover it when nothing does yet.
      - high
      - At drive 1 the foot is two 0.74 um fingers, and every logic NMOS is
        one finger.
-     - Not covered yet. The central OPL cells still have a 0.74 um foot
-       (``plan:sizing:opl_foot``). The speed study at every corner
-       (``plan:bench:speed``) will cover it.
+     - Covered. ``ovtri_oplinv_1`` and ``ovtri_oplnor3_1`` have a foot of
+       two 0.74 um fingers (``test_sizing_of_the_opl_cells`` in
+       ``tests/test_generator.py``), and the speed bench runs at every
+       corner in ``signoff run``. At the CI step of 65 ps the inverter chain
+       is still slower than the kit's at typ_1p20V_25C (0.89) and
+       fast_1p32V_m40C (0.61), which ``ovtri:spec:speed_inv_speedup`` keeps
+       open. Alone, the inverter's FO4 fall is 1.63 times the kit's in a
+       probe at tt, against about 1.1 times expected, which
+       ``plan:stretch:oplinv_fo4_fall`` keeps open (``doc/speed.md``).
    * - P2
      - With a phase step of 10 to 30 ps, held outputs of 10-gate FO4 chains
        sagged to 0.60 to 0.62 V at tt, which is the switching point of the
@@ -224,9 +230,14 @@ pending key of the plan item that will cover it when nothing does yet.
      - The step is chosen to keep every held output at 0.7 VDD or more
        (35 to 50 ps at tt in the sizing study). Speedups are quoted on the
        settled delay, and the VDD/2 floor of the specification is kept.
-     - Not covered yet. The clocking step sweep (``plan:study:clock_step``)
-       and our own 0.7 VDD rows (``plan:spec:held_output_floor``) will
-       cover it.
+     - Covered for the speed chains. ``make speed-sweep`` gives the least
+       step that holds 0.7 VDD for each chain and corner, with the VDD/2
+       figures beside them (``doc/speed.md``). The own rows
+       ``speed_inv_held_floor`` and ``speed_nor3_held_floor`` hold 0.7 VDD
+       at the CI step at every corner in ``signoff run``, and the speedups
+       are quoted on the settled delay. The benchmarks' rows wait for the
+       loop (``plan:spec:held_output_floor``), and the clocking study on
+       the real phase chain is ``plan:study:clock_step``.
    * - P3
      - Kit cells are too slow to give the step. At tt and light load,
        sg13g2_buf_1 and a pair of sg13g2_inv_1 take 57 to 68 ps.
@@ -348,10 +359,13 @@ pending key of the plan item that will cover it when nothing does yet.
      - The step sweep runs outside CI. CI runs the chosen step only, with
        one ngspice process a corner, and the three load copies of a gate
        are one instance with m = 3.
-     - Not covered yet. The speed bench (``plan:bench:speed``) will run
-       the chosen step in CI with the load copies merged, and the sweep is
-       ``plan:study:speed_sweep``. ``.ci/run`` prints the time of each
-       step.
+     - Covered. ``signoff run`` runs the speed bench at the chosen step
+       only, all chains of a corner in one ngspice process with the load
+       copies as one instance with m = 3 (``test_deck_wires_ports_in_subckt_order``
+       in ``tests/test_speed.py``). The spec check, which runs it at three
+       corners, took 53 s in the ``signoff run`` of 648f377 on 8 cores. The
+       sweep runs outside CI as ``make speed-sweep``.
+       ``.ci/run`` prints the time of each step.
    * - G1
      - ``ovtri_oplinv_2`` and ``ovtri_oplinv_4`` (widths doubled and
        quadrupled) were refused with "no Metal1 wiring found", because a
@@ -409,7 +423,10 @@ pending key of the plan item that will cover it when nothing does yet.
      - ``test_wiring_search_is_bounded_by_count``.
 
 What has been run so far is pytest and ``signoff run signoff/ovtri.toml`` on
-the six built cells, with its two ``[[fault]]`` entries, and the tap's bench
-deck through our own runner ``ovtri.bench`` on a copy of the extracted tap
-with one leaking device (``tests/test_tap_bench.py``). No bench or study
-behind the open rows has been run, because none of them is built yet.
+the six generated cells, with its two ``[[fault]]`` entries and the speed
+bench at every corner, the step sweep ``make speed-sweep`` at commit 648f377,
+and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
+the extracted tap with one leaking device (``tests/test_tap_bench.py``). The
+generator probe behind rows G1 to G6 ran in a scratch clone and is not part
+of CI. No other bench or study behind the open rows has been run, because
+none of them is built yet.

@@ -31,10 +31,11 @@ make test PYTHON=.venv/bin/python
 
 | command | does |
 |---|---|
-| `make library` | draws every cell, writes the LEF and Verilog views under build/ and extracts them with `signoff extract` |
+| `make library` | draws every cell, writes the LEF and Verilog views under build/ and extracts them and the speed bench's kit cells with `signoff extract` |
 | `make test` | `make library`, then pytest and `signoff run`, then prints signoff/pending |
 | `make views` | copies the rebuilt LEF and Verilog over the committed ones after a change to the cells |
 | `make foot` | runs the foot check over build/extracted alone |
+| `make speed-sweep` | runs the FO4 speed chains over phase steps of 0 to 70 ps at every corner, outside CI (`SPEED_JOBS` workers, default 2), and writes its tables to build/speed/ |
 
 `make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. A `.ci/run` on a fresh clone of commit 7c3e24d, with an empty HOME on 2 cores (`taskset -c 0,1`), took 105 s in all, of which `signoff run` took 83 s and pytest 12 s.
 
@@ -53,6 +54,7 @@ The project needs the `signoff` command, which judges the built library against 
 | ovtri/lef.py, ovtri/verilog.py | LEF finishing and the Verilog models |
 | ovtri/foot.py | the foot check: in each extracted OPL cell the CLK NMOS has one terminal on VSS, the CLK PMOS lies between VDD and Y, and no other device touches CLK |
 | ovtri/bench.py | our own ngspice runner for a bench deck at one corner |
+| ovtri/speed.py | the FO4 speed bench: OPL chains on ideal phases against kit chains, its sweep and its figures |
 | cells/ | schematics in CDL, written by hand |
 | lef/, verilog/ | committed views, equal to the rebuilt ones |
 | benches/ | ngspice decks that `signoff` runs |
@@ -63,3 +65,4 @@ The project needs the `signoff` command, which judges the built library against 
 | scripts/timed | runs a build step and prints its wall time |
 | .ci/run | the CI entry: installs what the build uses and runs `make test` |
 | doc/design_review.rst | the review table with the test or run for each finding |
+| doc/speed.md | the speed bench, its figures at the CI step, the step sweep and the areas beside the kit cells |
