@@ -141,10 +141,7 @@ def fold(name, kind, string, rest):
 def devices(cell):
     """Device list of a description, parallel fingers merged."""
     merged = {}
-    for kind, island_ in (("n", cell.nmos), ("p", cell.pmos)):
-        if island_ is None:
-            continue
-        tokens, finger = expand(cell.name, kind, island_)
+    for kind, (tokens, finger) in check_description(cell).items():
         for index in range(1, len(tokens), 2):
             left, gate, right = tokens[index - 1], tokens[index], tokens[index + 1]
             key = (kind, gate, frozenset((left, right)))
@@ -233,15 +230,9 @@ def pitch(contacted):
     return t.contacted_pitch() if contacted else t.uncontacted_pitch()
 
 
-def contacted_map(name, tokens, uses):
-    out = {}
-    last = len(tokens) - 1
-    for index in range(0, len(tokens), 2):
-        net = tokens[index]
-        out[index] = net in RAILS.values() or uses[net] > 1
-        if not out[index] and index in (0, last):
-            raise DescriptionError(f"{name}: island end {net} connects nowhere")
-    return out
+def contacted_map(tokens, uses):
+    return {index: tokens[index] in RAILS.values() or uses[tokens[index]] > 1
+            for index in range(0, len(tokens), 2)}
 
 
 def place_both(cell, expanded):
@@ -253,19 +244,19 @@ def place_both(cell, expanded):
             uses[net] = uses.get(net, 0) + 1
     for pin in list(cell.inputs) + [cell.output]:
         uses[pin] = uses.get(pin, 0) + 1
-    contacted = {kind: contacted_map(cell.name, tokens, uses) for kind, (tokens, _) in expanded.items()}
+    contacted = {kind: contacted_map(tokens, uses) for kind, (tokens, _) in expanded.items()}
 
     # walls of one net line up when both islands gate it equally often; nets whose gates
     # cross between the islands are left to the channel
     loose = set()
     while True:
-        placed, runaway = align(expanded, contacted, loose)
+        placed, runaway = align(cell.name, expanded, contacted, loose)
         if runaway is None:
             return placed
         loose.add(runaway)
 
 
-def align(expanded, contacted, loose):
+def align(name, expanded, contacted, loose):
     floors = {"n": {}, "p": {}}
     plain = {kind: place(kind, tokens, finger, contacted[kind], {})
              for kind, (tokens, finger) in expanded.items()}
@@ -289,18 +280,18 @@ def align(expanded, contacted, loose):
                     floors["p"][p_number] = n_col
                     moved = True
         if not moved:
-            moved = separate(placed, floors, limit)
+            moved = separate(name, placed, floors, limit)
         if not moved:
             return placed, None
 
 
-def separate(placed, floors, limit):
+def separate(name, placed, floors, limit):
     """Move a PMOS pad off a column that an NMOS pad of another net holds."""
     taken = {g[2]: g[0] for g in placed["n"].groups}
     for number, (net, _, column, _) in enumerate(placed["p"].groups):
         if column in taken and taken[column] != net:
             if column + 1 > limit:
-                raise DescriptionError(f"pads of {taken[column]} and {net} meet at x = {col_x(column)} um")
+                raise DescriptionError(f"{name}: pads of {taken[column]} and {net} meet at x = {col_x(column)} um")
             floors["p"][number] = column + 1
             return True
     return False
@@ -371,7 +362,6 @@ class Wiring:
     contacts: dict        # (kind, token index) to list of rows
     columns: dict         # net to {column: (y1, y2)}
     jumpers: list         # (net, left column, right column)
-    bridges: list         # (net, left column, right column)
     cost: float
 
 
@@ -501,7 +491,7 @@ class Router:
                 m1.append((net, (t.snap(x - t.PIN_WIDTH / 2), low, t.snap(x + t.PIN_WIDTH / 2), high)))
 
         # joins in the channel: Metal1 where no other column stands between, else one poly jumper
-        jumpers, bridges = [], []
+        jumpers = []
         for net, cols in columns.items():
             ordered = sorted(cols)
             for a, b in zip(ordered, ordered[1:]):
@@ -510,7 +500,6 @@ class Router:
                 if between:
                     jumpers.append((net, a, b))
                 else:
-                    bridges.append((net, a, b))
                     m1.append((net, (t.snap(col_x(a) - t.PIN_WIDTH / 2), t.BRIDGE_Y[0],
                                      t.snap(col_x(b) + t.PIN_WIDTH / 2), t.BRIDGE_Y[1])))
         check_jumpers(jumpers)
@@ -546,7 +535,7 @@ class Router:
         if too_close(m1, t.M1_SPACE) or not notch_free(m1, t.M1_SPACE):
             return None
         cost = sum(r[2] - r[0] + r[3] - r[1] for _, r in m1) + JUMPER_COST * len(jumpers)
-        return Wiring(m1, contacts, columns, jumpers, bridges, cost)
+        return Wiring(m1, contacts, columns, jumpers, cost)
 
     def contact_m1(self, kind, x, rows, rail):
         h = t.CONT / 2
@@ -608,16 +597,13 @@ def check_description(cell):
     if cell.nmos is None:
         if not isinstance(cell.sites, int) or isinstance(cell.sites, bool) or cell.sites < 1:
             raise DescriptionError(f"{cell.name}: a cell with no devices gives its width as a whole number of sites")
-        return
+        return {}
     if cell.sites is not None:
         raise DescriptionError(f"{cell.name}: the width of a cell with devices follows from its islands")
     for kind, island_ in (("n", cell.nmos), ("p", cell.pmos)):
         if not isinstance(island_, Island):
             raise DescriptionError(f"{cell.name}: {kind}mos island is garbled")
-    for kind, island_ in (("n", cell.nmos), ("p", cell.pmos)):
-        for token in island_.tokens():
-            if not NAME.match(token):
-                raise DescriptionError(f"{cell.name}: '{token}' in {kind}mos island is not a net name")
+    expanded = {"n": expand(cell.name, "n", cell.nmos), "p": expand(cell.name, "p", cell.pmos)}
     nets = set(cell.nmos.tokens()) | set(cell.pmos.tokens())
     for pin in list(cell.inputs) + [cell.output]:
         if pin not in nets:
@@ -633,8 +619,6 @@ def check_description(cell):
         raise DescriptionError(f"{cell.name}: output {cell.output} is on no diffusion")
     for kind, island_ in (("n", cell.nmos), ("p", cell.pmos)):
         tokens = island_.tokens()
-        if not tokens:
-            raise DescriptionError(f"{cell.name}: {kind}mos island is empty")
         for net in tokens[1::2]:
             if net in RAILS.values():
                 raise DescriptionError(f"{cell.name}: a {kind}mos gate on {net}; tie it through a tie cell")
@@ -647,6 +631,7 @@ def check_description(cell):
         raise DescriptionError(f"{cell.name}: {RAILS['n']} in the pmos island")
     if RAILS["p"] in cell.nmos.tokens():
         raise DescriptionError(f"{cell.name}: {RAILS['p']} in the nmos island")
+    return expanded
 
 
 def tap_shapes(cell, width):
@@ -673,7 +658,7 @@ def box(x1, y1, x2, y2):
 
 
 def draw(cell):
-    check_description(cell)
+    expanded = check_description(cell)
     if cell.nmos is None:
         width = t.cell_width(cell.sites)
         shapes = tap_shapes(cell, width)
@@ -682,7 +667,6 @@ def draw(cell):
         shapes.append(("m1", box(0, t.VDD_Y - half, width, t.VDD_Y + half), "VDD"))
         return Drawing(cell.sites, shapes, {}, {"n": 0, "p": 0})
 
-    expanded = {"n": expand(cell.name, "n", cell.nmos), "p": expand(cell.name, "p", cell.pmos)}
     placed = place_both(cell, expanded)
     least = least_sites(placed)
     crowded = None
