@@ -6,7 +6,7 @@ CONFIG := signoff/ovtri.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_nor3_1
 SPEED_JOBS ?= 2
 
-.PHONY: library cells verilog extract views test pytest foot signoff pending speed-sweep clean
+.PHONY: library cells verilog extract views test rules pytest foot signoff pending speed-sweep clean
 
 # the Python packages are installed by .ci/run or by the user, never here
 library: cells verilog extract
@@ -29,11 +29,15 @@ views: cells verilog
 
 # pytest and signoff still run after a failed build step, so their reports show why
 test:
-	@$(MAKE) --no-print-directory -k library pytest signoff; status=$$?; \
+	@$(MAKE) --no-print-directory -k library rules pytest signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	@$(TIMED) pytest $(PYTHON) -m pytest -q -p no:cacheprovider
+
+# the guard rules over build/gds alone, every cell and every abutted pair; report in build/rules/
+rules:
+	@$(TIMED) rules $(PYTHON) -m ovtri.rules --out build/rules build/gds/*.gds
 
 foot:
 	@$(TIMED) foot $(PYTHON) -m ovtri.foot --extracted build/extracted

@@ -12,7 +12,10 @@ with small ngspice probes and the kit's rule values. The fixes of the P rows
 stand in the sections Sizing, Cell generator, Clock phases, Speed study,
 Block, and Build and test of *ovtri architecture*. Rows G1 to G6 come from a
 probe of the cell generator, which drew descriptions beyond the library and
-ran them through signoff drc, abutment, lvs and lef in a scratch clone.
+ran them through signoff drc, abutment, lvs and lef in a scratch clone. Rows
+V1 to V5 were found while the guard-rule check ``ovtri.rules`` was built and
+run on the built cells, on broken copies of them and on the kit's
+``sg13g2_inv_1``.
 
 For each finding the table names the test or run that covers it, or the
 pending key of the plan item that will cover it when nothing does yet.
@@ -97,7 +100,8 @@ pending key of the plan item that will cover it when nothing does yet.
        its own cell"). The routed block does not exist yet
        (``plan:flow:block``). The cell named for this row,
        ``ovtri_fill_1``, is not built yet (``plan:cell:ovtri_fill_1``), and
-       the OVT.ring exemption waits for ``plan:check:guard_rules``.
+       OVT.ring exempts ``ovtri_tap_1`` in ``tests/test_rules.py``
+       (``test_cell_without_devices_is_exempt_from_holes``).
    * - R7
      - With finger limits of 0.85 and 1.27 um the gate contact pad sits
        0.07 um from the Activ. The poly of a full finger is then a T within
@@ -117,9 +121,14 @@ pending key of the plan item that will cover it when nothing does yet.
        the number of gates found must equal the number in the cell's
        description. Hand-made shapes 0.01 um inside the gap fail and shapes
        at the gap pass. Activ that leaves its hole or merges with a ring is
-       skipped by both tests, and only the gate count would notice it. The
-       gate's extension past the Activ and OVT.gate itself wait for the
-       guard-rule check (``plan:check:guard_rules``).
+       skipped by both tests, and only the gate count would notice it.
+       OVT.gate runs on every cell and pair in ``make rules``, and
+       ``tests/test_rules.py`` plants a GatPoly bump 0.17 um past the Activ,
+       which fails, and one at 0.18 um, which passes
+       (``test_gate_jog_just_inside_the_straight_length_fails_and_at_it_passes``).
+       The measured NMOS to PMOS Activ spacing of 2.18 um is held to the
+       template arithmetic in
+       ``test_measured_values_equal_the_template_arithmetic``.
    * - R8
      - Characterisation with all side states swept takes about 21 minutes
        on 2 cores for three corners, against 12 minutes in the budget.
@@ -422,9 +431,59 @@ pending key of the plan item that will cover it when nothing does yet.
        larger search fails with a message.
      - ``test_wiring_search_is_bounded_by_count``.
 
-What has been run so far is pytest and ``signoff run signoff/ovtri.toml`` on
-the six generated cells, with its two ``[[fault]]`` entries and the speed
-bench at every corner, the step sweep ``make speed-sweep`` at commit 648f377,
+   * - V1
+     - The pSD that Magic writes over a PMOS island is not a box. It is the
+       Activ grown by 0.18 um and each gate grown by 0.30 um, with gaps under
+       0.37 um filled. A box as the expected edge failed OVT.edge on every
+       cell with 0.22 by 0.12 um corners and 0.01 um slivers between gates.
+     - low
+     - ``ovtri.template`` states the three numbers (pSD.c, pSD.i and the
+       0.37 um closing of the kit's Magic output style), and OVT.edge
+       expects exactly that shape. A pSD edge moved by one grid step fails.
+     - ``test_every_built_cell_passes_alone`` and
+       ``test_well_or_implant_edge_moved_by_one_grid_step_fails``.
+   * - V2
+     - A gap in a ring side that lies on the cell edge is hidden when the
+       cell is abutted, because the neighbour draws the same side. A gap in
+       a rail side is hidden in the same way by the cell of the flipped row
+       that shares the rail.
+     - medium
+     - Every cell is checked alone as well as in pairs.
+     - ``test_gap_on_an_edge_side_fails_alone_and_is_hidden_in_a_pair`` and
+       ``test_gap_on_a_rail_side_fails_alone_and_in_a_pair`` (both rings),
+       and the ``[[fault]]`` entries ``ptap_ring_broken`` and
+       ``ntap_ring_broken``, whose gaps lie in the rail sides.
+   * - V3
+     - In CI, pairs one above the other are checked with their left edges
+       aligned only, to keep the run short (288 pairs in about 3 s for six
+       cells).
+     - low
+     - ``python -m ovtri.rules --offsets`` checks every whole-site offset
+       where the two cells overlap. The report says which offsets were
+       checked.
+     - ``test_offsets_place_the_upper_cell_at_every_overlapping_site``. A
+       run with ``--offsets`` over the six built cells (1,344 pairs) found
+       no violation (commit COMMIT).
+   * - V4
+     - The GDS carries labels for pins and rails only, so the drain report
+       names internal nets ``internal1``, ``internal2`` in the order found,
+       not by their schematic names (``n1``, ``p1``).
+     - low
+     - None. The upset study reads the distances, and the names of signal
+       pins are kept.
+     - ``test_report_lists_every_drain_with_its_nearest_other_net``.
+   * - V5
+     - A ring hole that held a lone source/drain island of the other type,
+       with no gate over it, was still taken as the device's own ring,
+       because only channels of the other type were looked for. It was
+       found by reading ``ovtri.rules`` while the ring faults were written.
+     - low
+     - A hole that holds any Activ island of the other type does not count.
+     - ``test_ring_holding_a_lone_island_of_the_other_type_fails``.
+
+What has been run so far is pytest, the guard-rule check ``make rules`` and
+``signoff run signoff/ovtri.toml`` on the six generated cells, with its seven
+``[[fault]]`` entries and the speed bench at every corner, the step sweep ``make speed-sweep`` at commit 648f377,
 and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
 the extracted tap with one leaking device (``tests/test_tap_bench.py``). The
 generator probe behind rows G1 to G6 ran in a scratch clone and is not part

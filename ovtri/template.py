@@ -67,6 +67,32 @@ PIN_WIDTH = 0.21            # Via1 0.19 with M1 enclosure 0.01 on both sides
 VIA1 = 0.19                 # V1.a
 VIA1_ENDCAP = 0.05          # V1.c1
 
+# GUARD RULES (OVT rules of the architecture, section Guard rules)
+OVT_NP_SPACE = 1.80         # OVT.np, NMOS to PMOS source/drain Activ
+OVT_DD_SPACE = 0.90         # OVT.dd, source/drain Activ of different signal nets in different islands
+OVT_RING_WIDTH = 0.30       # OVT.ring.w
+
+# pSD AS THE TEMPLATE PUTS IT (OVT.edge): over the ptap1 ring and over each PMOS island
+PSD_TAP_ENCLOSURE = 0.03    # past the ptap1 ring Activ (pSD.c1)
+PSD_ACTIV_ENCLOSURE = 0.18  # past PMOS source/drain Activ in x (pSD.c)
+PSD_GATE_ENCLOSURE = 0.30   # past the PFET gate (pSD.i)
+PSD_CLOSE = 0.37            # pSD gaps narrower than this are filled (Magic's pSD output: grow and shrink 0.185)
+
+# GDS LAYERS (kit layer name and purpose: layer, datatype)
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "prBoundary.boundary": (189, 4),
+}
+
 # FINGER LIMIT ARITHMETIC
 FAR_SIDE_CLEARANCE = 0.33   # pSD.j with pSD.c1 below NMOS, pSD gate enclosure with pSD.d1 above PMOS
 PAD_TO_RING = 0.07

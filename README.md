@@ -4,6 +4,8 @@ ovtri is a standard-cell library for IHP SG13G2 in which every cell sits in its 
 
 Each NMOS island sits in the hole of a ptap1 ring tied to VSS and each PMOS island in an ntap1 ring tied to VDD. The rings are 0.30 um wide and are shared with the neighbours, so cells abut in every flip. The row is 5.04 um high on a 0.48 um site (`ovtri_site`).
 
+Our guard-rule check (`make rules`, `ovtri.rules`) holds every cell, alone and in every abutted pair, to the rules OVT.ring.n, OVT.ring.p, OVT.ring.w, OVT.np, OVT.dd, OVT.gate and OVT.edge of the architecture. NMOS and PMOS source/drain Activ must be at least 1.80 um apart, and drains of different signal nets in different islands at least 0.90 um. Its report, build/rules/report.md, lists every drain with its distance to the nearest drain of another net.
+
 ## Cells
 
 | cell | function | sites | area (um2) | nearest kit cell |
@@ -32,8 +34,9 @@ make test PYTHON=.venv/bin/python
 | command | does |
 |---|---|
 | `make library` | draws every cell, writes the LEF and Verilog views under build/ and extracts them and the speed bench's kit cells with `signoff extract` |
-| `make test` | `make library`, then pytest and `signoff run`, then prints signoff/pending |
+| `make test` | `make library`, then the guard-rule check, pytest and `signoff run`, then prints signoff/pending |
 | `make views` | copies the rebuilt LEF and Verilog over the committed ones after a change to the cells |
+| `make rules` | runs the guard-rule check over build/gds alone and writes build/rules/report.md |
 | `make foot` | runs the foot check over build/extracted alone |
 | `make speed-sweep` | runs the FO4 speed chains over phase steps of 0 to 70 ps at every corner, outside CI (`SPEED_JOBS` workers, default 2), and writes its tables to build/speed/ |
 
@@ -52,6 +55,7 @@ The project needs the `signoff` command, which judges the built library against 
 | ovtri/generator.py | places and wires a cell from its description: fingers, pad bars on the 0.48 um grid, Metal1 straps and risers, channel bridges and jumpers |
 | ovtri/layout.py | Magic Tcl from the generated shapes, one run folder per cell |
 | ovtri/lef.py, ovtri/verilog.py | LEF finishing and the Verilog models |
+| ovtri/rules.py | the guard-rule check (OVT rules) over the GDS, for every cell alone and every abutted pair, with a report of every drain and its nearest drain of another net |
 | ovtri/foot.py | the foot check: in each extracted OPL cell the CLK NMOS has one terminal on VSS, the CLK PMOS lies between VDD and Y, and no other device touches CLK |
 | ovtri/bench.py | our own ngspice runner for a bench deck at one corner |
 | ovtri/speed.py | the FO4 speed bench: OPL chains on ideal phases against kit chains, its sweep and its figures |
@@ -60,8 +64,7 @@ The project needs the `signoff` command, which judges the built library against 
 | benches/ | ngspice decks that `signoff` runs |
 | signoff/ | `ovtri.toml` (the configuration with the `[[fault]]` entries), `ovtri.limits.toml` (the locked specification, never edited) and `pending` (every open item and unbuilt part of the plan) |
 | tests/ | pytest files |
-| tests/cases/ | test inputs we wrote, the planted test bugs among them |
-| tests/faults/ | patches that `signoff run` plants for its `[[fault]]` entries |
+| tests/cases/ | test inputs we wrote, among them the patches that `signoff run` plants for its `[[fault]]` entries and the script that makes broken copies of built GDS for the guard-rule tests |
 | scripts/timed | runs a build step and prints its wall time |
 | .ci/run | the CI entry: installs what the build uses and runs `make test` |
 | doc/design_review.rst | the review table with the test or run for each finding |
