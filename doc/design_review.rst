@@ -463,7 +463,7 @@ pending key of the plan item that will cover it when nothing does yet.
        checked.
      - ``test_offsets_place_the_upper_cell_at_every_overlapping_site``. A
        run with ``--offsets`` over the six built cells (1,344 pairs) found
-       no violation (commit COMMIT).
+       no violation (commit c4b31a7).
    * - V4
      - The GDS carries labels for pins and rails only, so the drain report
        names internal nets ``internal1``, ``internal2`` in the order found,
