@@ -40,7 +40,7 @@ make test PYTHON=.venv/bin/python
 | `make foot` | runs the foot check over build/extracted alone |
 | `make speed-sweep` | runs the FO4 speed chains over phase steps of 0 to 70 ps at every corner, outside CI (`SPEED_JOBS` workers, default 2), and writes its tables to build/speed/ |
 
-`make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. A `.ci/run` on a fresh clone of commit cf74765, with an empty HOME on 2 cores (`taskset -c 0,1`), took 183 s in all, of which `signoff run` took 126 s and pytest 45 s.
+`make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. A `.ci/run` on a fresh clone of commit cf83db2, with an empty HOME on 2 cores (`taskset -c 0,1`), took 215 s in all, of which `signoff run` took 144 s (48 s of it for the seven planted faults), pytest 56 s and the guard-rule check 3 s.
 
 ## Sign-off
 
