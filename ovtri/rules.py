@@ -504,26 +504,16 @@ class Result:
 
 def check(g):
     violations, measured = [], {}
-    for kind in ("n", "p"):
-        v, margin = check_ring(g, kind)
-        violations += v
-        measured[f"OVT.ring.{kind}"] = margin
-    v, least = check_ring_width(g)
-    violations += v
-    measured["OVT.ring.w"] = least
-    v, least = check_np(g)
-    violations += v
-    measured["OVT.np"] = least
-    v, least, edge = check_dd(g)
-    violations += v
-    measured["OVT.dd"] = least
-    measured["OVT.dd.edge"] = edge
-    v, least = check_gate(g)
-    violations += v
-    measured["OVT.gate"] = least
-    v, worst = check_edge(g)
-    violations += v
-    measured["OVT.edge"] = worst
+    for keys, run in ((("OVT.ring.n",), lambda: check_ring(g, "n")),
+                      (("OVT.ring.p",), lambda: check_ring(g, "p")),
+                      (("OVT.ring.w",), lambda: check_ring_width(g)),
+                      (("OVT.np",), lambda: check_np(g)),
+                      (("OVT.dd", "OVT.dd.edge"), lambda: check_dd(g)),
+                      (("OVT.gate",), lambda: check_gate(g)),
+                      (("OVT.edge",), lambda: check_edge(g))):
+        found, *values = run()
+        violations += found
+        measured.update(zip(keys, values))
     measured = {key: (None if value is None else g.um(value)) for key, value in measured.items()}
     return Result(g.name, violations, measured)
 

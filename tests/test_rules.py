@@ -269,11 +269,15 @@ def write_layout(path, cells=("top",), layers=None):
     return path
 
 
+def write_bytes(path, data):
+    path.write_bytes(data)
+    return path
+
+
 @pytest.mark.parametrize("make, message", [
     (lambda p: p / "missing.gds", "no such GDS file"),
-    (lambda p: (p / "empty.gds").write_bytes(b"") and p / "empty.gds" or p / "empty.gds", "the GDS file is empty"),
-    (lambda p: (p / "garbled.gds").write_bytes(b"\x00\x06\x00\x02garbage" * 8) and p / "garbled.gds",
-     "unreadable GDS"),
+    (lambda p: write_bytes(p / "empty.gds", b""), "the GDS file is empty"),
+    (lambda p: write_bytes(p / "garbled.gds", b"\x00\x06\x00\x02garbage" * 8), "unreadable GDS"),
     (lambda p: write_layout(p / "none.gds", cells=()), "holds no top cell"),
     (lambda p: write_layout(p / "two.gds", cells=("a", "b"), layers=rules.REQUIRED), "holds 2 top cells"),
     (lambda p: write_layout(p / "bare.gds", layers=["prBoundary.boundary"]), "has no Activ (1/0) shapes"),

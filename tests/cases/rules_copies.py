@@ -3,6 +3,7 @@ import sys
 
 import klayout.db as db
 
+from ovtri import rules
 from ovtri import template as t
 
 NMOS_TOP = t.NMOS_ACTIV_Y[1]
@@ -40,9 +41,8 @@ class Copy:
         self.cell.shapes(self.index(name)).insert(kept)
 
     def islands(self, kind):
-        activ, psd, nwell = self.region("Activ"), self.region("pSD"), self.region("NWell")
-        found = (activ - psd - nwell) if kind == "n" else (activ & psd & nwell)
-        return [polygon.bbox() for polygon in found.merged().each()]
+        layers = {name: self.region(name) for name in ("Activ", "pSD", "NWell")}
+        return [polygon.bbox() for polygon in rules.device_islands(layers)[kind].each()]
 
     def write(self, path):
         self.layout.write(str(path))
