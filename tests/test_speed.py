@@ -19,8 +19,8 @@ UA = 1e-6
 
 # SYNTHETIC RUNS
 
-def timing(step_ps=50):
-    return speed.Timing(step_ps * PS, 20 * PS, 100 * PS, 1000 * PS, 300 * PS)
+def timing(step_ps=50, levels=speed.LEVELS, warm=0):
+    return speed.Timing(step_ps * PS, 20 * PS, 100 * PS, 1000 * PS, 300 * PS, levels, warm)
 
 
 def pwl(points):
@@ -44,7 +44,7 @@ def opl_points(t, delays, sags, stuck, ramp):
     back to VDD at start + back, and a gate named in stuck as (i, gate) never falls.
     """
     nodes = {gate: [(0, VDD)] for gate in range(1, speed.GATES + 1)}
-    for i, level in enumerate(speed.LEVELS):
+    for i, level in enumerate(t.levels):
         start, fall = t.start(i), t.fall(i)
         for gate, points in nodes.items():
             half = t.rise(gate, i) + t.edge / 2 + delays[i]
@@ -65,9 +65,9 @@ def opl_points(t, delays, sags, stuck, ramp):
 
 def kit_points(t, delays):
     """Outputs of a static chain whose gates each take delays[i] in evaluation i."""
-    before = 1 - speed.LEVELS[0]
+    before = 1 - t.levels[0]
     nodes = {gate: [(0, speed.expected(before, gate) * VDD)] for gate in range(1, speed.GATES + 1)}
-    for i, level in enumerate(speed.LEVELS):
+    for i, level in enumerate(t.levels):
         entered = t.start(i) + t.edge / 2
         for gate, points in nodes.items():
             cross = entered + gate * delays[i]
@@ -79,11 +79,14 @@ def synthetic(t=None, opl=(40 * PS, 40 * PS), kit=(30 * PS, 30 * PS), sags=None,
               ramp=None):
     """Waves of a whole run, with every chain drawn alike."""
     t = t or timing()
-    columns = {"v(high)": [(0, vdd)], "v(phi1)": [(0, 0)], "v(a_opl)": [(0, VDD)], "v(a_kit)": [(0, 0)]}
-    for i in range(len(speed.LEVELS)):
+    columns = {"v(high)": [(0, vdd)], "v(phi1)": [(0, 0)], "v(a_opl)": [(0, VDD)],
+               "v(a_kit)": [(0, (1 - t.levels[0]) * VDD)]}
+    for i in range(len(t.levels)):
         start, fall = t.start(i), t.fall(i)
         columns["v(phi1)"] += [(start, 0), (start + t.edge, VDD), (fall, VDD), (fall + t.edge, 0)]
-    columns["v(a_kit)"] += [(t.start(0), 0), (t.start(0) + t.edge, VDD), (t.start(1), VDD), (t.start(1) + t.edge, 0)]
+    kit_input = [1 - t.levels[0], *t.levels]
+    for i, (before, after) in enumerate(zip(kit_input, kit_input[1:])):
+        columns["v(a_kit)"] += [(t.start(i), before * VDD), (t.start(i) + t.edge, after * VDD)]
     for chain in speed.CHAINS:
         for label, nodes in ((chain.name, opl_points(t, opl, sags or {}, stuck, ramp or t.edge)),
                              (f"kit_{chain.name}", kit_points(t, kit))):
@@ -281,6 +284,45 @@ def test_window_follows_the_step_and_the_corner():
         speed.timing("xx", 50)
 
 
+def test_run_warms_up_before_it_measures():
+    t = speed.timing("tt", 50)
+    assert t.levels == speed.WARM + speed.LEVELS == (0, 1, 0)
+    assert list(t.measured) == [1, 2]
+    assert t.stop == pytest.approx(t.first + 3 * t.period)
+    text = speed.deck(t, [], netlist_text(), "cells", "title", "test")
+    # three evaluations, each with a rising and a falling ramp on every phase
+    phase1 = next(line for line in text.splitlines() if line.startswith("Vphi1 "))
+    assert phase1.count("{vdd}") == 2 * 3
+    # A of the first OPL gate: 0 while warming up, 1 in mid-precharge, then 0
+    a_opl = next(line for line in text.splitlines() if line.startswith("Va_opl "))
+    assert [word for word in a_opl.split() if word.startswith("{")] == [
+        "{0*vdd}", "{0*vdd}", "{1*vdd}", "{1*vdd}", "{0*vdd})"]
+
+
+@pytest.mark.parametrize("levels, warm, message", [
+    ((), (0,), "measures at least one evaluation"),
+    ((1, 2), (0,), r"input levels \(0, 1, 2\) are not all 0 or 1"),
+    ((1, 0), (-1,), r"input levels \(-1, 1, 0\) are not all 0 or 1"),
+])
+def test_bad_input_levels_fail(levels, warm, message):
+    with pytest.raises(BenchError, match=message):
+        speed.timing("tt", 50, levels, warm)
+
+
+def test_warm_evaluation_is_run_and_not_measured():
+    t = timing(levels=(0, 1, 0), warm=1)
+    # the warm evaluation sags to 0.3 VDD and its gate 3 never falls; neither may count
+    waves = synthetic(t, opl=(40 * PS, 40 * PS, 40 * PS), kit=(30 * PS, 45 * PS, 30 * PS),
+                      sags={(0, 3): (0.3, 300 * PS, 500 * PS), (1, 4): (0.8, 300 * PS, 500 * PS)},
+                      stuck={(0, 2)})
+    (result, *_) = speed.measure(waves, t, VDD)
+    assert [e.level for e in result.evaluations] == [1, 0]
+    assert result.held_min == pytest.approx(0.8)
+    assert [edge.delay for edge in result.edges] == pytest.approx([450 * PS, 300 * PS], abs=1e-3 * PS)
+    with pytest.raises(BenchError, match="inv gate 2 never falls in evaluation 1"):
+        opl(waves, t, 0)
+
+
 def netlist_text(order="A CLK Y VDD VSS"):
     cells = {"ovtri_oplinv_1": order, "ovtri_oplnor3_1": "A B C CLK Y VDD VSS",
              "sg13g2_inv_1": "Y A VDD VSS", "sg13g2_nor3_1": "Y A B C VDD VSS"}
@@ -447,6 +489,19 @@ def test_real_chains_at_the_typical_corner(typical):
             assert evaluation.slides > (speed.GATES - 2) * speed.STEP_PS * PS
 
 
+def test_first_measured_evaluation_is_as_warm_as_a_later_one(tmp_path):
+    # At 40 ps and tt the NOR3 chain's held outputs sag to about 0.71 VDD. Straight after
+    # the operating point the foot node starts near VDD and the first evaluation sagged to
+    # 0.699 VDD against 0.714 in every later one, which the warm evaluation removes.
+    (nor3,) = [chain for chain in speed.CHAINS if chain.name == "nor3"]
+    (result,) = speed.run(TYPICAL, 40, tmp_path / "warm", extracted(), chains=(nor3,), levels=(1, 0, 1))
+    first, _, second = result.evaluations
+    assert (first.level, second.level) == (1, 1)
+    assert first.held_min >= second.held_min - 0.002
+    assert first.held_min == pytest.approx(0.714, abs=0.005)
+    assert first.settled == pytest.approx(second.settled, rel=0.002)
+
+
 def block(text, head):
     start = text.index(head)
     depth = 0
@@ -518,8 +573,9 @@ def simulated_stages_ns(folder, index):
     corner = bench.corner_by_name(TYPICAL)
     waves = speed.Waves.read(folder / "chains" / "waves.txt")
     t = speed.timing(corner.process, speed.STEP_PS)
-    level, half = speed.LEVELS[index], corner.vdd / 2
-    start, stop = t.start(index), t.fall(index)
+    run_index = t.measured[index]
+    level, half = t.levels[run_index], corner.vdd / 2
+    start, stop = t.start(run_index), t.fall(run_index)
     when = waves.crossings("v(a_kit)", half, bool(level), start, stop)[0]
     stages = []
     for gate in range(1, speed.GATES + 1):
