@@ -1,0 +1,3 @@
++ C0 Y VSS 1f
+.subckt leading Y VSS
+.ends leading

@@ -1,0 +1,264 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ovtri import parasitics as par
+from ovtri.parasitics import ParasiticsError
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases"
+GOOD = CASES / "parasitics_good.spice"
+BAD = CASES / "parasitics_bad.spice"
+EXTRACTED = ROOT / "build" / "extracted"
+NOR3 = EXTRACTED / "ovtri_oplnor3_1.spice"
+NGSPICE_S = 60
+
+
+def good(name):
+    return par.read_cell(GOOD, name)
+
+
+# NUMBERS
+
+@pytest.mark.parametrize("text, expected", [
+    ("1f", 1e-15), ("1F", 1e-15),
+    ("2p", 2e-12), ("2P", 2e-12),
+    ("3n", 3e-9), ("3N", 3e-9),
+    ("1.35u", 1.35e-6), ("1.35U", 1.35e-6),
+    ("5m", 5e-3), ("5M", 5e-3),
+    ("6k", 6e3), ("6K", 6e3),
+    ("7meg", 7e6), ("7MEG", 7e6), ("7Meg", 7e6),
+    ("8g", 8e9), ("8G", 8e9),
+    ("9t", 9e12), ("9T", 9e12),
+    ("1.0102e-16", 1.0102e-16), ("1.0102E-16", 1.0102e-16),
+    ("2.5e3p", 2.5e-9), (".5", 0.5), ("7", 7.0), ("-1f", -1e-15),
+])
+def test_number_suffixes(text, expected):
+    assert par.value(text) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "f", "1x", "1.5.2", "1e", "abc", "1 f", "u"])
+def test_unreadable_number_fails(text):
+    with pytest.raises(ValueError, match="cannot read number"):
+        par.value(text)
+
+
+# HAND-WRITTEN NETLISTS
+
+def test_every_suffix_lands_on_its_net():
+    cell = good("units")
+    scales = [1e-15, 1e-12, 1e-9, 1e-6, 1e-3, 1e3, 1e6, 1e9, 1e12]
+    expected = {f"n{2 * i + j + 1}": (i + 1) * scale * par.FF for i, scale in enumerate(scales) for j in (0, 1)}
+    expected["n19"] = expected["n20"] = 1.0102e-16 * par.FF
+    for name, wiring in expected.items():
+        assert cell.nets[name].wiring == pytest.approx(wiring, rel=1e-12), name
+    assert cell.nets["A"].wiring == pytest.approx(sum(expected.values()), rel=1e-12)
+
+
+def test_capacitor_between_two_nets_counts_on_both():
+    cell = good("shared")
+    assert cell.nets["Y"].wiring == pytest.approx(2.5)      # C0 2f to Z, C1 0.5f to VSS
+    assert cell.nets["VSS"].wiring == pytest.approx(0.5)
+
+
+def test_continued_capacitor_and_one_net_capacitor():
+    # Z: C0 2f from Y and C3 1.5f to VDD over three lines; C2 from Z to Z adds nothing
+    cell = good("shared")
+    assert cell.nets["Z"].wiring == pytest.approx(3.5)
+    assert cell.nets["VDD"].wiring == pytest.approx(1.5)
+
+
+def test_port_with_nothing_on_it_has_zeros():
+    cell = good("shared")
+    assert cell.ports == ("Y", "Z", "P", "VDD", "VSS")
+    assert cell.nets["P"] == par.Net("P", 0.0, 0.0, 0.0)
+    assert cell.nets["A"] == par.Net("A", 0.0, 0.0, 0.0)   # gates only
+
+
+def test_diffusion_goes_to_drain_and_source():
+    # X0 is continued over two lines around a comment, X1 has spaced key = value and m=2
+    cell = good("shared")
+    assert cell.nets["Y"].area == pytest.approx(0.2 + 2 * 0.3)
+    assert cell.nets["Y"].perimeter == pytest.approx(1.5 + 2 * 2)
+    assert cell.nets["VSS"].area == pytest.approx(0.1)
+    assert cell.nets["VSS"].perimeter == pytest.approx(1.0)
+    assert cell.nets["VDD"].area == pytest.approx(2 * 0.4)
+    assert cell.nets["VDD"].perimeter == pytest.approx(2 * 3)
+
+
+def test_other_cells_of_the_file_are_left_alone():
+    assert good("other").nets["Y"].wiring == pytest.approx(100)
+    assert "n1" not in good("shared").nets
+
+
+# BROKEN NETLISTS
+
+@pytest.mark.parametrize("case, message", [
+    ("three_fields", r"parasitics_bad.spice:3: capacitor C0 has 3 fields, not 4"),
+    ("five_fields", r"parasitics_bad.spice:6: capacitor C0 has 5 fields, not 4"),
+    ("bad_value", r"parasitics_bad.spice:9: capacitor C0: cannot read number '1.5x'"),
+    ("negative", r"parasitics_bad.spice:12: capacitor C0 has a negative value -1f"),
+    ("no_ad", r"parasitics_bad.spice:15: device X0 has no ad"),
+    ("no_as", r"parasitics_bad.spice:18: device X0 has no as"),
+    ("no_pd", r"parasitics_bad.spice:21: device X0 has no pd"),
+    ("no_ps", r"parasitics_bad.spice:24: device X0 has no ps"),
+    ("bad_ad", r"parasitics_bad.spice:27: device X0 ad: cannot read number '0.1q'"),
+    ("bad_ps", r"parasitics_bad.spice:30: device X0 ps: cannot read number 'u'"),
+    ("unknown_model", r"parasitics_bad.spice:33: device X0 has unknown model sg13_lv_nmosx"),
+    ("three_terminals", r"parasitics_bad.spice:36: cannot read device X0"),
+    ("resistor", r"parasitics_bad.spice:39: cannot read line 'R0 Y VSS 10' in resistor"),
+    ("twice", r"parasitics_bad.spice:44: twice is defined twice \(first at line 41\)"),
+    ("no_ends", r"parasitics_bad.spice:47: .subckt no_ends has no .ends"),
+    ("absent", r"parasitics_bad.spice: no .subckt absent"),
+])
+def test_broken_netlist_fails(case, message):
+    with pytest.raises(ParasiticsError, match=message):
+        par.read_cell(BAD, case)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ParasiticsError, match=r"nothing.spice: no such netlist"):
+        par.read_cell(tmp_path / "nothing.spice", "ovtri_oplinv_1")
+
+
+def test_empty_netlist_fails():
+    with pytest.raises(ParasiticsError, match=r"parasitics_empty.spice: the file is empty"):
+        par.read_cell(CASES / "parasitics_empty.spice", "ovtri_oplinv_1")
+
+
+def test_leading_continuation_fails():
+    with pytest.raises(ParasiticsError, match=r"parasitics_leading_continuation.spice:1: continuation"):
+        par.read_cell(CASES / "parasitics_leading_continuation.spice", "leading")
+
+
+def test_missing_net_fails():
+    with pytest.raises(ParasiticsError, match="sg13g2_inv_1 has no net CLK"):
+        par.read_cell(EXTRACTED / "sg13g2_inv_1.spice", "sg13g2_inv_1").net("CLK")
+
+
+# EXTRACTED CELLS (build/extracted, written by `make extract` before pytest)
+
+def test_oplnor3_wiring_by_hand():
+    # Y, summed by hand over Cw3 Cw8 Cw13 Cw17 Cw20 Cw24 Cw26 Cw27 Cw28 of the file:
+    # 309.19 + 54.71 + 53.16 + 6.76 + 303.5 + 403.53 + 256.74 + 30.3 + 20.99 aF = 1.43888 fF
+    cell = par.read_cell(NOR3, "ovtri_oplnor3_1")
+    assert cell.net("Y").wiring == pytest.approx(1.44, abs=0.005)
+    assert cell.net("Y").wiring == pytest.approx(1.43888, abs=1e-6)
+
+    # n1 over Cw4 Cw9 Cw14 Cw18 Cw21 Cw25 Cw26:
+    # 1.57 + 43.26 + 47.65 + 64.13 + 23.98 + 250.76 + 256.74 aF = 0.68809 fF
+    assert cell.net("n1").wiring == pytest.approx(0.68809, abs=1e-6)
+
+    # A over Cw0 to Cw4: 101.02 + 117.39 + 129.06 + 309.19 + 1.57 aF = 0.65823 fF
+    assert cell.net("A").wiring == pytest.approx(0.65823, abs=1e-6)
+
+
+def test_oplnor3_diffusion_by_hand():
+    cell = par.read_cell(NOR3, "ovtri_oplnor3_1")
+
+    # n1 is the drain of X0 X1 X3 and the source of X6 X8
+    assert cell.net("n1").area == pytest.approx(0.2257 + 0.2516 + 0.1406 + 0.1406 + 0.2257)    # 0.9842
+    assert cell.net("n1").perimeter == pytest.approx(1.35 + 2.16 + 1.12 + 1.12 + 1.35)         # 7.10
+
+    # Y is the drain of X5 X8 and the source of X0 X3 X7
+    assert cell.net("Y").area == pytest.approx(0.2128 + 0.1406 + 0.2516 + 0.1406 + 0.2128)     # 0.9584
+    assert cell.net("Y").perimeter == pytest.approx(1.5 + 1.12 + 2.16 + 1.12 + 1.5)            # 7.40
+
+    for gate in ("A", "B", "C", "CLK"):
+        assert (cell.net(gate).area, cell.net(gate).perimeter) == (0, 0)
+
+
+def test_every_extracted_cell_reads():
+    netlists = sorted(EXTRACTED.glob("*.spice"))
+    assert len(netlists) >= 4
+    for netlist in netlists:
+        cell = par.read_cell(netlist, netlist.stem)
+        assert set(cell.ports) <= set(cell.nets)
+
+
+# SIMULATED CHARGE
+
+def charge_deck(netlist, net):
+    """Capacitors of the netlist only, net ramped from 0 to 1 V, every other net at 0 V."""
+    capacitors = [line for line in netlist.read_text().splitlines() if line[:1] in "cC"]
+    nets = {word for line in capacitors for word in line.split()[1:3]}
+    assert net in nets
+    lines = [f"charge on {net} of {netlist.stem}"] + capacitors
+    for other in sorted(nets - {net}):
+        lines.append(f"Vhold_{other} {other} 0 0")
+    lines += [f"Vstep {net} 0 PWL(0 0 1n 0 2n 1)",
+              ".tran 10p 3n",
+              ".meas tran charge INTEG i(Vstep) from=0 to=3n",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_simulated_charge_matches_the_wiring(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "charge.sp").write_text(charge_deck(NOR3, "Y"))
+    result = subprocess.run(["ngspice", "-b", "charge.sp"], cwd=tmp_path, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=NGSPICE_S)
+    log = result.stdout + result.stderr
+    (tmp_path / "charge.log").write_text(log)
+    assert result.returncode == 0, log
+    assert "error" not in log.lower(), log
+    measured = re.findall(r"^charge\s*=\s*(\S+)", log, re.MULTILINE)
+    assert len(measured) == 1, log
+
+    # the source's current is positive into its + node, so charging Y draws a negative one
+    charge_fc = -float(measured[0]) * 1e15
+    wiring = par.read_cell(NOR3, "ovtri_oplnor3_1").net("Y").wiring
+    assert charge_fc == pytest.approx(wiring, rel=0.01)
+
+
+# TABLES AND COMMAND LINE
+
+def test_comparison_rows():
+    rows = par.comparison(EXTRACTED)
+    assert [(row.opl, row.kit, row.net) for row in rows] == [
+        ("ovtri_oplinv_1", "sg13g2_inv_1", net) for net in ("Y", "n1", "A", "CLK")
+    ] + [("ovtri_oplnor3_1", "sg13g2_nor3_1", net) for net in ("Y", "n1", "A", "B", "C", "CLK")]
+    kit_missing = {(row.kit, row.net) for row in rows if row.kit_net is None}
+    assert kit_missing == {(kit, net) for kit in ("sg13g2_inv_1", "sg13g2_nor3_1") for net in ("n1", "CLK")}
+    assert all(row.opl_net is not None for row in rows)
+
+
+def test_comparison_table(capsys):
+    assert par.main(["compare", "--extracted", str(EXTRACTED)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2 + 10
+    assert "| ovtri_oplnor3_1 | sg13g2_nor3_1 | Y | 1.439 |" in lines[6]
+    assert lines[7] == "| ovtri_oplnor3_1 | sg13g2_nor3_1 | n1 | 0.688 | - | 0.9842 | - | 7.10 | - |"
+
+
+def test_cell_table(capsys):
+    argument = f"{NOR3}:ovtri_oplnor3_1"
+    assert par.main(["table", argument, "--nets", "Y,n1"]) == 0
+    assert capsys.readouterr().out.splitlines()[2:] == [
+        "| ovtri_oplnor3_1 | Y | 1.439 | 0.9584 | 7.40 |",
+        "| ovtri_oplnor3_1 | n1 | 0.688 | 0.9842 | 7.10 |",
+    ]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["table", "nothing.spice:cell"], "nothing.spice: no such netlist"),
+    (["table", "no-cell-named"], "'no-cell-named' is not NETLIST:CELL"),
+    (["table", f"{EXTRACTED / 'sg13g2_inv_1.spice'}:sg13g2_inv_1", "--nets", "Y,CLK"], "has no net CLK"),
+    (["table", f"{BAD}:negative"], "parasitics_bad.spice:12: capacitor C0 has a negative value"),
+])
+def test_command_fails_loudly(arguments, message, capsys):
+    assert par.main(arguments) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("ovtri.parasitics: ") and message in error
+
+
+def test_module_runs_as_a_command(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    command = [sys.executable, "-m", "ovtri.parasitics", "compare", "--extracted", str(tmp_path)]
+    result = subprocess.run(command, capture_output=True, text=True, env=environment)
+    assert result.returncode == 2
+    assert result.stderr.startswith("ovtri.parasitics: ") and "no such netlist" in result.stderr
