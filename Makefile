@@ -6,7 +6,7 @@ CONFIG := signoff/ovtri.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_nor3_1
 SPEED_JOBS ?= 2
 
-.PHONY: library cells verilog extract views test rules pytest foot signoff pending speed-sweep clean
+.PHONY: library cells verilog extract views test rules pytest foot signoff pending speed-sweep order-study clean
 
 # the Python packages are installed by .ci/run or by the user, never here
 library: cells verilog extract
@@ -48,6 +48,10 @@ signoff:
 # the phase step sweep stays out of CI; its tables go into doc/speed.md
 speed-sweep: extract
 	@$(TIMED) speed-sweep $(PYTHON) -m ovtri.speed sweep --jobs $(SPEED_JOBS) --out build/speed
+
+# every diffusion order of the OPL cells, drawn, extracted and timed at typ_1p20V_25C; its tables go into doc/speed.md
+order-study: extract
+	@$(TIMED) order-study $(PYTHON) -m ovtri.orders --jobs $(SPEED_JOBS) --out build/orders
 
 pending:
 	@echo "signoff/pending ($$(grep -c '^[^#[:space:]]' signoff/pending) rows):"

@@ -1,6 +1,7 @@
 """Check the guard rules (OVT) over the GDS that Magic writes, for every cell alone and every abutted pair."""
 import argparse
 import itertools
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -85,6 +86,15 @@ def read_gds(path, cell_name=None):
         if cell is None:
             raise RulesError(f"{path}: no cell named {cell_name}")
     return geometry(layout, cell, str(path))
+
+
+def one_unit(geometries, paths):
+    """Pairs are combined in database units, so every file must be written in the same unit."""
+    first, source = geometries[0], paths[0]
+    for g, path in zip(geometries[1:], paths[1:]):
+        if not math.isclose(g.dbu, first.dbu, rel_tol=1e-9):
+            raise RulesError(f"{path} has a database unit of {g.dbu:g} um and {source} one of {first.dbu:g} um; "
+                             "write every GDS in one unit")
 
 
 def region(layout, cell, name):
@@ -407,6 +417,12 @@ def check_np(g):
         d, c = min(inside, key=lambda item: (item[0], item[1].x, item[1].y))
         violations.append(Violation("OVT.np", g.name, g.um(c.x), g.um(c.y), fmt(g, d),
                                     f">= {t.OVT_NP_SPACE:.3f} um"))
+
+    # a butted junction gives no pair to the separation check, only a shared edge
+    for joint in (sd["n"].sized(1) & sd["p"]).merged().each():
+        c = joint.bbox().center()
+        violations.append(Violation("OVT.np", g.name, g.um(c.x), g.um(c.y), fmt(g, 0),
+                                    f">= {t.OVT_NP_SPACE:.3f} um"))
     least, _ = least_distance(sd["n"], sd["p"], g.to_dbu(REACH))
     return violations, least
 
@@ -448,7 +464,7 @@ def check_gate(g):
     GATE_EXTENSION past the Activ on both ends."""
     poly = g.layers["GatPoly"]
     limit = g.to_dbu(t.GATE_EXTENSION)
-    side = g.to_dbu(t.GATE_SPACE) - 1
+    side = g.to_dbu(t.GATE_SPACE)   # poly exactly GATE_SPACE away only touches the strip
     window = g.to_dbu(1.0)
     violations, least = [], None
     for kind, chans in channels(g.layers).items():
@@ -596,6 +612,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         geometries = [read_gds(path, args.cell) for path in args.gds]
+        one_unit(geometries, args.gds)
     except RulesError as error:
         print(f"ovtri.rules: error: {error}", file=sys.stderr)
         return 2

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from ovtri import parasitics as par
+from ovtri import rules
 from ovtri.parasitics import ParasiticsError
 
 ROOT = Path(__file__).parents[1]
@@ -142,34 +143,13 @@ def test_missing_net_fails():
 
 # EXTRACTED CELLS (build/extracted, written by `make extract` before pytest)
 
-def test_oplnor3_wiring_by_hand():
-    # Y, summed by hand over Cw3 Cw8 Cw13 Cw17 Cw20 Cw24 Cw26 Cw27 Cw28 of the file:
-    # 309.19 + 54.71 + 53.16 + 6.76 + 303.5 + 403.53 + 256.74 + 30.3 + 20.99 aF = 1.43888 fF
-    cell = par.read_cell(NOR3, "ovtri_oplnor3_1")
-    assert cell.net("Y").wiring == pytest.approx(1.44, abs=0.005)
-    assert cell.net("Y").wiring == pytest.approx(1.43888, abs=1e-6)
-
-    # n1 over Cw4 Cw9 Cw14 Cw18 Cw21 Cw25 Cw26:
-    # 1.57 + 43.26 + 47.65 + 64.13 + 23.98 + 250.76 + 256.74 aF = 0.68809 fF
-    assert cell.net("n1").wiring == pytest.approx(0.68809, abs=1e-6)
-
-    # A over Cw0 to Cw4: 101.02 + 117.39 + 129.06 + 309.19 + 1.57 aF = 0.65823 fF
-    assert cell.net("A").wiring == pytest.approx(0.65823, abs=1e-6)
+OPL = ("ovtri_oplinv_1", "ovtri_oplnor3_1")
 
 
-def test_oplnor3_diffusion_by_hand():
-    cell = par.read_cell(NOR3, "ovtri_oplnor3_1")
-
-    # n1 is the drain of X0 X1 X3 and the source of X6 X8
-    assert cell.net("n1").area == pytest.approx(0.2257 + 0.2516 + 0.1406 + 0.1406 + 0.2257)    # 0.9842
-    assert cell.net("n1").perimeter == pytest.approx(1.35 + 2.16 + 1.12 + 1.12 + 1.35)         # 7.10
-
-    # Y is the drain of X5 X8 and the source of X0 X3 X7
-    assert cell.net("Y").area == pytest.approx(0.2128 + 0.1406 + 0.2516 + 0.1406 + 0.2128)     # 0.9584
-    assert cell.net("Y").perimeter == pytest.approx(1.5 + 1.12 + 2.16 + 1.12 + 1.5)            # 7.40
-
-    for gate in ("A", "B", "C", "CLK"):
-        assert (cell.net(gate).area, cell.net(gate).perimeter) == (0, 0)
+def extracted(name):
+    path = EXTRACTED / f"{name}.spice"
+    assert path.is_file(), f"{path} is missing: the Makefile extracts it before pytest"
+    return par.read_cell(path, name)
 
 
 def test_every_extracted_cell_reads():
@@ -178,6 +158,32 @@ def test_every_extracted_cell_reads():
     for netlist in netlists:
         cell = par.read_cell(netlist, netlist.stem)
         assert set(cell.ports) <= set(cell.nets)
+
+
+def drawn_diffusion(name):
+    """Source/drain Activ of each net in the GDS, as the guard-rule check finds it: net to (um2, um)."""
+    g = rules.read_gds(ROOT / "build" / "gds" / f"{name}.gds")
+    found = {}
+    for piece in g.pieces:
+        area, perimeter = found.get(piece.net, (0.0, 0.0))
+        found[piece.net] = (area + piece.polygon.area() * g.dbu ** 2, perimeter + piece.polygon.perimeter() * g.dbu)
+    return found
+
+
+@pytest.mark.parametrize("name", OPL)
+def test_diffusion_equals_the_drawn_source_drain_activ(name):
+    # Magic's ad, as, pd and ps against the Activ less GatPoly of the GDS. The GDS labels pins
+    # and rails only, so unlabelled nets are compared as a set of figures.
+    cell = extracted(name)
+    netlist = {net: (n.area, n.perimeter) for net, n in cell.nets.items() if n.area}
+    drawn = drawn_diffusion(name)
+    for net in ("Y", "VDD", "VSS"):
+        assert netlist[net] == pytest.approx(drawn[net], abs=1e-4)
+    inside = sorted(value for net, value in netlist.items() if net not in cell.ports)
+    unlabelled = sorted(value for net, value in drawn.items() if net.startswith("internal"))
+    assert len(inside) == len(unlabelled) >= 1
+    for a, b in zip(inside, unlabelled):
+        assert a == pytest.approx(b, abs=1e-4)
 
 
 # SIMULATED CHARGE
@@ -197,22 +203,29 @@ def charge_deck(netlist, net):
     return "\n".join(lines) + "\n"
 
 
-def test_simulated_charge_matches_the_wiring(tmp_path):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "charge.sp").write_text(charge_deck(NOR3, "Y"))
-    result = subprocess.run(["ngspice", "-b", "charge.sp"], cwd=tmp_path, stdin=subprocess.DEVNULL,
+def simulated_charge_fc(folder, netlist, net):
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "charge.sp").write_text(charge_deck(netlist, net))
+    result = subprocess.run(["ngspice", "-b", "charge.sp"], cwd=folder, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True, timeout=NGSPICE_S)
     log = result.stdout + result.stderr
-    (tmp_path / "charge.log").write_text(log)
+    (folder / "charge.log").write_text(log)
     assert result.returncode == 0, log
     assert "error" not in log.lower(), log
     measured = re.findall(r"^charge\s*=\s*(\S+)", log, re.MULTILINE)
     assert len(measured) == 1, log
+    # the source's current is positive into its + node, so charging the net draws a negative one
+    return -float(measured[0]) * 1e15
 
-    # the source's current is positive into its + node, so charging Y draws a negative one
-    charge_fc = -float(measured[0]) * 1e15
-    wiring = par.read_cell(NOR3, "ovtri_oplnor3_1").net("Y").wiring
-    assert charge_fc == pytest.approx(wiring, rel=0.01)
+
+@pytest.mark.parametrize("name, net", [("ovtri_oplnor3_1", "Y"), ("ovtri_oplnor3_1", "n1"),
+                                       ("ovtri_oplinv_1", "Y"), ("ovtri_oplinv_1", "A")])
+def test_simulated_charge_matches_the_wiring(tmp_path, name, net):
+    charge = simulated_charge_fc(tmp_path / "run", EXTRACTED / f"{name}.spice", net)
+    wiring = extracted(name).net(net).wiring
+    assert wiring > 0.1
+    assert charge == pytest.approx(wiring, rel=0.01)
 
 
 # TABLES AND COMMAND LINE
@@ -231,16 +244,28 @@ def test_comparison_table(capsys):
     assert par.main(["compare", "--extracted", str(EXTRACTED)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 2 + 10
-    assert "| ovtri_oplnor3_1 | sg13g2_nor3_1 | Y | 1.439 |" in lines[6]
-    assert lines[7] == "| ovtri_oplnor3_1 | sg13g2_nor3_1 | n1 | 0.688 | - | 0.9842 | - | 7.10 | - |"
+    y, foot = extracted("ovtri_oplnor3_1").net("Y"), extracted("ovtri_oplnor3_1").net("n1")
+    kit_y = extracted("sg13g2_nor3_1").net("Y")
+    assert lines[6] == (f"| ovtri_oplnor3_1 | sg13g2_nor3_1 | Y | {y.wiring:.3f} | {kit_y.wiring:.3f} | "
+                        f"{y.area:.4f} | {kit_y.area:.4f} | {y.perimeter:.2f} | {kit_y.perimeter:.2f} |")
+    assert lines[7] == (f"| ovtri_oplnor3_1 | sg13g2_nor3_1 | n1 | {foot.wiring:.3f} | - | {foot.area:.4f} | - | "
+                        f"{foot.perimeter:.2f} | - |")
+
+
+def test_comparison_table_of_hand_written_cells():
+    rows = [par.Row("shared", "other", "Y", good("shared").net("Y"), good("other").net("Y")),
+            par.Row("shared", "other", "Z", good("shared").net("Z"), None)]
+    assert par.comparison_table(rows).splitlines()[2:] == [
+        "| shared | other | Y | 2.500 | 100.000 | 0.8000 | 0.0000 | 5.50 | 0.00 |",
+        "| shared | other | Z | 3.500 | - | 0.0000 | - | 0.00 | - |",
+    ]
 
 
 def test_cell_table(capsys):
-    argument = f"{NOR3}:ovtri_oplnor3_1"
-    assert par.main(["table", argument, "--nets", "Y,n1"]) == 0
+    assert par.main(["table", f"{GOOD}:shared", "--nets", "Y,Z"]) == 0
     assert capsys.readouterr().out.splitlines()[2:] == [
-        "| ovtri_oplnor3_1 | Y | 1.439 | 0.9584 | 7.40 |",
-        "| ovtri_oplnor3_1 | n1 | 0.688 | 0.9842 | 7.10 |",
+        "| shared | Y | 2.500 | 0.8000 | 5.50 |",
+        "| shared | Z | 3.500 | 0.0000 | 0.00 |",
     ]
 
 

@@ -75,6 +75,15 @@ def test_report_lists_every_drain_with_its_nearest_other_net(tmp_path):
     assert y_pmos[0][4] == pytest.approx(t.PMOS_ACTIV_Y[0] - t.NMOS_ACTIV_Y[1])
 
 
+def test_drain_report_numbers_the_unlabelled_nets():
+    rows = rules.drains(rules.read_gds(built("ovtri_oplnor3_1")))
+    # unlabelled nets in the order their first source/drain piece is met, NMOS before PMOS
+    assert [(net, kind, other) for net, kind, _, _, _, other in rows] == [
+        ("Y", "n", "internal1"), ("internal1", "n", "Y"), ("Y", "n", "internal1"), ("internal1", "n", "Y"),
+        ("internal1", "n", "Y"), ("internal2", "p", "internal3"), ("internal3", "p", "internal2"),
+        ("Y", "p", "internal3")]
+
+
 # MEASURED AGAINST THE TEMPLATE ARITHMETIC
 
 def test_measured_values_equal_the_template_arithmetic():
@@ -92,6 +101,53 @@ def test_pair_drain_spacing_is_twice_the_edge_clearance():
     g = rules.read_gds(built("ovtri_oplinv_1"))
     m = rules.check(pair(g, g, "FN", "N")).measured
     assert m["OVT.dd"] == pytest.approx(2 * t.SD_EDGE_CLEARANCE) == pytest.approx(t.OVT_DD_SPACE)
+
+
+# PAIR PLACEMENT
+
+def merged_boundary(g):
+    return list(g.layers["prBoundary.boundary"].each())
+
+
+@pytest.mark.parametrize("left_flip, right_flip", [("N", "FN"), ("FN", "N"), ("N", "N"), ("FN", "FN")])
+def test_side_by_side_pair_abuts_without_gap_or_overlap(left_flip, right_flip):
+    left, right = rules.read_gds(built("ovtri_inv_1")), rules.read_gds(built("ovtri_oplinv_1"))
+    g = pair(left, right, left_flip, right_flip)
+    width = left.width + right.width
+    boundary = merged_boundary(g)
+    assert len(boundary) == 1 and boundary[0].is_box()
+    assert boundary[0].bbox() == db.Box(0, 0, width, copies.um(t.ROW_HEIGHT))
+    nwell = list(g.layers["NWell"].each())
+    overhang = copies.um(t.NWELL_OVERHANG)
+    assert len(nwell) == 1 and nwell[0].is_box()
+    assert nwell[0].bbox() == db.Box(-overhang, copies.um(t.NWELL_Y[0]), width + overhang, copies.um(t.NWELL_Y[1]))
+
+
+@pytest.mark.parametrize("row", [1, -1])
+@pytest.mark.parametrize("flip", ["FS", "S"])
+def test_flipped_row_pair_shares_the_rail_without_gap_or_overlap(row, flip):
+    lower, upper = rules.read_gds(built("ovtri_inv_1")), rules.read_gds(built("ovtri_oplinv_1"))
+    g = rules.combine("rows", [(lower, rules.shift(0, 0), "A"),
+                               (upper, rules.orientations(upper, 0, row)[flip], "B")])
+    h = copies.um(t.ROW_HEIGHT)
+    boundary = merged_boundary(g)
+    assert len(boundary) == 1 and boundary[0].area() == (lower.width + upper.width) * h
+    assert boundary[0].bbox() == db.Box(0, min(0, row * h), upper.width, h + max(0, row * h))
+
+
+def test_every_pair_places_its_second_cell_against_the_first():
+    inv, oplinv = rules.read_gds(built("ovtri_inv_1")), rules.read_gds(built("ovtri_oplinv_1"))
+    h, site = copies.um(t.ROW_HEIGHT), copies.um(t.SITE_WIDTH)
+    for name, ((a, ta, _), (b, tb, _)) in rules.pairs([inv, oplinv], offsets=True):
+        first = a.layers["prBoundary.boundary"].transformed(ta).bbox()
+        second = b.layers["prBoundary.boundary"].transformed(tb).bbox()
+        assert first == db.Box(0, 0, a.width, h), name
+        assert (second.width(), second.height()) == (b.width, h), name
+        if " | " in name:
+            assert (second.left, second.bottom) == (a.width, 0), name
+        else:
+            assert second.bottom == (h if "shared VDD" in name else -h), name
+            assert second.left % site == 0 and second.left < a.width and second.right > 0, name
 
 
 # RINGS
@@ -130,9 +186,23 @@ def test_ring_just_under_its_width_fails(tmp_path):
     assert narrow and narrow[0].measured == "0.295 um"
 
 
-def test_ring_without_contacts_is_not_tied(tmp_path):
-    untied = [v for v in found(copy_of(tmp_path, "ring_untied", "ovtri_inv_1")) if v.rule == "OVT.ring.w"]
-    assert [v.limit for v in untied] == ["tied to VSS through Cont and Metal1"]
+@pytest.mark.parametrize("case, ring, rail, outer", [("ring_untied", "ptap1", "VSS", t.PTAP_OUTER),
+                                                     ("ntap_untied", "ntap1", "VDD", t.NTAP_OUTER)])
+def test_ring_without_contacts_is_not_tied_and_names_its_net(tmp_path, case, ring, rail, outer):
+    g = copy_of(tmp_path, case, "ovtri_inv_1")
+    untied = [v for v in found(g) if v.rule == "OVT.ring.w"]
+    assert [(v.measured, v.limit) for v in untied] == [(f"{ring} ring on net internal1",
+                                                        f"tied to {rail} through Cont and Metal1")]
+    assert (untied[0].x, untied[0].y) == (pytest.approx(g.um(g.width) / 2), pytest.approx(sum(outer) / 2))
+
+
+def test_ring_piece_without_contact_is_untied_beside_a_tied_piece(tmp_path):
+    untied = [v for v in found(copy_of(tmp_path, "ptap_split", "ovtri_oplinv_1")) if v.rule == "OVT.ring.w"]
+    # the oplinv's own unlabelled net is internal1
+    assert [(v.measured, v.limit) for v in untied] == [("ptap1 ring on net internal2",
+                                                        "tied to VSS through Cont and Metal1")]
+    cut_top = (t.PTAP_HOLE[0] + t.PTAP_HOLE[1]) / 2 + 0.1
+    assert untied[0].y == pytest.approx((cut_top + t.PTAP_OUTER[1]) / 2)
 
 
 def test_ring_holding_the_other_type_fails():
@@ -176,6 +246,23 @@ def test_np_reports_the_least_of_two_unequal_spacings_in_both_orders(tmp_path, n
     short = [v for v in result.violations if v.rule == "OVT.np"]
     assert [v.measured for v in short] == ["1.790 um"]
     assert abs(short[0].x - (near + 0.05)) < 0.2
+
+
+@pytest.mark.parametrize("case", ["np_step_deeper_left", "np_step_deeper_right"])
+def test_np_cluster_of_a_stepped_tab_reports_its_least_spacing_in_both_orders(tmp_path, case):
+    short = [v for v in found(copy_of(tmp_path, case, "ovtri_oplinv_1")) if v.rule == "OVT.np"]
+    assert [v.measured for v in short] == ["1.750 um"]
+    # halfway between the NMOS Activ and the deeper column
+    assert short[0].y == pytest.approx(t.NMOS_ACTIV_Y[1] + 1.75 / 2)
+
+
+def test_np_butted_source_drain_fails():
+    activ = (0.6, t.NMOS_ACTIV_Y[0], 1.2, t.PMOS_ACTIV_Y[1])
+    well = (-t.NWELL_OVERHANG, t.NWELL_Y[0], 4.8 + t.NWELL_OVERHANG, t.NWELL_Y[1])
+    g = synthetic({"Activ": [activ], "pSD": [(0.4, t.NWELL_Y[0], 1.4, 4.8)], "NWell": [well]})
+    violations, least = rules.check_np(g)
+    assert least == 0
+    assert [(v.measured, v.x, v.y) for v in violations] == [("0.000 um", 0.9, t.NWELL_Y[0])]
 
 
 @pytest.mark.parametrize("case, kind", [("dd_n_short", "n"), ("dd_p_short", "p")])
@@ -241,6 +328,48 @@ def test_bent_channel_fails():
     assert "channel is not a rectangle" in [v.measured for v in violations]
 
 
+def two_gates(space):
+    low, high = t.NMOS_ACTIV_Y
+    e = t.GATE_EXTENSION
+    gates = [(x, low - e, x + t.GATE_LENGTH, high + e) for x in (1.0, 1.0 + t.GATE_LENGTH + space)]
+    return synthetic({"Activ": [(0.5, low, 2.5, high)], "GatPoly": gates})
+
+
+def test_gates_at_the_gate_space_are_straight_for_their_extension():
+    g = two_gates(t.GATE_SPACE)
+    violations, least = rules.check_gate(g)
+    assert violations == []
+    assert rules.fmt(g, least) == "0.180 um"
+
+
+def test_gates_just_inside_the_gate_space_fail():
+    g = two_gates(t.GATE_SPACE - 0.005)
+    violations, least = rules.check_gate(g)
+    assert least == 0
+    # both gates, above and below the Activ
+    assert [v.measured for v in violations] == ["straight for 0.000 um past the Activ"] * 4
+
+
+def test_gate_one_unit_inside_the_gate_space_fails():
+    violations, _ = rules.check_gate(two_gates(t.GATE_SPACE - 0.001))
+    assert len(violations) == 4
+
+
+@pytest.mark.parametrize("gap, count", [(0.30, 1), (t.PSD_CLOSE, 1), (t.PSD_CLOSE + 0.001, 2)])
+def test_expected_psd_closes_gaps_between_pmos_islands(gap, count):
+    e = t.PSD_ACTIV_ENCLOSURE
+    low, high = t.PMOS_ACTIV_Y
+    x = 1.2 + 2 * e + gap
+    islands = [(0.6, low, 1.2, high), (x, low, x + 0.6, high)]
+    well = (-t.NWELL_OVERHANG, t.NWELL_Y[0], 4.8 + t.NWELL_OVERHANG, t.NWELL_Y[1])
+    g = synthetic({"Activ": islands, "pSD": islands, "NWell": [well]})
+    psd = rules.template_regions(g)["pSD"] & db.Region(copies.box(*well))
+    merged = [copies.box(0.6 - e, low - e, x + 0.6 + e, high + e)]
+    apart = [copies.box(0.6 - e, low - e, 1.2 + e, high + e), copies.box(x - e, low - e, x + 0.6 + e, high + e)]
+    assert sorted(p.bbox() for p in psd.each()) == (merged if count == 1 else apart)
+    assert all(p.is_box() for p in psd.each())
+
+
 @pytest.mark.parametrize("name", ["ovtri_inv_1", "ovtri_tap_1"])
 @pytest.mark.parametrize("case, layer", [("nwell_moved", "NWell"), ("psd_moved", "pSD")])
 def test_well_or_implant_edge_moved_by_one_grid_step_fails(tmp_path, name, case, layer):
@@ -299,6 +428,20 @@ def test_cell_given_twice_fails(tmp_path, capsys):
     path = str(built("ovtri_inv_1"))
     assert rules.main(["--out", str(tmp_path), path, path]) == 2
     assert "given twice" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("half_first", [True, False])
+def test_files_in_different_database_units_are_refused(tmp_path, capsys, half_first):
+    half = copies.rescaled(built("ovtri_inv_1"), tmp_path / "ovtri_inv_1.gds", 0.0005)
+    normal = built("ovtri_oplinv_1")
+    (first, first_unit), (second, second_unit) = two(((half, "0.0005"), (normal, "0.001")), not half_first)
+    assert rules.main(["--out", str(tmp_path / "report"), str(first), str(second)]) == 2
+    captured = capsys.readouterr()
+    assert captured.err == (f"ovtri.rules: error: {second} has a database unit of {second_unit} um and {first} "
+                            f"one of {first_unit} um; write every GDS in one unit\n")
+    assert captured.out == "" and not (tmp_path / "report").exists()
+    # alone, the copy in half units checks clean
+    assert rules.main(["--out", str(tmp_path / "alone"), str(half)]) == 0
 
 
 def test_violation_makes_the_command_fail(tmp_path, capsys):

@@ -71,10 +71,20 @@ def ring_narrow(copy, width):
     copy.cut("Activ", box(1.0, t.PTAP_HOLE[1], 1.5, top - width))
 
 
-def ring_untied(copy):
-    """Every ptap1 ring contact removed."""
-    contacts = copy.region("Cont") & db.Region(box(-1, t.PTAP_OUTER[0], copy.width + 1, t.PTAP_HOLE[0]))
+def ring_untied(copy, kind="n"):
+    """Every ring contact of the ptap1 ring (kind n) or of the ntap1 ring (kind p) removed."""
+    low, high = (t.PTAP_OUTER[0], t.PTAP_HOLE[0]) if kind == "n" else (t.NTAP_HOLE[1], t.NTAP_OUTER[1])
+    contacts = copy.region("Cont") & db.Region(box(-1, low, copy.width + 1, high))
     copy.cut("Cont", contacts)
+
+
+def ring_split(copy):
+    """Both side bars of the ptap1 ring cut through, so the channel-side bar is a piece of its own with no
+    contact while the rail-side piece keeps the ring contacts."""
+    o, w = t.RING_OVERHANG, t.RING_WIDTH
+    middle = (t.PTAP_HOLE[0] + t.PTAP_HOLE[1]) / 2
+    for left in (-o, copy.width + o - w):
+        copy.cut("Activ", box(left, middle - 0.1, left + w, middle + 0.1))
 
 
 # SPACINGS
@@ -112,6 +122,13 @@ def pmos_tab(copy, spacing, x=None):
     return x
 
 
+def stepped_tab(copy, left, right):
+    """Two PMOS tabs on adjacent 0.1 um columns, reaching down to left and right above the NMOS Activ."""
+    x = free_x(copy, 0.2)
+    pmos_tab(copy, left, x)
+    pmos_tab(copy, right, round(x + 0.1, 3))
+
+
 def edge_sd(copy, kind, clearance, side="left"):
     """The island's end Activ moved out to clearance from a side edge."""
     island = copy.islands(kind)[0]
@@ -142,6 +159,18 @@ def psd_moved(copy, shift):
     copy.add("pSD", box(-grow, bottom - shift, copy.width + grow, bottom))
 
 
+# DATABASE UNIT
+
+def rescaled(source, destination, dbu):
+    """The source GDS written again in another database unit, every shape scaled to keep its size."""
+    layout = db.Layout()
+    layout.read(str(source))
+    options = db.SaveLayoutOptions()
+    options.dbu = dbu
+    layout.write(str(destination), options)
+    return destination
+
+
 CASES = {
     "ptap_gap_edge": lambda c: ring_gap(c, "n", "edge"),
     "ptap_notch_edge": lambda c: ring_gap(c, "n", "edge", keep=0.005),
@@ -151,8 +180,12 @@ CASES = {
     "ntap_gap_rail": lambda c: ring_gap(c, "p", "rail"),
     "ring_narrow": lambda c: ring_narrow(c, t.OVT_RING_WIDTH - 0.005),
     "ring_untied": ring_untied,
+    "ntap_untied": lambda c: ring_untied(c, "p"),
+    "ptap_split": ring_split,
     "np_short": lambda c: pmos_tab(c, t.OVT_NP_SPACE - 0.01),
     "np_at_limit": lambda c: pmos_tab(c, t.OVT_NP_SPACE),
+    "np_step_deeper_left": lambda c: stepped_tab(c, t.OVT_NP_SPACE - 0.05, t.OVT_NP_SPACE - 0.01),
+    "np_step_deeper_right": lambda c: stepped_tab(c, t.OVT_NP_SPACE - 0.01, t.OVT_NP_SPACE - 0.05),
     "dd_n_short": lambda c: edge_sd(c, "n", t.SD_EDGE_CLEARANCE - 0.005),
     "dd_p_short": lambda c: edge_sd(c, "p", t.SD_EDGE_CLEARANCE - 0.005),
     "gate_jog": lambda c: gate_jog(c, t.GATE_EXTENSION - 0.01),
