@@ -287,13 +287,19 @@ def test_drawn_cell_keeps_the_rules(cell):
 
 def test_gate_moved_by_50_nm_breaks_a_rule():
     drawn = g.draw(c.oplinv_1())
+    (gate,) = [shape for kind, shape, net in drawn.shapes if kind == "nmos" and net == "A"]
+    nearest = min((shape for _, shape in rects(drawn, "ndc")), key=lambda shape: gap(gate, shape))
+    # toward the nearest contact, which sits at Cnt.f exactly
+    assert gap(gate, nearest) == pytest.approx(t.CONT_GATE_SPACE)
+    step = 0.05 if nearest[0] > gate[0] else -0.05
     moved = []
     for kind, shape, net in drawn.shapes:
         if kind == "nmos" and net == "A":
-            shape = (shape[0] - 0.05, shape[1], shape[2] - 0.05, shape[3])
+            shape = (shape[0] + step, shape[1], shape[2] + step, shape[3])
         moved.append((kind, shape, net))
     problems = rule_problems(dataclasses.replace(drawn, shapes=moved))
-    assert any("Cnt.f" in problem for problem in problems)
+    # both contact rows of the diffusion
+    assert [problem for problem in problems if "Cnt.f" in problem] == ["contact of Y 0.060 um from a gate (Cnt.f)"] * 2
 
 
 @pytest.mark.parametrize("cell", DRAWN, ids=[cell.name for cell in DRAWN])

@@ -45,7 +45,7 @@ def test_variants_count_each_order_once_and_draw_both_sides():
     found = orders.variants(c.by_name("ovtri_oplinv_1"))
     assert [v.label for v in found] == ["1a", "1b", "2a", "2b", "3a", "3b", "4a", "4b"]
     (current,) = [v for v in found if v.current]
-    assert (current.label, current.nmos, current.pmos) == ("2b", "Y A n1 CLK VSS", "VDD A Y CLK VDD")
+    assert (current.label, current.nmos, current.pmos) == ("1a", "VSS CLK n1 A Y", "VDD A Y CLK VDD")
     for a, b in zip(found[::2], found[1::2]):
         assert (b.nmos, b.pmos) == (orders.mirrored(a.nmos), orders.mirrored(a.pmos))
     assert len(orders.variants(c.by_name("ovtri_oplnor3_1"))) == 2 * 12 * 8 // 2

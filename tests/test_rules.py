@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import os
 import re
 from pathlib import Path
@@ -71,8 +72,11 @@ def test_report_lists_every_drain_with_its_nearest_other_net(tmp_path):
     assert len(rows) == len(signal) == 4
     # Y and n1 across the A gate, one gate length apart
     assert min(d for _, _, _, _, d, _ in rows) == pytest.approx(t.GATE_LENGTH)
+    # the A gates of both islands share a column, so the Y PMOS diffusion starts one gate
+    # length right of where the n1 NMOS diffusion ends
     y_pmos = [row for row in rows if row[0] == "Y" and row[1] == "p"]
-    assert y_pmos[0][4] == pytest.approx(t.PMOS_ACTIV_Y[0] - t.NMOS_ACTIV_Y[1])
+    assert y_pmos[0][4:] == (pytest.approx(math.hypot(t.PMOS_ACTIV_Y[0] - t.NMOS_ACTIV_Y[1], t.GATE_LENGTH),
+                                           abs=1e-3), "internal1")
 
 
 def test_drain_report_numbers_the_unlabelled_nets():
@@ -80,7 +84,7 @@ def test_drain_report_numbers_the_unlabelled_nets():
     # unlabelled nets in the order their first source/drain piece is met, NMOS before PMOS
     assert [(net, kind, other) for net, kind, _, _, _, other in rows] == [
         ("Y", "n", "internal1"), ("internal1", "n", "Y"), ("Y", "n", "internal1"), ("internal1", "n", "Y"),
-        ("internal1", "n", "Y"), ("internal2", "p", "internal3"), ("internal3", "p", "internal2"),
+        ("internal1", "n", "Y"), ("Y", "p", "internal2"), ("internal2", "p", "Y"), ("internal3", "p", "internal2"),
         ("Y", "p", "internal3")]
 
 
@@ -226,9 +230,9 @@ def test_cell_without_devices_is_exempt_from_holes():
 # SPACINGS
 
 def test_np_just_under_the_limit_fails_and_at_the_limit_passes(tmp_path):
-    short = [v for v in found(copy_of(tmp_path, "np_short", "ovtri_oplinv_1")) if v.rule == "OVT.np"]
+    short = [v for v in found(copy_of(tmp_path, "np_short", "ovtri_inv_1")) if v.rule == "OVT.np"]
     assert [v.measured for v in short] == ["1.790 um"]
-    assert "OVT.np" not in rules_of(found(copy_of(tmp_path, "np_at_limit", "ovtri_oplinv_1")))
+    assert "OVT.np" not in rules_of(found(copy_of(tmp_path, "np_at_limit", "ovtri_inv_1")))
 
 
 @pytest.mark.parametrize("near_first", [True, False])
@@ -250,7 +254,7 @@ def test_np_reports_the_least_of_two_unequal_spacings_in_both_orders(tmp_path, n
 
 @pytest.mark.parametrize("case", ["np_step_deeper_left", "np_step_deeper_right"])
 def test_np_cluster_of_a_stepped_tab_reports_its_least_spacing_in_both_orders(tmp_path, case):
-    short = [v for v in found(copy_of(tmp_path, case, "ovtri_oplinv_1")) if v.rule == "OVT.np"]
+    short = [v for v in found(copy_of(tmp_path, case, "ovtri_inv_1")) if v.rule == "OVT.np"]
     assert [v.measured for v in short] == ["1.750 um"]
     # halfway between the NMOS Activ and the deeper column
     assert short[0].y == pytest.approx(t.NMOS_ACTIV_Y[1] + 1.75 / 2)
@@ -277,7 +281,8 @@ def test_drain_near_the_side_edge_fails_alone(tmp_path, case, kind):
 def test_drains_of_two_cells_just_under_the_limit_fail_and_at_the_limit_pass(tmp_path):
     short = copy_of(tmp_path, "dd_n_short", "ovtri_oplinv_1")
     failing = [v for v in found(pair(short, short, "FN", "N")) if v.rule == "OVT.dd" and " between " in v.measured]
-    assert [v.measured for v in failing] == ["0.890 um between L.Y and R.Y"]
+    # the NMOS island of ovtri_oplinv_1 ends on n1 at its left edge, which FN turns to the right
+    assert [v.measured for v in failing] == ["0.890 um between L.internal1 and R.internal1"]
     clean = rules.read_gds(built("ovtri_oplinv_1"))
     assert "OVT.dd" not in rules_of(found(pair(clean, clean, "FN", "N")))
 
@@ -445,11 +450,11 @@ def test_files_in_different_database_units_are_refused(tmp_path, capsys, half_fi
 
 
 def test_violation_makes_the_command_fail(tmp_path, capsys):
-    broken = copies.make("np_short", built("ovtri_oplinv_1"), tmp_path / "ovtri_oplinv_1.gds")
+    broken = copies.make("np_short", built("ovtri_inv_1"), tmp_path / "ovtri_inv_1.gds")
     assert rules.main(["--out", str(tmp_path / "report"), "--no-pairs", str(broken)]) == 1
     out = capsys.readouterr().out
-    assert "OVT.np ovtri_oplinv_1 at (" in out and "measured 1.790 um, rule >= 1.800 um" in out
-    assert "OVT.np ovtri_oplinv_1" in (tmp_path / "report" / "report.md").read_text()
+    assert "OVT.np ovtri_inv_1 at (" in out and "measured 1.790 um, rule >= 1.800 um" in out
+    assert "OVT.np ovtri_inv_1" in (tmp_path / "report" / "report.md").read_text()
 
 
 def test_layer_numbers_are_the_kits():

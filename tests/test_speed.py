@@ -490,15 +490,15 @@ def test_real_chains_at_the_typical_corner(typical):
 
 
 def test_first_measured_evaluation_is_as_warm_as_a_later_one(tmp_path):
-    # At 40 ps and tt the NOR3 chain's held outputs sag to about 0.71 VDD. Straight after
-    # the operating point the foot node starts near VDD and the first evaluation sagged to
-    # 0.699 VDD against 0.714 in every later one, which the warm evaluation removes.
+    # At 25 ps and tt the NOR3 chain's held outputs sag to about 0.66 VDD. Straight after
+    # the operating point the foot node starts near VDD, and without the warm evaluation
+    # the first one sagged to 0.643 VDD against 0.665 in every later one.
     (nor3,) = [chain for chain in speed.CHAINS if chain.name == "nor3"]
-    (result,) = speed.run(TYPICAL, 40, tmp_path / "warm", extracted(), chains=(nor3,), levels=(1, 0, 1))
+    (result,) = speed.run(TYPICAL, 25, tmp_path / "warm", extracted(), chains=(nor3,), levels=(1, 0, 1))
     first, _, second = result.evaluations
     assert (first.level, second.level) == (1, 1)
     assert first.held_min >= second.held_min - 0.002
-    assert first.held_min == pytest.approx(0.714, abs=0.005)
+    assert first.held_min == pytest.approx(0.665, abs=0.005)
     assert first.settled == pytest.approx(second.settled, rel=0.002)
 
 

@@ -130,13 +130,16 @@ def stepped_tab(copy, left, right):
 
 
 def edge_sd(copy, kind, clearance, side="left"):
-    """The island's end Activ moved out to clearance from a side edge."""
+    """The island's end Activ moved out to clearance from a side edge, with its pSD on a PMOS island."""
     island = copy.islands(kind)[0]
     y1, y2 = island.bottom / 1000, island.top / 1000
     if side == "left":
-        copy.add("Activ", box(clearance, y1, island.left / 1000, y2))
+        added = box(clearance, y1, island.left / 1000, y2)
     else:
-        copy.add("Activ", box(island.right / 1000, y1, copy.width - clearance, y2))
+        added = box(island.right / 1000, y1, copy.width - clearance, y2)
+    copy.add("Activ", added)
+    if kind == "p":
+        copy.add("pSD", added.enlarged(um(t.PSD_ACTIV_ENCLOSURE), um(t.PSD_ACTIV_ENCLOSURE)))
 
 
 # GATES AND EDGES
