@@ -14,7 +14,7 @@ from pathlib import Path
 from ovtri import bench
 from ovtri.bench import BenchError
 
-STEP_PS = 65               # CI phase step: the sweep's largest 0.7 VDD step of any chain at ss
+STEP_PS = 45               # CI phase step: the sweep's largest 0.7 VDD step of any chain at ss
 EDGE_PS = 20               # 0 to 100 % ramp of every phase edge and of the kit chains' input
 GATES = 10
 LOADS = 3                  # copies of each gate on its own output, besides the next gate
@@ -23,7 +23,7 @@ PRINT_PS = 5               # transient step, also the largest internal step
 LEVELS = (1, 0)            # input of gate 1 in the measured evaluations
 WARM = (0,)                # input of gate 1 in the unmeasured evaluations that run first
 SWEEP_STEP_PS = 5
-SWEEP_LAST_PS = 70         # the NOR3 chain holds 0.7 VDD at ss only from 65 ps
+SWEEP_LAST_PS = 70         # the cells before the order study held 0.7 VDD at ss only from 60 to 65 ps
 FLOORS = (0.7, 0.5)        # own design floor and the specification's floor
 RECOVERED = 0.9            # share of VDD that a sagged held output must regain
 SETTLED = 0.1              # distance from its rail, as a share of VDD, at the window's end
