@@ -8,14 +8,17 @@ come from the section "Review of the first drawn cells" of *Design review of
 the ovtri plan*. P1 to P8 were found when the six central cells were probed
 on their extracted netlists, in a probe block, with planted faults and with
 bad inputs. P9 to P11 were found in a later reading of the changed plan,
-with small ngspice probes and the kit's rule values. The fixes of the P rows
+with small ngspice probes and the kit's rule values. P12 to P15 come from
+the section "Review after the generator, the speed bench and the guard rules"
+of the same document. The fixes of the P rows
 stand in the sections Sizing, Cell generator, Clock phases, Speed study,
 Block, and Build and test of *ovtri architecture*. Rows G1 to G6 come from a
 probe of the cell generator, which drew descriptions beyond the library and
 ran them through signoff drc, abutment, lvs and lef in a scratch clone. Rows
 V1 to V5 were found while the guard-rule check ``ovtri.rules`` was built and
 run on the built cells, on broken copies of them and on the kit's
-``sg13g2_inv_1``.
+``sg13g2_inv_1``. V6 and V7 were found while the cases of P15 were written.
+Rows O1 and O2 come from the diffusion order study of P14.
 
 For each finding the table names the test or run that covers it, or the
 pending key of the plan item that will cover it when nothing does yet.
@@ -224,10 +227,9 @@ pending key of the plan item that will cover it when nothing does yet.
      - Covered. ``ovtri_oplinv_1`` and ``ovtri_oplnor3_1`` have a foot of
        two 0.74 um fingers (``test_sizing_of_the_opl_cells`` in
        ``tests/test_generator.py``), and the speed bench runs at every
-       corner in ``signoff run``. At the CI step of 65 ps the inverter chain
-       is still slower than the kit's at typ_1p20V_25C (0.89) and
-       fast_1p32V_m40C (0.61), which ``ovtri:spec:speed_inv_speedup`` keeps
-       open. Alone, the inverter's FO4 fall is 1.63 times the kit's in a
+       corner in ``signoff run``. At the CI step of 45 ps (commit 21fd55e)
+       the inverter chain is still slower than the kit's at fast_1p32V_m40C
+       (0.86), which ``ovtri:spec:speed_inv_speedup`` keeps open. Alone, the inverter's FO4 fall is 1.63 times the kit's in a
        probe at tt, against about 1.1 times expected, which
        ``plan:stretch:oplinv_fo4_fall`` keeps open (``doc/speed.md``).
    * - P2
@@ -284,9 +286,10 @@ pending key of the plan item that will cover it when nothing does yet.
        diffusion strings, so no description holds a coordinate. In
        ``tests/test_generator.py``, ``test_description_gives_the_schematic``
        merges each description's fingers and compares the device list with
-       the CDL, and ``test_gate_moved_by_50_nm_breaks_a_rule`` moves one
-       gate of a drawn ``ovtri_oplinv_1`` by 0.05 um and requires the
-       contact-to-gate rule (Cnt.f) of the drawn-geometry test to fail.
+       the CDL, and ``test_gate_moved_by_50_nm_breaks_a_rule`` moves the A
+       gate of a drawn ``ovtri_oplinv_1`` by 0.05 um toward its nearest
+       contact and requires the contact-to-gate rule (Cnt.f) of the
+       drawn-geometry test to fail on both contact rows.
        ``signoff run`` passed drc, abutment and lvs on the six generated
        cells. Drive 2 and 4 of the OPL cells are not drawn yet (the
        ``plan:cell:`` rows of the drives issue).
@@ -372,9 +375,89 @@ pending key of the plan item that will cover it when nothing does yet.
        only, all chains of a corner in one ngspice process with the load
        copies as one instance with m = 3 (``test_deck_wires_ports_in_subckt_order``
        in ``tests/test_speed.py``). The spec check, which runs it at three
-       corners, took 53 s in the ``signoff run`` of 648f377 on 8 cores. The
+       corners with one unmeasured evaluation first, took 76 s in the
+       ``signoff run`` of 21fd55e on 8 cores. The
        sweep runs outside CI as ``make speed-sweep``.
        ``.ci/run`` prints the time of each step.
+   * - P12
+     - The two-finger foot was expected to bring the FO4 fall of
+       ``ovtri_oplinv_1`` to about 1.1 times that of sg13g2_inv_1. It is
+       about 1.5 times, because a foot of twice the width still adds half
+       the logic device's resistance in series. A narrower pull-up or two
+       logic fingers gave no smaller step at the 0.7 VDD floor.
+     - medium
+     - The sizing stays (section Sizing of *ovtri architecture*).
+     - Not covered as a figure. The FO4 fall stands in ``signoff/pending``
+       as ``plan:stretch:oplinv_fo4_fall`` with its probe figure. The
+       speed bench runs the inverter chain at every corner in ``signoff
+       run``, and ``ovtri:spec:speed_inv_speedup`` keeps its miss at
+       fast_1p32V_m40C open.
+   * - P13
+     - The first evaluation after the operating point starts with the
+       foot node near 1.0 V instead of 0.75 to 0.78 V after a real
+       precharge, so its held outputs sag further than in any later
+       evaluation. In the NOR3 chain at 40 ps and tt this gave 0.699 VDD
+       against 0.714, which moved the sweep's pick from 40 to 45 ps.
+     - low
+     - ``ovtri.speed`` runs one unmeasured evaluation (A = 0) and its
+       precharge before the measured ones, in CI and in the sweep.
+     - Covered. ``test_first_measured_evaluation_is_as_warm_as_a_later_one``
+       in ``tests/test_speed.py`` runs the NOR3 chain at 25 ps and tt with
+       the input levels 1, 0, 1 and requires the first measured evaluation
+       to hold within 0.002 VDD of the third. On the kept cells a run
+       without the warm evaluation gave 0.643 VDD in the first and 0.665
+       in the third, and the warm run gives 0.665 in both.
+       ``test_run_warms_up_before_it_measures`` and
+       ``test_warm_evaluation_is_run_and_not_measured`` hold the deck and
+       the measurement to the warm evaluation. The sweep on the old cells
+       (commit 62dba29) moved the NOR3 chain's least 0.7 VDD step at tt
+       from 45 to 40 ps and its speedup from 2.21 to 2.35
+       (``doc/speed.md``).
+   * - P14
+     - The extracted NOR3 kept only 0.70 of its schematic speedup and the
+       inverter 0.89. Wiring capacitance on the NOR3's Y was 1.44 fF
+       against 0.87 fF in sg13g2_nor3_1, 0.69 fF on its foot node and
+       about 0.66 fF on each input against 0.35 fF.
+     - medium
+     - ``ovtri.parasitics`` gives every net's wiring capacitance and
+       diffusion, and ``ovtri.orders`` (``make order-study``) draws every
+       diffusion order of the two OPL cells, extracts each and runs it on
+       the speed bench. The order whose chain settles soonest is kept.
+     - Covered. The order study at commit a60284d (60 ps, tt) drew 8 of 8
+       inverter drawings and 17 of 96 NOR3 drawings, and kept variants 1a
+       and 4b (``doc/speed.md``). ``tests/test_parasitics.py`` holds the
+       wiring figure of four nets to a charge simulation in ngspice within
+       1 % and the diffusion figures to the source/drain Activ of the GDS.
+       ``tests/test_orders.py`` covers the orders, the pick and the
+       failures of one variant. ``signoff run`` passed every drawn check
+       on the kept cells. See rows O1 and O2 for what the kept orders
+       cost.
+   * - P15
+     - A random mutation draw over ``ovtri/rules.py`` (seed 20261220, 40
+       of 220 mutation sites, each run against ``tests/test_rules.py``)
+       left 8 of 38 non-equivalent mutants alive. The tests pinned every
+       limit comparison but not the measured text, the pair placement,
+       the expected pSD closing, the tie of a ring piece or the least
+       distance within a cluster. GDS files in different database units
+       were combined without rescaling.
+     - medium
+     - Tests for each weakness, and files in different units are refused.
+     - Covered by new cases in ``tests/test_rules.py``, each run here
+       against a mutated copy of ``ovtri/rules.py`` and seen to fail:
+       ``test_ring_without_contacts_is_not_tied_and_names_its_net`` and
+       ``test_drain_report_numbers_the_unlabelled_nets`` (tie text and
+       net numbering), ``test_expected_psd_closes_gaps_between_pmos_islands``
+       (closing at 0.30, 0.37 and 0.371 um),
+       ``test_side_by_side_pair_abuts_without_gap_or_overlap``,
+       ``test_flipped_row_pair_shares_the_rail_without_gap_or_overlap`` and
+       ``test_every_pair_places_its_second_cell_against_the_first`` (pair
+       placement), ``test_ring_piece_without_contact_is_untied_beside_a_tied_piece``,
+       ``test_np_cluster_of_a_stepped_tab_reports_its_least_spacing_in_both_orders``,
+       ``test_gates_at_the_gate_space_are_straight_for_their_extension`` and
+       ``test_gates_just_inside_the_gate_space_fail``, and
+       ``test_files_in_different_database_units_are_refused`` (exit 2).
+       No new draw has been run, so the share of mutants killed now is
+       not measured.
    * - G1
      - ``ovtri_oplinv_2`` and ``ovtri_oplinv_4`` (widths doubled and
        quadrupled) were refused with "no Metal1 wiring found", because a
@@ -480,11 +563,58 @@ pending key of the plan item that will cover it when nothing does yet.
      - low
      - A hole that holds any Activ island of the other type does not count.
      - ``test_ring_holding_a_lone_island_of_the_other_type_fails``.
+   * - V6
+     - NMOS and PMOS source/drain Activ that touch (a butted junction)
+       gave no OVT.np violation, because the separation check reports no
+       pair at distance 0. It was found while the cases of row P15 were
+       written.
+     - medium
+     - ``check_np`` also reports every place where the two touch, as
+       0.000 um.
+     - ``test_np_butted_source_drain_fails``.
+   * - V7
+     - OVT.gate looked for poly within the gate space less one database
+       unit of a gate, so a neighbour 0.179 um away was not seen. It was
+       found while the cases of row P15 were written.
+     - low
+     - The search strip is the gate space itself. Poly exactly 0.18 um
+       away only touches it and passes.
+     - ``test_gate_one_unit_inside_the_gate_space_fails`` and
+       ``test_gates_at_the_gate_space_are_straight_for_their_extension``.
+   * - O1
+     - The order study keeps the order whose chain settles soonest and
+       does not weigh area. The kept ``ovtri_oplinv_1`` (variant 1a) is 8
+       sites (19.35 um2) against 6 sites (14.52 um2) before, for a settled
+       delay 1.5 % shorter at 60 ps and tt (655.5 against 665.3 ps). It
+       also uses the library's first channel jumper (on CLK), which
+       doubles the wiring on CLK (1.11 against 0.57 fF).
+     - medium
+     - None. The kept orders follow the study's rule, and the area and
+       the CLK wiring are reported in ``doc/speed.md`` and the README.
+       On the sweep of the kept cells the inverter chain holds 0.7 VDD
+       from 30 ps at tt, where it needed 40 ps before.
+     - ``signoff run`` passed drc, abutment, lvs, pex, lef, original and
+       logic on the kept cells, jumper included. The extra CLK load is not
+       yet judged on a phase driver (``plan:case:phase_padding``).
+   * - O2
+     - The plan chooses each island's order for the least capacitance on Y
+       and on the foot node. The kept NOR3 order (variant 4b)
+       carries more wiring on Y than the order it replaced (1.529 against
+       1.439 fF) and more diffusion (1.29 against 0.96 um2). Its held
+       outputs sag less (0.865 against 0.777 VDD at 60 ps and tt), which
+       is what shortens the settled delay. The order with the least Y
+       wiring (1a, 1.152 fF) settled 9.7 ps later in 10 sites.
+     - low
+     - None. The study measures the settled delay itself rather than a
+       capacitance standing in for it, and both tables are in
+       ``doc/speed.md``.
+     - The order study at commit a60284d.
 
 What has been run so far is pytest, the guard-rule check ``make rules`` and
 ``signoff run signoff/ovtri.toml`` on the six generated cells, with its seven
-``[[fault]]`` entries and the speed bench at every corner, the step sweep ``make speed-sweep`` at commit 648f377,
-and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
+``[[fault]]`` entries and the speed bench at every corner, the step sweep
+``make speed-sweep`` at commits 648f377, 62dba29 and 99844ad, the order
+study ``make order-study`` at commit a60284d, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
 the extracted tap with one leaking device (``tests/test_tap_bench.py``). The
 generator probe behind rows G1 to G6 ran in a scratch clone and is not part
 of CI. No other bench or study behind the open rows has been run, because

@@ -11,7 +11,7 @@ Our guard-rule check (`make rules`, `ovtri.rules`) holds every cell, alone and i
 | cell | function | sites | area (um2) | nearest kit cell |
 |---|---|---|---|---|
 | ovtri_inv_1 | Y = !A | 4 | 9.68 | sg13g2_inv_1 |
-| ovtri_oplinv_1 | Y = !(CLK & A) | 6 | 14.52 | sg13g2_inv_1 |
+| ovtri_oplinv_1 | Y = !(CLK & A) | 8 | 19.35 | sg13g2_inv_1 |
 | ovtri_oplnor3_1 | Y = !(CLK & (A \| B \| C)) | 9 | 21.77 | sg13g2_nor3_1 |
 | ovtri_tiehi_1 | Y = 1 | 4 | 9.68 | sg13g2_tiehi |
 | ovtri_tielo_1 | Y = 0 | 4 | 9.68 | sg13g2_tielo |
@@ -39,6 +39,7 @@ make test PYTHON=.venv/bin/python
 | `make rules` | runs the guard-rule check over build/gds alone and writes build/rules/report.md |
 | `make foot` | runs the foot check over build/extracted alone |
 | `make speed-sweep` | runs the FO4 speed chains over phase steps of 0 to 70 ps at every corner, outside CI (`SPEED_JOBS` workers, default 2), and writes its tables to build/speed/ |
+| `make order-study` | draws every diffusion order of the OPL cells, extracts each and runs it on the speed bench at typ_1p20V_25C, outside CI, and writes its tables to build/orders/ |
 
 `make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. A `.ci/run` on a fresh clone of commit cf83db2, with an empty HOME on 2 cores (`taskset -c 0,1`), took 215 s in all, of which `signoff run` took 144 s (48 s of it for the seven planted faults), pytest 56 s and the guard-rule check 3 s.
 
@@ -58,7 +59,9 @@ The project needs the `signoff` command, which judges the built library against 
 | ovtri/rules.py | the guard-rule check (OVT rules) over the GDS, for every cell alone and every abutted pair, with a report of every drain and its nearest drain of another net |
 | ovtri/foot.py | the foot check: in each extracted OPL cell the CLK NMOS has one terminal on VSS, the CLK PMOS lies between VDD and Y, and no other device touches CLK |
 | ovtri/bench.py | our own ngspice runner for a bench deck at one corner |
-| ovtri/speed.py | the FO4 speed bench: OPL chains on ideal phases against kit chains, its sweep and its figures |
+| ovtri/speed.py | the FO4 speed bench: OPL chains on ideal phases against kit chains, one unmeasured evaluation first, its sweep and its figures |
+| ovtri/parasitics.py | per-net wiring capacitance and source/drain diffusion of an extracted cell, and the table of the OPL nets beside the kit cells' |
+| ovtri/orders.py | the diffusion order study: every order of an OPL cell's islands that the generator draws, extracted and timed |
 | cells/ | schematics in CDL, written by hand |
 | lef/, verilog/ | committed views, equal to the rebuilt ones |
 | benches/ | ngspice decks that `signoff` runs |
@@ -68,4 +71,4 @@ The project needs the `signoff` command, which judges the built library against 
 | scripts/timed | runs a build step and prints its wall time |
 | .ci/run | the CI entry: installs what the build uses and runs `make test` |
 | doc/design_review.rst | the review table with the test or run for each finding |
-| doc/speed.md | the speed bench, its figures at the CI step, the step sweep and the areas beside the kit cells |
+| doc/speed.md | the speed bench, its figures at the CI step, the step sweep, the capacitance on the OPL nets, the diffusion order study and the areas beside the kit cells |
