@@ -150,7 +150,7 @@ def extract(folder, cell_name, root=bench.ROOT, signoff="signoff"):
 
 
 def run_variant(task):
-    variant, folder, step_ps, extracted, magic = task
+    variant, folder, step_ps, extracted, magic, signoff = task
     cell = variant.cell
     base = dict(cell=cell.name, label=variant.label, nmos=variant.nmos, pmos=variant.pmos,
                 current=variant.current)
@@ -164,7 +164,7 @@ def run_variant(task):
         return Outcome(**base, failure=f"refused by the generator: {error}")
     try:
         layout.build(cell, folder / "build", magic=magic)
-        netlist = extract(folder, cell.name)
+        netlist = extract(folder, cell.name, signoff=signoff)
         read = parasitics.read_cell(netlist, cell.name)
         nets = tuple((name, read.net(name).wiring, read.net(name).area) for name in ("Y", parasitics.FOOT))
         chain = chain_of(cell.name)
@@ -220,14 +220,19 @@ def report(by_cell, step_ps, made_by):
     return "\n".join(lines), kept
 
 
-def study(names, step_ps, jobs, out, extracted=speed.EXTRACTED, magic="magic"):
+def study(names, step_ps, jobs, out, extracted=speed.EXTRACTED, magic="magic", signoff="signoff"):
+    # a missing tool would otherwise show as a failure of every variant
+    magic = layout.find_magic(magic)
+    if shutil.which(signoff) is None:
+        raise OrderError(f"signoff not found ('{signoff}' is not an executable on PATH)")
     out = Path(out)
     made_by = (f"python3 -m ovtri.orders --step {step_ps:g} --jobs {jobs} --out {out} "
                + " ".join(names) + f" ({speed.provenance()})")
     tasks = []
     for name in names:
         for variant in variants(c.by_name(name)):
-            tasks.append((variant, out / "runs" / name / f"variant_{variant.label}", step_ps, extracted, magic))
+            tasks.append((variant, out / "runs" / name / f"variant_{variant.label}", step_ps, extracted, magic,
+                          signoff))
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         outcomes = list(pool.map(run_variant, tasks))
     by_cell = {name: [o for o in outcomes if o.cell == name] for name in names}
@@ -249,7 +254,7 @@ def main(argv=None):
         if args.jobs < 1 or args.step < 0:
             raise OrderError("--jobs must be at least 1 and --step at least 0")
         kept = study(args.cells, args.step, args.jobs, args.out, args.extracted)
-    except (OrderError, generator.DescriptionError, BenchError) as error:
+    except (OrderError, layout.LayoutError, generator.DescriptionError, BenchError) as error:
         print(f"ovtri.orders: {error}", file=sys.stderr)
         return 2
     for name, outcome in kept.items():

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ovtri import cells as c
+from ovtri import foot
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -64,18 +65,10 @@ def value(text):
 
 def logical_lines(text, where):
     """Lines with their continuations joined, as (first line number, text)."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ParasiticsError(f"{where}:{number}: continuation with no line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-            continue
-        lines.append((number, line))
-    return lines
+    try:
+        return foot.logical_lines(text, where)
+    except foot.NetlistError as error:
+        raise ParasiticsError(str(error)) from None
 
 
 def add_capacitor(cell, words, at):

@@ -117,27 +117,37 @@ def test_report_marks_the_kept_and_the_current_order():
 
 def test_refused_order_is_recorded_with_its_reason(tmp_path):
     (refused, *_) = [v for v in orders.variants(c.by_name("ovtri_oplnor3_1")) if v.label == "2a"]
-    result = orders.run_variant((refused, tmp_path / "variant", 55, tmp_path, "magic"))
+    result = orders.run_variant((refused, tmp_path / "variant", 55, tmp_path, "magic", "signoff"))
     assert not result.drawn
     assert result.failure.startswith("refused by the generator: ovtri_oplnor3_1: needs two channel jumpers")
 
 
-def test_extraction_that_fails_is_an_error(tmp_path):
-    fake = tmp_path / "signoff"
-    fake.write_text("#!/bin/sh\necho 'FAIL  ovtri_oplinv_1: the layout does not match'\nexit 1\n")
+def fake_signoff(folder, script):
+    fake = folder / "signoff"
+    fake.write_text(f"#!/bin/sh\n{script}\n")
     fake.chmod(0o755)
+    return str(fake)
+
+
+def test_extraction_that_fails_is_an_error(tmp_path):
+    fake = fake_signoff(tmp_path, "echo 'FAIL  ovtri_oplinv_1: the layout does not match'\nexit 1")
     with pytest.raises(OrderError, match="signoff extract failed: FAIL  ovtri_oplinv_1: the layout does not match"):
-        orders.extract(tmp_path / "run", "ovtri_oplinv_1", signoff=str(fake))
+        orders.extract(tmp_path / "run", "ovtri_oplinv_1", signoff=fake)
     with pytest.raises(OrderError, match="cannot start signoff"):
         orders.extract(tmp_path / "run", "ovtri_oplinv_1", signoff=str(tmp_path / "none"))
 
 
 def test_extraction_that_writes_no_netlist_is_an_error(tmp_path):
-    fake = tmp_path / "signoff"
-    fake.write_text("#!/bin/sh\nexit 0\n")
-    fake.chmod(0o755)
     with pytest.raises(OrderError, match="signoff extract failed: exit 0"):
-        orders.extract(tmp_path / "run", "ovtri_oplinv_1", signoff=str(fake))
+        orders.extract(tmp_path / "run", "ovtri_oplinv_1", signoff=fake_signoff(tmp_path, "exit 0"))
+
+
+@pytest.mark.parametrize("tool, message", [("magic", "Magic not found"), ("signoff", "signoff not found")])
+def test_study_without_its_tools_fails_before_any_run(tmp_path, tool, message):
+    tools = {"magic": "magic", "signoff": "signoff", tool: str(tmp_path / "none")}
+    with pytest.raises((OrderError, orders.layout.LayoutError), match=message):
+        orders.study(["ovtri_oplinv_1"], 45, 1, tmp_path / "out", magic=tools["magic"], signoff=tools["signoff"])
+    assert not (tmp_path / "out").exists()
 
 
 def test_cell_off_the_bench_fails():
@@ -153,7 +163,7 @@ def test_command_refuses_bad_counts(tmp_path, capsys, words):
 
 def test_real_variant_is_drawn_extracted_and_timed(tmp_path):
     (current,) = [v for v in orders.variants(c.by_name("ovtri_oplinv_1")) if v.current]
-    result = orders.run_variant((current, tmp_path / "variant", 65, orders.speed.EXTRACTED, "magic"))
+    result = orders.run_variant((current, tmp_path / "variant", 45, orders.speed.EXTRACTED, "magic", "signoff"))
     assert result.drawn, result.failure
     assert result.sites == generator.draw(c.by_name("ovtri_oplinv_1")).sites
     (y, y_wiring, _), (foot, _, _) = result.nets
