@@ -6,25 +6,37 @@ CONFIG := signoff/ovtri.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_nor3_1
 SPEED_JOBS ?= 2
 
-.PHONY: library cells verilog extract views test rules pytest foot signoff pending speed-sweep order-study clean
+.PHONY: library cells lib verilog datasheets extract views test rules pytest foot signoff pending speed-sweep order-study clean
 
 # the Python packages are installed by .ci/run or by the user, never here
-library: cells verilog extract
+library: cells extract lib verilog
 
 cells:
 	@$(TIMED) cells $(PYTHON) -m ovtri.layout --build build
 
-verilog:
-	@$(TIMED) verilog $(PYTHON) -m ovtri.verilog --out build/verilog
+# every cell at every corner, from the extracted netlists, one worker per core
+lib: extract
+	@$(TIMED) char $(PYTHON) -m ovtri.char --out build/char
+	@$(TIMED) liberty $(PYTHON) -m ovtri.liberty --char build/char --out build/lib
+
+verilog: lib
+	@$(TIMED) verilog $(PYTHON) -m ovtri.verilog --out build/verilog --liberty build/lib/ovtri_typ_1p20V_25C.lib
 
 # the kit cells are the speed bench's reference chains
 extract: cells
 	@$(TIMED) extract signoff extract $(CONFIG)
 	@$(TIMED) extract-kit signoff extract $(CONFIG) $(KIT_CELLS)
 
+# the pages read the committed typical Liberty; RUN names the run that made it, e.g. RUN="make lib at commit abc1234"
+datasheets: cells
+	@test -n "$(RUN)" || { echo "make datasheets: set RUN to the run that made lib/" >&2; exit 2; }
+	@$(TIMED) datasheets $(PYTHON) -m ovtri.datasheet --liberty lib/ovtri_typ_1p20V_25C.lib --gds build/gds --out doc/datasheets --run "$(RUN)"
+
 # copy rebuilt views over the committed ones, for a commit
 views: cells verilog
+	mkdir -p lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 # pytest and signoff still run after a failed build step, so their reports show why

@@ -18,7 +18,11 @@ ran them through signoff drc, abutment, lvs and lef in a scratch clone. Rows
 V1 to V5 were found while the guard-rule check ``ovtri.rules`` was built and
 run on the built cells, on broken copies of them and on the kit's
 ``sg13g2_inv_1``. V6 and V7 were found while the cases of P15 were written.
-Rows O1 and O2 come from the diffusion order study of P14.
+Rows O1 and O2 come from the diffusion order study of P14. Rows C1 to C7
+were found while the characteriser ``ovtri.char``, the Liberty writer and
+the datasheets were built, by ``signoff run`` on the first Liberty, by
+step and window probes against runs with four times the steps, and by
+the tests of these parts.
 
 For each finding the table names the test or run that covers it, or the
 pending key of the plan item that will cover it when nothing does yet.
@@ -609,6 +613,74 @@ pending key of the plan item that will cover it when nothing does yet.
        capacitance standing in for it, and both tables are in
        ``doc/speed.md``.
      - The order study at commit a60284d.
+   * - C1
+     - Leakage was the power from VDD alone. ``signoff`` arcs, which sums
+       every source, found 638 pW with all four inputs of
+       ``ovtri_oplnor3_1`` high at fast_1p32V_m40C, where the Liberty gave
+       32 pW. At -40 C the gate leakage fed by the high inputs is most of
+       the cell's leakage.
+     - high
+     - Leakage is the power from every source at the state's operating
+       point, high inputs included.
+     - ``signoff run`` arcs (three states per cell and corner) and the
+       transient-average test of the state !A&B&C&CLK in
+       ``tests/test_char.py``.
+   * - C2
+     - Both input edges ran in one transient. The second edge then started
+       with the floating nodes of the NOR3's PMOS stack where the first
+       edge had left them, and the A rise at slow_1p08V_125C came out up to
+       4.5 % faster than from rest, most of the arcs check's 5 %.
+     - medium
+     - Every edge is its own transient from the operating point of its
+       starting state, with the source and load changed by ``alter``.
+     - ``signoff run`` arcs, whose worst delay or slew is within 0.75 % of
+       the table.
+   * - C3
+     - The leakage taken off an edge's energy was read at the window's
+       end, where a 300 fF load still draws its last charging current. The
+       rise energy of the NOR3 at slow_1p08V_125C then scattered by up to
+       3 fJ around 7.3 fJ.
+     - medium
+     - The leakage is the starting operating point's current, and the
+       load's charge is integrated on the supply current's own time
+       points.
+     - ``tests/test_char.py`` (energy of one run by hand) and ``signoff
+       run`` arcs (rise plus fall energy within 0.6 %).
+   * - C4
+     - With the step set by the window (1000 steps), a sweep of the NOR3's
+       A arc took 21 s, four times the plan's estimate, and a fifth of the
+       steps gave slews 18 % off.
+     - low
+     - Windows are fitted to the output slews of three screening points,
+       and the step to the bounding slew and the input ramp. The library
+       takes 197 s of ngspice CPU in all.
+     - The settled-output check of every run in ``ovtri.char`` and the
+       probe with four times the steps in ``doc/characterisation.md``.
+   * - C5
+     - By the cost per device and run of the six cells, the whole planned
+       library would take about 21 minutes on 2 cores, where the plan's
+       budget is 12.
+     - medium
+     - None yet. Half the steps would save a third of the time at 1.9 %
+       slew error. The estimate stands in ``signoff/pending``.
+     - ``plan:budget:characterisation``.
+   * - C6
+     - The second simulation of the datasheets' FO4 delay ran only
+       ``ovtri_inv_1``, whose rise and fall differ by 4 %, so a swapped
+       edge could not be seen. With the four loads' outputs left open it
+       also read the fall 16.7 % slow, because the loads switched early.
+     - medium
+     - Each load copy drives four copies of its own, and the same
+       simulation runs on ``ovtri_oplnor3_1``, whose edges differ by 39 %.
+     - ``tests/test_datasheet.py``.
+   * - C7
+     - The function parser named 'None' for a function cut short, the
+       measure reader took nan and inf as numbers, the kit grid reader
+       took a repeated index as rising, and the Liberty reader took
+       attributes outside the library group.
+     - low
+     - Each now fails with its own message.
+     - ``tests/test_char.py`` and ``tests/test_liberty.py``.
 
 What has been run so far is pytest, the guard-rule check ``make rules`` and
 ``signoff run signoff/ovtri.toml`` on the six generated cells, with its seven

@@ -6,6 +6,7 @@ import pytest
 
 from ovtri import cells as c
 from ovtri import lef
+from ovtri import liberty
 from ovtri import verilog
 
 MAGIC_LEF = """VERSION 5.7 ;
@@ -48,6 +49,7 @@ def test_site_lef_has_the_template_size():
 # VERILOG MODELS
 
 COMMITTED = Path(__file__).resolve().parent.parent / "verilog"
+TYPICAL = Path(__file__).resolve().parent.parent / "lib" / "ovtri_typ_1p20V_25C.lib"
 OPL_CELLS = [cell.name for cell in c.library() if "CLK" in cell.inputs]
 STATIC = {
     "ovtri_oplinv_1": lambda level: not level["A"],
@@ -93,16 +95,22 @@ def test_bad_function_fails(function, inputs, reason):
         verilog.expression(function, inputs)
 
 
-def test_bad_function_names_the_cell():
+@pytest.fixture(scope="module")
+def typical():
+    return liberty.read(TYPICAL.read_text())
+
+
+def test_bad_function_names_the_cell(typical):
     cell = c.oplinv_1()
     cell.function = "!(CLK & BLACK)"
-    with pytest.raises(c.DescriptionError, match="ovtri_oplinv_1: function"):
-        verilog.model(cell)
+    with pytest.raises(c.DescriptionError, match=r"^ovtri_oplinv_1: function '!\(CLK & BLACK\)' names BLACK, "
+                                                 r"which is not an input of the cell \(A, CLK\)$"):
+        verilog.model(cell, typical)
 
 
 @pytest.mark.parametrize("name", [cell.name for cell in c.library()])
-def test_committed_model_matches_the_description(name):
-    text = verilog.model(c.by_name(name))
+def test_committed_model_matches_the_description(typical, name):
+    text = verilog.model(c.by_name(name), typical)
     assert (COMMITTED / f"{name}.v").read_text() == text
     assert text.index("`celldefine") < text.index("module ") < text.index("`endcelldefine")
 

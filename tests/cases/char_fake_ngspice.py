@@ -1,0 +1,53 @@
+import json
+import os
+import re
+from pathlib import Path
+
+# delay of a run: base + per_pf x load + per_ns x input slew, by output edge and side levels
+DELAYS = json.loads(os.environ.get("CHAR_FAKE_DELAYS", "{}"))
+DEFAULT_DELAY = (25e-12, 0.0, 0.0)
+SLEW = (10e-12, 300e-12, 20e-12)   # output slew, in the same form
+SUPPLY = -2e-15                    # C, from VDD
+LOAD = 1.5e-15                     # C, into the load, of either sign
+INPUT = 3e-15                      # C, from the input source
+LEAK = -1e-6                       # A, from VDD at the start
+LEAKAGE = 1e-11                    # W, of leakage state 0, and one more for each further state
+
+vdd = None
+rising = None
+ramp_ns = load_pf = 0.0
+output = None
+sides = []
+for line in Path("run.sp").read_text().splitlines():
+    if match := re.fullmatch(r"\.param vdd=(\S+)", line):
+        vdd = float(match.group(1))
+    elif match := re.fullmatch(r"alter @vin\[pwl\] = \[ (.*) \]", line):
+        times_levels = [float(value) for value in match.group(1).split()]
+        rising = times_levels[-1] > times_levels[1]
+        ramp_ns = (times_levels[4] - times_levels[2]) * 1e9
+        sides = []
+    elif match := re.fullmatch(r"alter cl (\S+)", line):
+        load_pf = float(match.group(1)) * 1e12
+    elif match := re.fullmatch(r"alter v(\w+) (\S+)", line):
+        sides.append("1" if float(match.group(2)) > 0 else "0")
+    elif match := re.fullmatch(r"meas tran m_delay .* targ v\(y\) val=\S+ (rise|fall)=1", line):
+        output = match.group(1)
+    elif match := re.fullmatch(r'echo "(\w+) = \$&\w+"', line):
+        name = match.group(1)
+        if leak := re.fullmatch(r"leak(\d+)_p", name):
+            print(f"{name} = {LEAKAGE * (1 + int(leak.group(1)))!r}")
+            continue
+        slew_ns = ramp_ns * 0.6
+        base, per_pf, per_ns = DELAYS.get(output, {}).get("".join(sides), DEFAULT_DELAY)
+        up = output == "rise"
+        values = {
+            "delay": base + per_pf * load_pf + per_ns * slew_ns,
+            "slew": SLEW[0] + SLEW[1] * load_pf + SLEW[2] * slew_ns,
+            "supply": SUPPLY,
+            "load": LOAD if up else -LOAD,
+            "input": -INPUT if rising else INPUT,
+            "end": vdd if up else 0.0,
+            "leak": LEAK,
+            "start": 0.0 if up else vdd,
+        }
+        print(f"{name} = {values[name.rsplit('_', 1)[1]]!r}")

@@ -17,25 +17,27 @@ Our guard-rule check (`make rules`, `ovtri.rules`) holds every cell, alone and i
 | ovtri_tielo_1 | Y = 0 | 4 | 9.68 | sg13g2_tielo |
 | ovtri_tap_1 | ring and well ties only | 1 | 2.42 | sg13g2_fill_1 |
 
-The areas are the `area_um2` figures of `signoff run signoff/ovtri.toml`. Cells that the plan names but that are not drawn yet are listed in `signoff/pending`.
+The areas are the `area_um2` figures of `signoff run signoff/ovtri.toml`. Cells that the plan names but that are not drawn yet are listed in `signoff/pending`. Each cell has a datasheet in doc/datasheets/ with its pins, a picture of its layout and its FO4 delay, area and leakage beside the nearest kit cell, and Liberty at three corners in lib/ (doc/characterisation.md).
 
 ## Set-up
 
-The library needs the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic 8.3, ngspice 45, Netgen, KLayout, Icarus Verilog, GNU patch, the `signoff` command and Python 3.11 with the packages `klayout` and `pytest`. The Makefile installs nothing. `.ci/run` installs the two Python packages into `python3` and then runs `make test`. On a machine that already has them, the build needs no network, and `PIP_NO_INDEX=1 make test` passes.
+The library needs the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic 8.3, ngspice 45, Netgen, KLayout, Icarus Verilog, OpenSTA (`sta`), Yosys, GNU patch, the `signoff` command and Python 3.11 with the packages `jinja2`, `klayout` and `pytest`. The Makefile installs nothing. `.ci/run` installs the three Python packages into `python3` and then runs `make test`. On a machine that already has them, the build needs no network, and `PIP_NO_INDEX=1 make test` passes.
 
 Users who keep their packages in a virtual environment name its interpreter:
 
 ```
 python3 -m venv .venv
-.venv/bin/python -m pip install klayout pytest
+.venv/bin/python -m pip install jinja2 klayout pytest
 make test PYTHON=.venv/bin/python
 ```
 
 | command | does |
 |---|---|
-| `make library` | draws every cell, writes the LEF and Verilog views under build/ and extracts them and the speed bench's kit cells with `signoff extract` |
+| `make library` | draws every cell, writes the LEF view, extracts the cells and the speed bench's kit cells with `signoff extract`, characterises every cell at the three corners and writes the Liberty and Verilog views, all under build/ |
+| `make lib` | characterises every cell from its extracted netlist (`ovtri.char`, one worker per core) and writes build/lib/ovtri_CORNER.lib |
 | `make test` | `make library`, then the guard-rule check, pytest and `signoff run`, then prints signoff/pending |
-| `make views` | copies the rebuilt LEF and Verilog over the committed ones after a change to the cells |
+| `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed ones after a change to the cells |
+| `make datasheets RUN="..."` | writes doc/datasheets/ from the committed typical Liberty, the kit's Liberty and build/gds, with RUN naming the run that made lib/ |
 | `make rules` | runs the guard-rule check over build/gds alone and writes build/rules/report.md |
 | `make foot` | runs the foot check over build/extracted alone |
 | `make speed-sweep` | runs the FO4 speed chains over phase steps of 0 to 70 ps at every corner, outside CI (`SPEED_JOBS` workers, default 2), and writes its tables to build/speed/ |
@@ -55,7 +57,10 @@ The project needs the `signoff` command, which judges the built library against 
 | ovtri/cells.py | the cell descriptions (one diffusion string per island with a width per device) and the plan's cell list |
 | ovtri/generator.py | places and wires a cell from its description: fingers, pad bars on the 0.48 um grid, Metal1 straps and risers, channel bridges and jumpers |
 | ovtri/layout.py | Magic Tcl from the generated shapes, one run folder per cell |
-| ovtri/lef.py, ovtri/verilog.py | LEF finishing and the Verilog models |
+| ovtri/lef.py, ovtri/verilog.py | LEF finishing and the Verilog models with their specify delays |
+| ovtri/char.py | the characteriser: arcs from the function, screening of side states, 7 by 7 delay, slew and energy tables, pin capacitance and leakage from ngspice |
+| ovtri/liberty.py, ovtri/templates/ | the Liberty writer (jinja2) and reader |
+| ovtri/datasheet.py | the datasheet pages, with the FO4 delay from the Liberty tables and a KLayout picture |
 | ovtri/rules.py | the guard-rule check (OVT rules) over the GDS, for every cell alone and every abutted pair, with a report of every drain and its nearest drain of another net |
 | ovtri/foot.py | the foot check: in each extracted OPL cell the CLK NMOS has one terminal on VSS, the CLK PMOS lies between VDD and Y, and no other device touches CLK |
 | ovtri/bench.py | our own ngspice runner for a bench deck at one corner |
@@ -63,7 +68,7 @@ The project needs the `signoff` command, which judges the built library against 
 | ovtri/parasitics.py | per-net wiring capacitance and source/drain diffusion of an extracted cell, and the table of the OPL nets beside the kit cells' |
 | ovtri/orders.py | the diffusion order study: every order of an OPL cell's islands that the generator draws, extracted and timed |
 | cells/ | schematics in CDL, written by hand |
-| lef/, verilog/ | committed views, equal to the rebuilt ones |
+| lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
 | benches/ | ngspice decks that `signoff` runs |
 | signoff/ | `ovtri.toml` (the configuration with the `[[fault]]` entries), `ovtri.limits.toml` (the locked specification, never edited) and `pending` (every open item and unbuilt part of the plan) |
 | tests/ | pytest files |
@@ -71,4 +76,6 @@ The project needs the `signoff` command, which judges the built library against 
 | scripts/timed | runs a build step and prints its wall time |
 | .ci/run | the CI entry: installs what the build uses and runs `make test` |
 | doc/design_review.rst | the review table with the test or run for each finding |
+| doc/characterisation.md | how the Liberty is measured, its checks and its run time |
+| doc/datasheets/ | one generated page and layout picture per cell |
 | doc/speed.md | the speed bench, its figures at the CI step, the step sweep, the capacitance on the OPL nets, the diffusion order study and the areas beside the kit cells |
