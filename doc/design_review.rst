@@ -18,7 +18,7 @@ ran them through signoff drc, abutment, lvs and lef in a scratch clone. Rows
 V1 to V5 were found while the guard-rule check ``ovtri.rules`` was built and
 run on the built cells, on broken copies of them and on the kit's
 ``sg13g2_inv_1``. V6 and V7 were found while the cases of P15 were written.
-Rows O1 and O2 come from the diffusion order study of P14. Rows C1 to C7
+Rows O1 and O2 come from the diffusion order study of P14. Rows C1 to C8
 were found while the characteriser ``ovtri.char``, the Liberty writer and
 the datasheets were built, by ``signoff run`` on the first Liberty, by
 step and window probes against runs with four times the steps, and by
@@ -648,17 +648,18 @@ pending key of the plan item that will cover it when nothing does yet.
        run`` arcs (rise plus fall energy within 0.6 %).
    * - C4
      - With the step set by the window (1000 steps), a sweep of the NOR3's
-       A arc took 21 s, four times the plan's estimate, and a fifth of the
-       steps gave slews 18 % off.
+       A arc took 21 s, four times the plan's estimate, and 50 steps a
+       window gave slews 18 % off.
      - low
      - Windows are fitted to the output slews of three screening points,
-       and the step to the bounding slew and the input ramp. The library
-       takes 197 s of ngspice CPU in all.
+       and the step to the bounding slew and the input ramp. The six cells
+       take 192 s of ngspice CPU in all (``make library`` on a clean clone
+       of d27f445).
      - The settled-output check of every run in ``ovtri.char`` and the
        probe with four times the steps in ``doc/characterisation.md``.
    * - C5
      - By the cost per device and run of the six cells, the whole planned
-       library would take about 21 minutes on 2 cores, where the plan's
+       library would take about 24 minutes on 2 cores, where the plan's
        budget is 12.
      - medium
      - None yet. Half the steps would save a third of the time at 1.9 %
@@ -681,12 +682,28 @@ pending key of the plan item that will cover it when nothing does yet.
      - low
      - Each now fails with its own message.
      - ``tests/test_char.py`` and ``tests/test_liberty.py``.
+   * - C8
+     - The datasheet's FO4 rise of ``ovtri_oplnor3_1``, read from the
+       typical Liberty at four pin capacitances and its own output slew,
+       is 222 ps, while a simulated FO4 chain of the extracted cell rises
+       in 198 ps, 11 % apart where the test allows 10 %. A ramp into a
+       lumped load of four pin capacitances gives the Liberty's figure,
+       and the chain's own input edge is slower than that ramp, so the
+       gap lies in the lumped load and ramp of the table method. The
+       inverter's figures and the NOR3's fall agree within 4 %.
+     - low
+     - None yet. The kit's figure beside it is read the same way from
+       the kit's Liberty, so the comparison on the page is like for like.
+     - The strict xfail in ``tests/test_datasheet.py`` and
+       ``plan:case:datasheet_fo4_nor3_rise``.
 
 What has been run so far is pytest, the guard-rule check ``make rules`` and
 ``signoff run signoff/ovtri.toml`` on the six generated cells, with its seven
 ``[[fault]]`` entries and the speed bench at every corner, the step sweep
 ``make speed-sweep`` at commits 648f377, 62dba29 and 99844ad, the order
-study ``make order-study`` at commit a60284d, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
+study ``make order-study`` at commit a60284d, the characterisation
+``make library`` with ``signoff run`` liberty, arcs, logic and rebuilt on
+its Liberty at commit d27f445, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
 the extracted tap with one leaking device (``tests/test_tap_bench.py``). The
 generator probe behind rows G1 to G6 ran in a scratch clone and is not part
 of CI. No other bench or study behind the open rows has been run, because

@@ -147,6 +147,17 @@ def test_jobs_hold_every_arc_and_one_leakage():
     assert all(kind == "leakage" for kind, *_ in found[-3:])
 
 
+def test_clk_a_exchange_fault_differs_where_the_issue_says():
+    # the fault clk_a_exchange_nor3 puts CLK on the logic gate of A and A on the foot
+    patch = (CASES / "clk_a_exchange_nor3.patch").read_text()
+    assert "+MNA Y CLK n1 VSS" in patch and "+MNF n1 A VSS VSS" in patch
+    design = c.oplnor3_1().function
+    copy = design.replace("CLK", "@").replace("A", "CLK").replace("@", "A")
+    assert copy == "!(A & (CLK | B | C))"
+    vector = {"CLK": 1, "A": 0, "B": 1, "C": 0}
+    assert (char.evaluate(design, vector), char.evaluate(copy, vector)) == (0, 1)
+
+
 # CHOICE OF SIDE STATE
 
 @pytest.mark.parametrize("screen, expected", [

@@ -24,13 +24,15 @@ Each arc's tables are 7 by 7 on the kit's index grid, which `ovtri.char` reads f
 
 | figure | compared with | result |
 |---|---|---|
-| delay and slew tables | `signoff run` arcs, fresh ngspice at one grid point and at sharp bends | RESULT_ARCS |
-| rise plus fall energy, pin capacitance, three leakage states | `signoff run` arcs | RESULT_ENERGY |
+| delay and slew tables | `signoff run` arcs, fresh ngspice at one grid point and at sharp bends | 72 items at the three corners, worst 0.75 % (slew of the ovtri_oplinv_1 A fall at fast_1p32V_m40C), against the check's 5 % (`.ci/run` on a fresh clone of d27f445, 2 cores) |
+| rise plus fall energy, pin capacitance, three leakage states | `signoff run` arcs | energy within 0.55 % in 9 items, every pin capacitance inside or within 0.1 % of the range over side states that ngspice gives in 21 items, and 23 leakage states equal as printed, against the check's factor of 1.35 (same run) |
 | leakage of a state that `signoff` does not simulate | a 4 ns transient of the held state, power from every source averaged over its second half (`tests/test_char.py`) | ovtri_oplnor3_1, !A&B&C&CLK at slow_1p08V_125C, 733.0 pW from both, ratio 1.000000 |
-| step and window constants | the same cells with four times the steps, at slow_1p08V_125C and typ_1p20V_25C | RESULT_STEPS |
-| FO4 delay of the datasheets | a second simulation of an extracted FO4 stage (`tests/test_datasheet.py`) | RESULT_FO4 |
+| step and window constants | the same cells with four times the steps, at slow_1p08V_125C and typ_1p20V_25C | ovtri_oplnor3_1 and ovtri_oplinv_1, worst delay 0.11 %, slew 0.9 % and energy 0.82 fJ (7 % of 11.6 fJ, the NOR3's CLK rise at typ_1p20V_25C), a probe on the code of d27f445 with the step constants raised, not in CI |
+| FO4 delay of the datasheets | a second simulation of an extracted FO4 stage (`tests/test_datasheet.py`) | ovtri_inv_1 within 4 % on both edges, ovtri_oplnor3_1 fall within 4 %, and its rise 11 % short of the Liberty's 222 ps, a listed miss (design review C8) |
 | specify delays | the typical table entry at the second slew and second load (`tests/test_liberty.py`) | equal as printed |
 
 ## Run time
 
-RESULT_TIME
+The six cells take 192 s of ngspice CPU at the three corners, of which ovtri_oplnor3_1 takes 145 s, ovtri_oplinv_1 35 s and ovtri_inv_1 10 s (`make library` on a clean clone of d27f445, 6 cores, 35 s wall). In the `.ci/run` of the same commit on 2 cores `make lib` took 108 s.
+
+The cost is close to 0.011 s of CPU per device and transient. Counted that way, with one swept state per output edge where a cell has one sensitising state and half as many again where it has several, the whole planned library of 19 cells would need about 2500 s of CPU, or about 24 minutes on 2 cores. The drive-4 NOR3 and the two AOI22 drives take 60 % of it. This is twice the plan's budget of 12 minutes, and the row `plan:budget:characterisation` in signoff/pending holds it. A probe with half the steps saved 37 % of the time at 1.9 % slew error.
