@@ -123,12 +123,14 @@ def check_log(log):
             raise BenchError(f"ngspice reported an error: {line.strip()}")
 
 
-def figures(log):
+def figures(log, names=None, noun="figure", error=BenchError):
+    """Numbers printed as "name = value"; with names, exactly those, each once, and no others read."""
     check_log(log)
+    wanted = None if names is None else set(names)
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
-        if not match:
+        if not match or (wanted is not None and match.group(1) not in wanted):
             continue
         name, text = match.groups()
         try:
@@ -136,12 +138,16 @@ def figures(log):
         except ValueError:
             value = math.nan
         if not math.isfinite(value):
-            raise BenchError(f"figure {name} is not a number: '{text}'")
+            raise error(f"{noun} {name} is not a number: '{line.strip()}'")
         if name in found:
-            raise BenchError(f"figure {name} is printed twice")
+            raise error(f"{noun} {name} is printed twice")
         found[name] = value
+    if names is not None:
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise error(f"{noun} {missing[0]} is missing from the log ({len(missing)} missing)")
     if not found:
-        raise BenchError("the run printed no figure")
+        raise error("the run printed no figure")
     return found
 
 

@@ -2,7 +2,6 @@
 import argparse
 import itertools
 import json
-import math
 import os
 import re
 import resource
@@ -113,7 +112,7 @@ def evaluate(function, values):
             return value
         if token in ("0", "1"):
             return int(token)
-        if token is not None and IDENTIFIER.fullmatch(token):
+        if IDENTIFIER.fullmatch(token):
             if token not in values:
                 raise CharError(f"function '{function}' names {token}, which has no value")
             return values[token]
@@ -271,7 +270,7 @@ def leakage_deck(cell, cell_ports, netlist, corner, models, states):
     lines += [instance_line(cell, cell_ports, nets), ".control"]
     for index, state in enumerate(states):
         lines += [f"alter v{pin.lower()} {level * corner.vdd:g}" for pin, level in state.items()]
-        # power from every source: a high input feeds gate leakage, which at -40 C can pass the channels'
+        # power from every source, because at -40 C the gate leakage fed by high inputs exceeds the channels'
         sources = ["i(vdd)", *(f"i(v{pin.lower()})" for pin, level in state.items() if level)]
         lines += ["op", f"let p{index} = -({' + '.join(sources)}) * {corner.vdd:g}",
                   f'echo "leak{index}_p = $&p{index}"', "destroy all"]
@@ -281,32 +280,9 @@ def leakage_deck(cell, cell_ports, netlist, corner, models, states):
 
 # LOG
 
-PRINTED = re.compile(r"^(\w+)\s*=\s*(\S*)\s*$")
-
-
 def printed(log, names):
     """Values of exactly the names expected, each printed once as a number."""
-    bench.check_log(log)
-    wanted = set(names)
-    found = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line.strip())
-        if not match or match.group(1) not in wanted:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise CharError(f"measure {name} is not a number: '{line.strip()}'")
-        if name in found:
-            raise CharError(f"measure {name} is printed twice")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CharError(f"measure {missing[0]} is missing from the log ({len(missing)} missing)")
-    return found
+    return bench.figures(log, names, "measure", CharError)
 
 
 def output_edge(sense, input_edge):
@@ -382,19 +358,20 @@ def point_names(label):
 def characterise_arc(cell, cell_ports, netlist, corner, grid, arc, run_dir, osdi, models):
     # screening: every sensitising state at the grid's corners; the third fits the windows only
     points = ((grid.slews[0], grid.loads[-1]), (grid.slews[-1], grid.loads[0]), (grid.slews[0], grid.loads[0]))
-    runs = []
+    placed = []
     for index, state in enumerate(arc.states):
         for position, (slew_ns, load_pf) in enumerate(points):
             span = rough_span(corner.process, slew_ns, load_pf)
             for edge in ("rise", "fall"):
-                runs.append(Run(f"s{index}p{position}{edge[0]}", state, slew_ns, load_pf, edge, span,
-                                span / SCREEN_STEPS))
+                placed.append((index, position, Run(f"s{index}p{position}{edge[0]}", state, slew_ns, load_pf,
+                                                    edge, span, span / SCREEN_STEPS)))
+    runs = [run for _, _, run in placed]
     values = run_deck(arc_deck(cell, cell_ports, netlist, corner, models, arc, runs),
                       run_dir / "screen", [n for run in runs for n in point_names(run.label)], osdi)
     screened = {}
-    for run in runs:
+    for index, position, run in placed:
         found = point(values, run, corner, arc.sense)
-        screened[(int(run.label[1:].split("p")[0]), int(run.label.split("p")[1][0]), found["output"])] = (run, found)
+        screened[(index, position, found["output"])] = (run, found)
     chosen = {}
     for out in ("rise", "fall"):
         screen = {index: [screened[(index, position, out)][1]["delay"] for position in (0, 1)]
@@ -519,7 +496,8 @@ def characterise(cell_names, corner_names, out, extracted=EXTRACTED, lef_dir=LEF
     """Results by corner; cpu, a dict if given, gets the ngspice CPU seconds of each cell."""
     out = Path(out)
     todo = jobs(cell_names, corner_names)
-    workers = workers or os.cpu_count() or 1
+    # the cores this process may run on, which taskset and CI limits narrow
+    workers = workers or len(os.sched_getaffinity(0))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = {entry: pool.submit(timed_job, *entry, out, extracted) for entry in todo}
         done = {entry: future.result() for entry, future in futures.items()}

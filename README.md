@@ -43,7 +43,7 @@ make test PYTHON=.venv/bin/python
 | `make speed-sweep` | runs the FO4 speed chains over phase steps of 0 to 70 ps at every corner, outside CI (`SPEED_JOBS` workers, default 2), and writes its tables to build/speed/ |
 | `make order-study` | draws every diffusion order of the OPL cells, extracts each and runs it on the speed bench at typ_1p20V_25C, outside CI, and writes its tables to build/orders/ |
 
-`make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. A `.ci/run` on a fresh clone of commit a013038, with an empty HOME on 2 cores (`taskset -c 0,1`), took 327 s in all, of which `signoff run` took 182 s (52 s of it for the seven planted faults and 118 s for the spec check with the speed bench), pytest 128 s and the guard-rule check 4 s. Most of the pytest time is three ngspice runs: the speed chains at the typical corner (38 s on one core), the warm-evaluation test (29 s) and one variant of the order study (14 s).
+`make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. A `.ci/run` on a fresh clone of commit 283a724, with an empty HOME on 2 cores (`taskset -c 0,1`), took 424 s in all. Of that, the characterisation `make lib` took 101 s, pytest 141 s and `signoff run` 167 s, in which the Liberty and arcs checks (122 s), the logic check, the spec check with the speed bench (115 s) and the seven planted faults (42 s) share the two cores. Most of the pytest time is ngspice: the speed chains at the typical corner, the warm-evaluation test, one variant of the order study, the FO4 chains of the datasheet check and one inverter characterisation.
 
 ## Sign-off
 
