@@ -6,10 +6,10 @@ CONFIG := signoff/ovtri.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_nor3_1
 SPEED_JOBS ?= 2
 
-.PHONY: library cells lib verilog datasheets extract views test rules pytest foot signoff pending speed-sweep order-study clean
+.PHONY: library cells lib verilog datasheets block block-doc extract views test rules pytest foot signoff pending speed-sweep order-study clean
 
 # the Python packages are installed by .ci/run or by the user, never here
-library: cells extract lib verilog
+library: cells extract lib verilog block
 
 cells:
 	@$(TIMED) cells $(PYTHON) -m ovtri.layout --build build
@@ -31,6 +31,15 @@ extract: cells
 datasheets: cells
 	@test -n "$(RUN)" || { echo "make datasheets: set RUN to the run that made lib/" >&2; exit 2; }
 	@$(TIMED) datasheets $(PYTHON) -m ovtri.datasheet --liberty lib/ovtri_typ_1p20V_25C.lib --gds build/gds --out doc/datasheets --run "$(RUN)"
+
+# the routed block: flow/block.tcl in OpenROAD on flow/block.v, streamed to build/block/block.gds
+block: cells
+	@$(TIMED) block $(PYTHON) -m ovtri.block --out build/block --gds build/gds
+
+# doc/block.md and its picture; RUN names the run, e.g. RUN="make block-doc on a clean clone of abc1234"
+block-doc: cells
+	@test -n "$(RUN)" || { echo "make block-doc: set RUN to the run that the report names" >&2; exit 2; }
+	@$(TIMED) block $(PYTHON) -m ovtri.block --out build/block --gds build/gds --doc doc/block.md --run "$(RUN)"
 
 # copy rebuilt views over the committed ones, for a commit
 views: cells verilog

@@ -1,0 +1,121 @@
+# flow/block.tcl: places and routes ovtri_block in ovtri rows with OpenROAD.
+# `python3 -m ovtri.block` runs it from the project root as
+#   openroad -exit -no_init flow/block.tcl
+# with the settings below in the environment (ovtri/block.py gives them; the grid is the
+# template's). It reads the kit's technology LEF, LEF_DIR/ovtri_site.lef, every
+# LEF_DIR/ovtri_*_*.lef and NETLIST, and writes OUT/block.odb, block.def, block.v and the
+# detailed router's report route_drc.rpt and wire_length.csv, which ovtri.block reads. Every step that cannot go on
+# stops the run with a line starting "ovtri block:". Lines starting "ovtri block figure:" give
+# the figures of doc/block.md.
+
+proc fail {message} {
+  puts "ovtri block: $message"
+  exit 1
+}
+
+set settings {PDK_ROOT LEF_DIR NETLIST OUT TRACK_X_OFFSET TRACK_X_PITCH TRACK_Y SITE_WIDTH ROW_HEIGHT
+  CORE_SITES CORE_ROWS MARGIN_SITES TAP_DISTANCE RAIL_WIDTH STRIPE_WIDTH STRIPE_PITCH STRIPE_OFFSET
+  DENSITY SEED TAP FILL}
+foreach name $settings {
+  if {![info exists ::env($name)] || $::env($name) eq ""} { fail "setting $name is not given" }
+  set $name $::env($name)
+}
+file mkdir $OUT
+
+# LIBRARY
+set tech_lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+foreach lef [list $tech_lef $LEF_DIR/ovtri_site.lef] {
+  if {![file exists $lef]} { fail "missing LEF $lef" }
+}
+set cell_lefs [lsort [glob -nocomplain $LEF_DIR/ovtri_*_*.lef]]
+if {[llength $cell_lefs] == 0} { fail "no cell LEF in $LEF_DIR" }
+read_lef $tech_lef
+read_lef $LEF_DIR/ovtri_site.lef
+foreach lef $cell_lefs { read_lef $lef }
+set library {}
+foreach lef $cell_lefs { lappend library [file rootname [file tail $lef]] }
+
+# NETLIST
+if {![file exists $NETLIST]} { fail "missing netlist $NETLIST" }
+if {[catch {read_verilog $NETLIST} message]} { fail "cannot read $NETLIST: $message" }
+if {[catch {link_design ovtri_block} message]} { fail "cannot link ovtri_block from $NETLIST: $message" }
+set block [ord::get_db_block]
+foreach cell $library {
+  set found 0
+  foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] eq $cell} { set found 1; break }
+  }
+  if {!$found} { fail "row cell $cell has no instance in $NETLIST" }
+}
+
+# FLOORPLAN: the core on the site grid in x and on the row grid in y; rows flip by turns
+set core_x [expr {$MARGIN_SITES * $SITE_WIDTH}]
+set core_y $ROW_HEIGHT
+set core_w [expr {$CORE_SITES * $SITE_WIDTH}]
+set core_h [expr {$CORE_ROWS * $ROW_HEIGHT}]
+initialize_floorplan -site ovtri_site \
+  -die_area [list 0 0 [expr {2 * $core_x + $core_w}] [expr {2 * $core_y + $core_h}]] \
+  -core_area [list $core_x $core_y [expr {$core_x + $core_w}] [expr {$core_y + $core_h}]]
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset $TRACK_X_OFFSET -x_pitch $TRACK_X_PITCH -y_offset 0 -y_pitch $TRACK_Y
+}
+if {[catch {tapcell -tapcell_master $TAP -endcap_master $TAP -distance $TAP_DISTANCE} message]} {
+  fail "tap insertion failed: $message"
+}
+
+# POWER: Metal1 follow-pins on the rails, Metal4 stripes, supply pins on Metal4
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -power VDD -ground VSS
+define_pdn_grid -name core -pins Metal4
+add_pdn_stripe -grid core -layer Metal1 -width $RAIL_WIDTH -followpins
+add_pdn_stripe -grid core -layer Metal4 -width $STRIPE_WIDTH -pitch $STRIPE_PITCH -offset $STRIPE_OFFSET \
+  -extend_to_boundary
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+if {[catch {pdngen} message]} { fail "power grid failed: $message" }
+
+# PLACEMENT (global placement and pin placement have no seed: both are deterministic)
+place_pins -hor_layers Metal3 -ver_layers Metal2
+set_routing_layers -signal Metal2-Metal5
+if {[catch {global_placement -density $DENSITY -skip_io} message]} { fail "global placement failed: $message" }
+if {[catch {detailed_placement} message]} { fail "detailed placement failed: $message" }
+if {[catch {check_placement -verbose} message]} { fail "placement is not legal: $message" }
+
+set cell_area 0
+set cells 0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {[lsearch -exact $library [$master getName]] < 0} { fail "instance [$inst getName] is no row cell" }
+  if {![$inst isPlaced]} { fail "instance [$inst getName] is not placed" }
+  set cell_area [expr {$cell_area + [$master getWidth] * [$master getHeight]}]
+  incr cells
+}
+
+# FILL: every gap of a row, before routing, so that the router sees the fill's rails
+if {[catch {filler_placement $FILL} message]} { fail "fill failed: $message" }
+if {[catch {check_placement -verbose} message]} { fail "placement after fill is not legal: $message" }
+
+# ROUTING
+if {[catch {global_route -guide_file $OUT/route.guide} message]} { fail "global routing failed: $message" }
+file delete -force $OUT/route_drc.rpt
+if {[catch {detailed_route -output_drc $OUT/route_drc.rpt -or_seed $SEED -verbose 1} message]} {
+  fail "detailed routing failed: $message"
+}
+
+# FIGURES
+set dbu [$block getDbUnitsPerMicron]
+set core [$block getCoreArea]
+set die [$block getDieArea]
+set core_area [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]
+puts "ovtri block figure: die_um = [expr {double([$die dx]) / $dbu}] x [expr {double([$die dy]) / $dbu}]"
+puts "ovtri block figure: core_area_um2 = [format %.3f $core_area]"
+puts "ovtri block figure: cell_area_um2 = [format %.3f [expr {double($cell_area) / $dbu / $dbu}]]"
+puts "ovtri block figure: cells = $cells"
+puts "ovtri block figure: instances = [llength [$block getInsts]]"
+file delete -force $OUT/wire_length.csv
+report_wire_length -net * -detailed_route -file $OUT/wire_length.csv
+
+write_db $OUT/block.odb
+write_def $OUT/block.def
+write_verilog $OUT/block.v

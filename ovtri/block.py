@@ -1,0 +1,296 @@
+"""The routed block: runs flow/block.tcl in OpenROAD, reads the router's report and the flow's
+figures, streams the routed DEF to GDS with ovtri.stream, and writes the block's report.
+
+    python3 -m ovtri.block --out build/block
+    python3 -m ovtri.block --out build/block --doc doc/block.md --run "make block on a clean clone of abc1234"
+
+Every failure ends the run with a line starting "ovtri.block:": a missing tool, LEF, netlist or
+cell, a placement that fails, a router that ends with violations, a report that cannot be read.
+"""
+import argparse
+import os
+import re
+import shlex
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ovtri import datasheet, stream
+from ovtri import template as t
+
+FLOW = "flow/block.tcl"
+NETLIST = "flow/block.v"
+TOP = stream.TOP
+
+# FLOORPLAN (the grid is the template's)
+CORE_SITES = 28
+CORE_ROWS = 3
+MARGIN_SITES = 10          # die edge to core, in x; one row in y
+TAP_DISTANCE = 20          # um, tapcell's distance between taps of a row
+TAP = "ovtri_tap_1"
+FILL = "ovtri_tap_1"       # one site of solid ptap1 and ntap1 bars, until ovtri_fill_1 and _2 exist
+STRIPE_WIDTH = 0.84        # Metal4
+STRIPE_PITCH = 6.72
+STRIPE_OFFSET = 1.68
+DENSITY = 0.9              # global placement's target
+SEED = 1                   # the detailed router's; placement has no seed
+
+FIGURE = re.compile(r"^ovtri block figure: (\w+) = (.+)$")
+FIGURES = ("die_um", "core_area_um2", "cell_area_um2", "cells", "instances")
+REPORT = "route_drc.rpt"
+WIRES = "wire_length.csv"
+WIRES_HEADER = ["tool", "net", "total_wl", "#pins"]
+VIOLATION = re.compile(r"^violation type: (.+)$")
+SOURCES = re.compile(r"^\s+srcs: (.*)$")
+BOX = re.compile(r"^\s+bbox = (\(.+\) - \(.+\)) on Layer (\w+)$")
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(")
+KEYWORDS = {"module", "input", "output", "inout", "wire", "assign", "endmodule"}
+
+
+class BlockError(Exception):
+    pass
+
+
+def settings(out, netlist=NETLIST, lef_dir="lef", **changed):
+    values = {
+        "LEF_DIR": lef_dir, "NETLIST": netlist, "OUT": out,
+        "TRACK_X_OFFSET": t.TRACK_X_OFFSET, "TRACK_X_PITCH": t.TRACK_X_PITCH, "TRACK_Y": t.TRACK_Y,
+        "SITE_WIDTH": t.SITE_WIDTH, "ROW_HEIGHT": t.ROW_HEIGHT, "RAIL_WIDTH": t.RAIL_WIDTH,
+        "CORE_SITES": CORE_SITES, "CORE_ROWS": CORE_ROWS, "MARGIN_SITES": MARGIN_SITES,
+        "TAP_DISTANCE": TAP_DISTANCE, "TAP": TAP, "FILL": FILL,
+        "STRIPE_WIDTH": STRIPE_WIDTH, "STRIPE_PITCH": STRIPE_PITCH, "STRIPE_OFFSET": STRIPE_OFFSET,
+        "DENSITY": DENSITY, "SEED": SEED,
+    }
+    for key in changed:
+        if key not in values:
+            raise BlockError(f"unknown setting {key}")
+    values.update(changed)
+    return {key: str(value) for key, value in values.items()}
+
+
+# THE FLOW
+
+def run_flow(values, openroad="openroad", flow=FLOW):
+    """Runs OpenROAD on the flow with the settings; returns the log."""
+    out = Path(values["OUT"])
+    out.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, **values)
+    if not env.get("PDK_ROOT"):
+        raise BlockError("PDK_ROOT is not set")
+    try:
+        done = subprocess.run([openroad, "-exit", "-no_init", flow], env=env, text=True,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise BlockError(f"{openroad} is not on PATH") from None
+    (out / "openroad.log").write_text(done.stdout)
+    return check_log(done.stdout, done.returncode, out / "openroad.log")
+
+
+def check_log(log, returncode, where):
+    """The flow's own message and OpenROAD's errors when it failed; the log when it did not."""
+    lines = log.splitlines()
+    stops = [line for line in lines if line.startswith("ovtri block:")]
+    errors = [line for line in lines if line.startswith("[ERROR") or line.startswith("Error:")]
+    if returncode == 0 and not stops and not errors:
+        return log
+    said = stops[:1] + errors[:3]
+    if not said:
+        said = [f"openroad ended with exit code {returncode}; its last line: {lines[-1] if lines else '(none)'}"]
+    raise BlockError(f"the flow failed ({where}): " + " | ".join(said))
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        if not line.startswith("ovtri block figure:"):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise BlockError(f"unreadable figure line: {line!r}")
+        name, value = match.groups()
+        if name in found:
+            raise BlockError(f"figure {name} given twice")
+        found[name] = value.strip()
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise BlockError(f"the flow gave no figure {', '.join(missing)}")
+    try:
+        die = [float(v) for v in found["die_um"].split(" x ")]
+        if len(die) != 2:
+            raise ValueError
+        values = {"die_um": tuple(die),
+                  "core_area_um2": float(found["core_area_um2"]),
+                  "cell_area_um2": float(found["cell_area_um2"]),
+                  "cells": int(found["cells"]),
+                  "instances": int(found["instances"])}
+    except ValueError:
+        raise BlockError(f"a figure is not a number: {found}") from None
+    if values["core_area_um2"] <= 0:
+        raise BlockError(f"core area is {values['core_area_um2']} um2")
+    return values
+
+
+# THE ROUTER'S REPORT AND WIRES
+
+@dataclass(frozen=True)
+class Violation:
+    kind: str
+    sources: str
+    box: str
+    layer: str
+
+    def __str__(self):
+        return f"{self.kind} ({self.sources}) at {self.box} on {self.layer}"
+
+
+def violations(path):
+    """Every record of the detailed router's DRC report; an empty report has none."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"the router wrote no report {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    found = []
+    for start in range(0, len(lines), 3):
+        record = lines[start:start + 3]
+        kind = VIOLATION.match(record[0])
+        sources = SOURCES.match(record[1]) if len(record) > 1 else None
+        box = BOX.match(record[2]) if len(record) > 2 else None
+        if not (kind and sources and box):
+            raise BlockError(f"{path}: unreadable record at line {start + 1}: {' / '.join(record)!r}")
+        found.append(Violation(kind.group(1), sources.group(1), box.group(1), box.group(2)))
+    return found
+
+
+def routed_clean(path):
+    found = violations(path)
+    if found:
+        raise BlockError(f"the router ended with {len(found)} violations; the first: {found[0]} ({path})")
+
+
+def wire_length(path):
+    """Sum of the detailed routes of the signal nets, from report_wire_length's file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no wire length report {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows or rows[0] != WIRES_HEADER:
+        raise BlockError(f"{path}: the header is not {' '.join(WIRES_HEADER)}")
+    total = 0.0
+    nets = set()
+    for row in rows[1:]:
+        try:
+            if len(row) != 4 or row[0] != "drt:":
+                raise ValueError
+            length = float(row[2])
+        except ValueError:
+            raise BlockError(f"{path}: unreadable row {' '.join(row)!r}") from None
+        if row[1] in nets:
+            raise BlockError(f"{path}: net {row[1]} twice")
+        nets.add(row[1])
+        total += length
+    if not nets:
+        raise BlockError(f"{path}: no net")
+    return total, len(nets)
+
+
+# THE NETLIST
+
+def instances(text, where="netlist"):
+    """(cell, instance) of every instance in the one module of a structural Verilog netlist."""
+    body = re.sub(r"//[^\n]*", "", text)
+    modules = re.findall(r"\bmodule\s+(\w+)", body)
+    if len(modules) != 1 or "endmodule" not in body:
+        raise BlockError(f"{where}: not one structural module")
+    found = []
+    for statement in body.split(";"):
+        match = INSTANCE.match(statement.strip("\n"))
+        if match and match.group(1) not in KEYWORDS:
+            found.append(match.groups())
+    if not found:
+        raise BlockError(f"{where}: no instance")
+    return found
+
+
+def missing_cells(text, cells, where="netlist"):
+    used = {cell for cell, _ in instances(text, where)}
+    return sorted(set(cells) - used)
+
+
+# THE WHOLE RUN
+
+def build(out, netlist=NETLIST, lef_dir="lef", gds_dir="build/gds", openroad="openroad", **changed):
+    values = settings(str(out), netlist, lef_dir, **changed)
+    start = time.monotonic()
+    log = run_flow(values, openroad)
+    routed_clean(Path(out) / REPORT)
+    found = figures(log)
+    found["wire_length_um"], found["nets"] = wire_length(Path(out) / WIRES)
+    cells = stream.stream(Path(out) / "block.def", gds_dir, Path(out) / "block.gds", os.environ["PDK_ROOT"], lef_dir)
+    found["wall_s"] = time.monotonic() - start
+    found["row_cells"] = cells
+    return found
+
+
+def page(found, run, made_by):
+    width, height = found["die_um"]
+    utilisation = 100 * found["cell_area_um2"] / found["core_area_um2"]
+    core_w, core_h = CORE_SITES * t.SITE_WIDTH, CORE_ROWS * t.ROW_HEIGHT
+    return "\n".join([
+        "<!-- Generated by `" + made_by + "`. Do not edit. -->",
+        "",
+        "# The routed block",
+        "",
+        f"Figures of `{run}`: flow/block.tcl in OpenROAD on flow/block.v, then ovtri.stream.",
+        "",
+        "| figure | value |",
+        "|---|---|",
+        f"| die | {width:.2f} x {height:.2f} um |",
+        f"| core | {core_w:.2f} x {core_h:.2f} um, {CORE_ROWS} rows of {CORE_SITES} sites, "
+        f"{found['core_area_um2']:.2f} um2 |",
+        f"| cells (taps included, fill not) | {found['cells']}, {found['cell_area_um2']:.2f} um2 |",
+        f"| utilisation | {utilisation:.1f} % |",
+        f"| fill ({FILL}) | {found['instances'] - found['cells']} |",
+        f"| row cells placed | {', '.join(found['row_cells'])} |",
+        f"| signal wire length (detailed route) | {found['wire_length_um']:.2f} um over {found['nets']} nets |",
+        "| router violations | 0 |",
+        f"| flow wall time (OpenROAD and the stream-out) | {found['wall_s']:.1f} s |",
+        "",
+        f"Detailed router seed {SEED}; global placement and pin placement have no seed. "
+        f"Tracks at {t.TRACK_X_PITCH} um in x from {t.TRACK_X_OFFSET} um, {t.TRACK_Y} um in y, "
+        "Metal1 to Metal5; signals on Metal2 to Metal5.",
+        "",
+        "![the routed block, drawn by KLayout](block.png)",
+        "",
+    ])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ovtri.block", description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default="build/block")
+    parser.add_argument("--gds", default="build/gds", help="folder of our cells' GDS")
+    parser.add_argument("--doc", help="write the report here, with a picture beside it")
+    parser.add_argument("--run", help="the run that the report names; needed with --doc")
+    args = parser.parse_args(argv)
+    try:
+        if args.doc and not args.run:
+            raise BlockError("--doc needs --run, the run that the report names")
+        found = build(args.out, gds_dir=args.gds)
+        if args.doc:
+            made_by = " ".join(["python3 -m ovtri.block", "--out", shlex.quote(args.out), "--gds",
+                                shlex.quote(args.gds), "--doc", shlex.quote(args.doc), "--run", shlex.quote(args.run)])
+            doc = Path(args.doc)
+            doc.parent.mkdir(parents=True, exist_ok=True)
+            doc.write_text(page(found, args.run, made_by))
+            datasheet.draw(Path(args.out) / "block.gds", TOP, doc.parent / "block.png", datasheet.layer_properties())
+    except (BlockError, stream.StreamError, datasheet.DatasheetError) as error:
+        print(f"ovtri.block: {error}", file=sys.stderr)
+        return 1
+    print(f"ovtri.block: {args.out}/block.odb and block.gds, {found['instances']} instances, "
+          f"{found['wire_length_um']:.2f} um of signal wire, no router violation, {found['wall_s']:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

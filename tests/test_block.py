@@ -1,0 +1,370 @@
+"""The routed block: its netlist against the library (design review R1), the readers of the
+flow's log, the router's report and the wire lengths, and runs of the flow that must fail.
+
+tests/cases/block_route_drc.rpt was written by OpenROAD's drt::check_drc on the routed block of
+this flow after chain2 was moved 0.96 um to the right in a probe, so its seven records have
+the detailed router's report format. tests/cases/block_wire_length.csv is the wire length file
+of a `python3 -m ovtri.block` run at the settings of this commit.
+"""
+import os
+import shutil
+import stat
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ovtri import block as b
+from ovtri import cells as c
+from ovtri import stream
+from ovtri.block import BlockError
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases"
+NETLIST = ROOT / "flow" / "block.v"
+REPORT = CASES / "block_route_drc.rpt"
+WIRES = CASES / "block_wire_length.csv"
+GDS = ROOT / "build" / "gds"
+LEF = ROOT / "lef"
+FIRST = "Metal Spacing (net:n2 net:VDD) at (20.1400, 8.4600) - (20.2950, 8.5450) on Metal1"
+LOG = """[INFO ORD-0030] Using 8 thread(s).
+ovtri block figure: die_um = 23.04 x 25.2
+ovtri block figure: core_area_um2 = 203.213
+ovtri block figure: cell_area_um2 = 145.152
+ovtri block figure: cells = 15
+ovtri block figure: instances = 39
+"""
+
+
+def library():
+    return [cell.name for cell in c.library()]
+
+
+# THE NETLIST HOLDS EVERY ROW CELL (R1)
+
+def test_every_row_cell_is_in_the_block_netlist():
+    assert b.missing_cells(NETLIST.read_text(), library(), NETLIST) == []
+
+
+def test_a_row_cell_missing_from_the_netlist_is_named():
+    text = NETLIST.read_text()
+    cut = "\n".join(line for line in text.splitlines() if "ovtri_inv_1 out_inv" not in line)
+    assert cut != text
+    assert b.missing_cells(cut, library()) == ["ovtri_inv_1"]
+
+
+def test_two_missing_cells_are_named_in_order():
+    text = "module m (a);\n  ovtri_tap_1 t ();\n  ovtri_inv_1 i (.A(a));\nendmodule\n"
+    assert b.missing_cells(text, ["ovtri_tielo_1", "ovtri_inv_1", "ovtri_tiehi_1"]) == \
+        ["ovtri_tiehi_1", "ovtri_tielo_1"]
+
+
+def test_instances_are_read_with_their_names():
+    found = b.instances(NETLIST.read_text())
+    assert ("ovtri_oplinv_1", "chain4") in found
+    assert ("ovtri_tap_1", "tap") in found
+    assert len(found) == 9
+
+
+@pytest.mark.parametrize("text, said", [
+    ("", "not one structural module"),
+    ("wire a;\n", "not one structural module"),
+    ("module m (a);\n  input a;\n", "not one structural module"),
+    ("module m (a);\nendmodule\nmodule n (a);\nendmodule\n", "not one structural module"),
+    ("module m (a);\n  input a;\n  wire b;\nendmodule\n", "no instance"),
+])
+def test_a_garbled_netlist_fails(text, said):
+    with pytest.raises(BlockError, match=said):
+        b.instances(text, "case")
+
+
+# THE FLOW'S LOG
+
+def test_the_figures_are_read():
+    found = b.figures(LOG)
+    assert found == {"die_um": (23.04, 25.2), "core_area_um2": 203.213, "cell_area_um2": 145.152,
+                     "cells": 15, "instances": 39}
+
+
+@pytest.mark.parametrize("name", b.FIGURES)
+def test_a_missing_figure_fails(name):
+    log = "\n".join(line for line in LOG.splitlines() if f" {name} = " not in line)
+    with pytest.raises(BlockError, match=f"the flow gave no figure {name}$"):
+        b.figures(log)
+
+
+def test_a_figure_given_twice_fails():
+    with pytest.raises(BlockError, match="figure cells given twice"):
+        b.figures(LOG + "ovtri block figure: cells = 16\n")
+
+
+@pytest.mark.parametrize("old, new, said", [
+    ("cells = 15", "cells = fifteen", "not a number"),
+    ("die_um = 23.04 x 25.2", "die_um = 23.04", "not a number"),
+    ("figure: cells = 15", "figure: cells: 15", "unreadable figure line: 'ovtri block figure: cells: 15'"),
+])
+def test_a_garbled_figure_fails(old, new, said):
+    assert old in LOG
+    with pytest.raises(BlockError, match=said):
+        b.figures(LOG.replace(old, new))
+
+
+def test_a_zero_core_fails():
+    with pytest.raises(BlockError, match="core area is 0.0 um2"):
+        b.figures(LOG.replace("core_area_um2 = 203.213", "core_area_um2 = 0"))
+
+
+def test_a_clean_log_passes():
+    assert b.check_log(LOG, 0, "log") == LOG
+
+
+def test_a_failed_flow_gives_its_own_line_and_the_errors():
+    log = LOG + "[ERROR GPL-0301] Utilization 104.987 % exceeds 100%.\novtri block: global placement failed: GPL-0301\n"
+    with pytest.raises(BlockError) as raised:
+        b.check_log(log, 1, "x.log")
+    assert str(raised.value) == ("the flow failed (x.log): ovtri block: global placement failed: GPL-0301"
+                                 " | [ERROR GPL-0301] Utilization 104.987 % exceeds 100%.")
+
+
+def test_an_error_line_fails_even_with_exit_code_zero():
+    with pytest.raises(BlockError, match=r"\[ERROR DRT-0001\] broken"):
+        b.check_log(LOG + "[ERROR DRT-0001] broken\n", 0, "x.log")
+
+
+def test_a_stop_line_fails_even_with_exit_code_zero():
+    with pytest.raises(BlockError, match="the flow failed \\(x.log\\): ovtri block: fill failed: DPL-0001$"):
+        b.check_log(LOG + "ovtri block: fill failed: DPL-0001\n", 0, "x.log")
+
+
+def test_a_flow_that_stops_without_a_word_gives_its_exit_code():
+    with pytest.raises(BlockError, match="openroad ended with exit code 139; its last line: segfault"):
+        b.check_log("starting\nsegfault", 139, "x.log")
+    with pytest.raises(BlockError, match=r"exit code 1; its last line: \(none\)"):
+        b.check_log("", 1, "x.log")
+
+
+# THE ROUTER'S REPORT
+
+def test_the_report_case_has_seven_violations():
+    found = b.violations(REPORT)
+    assert len(found) == 7
+    assert str(found[0]) == FIRST
+    assert [v.kind for v in found].count("Min Area") == 2
+    assert found[4] == b.Violation("Short", "net:n2 net:one", "(21.2550, 8.4600) - (21.4650, 8.5450)", "Metal1")
+
+
+def test_a_report_with_violations_fails_the_block():
+    with pytest.raises(BlockError) as raised:
+        b.routed_clean(REPORT)
+    assert str(raised.value) == f"the router ended with 7 violations; the first: {FIRST} ({REPORT})"
+
+
+def test_one_violation_is_enough_to_fail(tmp_path):
+    one = tmp_path / "one.rpt"
+    one.write_text("\n".join(REPORT.read_text().splitlines()[:3]) + "\n")
+    with pytest.raises(BlockError, match="the router ended with 1 violations"):
+        b.routed_clean(one)
+
+
+def test_an_empty_report_is_clean(tmp_path):
+    empty = tmp_path / "empty.rpt"
+    empty.write_text("")
+    assert b.violations(empty) == []
+    b.routed_clean(empty)
+
+
+def test_a_missing_report_fails(tmp_path):
+    with pytest.raises(BlockError, match="the router wrote no report"):
+        b.violations(tmp_path / "none.rpt")
+
+
+@pytest.mark.parametrize("cut, said", [
+    (2, "unreadable record at line 1"),
+    (5, "unreadable record at line 4"),
+])
+def test_a_record_cut_short_fails(tmp_path, cut, said):
+    short = tmp_path / "short.rpt"
+    short.write_text("\n".join(REPORT.read_text().splitlines()[:cut]) + "\n")
+    with pytest.raises(BlockError, match=said):
+        b.violations(short)
+
+
+def test_a_garbled_report_fails(tmp_path):
+    garbled = tmp_path / "garbled.rpt"
+    garbled.write_text("Tool failed before writing results\n\tsrcs: x\n\tbbox = (0, 0) - (1, 1) on Layer Metal1\n")
+    with pytest.raises(BlockError, match="unreadable record at line 1: 'Tool failed"):
+        b.violations(garbled)
+
+
+# WIRE LENGTH
+
+def test_the_wire_length_is_the_sum_over_nets():
+    total, nets = b.wire_length(WIRES)
+    # hand sum of the case's fourteen rows
+    assert total == pytest.approx(164.87, abs=1e-9)
+    assert nets == 14
+
+
+@pytest.mark.parametrize("text, said", [
+    ("", "the header is not"),
+    ("tool net total_wl\ndrt: a 1.0 2\n", "the header is not"),
+    ("tool net total_wl #pins\n", "no net"),
+    ("tool net total_wl #pins\ndrt: a one 2\n", "unreadable row 'drt: a one 2'"),
+    ("tool net total_wl #pins\ngrt: a 1.0 2\n", "unreadable row 'grt: a 1.0 2'"),
+    ("tool net total_wl #pins\ndrt: a 1.0\n", "unreadable row 'drt: a 1.0'"),
+    ("tool net total_wl #pins\ndrt: a 1.0 2\ndrt: a 2.0 2\n", "net a twice"),
+])
+def test_a_garbled_wire_length_file_fails(tmp_path, text, said):
+    path = tmp_path / "wires.csv"
+    path.write_text(text)
+    with pytest.raises(BlockError, match=said):
+        b.wire_length(path)
+
+
+def test_a_missing_wire_length_file_fails(tmp_path):
+    with pytest.raises(BlockError, match="no wire length report"):
+        b.wire_length(tmp_path / "none.csv")
+
+
+# SETTINGS
+
+def test_the_grid_is_the_templates():
+    values = b.settings("out")
+    assert (values["TRACK_X_OFFSET"], values["TRACK_X_PITCH"], values["TRACK_Y"]) == ("0.24", "0.48", "0.42")
+    assert (values["TAP"], values["FILL"], values["SEED"]) == ("ovtri_tap_1", "ovtri_tap_1", "1")
+
+
+def test_an_unknown_setting_fails():
+    with pytest.raises(BlockError, match="unknown setting CORE_SIZE"):
+        b.settings("out", CORE_SIZE=3)
+
+
+# RUNS OF THE FLOW
+
+@pytest.fixture
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert shutil.which("openroad"), "OpenROAD (openroad) must be on PATH"
+    assert GDS.is_dir(), "build/gds is missing: run make cells first"
+
+
+def test_the_block_routes_clean_with_every_row_cell(at_root, tmp_path):
+    found = b.build(tmp_path / "block")
+    assert found["row_cells"] == sorted(library())
+    assert found["cells"] == 15
+    assert found["instances"] == 39
+    assert found["core_area_um2"] == pytest.approx(b.CORE_SITES * 0.48 * b.CORE_ROWS * 5.04, abs=1e-3)
+    assert found["wire_length_um"] > 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / "block" / "block.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["ovtri_block"]
+    assert b.violations(tmp_path / "block" / b.REPORT) == []
+
+
+def test_a_missing_site_lef_fails(at_root, tmp_path):
+    lef = tmp_path / "lef"
+    shutil.copytree(LEF, lef)
+    (lef / "ovtri_site.lef").unlink()
+    with pytest.raises(BlockError, match=f"ovtri block: missing LEF {lef}/ovtri_site.lef"):
+        b.build(tmp_path / "block", lef_dir=str(lef))
+
+
+def test_a_missing_cell_lef_fails(at_root, tmp_path):
+    lef = tmp_path / "lef"
+    shutil.copytree(LEF, lef)
+    (lef / "ovtri_inv_1.lef").unlink()
+    with pytest.raises(BlockError, match=r"cannot link ovtri_block .* LEF master ovtri_inv_1 not found"):
+        b.build(tmp_path / "block", lef_dir=str(lef))
+
+
+def test_an_unknown_cell_in_the_netlist_fails(at_root, tmp_path):
+    netlist = tmp_path / "block.v"
+    netlist.write_text(NETLIST.read_text().replace("ovtri_tielo_1 tie_lo", "ovtri_nocell_1 tie_lo"))
+    with pytest.raises(BlockError, match="LEF master ovtri_nocell_1 not found"):
+        b.build(tmp_path / "block", netlist=str(netlist))
+
+
+def test_a_netlist_without_a_row_cell_fails(at_root, tmp_path):
+    netlist = tmp_path / "block.v"
+    netlist.write_text(NETLIST.read_text().replace("  ovtri_tap_1 tap ();\n", ""))
+    with pytest.raises(BlockError, match=f"ovtri block: row cell ovtri_tap_1 has no instance in {netlist}"):
+        b.build(tmp_path / "block", netlist=str(netlist))
+
+
+def test_a_core_too_small_fails_placement(at_root, tmp_path):
+    with pytest.raises(BlockError, match=r"global placement failed: GPL-0301 \| \[ERROR GPL-0301\] Utilization"):
+        b.build(tmp_path / "block", CORE_SITES=20)
+
+
+def test_a_missing_openroad_fails(at_root, tmp_path):
+    with pytest.raises(BlockError, match="/nonexistent/openroad is not on PATH"):
+        b.build(tmp_path / "block", openroad="/nonexistent/openroad")
+
+
+def test_a_missing_pdk_root_fails(at_root, tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(BlockError, match="PDK_ROOT is not set"):
+        b.build(tmp_path / "block")
+
+
+def test_router_violations_stop_the_build(at_root, tmp_path):
+    """A stand-in for OpenROAD that ends well and leaves the case's report: the build must stop."""
+    fake = tmp_path / "openroad"
+    fake.write_text(f"#!/bin/sh\ncp {REPORT} \"$OUT/route_drc.rpt\"\nexit 0\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    with pytest.raises(BlockError, match="the router ended with 7 violations; the first: Metal Spacing"):
+        b.build(tmp_path / "block", openroad=str(fake))
+
+
+# THE STREAM-OUT
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    out = tmp_path_factory.mktemp("routed")
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        b.build(out)
+    finally:
+        os.chdir(cwd)
+    return out
+
+
+def test_a_placed_cell_without_gds_fails(routed, tmp_path):
+    gds = tmp_path / "gds"
+    shutil.copytree(GDS, gds)
+    (gds / "ovtri_inv_1.gds").unlink()
+    with pytest.raises(stream.StreamError, match=f"ovtri_inv_1 is placed in the block and {gds}/ovtri_inv_1.gds is missing"):
+        stream.stream(routed / "block.def", gds, tmp_path / "x.gds", os.environ["PDK_ROOT"], str(LEF))
+
+
+def test_an_empty_cell_gds_fails(routed, tmp_path):
+    gds = tmp_path / "gds"
+    shutil.copytree(GDS, gds)
+    layout = db.Layout()
+    layout.create_cell("ovtri_inv_1")
+    layout.write(str(gds / "ovtri_inv_1.gds"))
+    with pytest.raises(stream.StreamError, match="cell ovtri_inv_1 is empty in the streamed block"):
+        stream.stream(routed / "block.def", gds, tmp_path / "x.gds", os.environ["PDK_ROOT"], str(LEF))
+
+
+def test_a_missing_def_fails(tmp_path):
+    with pytest.raises(stream.StreamError, match="missing DEF"):
+        stream.stream(tmp_path / "none.def", GDS, tmp_path / "x.gds", os.environ["PDK_ROOT"], str(LEF))
+
+
+def test_a_missing_kit_technology_fails(routed, tmp_path):
+    with pytest.raises(stream.StreamError, match="the kit's KLayout technology .* is missing"):
+        stream.stream(routed / "block.def", GDS, tmp_path / "x.gds", str(tmp_path), str(LEF))
+
+
+def test_the_streamed_block_holds_our_cells_as_drawn(routed):
+    layout = db.Layout()
+    layout.read(str(routed / "block.gds"))
+    drawn = db.Layout()
+    drawn.read(str(GDS / "ovtri_oplnor3_1.gds"))
+    ours = layout.cell("ovtri_oplnor3_1")
+    assert ours is not None
+    assert ours.bbox() == drawn.cell("ovtri_oplnor3_1").bbox()
+    count = lambda lay, cell: sum(1 for _ in cell.begin_shapes_rec(lay.layer(8, 0)))
+    assert count(layout, ours) == count(drawn, drawn.cell("ovtri_oplnor3_1"))
