@@ -22,7 +22,11 @@ Rows O1 and O2 come from the diffusion order study of P14. Rows C1 to C8
 were found while the characteriser ``ovtri.char``, the Liberty writer and
 the datasheets were built, by ``signoff run`` on the first Liberty, by
 step and window probes against runs with four times the steps, and by
-the tests of these parts.
+the tests of these parts. Rows B1 to B5 were found while the routed block
+(``flow/block.tcl``, ``ovtri.block``, ``ovtri.stream``) was built and run
+with broken inputs and probe settings, and rows B6 to B10 by a reviewer
+who ran the flow with broken inputs and changed copies of its code in a
+scratch clone.
 
 For each finding the table names the test or run that covers it, or the
 pending key of the plan item that will cover it when nothing does yet.
@@ -696,6 +700,95 @@ pending key of the plan item that will cover it when nothing does yet.
        the kit's Liberty, so the comparison on the page is like for like.
      - The strict xfail in ``tests/test_datasheet.py`` and
        ``plan:case:datasheet_fo4_nor3_rise``.
+   * - B1
+     - KLayout's LEF/DEF reader took the relative LEF paths given to the
+       stream-out against the DEF's folder, found none, and made dummy
+       macros ("Macro not found in LEF") for every cell, so the streamed
+       block stood on no LEF at all.
+     - medium
+     - ``ovtri.stream`` gives the reader absolute paths and fails when a
+       LEF is missing.
+     - ``tests/test_block.py`` (the LEF paths are absolute, a missing LEF
+       fails); ``signoff run`` routed.
+   * - B2
+     - In OpenROAD's Tcl, ``dbWire getLength`` returns a SWIG pointer
+       string, not a number, so a wire-length sum in the flow script
+       stopped with "non-numeric string".
+     - low
+     - The flow writes ``report_wire_length -file`` and ``ovtri.block``
+       sums its rows; a bad header, row or repeated net fails.
+     - ``tests/test_block.py`` (hand sum of the case file, garbled files).
+   * - B3
+     - A caught OpenROAD error gives only its code (``GPL-0301``); the
+       reason ("Utilization 104.987 % exceeds 100%") is only in the log,
+       so a failed placement said nothing useful.
+     - low
+     - ``ovtri.block`` joins the flow's own stop line with the log's
+       first ``[ERROR`` lines, and an error line fails the run even when
+       OpenROAD exits 0.
+     - ``tests/test_block.py`` (a core of 20 sites, the log cases).
+   * - B4
+     - The fill cells are not drawn yet, and a one- or two-site gap in a
+       row breaks the kit's rules (P7).
+     - high
+     - Every gap takes ``ovtri_tap_1``, one site of solid ptap1 and ntap1
+       bars, the drawing that R6 gives ``ovtri_fill_1``, before routing.
+     - ``signoff run`` routed (the kit's DRC on the block);
+       ``plan:cell:ovtri_fill_1`` and ``plan:cell:ovtri_fill_2`` until the
+       fill cells replace it.
+   * - B5
+     - The router could not be made to leave a violation on this block,
+       even with one routing pass, x tracks at offset 0 (P6) or Metal4
+       stripes 2.88 um apart, so the check that stops the build on
+       violations had no real case.
+     - low
+     - The case report ``tests/cases/block_route_drc.rpt`` was written
+       by ``drt::check_drc`` on the routed block with one instance moved
+       0.96 um, and a stand-in for OpenROAD leaves it behind in a test run.
+     - ``tests/test_block.py`` (seven records, one record, a record cut
+       short, a garbled report, a missing report, the stand-in run).
+   * - B6
+     - A failed run left the products of the run before it in
+       build/block, and ``signoff run`` routed passed on them.
+     - high
+     - ``ovtri.block`` removes every product before it starts, and the
+       stream-out writes beside its file and renames it only when done.
+     - ``tests/test_block.py`` (a good run, then a core of 20 sites in the
+       same folder, after which only the log is left).
+   * - B7
+     - With the Metal1 to Metal4 connection taken out of the power grid,
+       the flow ended clean and every rail floated. Only ``signoff run``
+       routed saw it.
+     - high
+     - The flow runs OpenROAD's ``check_power_grid`` on VDD and VSS after
+       fill and stops when a net is not in one piece.
+     - ``tests/test_block.py`` with the planted patch
+       ``tests/cases/block_no_pdn_connect.patch`` on a copy of the flow.
+   * - B8
+     - The router's report lists no opens, so a net with no wire, a net
+       missing from the wire length file or a zero length read as clean,
+       and a report of blank lines read as no violation.
+     - medium
+     - The flow stops on a signal net with no wire and prints the count
+       of signal nets. ``ovtri.block`` requires that count in the wire
+       length file, a length above zero for each net, and the router's
+       last count of violations in its log equal to the report's records.
+     - ``tests/test_block.py`` (a net left out, a zero length, counts
+       unlike the report in both directions).
+   * - B9
+     - The stream-out's tests checked one cell's outline and Metal1, so
+       a reader that dropped the labels, the signal wires or the power
+       grid passed them.
+     - medium
+     - The tests hold every pin label on its text layer, the shape counts
+       of Metal1 to Metal4 and the via cells of the streamed block.
+     - ``tests/test_block.py``.
+   * - B10
+     - The netlist reader dropped line comments only, so a row cell inside
+       a block comment still counted as an instance.
+     - low
+     - Block comments are removed first.
+     - ``tests/test_block.py``.
 
 What has been run so far is pytest, the guard-rule check ``make rules`` and
 ``signoff run signoff/ovtri.toml`` on the six generated cells, with its seven
@@ -703,7 +796,8 @@ What has been run so far is pytest, the guard-rule check ``make rules`` and
 ``make speed-sweep`` at commits 648f377, 62dba29 and 99844ad, the order
 study ``make order-study`` at commit a60284d, the characterisation
 ``make library`` with ``signoff run`` liberty, arcs, logic and rebuilt on
-its Liberty at commit d27f445, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
+its Liberty at commit d27f445, the routed block ``make block`` with
+``signoff run`` routed at commit 9e12a37, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
 the extracted tap with one leaking device (``tests/test_tap_bench.py``). The
 generator probe behind rows G1 to G6 ran in a scratch clone and is not part
 of CI. No other bench or study behind the open rows has been run, because

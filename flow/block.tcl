@@ -1,13 +1,3 @@
-# flow/block.tcl: places and routes ovtri_block in ovtri rows with OpenROAD.
-# `python3 -m ovtri.block` runs it from the project root as
-#   openroad -exit -no_init flow/block.tcl
-# with the settings below in the environment (ovtri/block.py gives them; the grid is the
-# template's). It reads the kit's technology LEF, LEF_DIR/ovtri_site.lef, every
-# LEF_DIR/ovtri_*_*.lef and NETLIST, and writes OUT/block.odb, block.def, block.v and the
-# detailed router's report route_drc.rpt and wire_length.csv, which ovtri.block reads. Every step that cannot go on
-# stops the run with a line starting "ovtri block:". Lines starting "ovtri block figure:" give
-# the figures of doc/block.md.
-
 proc fail {message} {
   puts "ovtri block: $message"
   exit 1
@@ -48,7 +38,8 @@ foreach cell $library {
   if {!$found} { fail "row cell $cell has no instance in $NETLIST" }
 }
 
-# FLOORPLAN: the core on the site grid in x and on the row grid in y; rows flip by turns
+# FLOORPLAN
+# The core starts on the site grid in x and on the track grid in y.
 set core_x [expr {$MARGIN_SITES * $SITE_WIDTH}]
 set core_y $ROW_HEIGHT
 set core_w [expr {$CORE_SITES * $SITE_WIDTH}]
@@ -63,7 +54,8 @@ if {[catch {tapcell -tapcell_master $TAP -endcap_master $TAP -distance $TAP_DIST
   fail "tap insertion failed: $message"
 }
 
-# POWER: Metal1 follow-pins on the rails, Metal4 stripes, supply pins on Metal4
+# POWER
+# Supply pins on Metal4, because the block's LVS names VDD and VSS from its pins only.
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
@@ -75,7 +67,8 @@ add_pdn_stripe -grid core -layer Metal4 -width $STRIPE_WIDTH -pitch $STRIPE_PITC
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 if {[catch {pdngen} message]} { fail "power grid failed: $message" }
 
-# PLACEMENT (global placement and pin placement have no seed: both are deterministic)
+# PLACEMENT
+# Global placement and pin placement take no seed, and both are deterministic.
 place_pins -hor_layers Metal3 -ver_layers Metal2
 set_routing_layers -signal Metal2-Metal5
 if {[catch {global_placement -density $DENSITY -skip_io} message]} { fail "global placement failed: $message" }
@@ -86,24 +79,31 @@ set cell_area 0
 set cells 0
 foreach inst [$block getInsts] {
   set master [$inst getMaster]
-  if {[lsearch -exact $library [$master getName]] < 0} { fail "instance [$inst getName] is no row cell" }
-  if {![$inst isPlaced]} { fail "instance [$inst getName] is not placed" }
   set cell_area [expr {$cell_area + [$master getWidth] * [$master getHeight]}]
   incr cells
 }
 
-# FILL: every gap of a row, before routing, so that the router sees the fill's rails
+# FILL
+# Every gap of a row is filled before routing, so that the router sees the fill's rails.
 if {[catch {filler_placement $FILL} message]} { fail "fill failed: $message" }
 if {[catch {check_placement -verbose} message]} { fail "placement after fill is not legal: $message" }
+foreach net {VDD VSS} {
+  if {[catch {check_power_grid -net $net} message]} { fail "power grid $net is not connected: $message" }
+}
 
 # ROUTING
 if {[catch {global_route -guide_file $OUT/route.guide} message]} { fail "global routing failed: $message" }
-file delete -force $OUT/route_drc.rpt
 if {[catch {detailed_route -output_drc $OUT/route_drc.rpt -or_seed $SEED -verbose 1} message]} {
   fail "detailed routing failed: $message"
 }
 
 # FIGURES
+set signal_nets 0
+foreach net [$block getNets] {
+  if {[$net getSigType] ne "SIGNAL"} { continue }
+  if {[$net getWire] eq "NULL"} { fail "signal net [$net getName] has no routed wire" }
+  incr signal_nets
+}
 set dbu [$block getDbUnitsPerMicron]
 set core [$block getCoreArea]
 set die [$block getDieArea]
@@ -113,7 +113,7 @@ puts "ovtri block figure: core_area_um2 = [format %.3f $core_area]"
 puts "ovtri block figure: cell_area_um2 = [format %.3f [expr {double($cell_area) / $dbu / $dbu}]]"
 puts "ovtri block figure: cells = $cells"
 puts "ovtri block figure: instances = [llength [$block getInsts]]"
-file delete -force $OUT/wire_length.csv
+puts "ovtri block figure: signal_nets = $signal_nets"
 report_wire_length -net * -detailed_route -file $OUT/wire_length.csv
 
 write_db $OUT/block.odb

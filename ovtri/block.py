@@ -1,12 +1,4 @@
-"""The routed block: runs flow/block.tcl in OpenROAD, reads the router's report and the flow's
-figures, streams the routed DEF to GDS with ovtri.stream, and writes the block's report.
-
-    python3 -m ovtri.block --out build/block
-    python3 -m ovtri.block --out build/block --doc doc/block.md --run "make block on a clean clone of abc1234"
-
-Every failure ends the run with a line starting "ovtri.block:": a missing tool, LEF, netlist or
-cell, a placement that fails, a router that ends with violations, a report that cannot be read.
-"""
+"""Place and route the ovtri block in OpenROAD, check the router's result and stream it to GDS."""
 import argparse
 import os
 import re
@@ -30,7 +22,7 @@ CORE_ROWS = 3
 MARGIN_SITES = 10          # die edge to core, in x; one row in y
 TAP_DISTANCE = 20          # um, tapcell's distance between taps of a row
 TAP = "ovtri_tap_1"
-FILL = "ovtri_tap_1"       # one site of solid ptap1 and ntap1 bars, until ovtri_fill_1 and _2 exist
+FILL = "ovtri_tap_1"       # one site of solid ptap1 and ntap1 bars, as ovtri_fill_1 will be
 STRIPE_WIDTH = 0.84        # Metal4
 STRIPE_PITCH = 6.72
 STRIPE_OFFSET = 1.68
@@ -38,9 +30,11 @@ DENSITY = 0.9              # global placement's target
 SEED = 1                   # the detailed router's; placement has no seed
 
 FIGURE = re.compile(r"^ovtri block figure: (\w+) = (.+)$")
-FIGURES = ("die_um", "core_area_um2", "cell_area_um2", "cells", "instances")
+FIGURES = ("die_um", "core_area_um2", "cell_area_um2", "cells", "instances", "signal_nets")
 REPORT = "route_drc.rpt"
 WIRES = "wire_length.csv"
+PRODUCTS = ("block.odb", "block.def", "block.v", "block.gds", REPORT, WIRES, "route.guide", "openroad.log")
+COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 WIRES_HEADER = ["tool", "net", "total_wl", "#pins"]
 VIOLATION = re.compile(r"^violation type: (.+)$")
 SOURCES = re.compile(r"^\s+srcs: (.*)$")
@@ -124,7 +118,8 @@ def figures(log):
                   "core_area_um2": float(found["core_area_um2"]),
                   "cell_area_um2": float(found["cell_area_um2"]),
                   "cells": int(found["cells"]),
-                  "instances": int(found["instances"])}
+                  "instances": int(found["instances"]),
+                  "signal_nets": int(found["signal_nets"])}
     except ValueError:
         raise BlockError(f"a figure is not a number: {found}") from None
     if values["core_area_um2"] <= 0:
@@ -163,8 +158,21 @@ def violations(path):
     return found
 
 
-def routed_clean(path):
+def router_count(log):
+    """The detailed router's last count of violations in its log."""
+    counts = [COUNT.match(line) for line in log.splitlines() if "DRT-0199" in line]
+    if not counts:
+        raise BlockError("the router's log gives no count of violations")
+    if not counts[-1]:
+        raise BlockError("the router's last count of violations cannot be read")
+    return int(counts[-1].group(1))
+
+
+def routed_clean(path, log):
     found = violations(path)
+    count = router_count(log)
+    if count != len(found):
+        raise BlockError(f"the router counted {count} violations and its report {path} holds {len(found)}")
     if found:
         raise BlockError(f"the router ended with {len(found)} violations; the first: {found[0]} ({path})")
 
@@ -188,6 +196,8 @@ def wire_length(path):
             raise BlockError(f"{path}: unreadable row {' '.join(row)!r}") from None
         if row[1] in nets:
             raise BlockError(f"{path}: net {row[1]} twice")
+        if length <= 0:
+            raise BlockError(f"{path}: net {row[1]} has no wire")
         nets.add(row[1])
         total += length
     if not nets:
@@ -199,7 +209,7 @@ def wire_length(path):
 
 def instances(text, where="netlist"):
     """(cell, instance) of every instance in the one module of a structural Verilog netlist."""
-    body = re.sub(r"//[^\n]*", "", text)
+    body = re.sub(r"//[^\n]*", "", re.sub(r"/\*.*?\*/", "", text, flags=re.S))
     modules = re.findall(r"\bmodule\s+(\w+)", body)
     if len(modules) != 1 or "endmodule" not in body:
         raise BlockError(f"{where}: not one structural module")
@@ -220,13 +230,22 @@ def missing_cells(text, cells, where="netlist"):
 
 # THE WHOLE RUN
 
-def build(out, netlist=NETLIST, lef_dir="lef", gds_dir="build/gds", openroad="openroad", **changed):
+def clear(out):
+    """Removes the products of an earlier run, so that a failed run leaves none behind."""
+    for name in PRODUCTS:
+        (Path(out) / name).unlink(missing_ok=True)
+
+
+def build(out, netlist=NETLIST, lef_dir="lef", gds_dir="build/gds", openroad="openroad", flow=FLOW, **changed):
     values = settings(str(out), netlist, lef_dir, **changed)
+    clear(out)
     start = time.monotonic()
-    log = run_flow(values, openroad)
-    routed_clean(Path(out) / REPORT)
+    log = run_flow(values, openroad, flow)
+    routed_clean(Path(out) / REPORT, log)
     found = figures(log)
     found["wire_length_um"], found["nets"] = wire_length(Path(out) / WIRES)
+    if found["nets"] != found["signal_nets"]:
+        raise BlockError(f"{Path(out) / WIRES} gives {found['nets']} nets, the block has {found['signal_nets']}")
     cells = stream.stream(Path(out) / "block.def", gds_dir, Path(out) / "block.gds", os.environ["PDK_ROOT"], lef_dir)
     found["wall_s"] = time.monotonic() - start
     found["row_cells"] = cells
@@ -242,7 +261,8 @@ def page(found, run, made_by):
         "",
         "# The routed block",
         "",
-        f"Figures of `{run}`: flow/block.tcl in OpenROAD on flow/block.v, then ovtri.stream.",
+        f"Figures of `{run}`, in which flow/block.tcl placed and routed flow/block.v in OpenROAD "
+        "and ovtri.stream wrote the GDS.",
         "",
         "| figure | value |",
         "|---|---|",
@@ -257,9 +277,31 @@ def page(found, run, made_by):
         "| router violations | 0 |",
         f"| flow wall time (OpenROAD and the stream-out) | {found['wall_s']:.1f} s |",
         "",
-        f"Detailed router seed {SEED}; global placement and pin placement have no seed. "
-        f"Tracks at {t.TRACK_X_PITCH} um in x from {t.TRACK_X_OFFSET} um, {t.TRACK_Y} um in y, "
-        "Metal1 to Metal5; signals on Metal2 to Metal5.",
+        "## Flow",
+        "",
+        f"1. The floorplan is on `{t.SITE_NAME}`. The core starts {MARGIN_SITES} sites and one row in from "
+        "the die edge, so it lies on the site grid in x and the track grid in y, and its rows flip by turns.",
+        f"2. Tracks on Metal1 to Metal5 are {t.TRACK_X_PITCH} um apart in x from {t.TRACK_X_OFFSET} um, "
+        f"where our pins sit, and {t.TRACK_Y} um apart in y from 0 (the template's constants).",
+        f"3. `{TAP}` is placed at both ends of each row and by OpenROAD's tapcell, at a distance of "
+        f"{TAP_DISTANCE} um, within rows.",
+        f"4. The power grid has Metal1 follow-pins on the rails and Metal4 stripes {STRIPE_WIDTH} um wide "
+        f"at a pitch of {STRIPE_PITCH} um joined to them. The supply pins are on Metal4, because the "
+        "block's LVS names VDD and VSS from its pins, and OpenROAD's check_power_grid must find each net "
+        "in one piece.",
+        "5. The pins are placed on Metal2 and Metal3 at the die edge, then global placement at a target "
+        f"density of {DENSITY}, detailed placement and a legality check follow.",
+        f"6. Every gap of a row takes `{FILL}`, one site of solid ptap1 and ntap1 bars, before routing "
+        "(design review P7). It stands in for ovtri_fill_1 and ovtri_fill_2 until they are drawn.",
+        f"7. The signals are routed on Metal2 to Metal5 with detailed router seed {SEED}. "
+        "Global placement and pin placement take no seed.",
+        "8. ovtri.stream reads the DEF with the kit's KLayout technology and layer map and puts our "
+        "cells' GDS in place of their LEF views.",
+        "",
+        "`signoff run` judges build/block/block.gds and block.odb in its routed check, which holds that "
+        "every row cell is used as now drawn and runs the kit's KLayout DRC and LVS on the block. It does "
+        "not check the block's timing, antennas or density. The block has no phase generator yet, so its "
+        "four phases are block inputs.",
         "",
         "![the routed block, drawn by KLayout](block.png)",
         "",

@@ -1,12 +1,4 @@
-"""Streams the routed block to GDS: the DEF that flow/block.tcl wrote, read by KLayout with the
-kit's layer map and our LEFs, with every placed cell's LEF view replaced by our cell's GDS.
-
-    python3 -m ovtri.stream --def build/block/block.def --gds build/gds --out build/block/block.gds
-
-ovtri.block runs it after the flow. The kit's KLayout technology (sg13g2.lyt and sg13g2.map under $PDK_ROOT) gives the LEF/DEF
-reader's options. A cell that the DEF places and build/gds lacks, a cell left empty, or a
-cell with no parent fails the run.
-"""
+"""Stream the routed block to GDS with our cells' GDS in place of their LEF views."""
 import argparse
 import os
 import sys
@@ -71,10 +63,13 @@ def stream(def_path, gds_dir, out, pdk_root, lef_dir="lef"):
     for cell in result.each_cell():
         if cell.name != TOP and cell.is_empty():
             raise StreamError(f"cell {cell.name} is empty in the streamed block")
-        if cell.name != TOP and cell.parent_cells() == 0:
-            raise StreamError(f"cell {cell.name} has no parent in the streamed block")
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    result.write(str(out))
+
+    # written beside and renamed, so that a failed write leaves no block behind
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_name(out.stem + ".partial" + out.suffix)
+    result.write(str(partial))
+    partial.replace(out)
     return ours
 
 

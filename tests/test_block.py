@@ -1,14 +1,11 @@
-"""The routed block: its netlist against the library (design review R1), the readers of the
-flow's log, the router's report and the wire lengths, and runs of the flow that must fail.
-
-tests/cases/block_route_drc.rpt was written by OpenROAD's drt::check_drc on the routed block of
-this flow after chain2 was moved 0.96 um to the right in a probe, so its seven records have
-the detailed router's report format. tests/cases/block_wire_length.csv is the wire length file
-of a `python3 -m ovtri.block` run at the settings of this commit.
-"""
+# tests/cases/block_route_drc.rpt was written by OpenROAD's drt::check_drc on this flow's routed
+# block with chain2 moved 0.96 um to the right, so it has the detailed router's report format.
+# tests/cases/block_wire_length.csv is the wire length file of a `python3 -m ovtri.block` run.
 import os
+import re
 import shutil
 import stat
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -33,6 +30,9 @@ ovtri block figure: core_area_um2 = 203.213
 ovtri block figure: cell_area_um2 = 145.152
 ovtri block figure: cells = 15
 ovtri block figure: instances = 39
+ovtri block figure: signal_nets = 14
+[INFO DRT-0199]   Number of violations = 3.
+[INFO DRT-0199]   Number of violations = 0.
 """
 
 
@@ -40,7 +40,7 @@ def library():
     return [cell.name for cell in c.library()]
 
 
-# THE NETLIST HOLDS EVERY ROW CELL (R1)
+# THE NETLIST HOLDS EVERY ROW CELL
 
 def test_every_row_cell_is_in_the_block_netlist():
     assert b.missing_cells(NETLIST.read_text(), library(), NETLIST) == []
@@ -57,6 +57,12 @@ def test_two_missing_cells_are_named_in_order():
     text = "module m (a);\n  ovtri_tap_1 t ();\n  ovtri_inv_1 i (.A(a));\nendmodule\n"
     assert b.missing_cells(text, ["ovtri_tielo_1", "ovtri_inv_1", "ovtri_tiehi_1"]) == \
         ["ovtri_tiehi_1", "ovtri_tielo_1"]
+
+
+def test_a_cell_in_a_block_comment_is_not_an_instance():
+    line = "ovtri_inv_1 out_inv (.A(nor_y), .Y(y));"
+    text = NETLIST.read_text().replace(line, f"/* {line} */")
+    assert b.missing_cells(text, library()) == ["ovtri_inv_1"]
 
 
 def test_instances_are_read_with_their_names():
@@ -83,7 +89,7 @@ def test_a_garbled_netlist_fails(text, said):
 def test_the_figures_are_read():
     found = b.figures(LOG)
     assert found == {"die_um": (23.04, 25.2), "core_area_um2": 203.213, "cell_area_um2": 145.152,
-                     "cells": 15, "instances": 39}
+                     "cells": 15, "instances": 39, "signal_nets": 14}
 
 
 @pytest.mark.parametrize("name", b.FIGURES)
@@ -126,6 +132,15 @@ def test_a_failed_flow_gives_its_own_line_and_the_errors():
                                  " | [ERROR GPL-0301] Utilization 104.987 % exceeds 100%.")
 
 
+def test_the_first_three_errors_are_given():
+    log = "".join(f"[ERROR GRT-000{n}] error {n}\n" for n in range(1, 5))
+    log += "ovtri block: global routing failed: GRT-0001\n"
+    with pytest.raises(BlockError) as raised:
+        b.check_log(log, 1, "x.log")
+    assert str(raised.value) == ("the flow failed (x.log): ovtri block: global routing failed: GRT-0001 | "
+                                 "[ERROR GRT-0001] error 1 | [ERROR GRT-0002] error 2 | [ERROR GRT-0003] error 3")
+
+
 def test_an_error_line_fails_even_with_exit_code_zero():
     with pytest.raises(BlockError, match=r"\[ERROR DRT-0001\] broken"):
         b.check_log(LOG + "[ERROR DRT-0001] broken\n", 0, "x.log")
@@ -155,7 +170,7 @@ def test_the_report_case_has_seven_violations():
 
 def test_a_report_with_violations_fails_the_block():
     with pytest.raises(BlockError) as raised:
-        b.routed_clean(REPORT)
+        b.routed_clean(REPORT, LOG.replace("= 0.", "= 7."))
     assert str(raised.value) == f"the router ended with 7 violations; the first: {FIRST} ({REPORT})"
 
 
@@ -163,14 +178,14 @@ def test_one_violation_is_enough_to_fail(tmp_path):
     one = tmp_path / "one.rpt"
     one.write_text("\n".join(REPORT.read_text().splitlines()[:3]) + "\n")
     with pytest.raises(BlockError, match="the router ended with 1 violations"):
-        b.routed_clean(one)
+        b.routed_clean(one, "[INFO DRT-0199]   Number of violations = 1.")
 
 
 def test_an_empty_report_is_clean(tmp_path):
     empty = tmp_path / "empty.rpt"
     empty.write_text("")
     assert b.violations(empty) == []
-    b.routed_clean(empty)
+    b.routed_clean(empty, LOG)
 
 
 def test_a_missing_report_fails(tmp_path):
@@ -196,6 +211,34 @@ def test_a_garbled_report_fails(tmp_path):
         b.violations(garbled)
 
 
+def count_line(count):
+    return f"[INFO DRT-0199]   Number of violations = {count}."
+
+
+def test_the_last_count_of_the_router_is_taken():
+    assert b.router_count(count_line(3) + "\n" + count_line(0)) == 0
+    assert b.router_count(count_line(0) + "\n" + count_line(3)) == 3
+
+
+def test_a_log_without_a_count_fails():
+    with pytest.raises(BlockError, match="the router's log gives no count of violations"):
+        b.router_count("[INFO DRT-0198] Complete detail routing.")
+
+
+def test_a_garbled_last_count_fails():
+    with pytest.raises(BlockError, match="the router's last count of violations cannot be read"):
+        b.router_count(count_line(0) + "\n" + count_line("many"))
+
+
+def test_a_count_unlike_the_report_fails(tmp_path):
+    with pytest.raises(BlockError, match=f"the router counted 0 violations and its report {REPORT} holds 7$"):
+        b.routed_clean(REPORT, LOG)
+    blank = tmp_path / "blank.rpt"
+    blank.write_text("\n\n")
+    with pytest.raises(BlockError, match="the router counted 7 violations and its report .* holds 0$"):
+        b.routed_clean(blank, LOG.replace("= 0.", "= 7."))
+
+
 # WIRE LENGTH
 
 def test_the_wire_length_is_the_sum_over_nets():
@@ -213,6 +256,7 @@ def test_the_wire_length_is_the_sum_over_nets():
     ("tool net total_wl #pins\ngrt: a 1.0 2\n", "unreadable row 'grt: a 1.0 2'"),
     ("tool net total_wl #pins\ndrt: a 1.0\n", "unreadable row 'drt: a 1.0'"),
     ("tool net total_wl #pins\ndrt: a 1.0 2\ndrt: a 2.0 2\n", "net a twice"),
+    ("tool net total_wl #pins\ndrt: a 1.0 2\ndrt: b 0 2\n", "net b has no wire"),
 ])
 def test_a_garbled_wire_length_file_fails(tmp_path, text, said):
     path = tmp_path / "wires.csv"
@@ -251,14 +295,44 @@ def at_root(monkeypatch):
 def test_the_block_routes_clean_with_every_row_cell(at_root, tmp_path):
     found = b.build(tmp_path / "block")
     assert found["row_cells"] == sorted(library())
-    assert found["cells"] == 15
-    assert found["instances"] == 39
-    assert found["core_area_um2"] == pytest.approx(b.CORE_SITES * 0.48 * b.CORE_ROWS * 5.04, abs=1e-3)
-    assert found["wire_length_um"] > 0
-    layout = db.Layout()
-    layout.read(str(tmp_path / "block" / "block.gds"))
-    assert [cell.name for cell in layout.top_cells()] == ["ovtri_block"]
+    assert (found["cells"], found["instances"], found["signal_nets"], found["nets"]) == (15, 39, 14, 14)
+    assert found["die_um"] == (23.04, 25.2)
+    # 28 sites of 0.48 um by 3 rows of 5.04 um
+    assert found["core_area_um2"] == pytest.approx(203.2128, abs=1e-3)
+    assert found["wire_length_um"] == pytest.approx(164.87, abs=0.005)
     assert b.violations(tmp_path / "block" / b.REPORT) == []
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    out = tmp_path_factory.mktemp("routed")
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        b.build(out)
+    finally:
+        os.chdir(cwd)
+    return out
+
+
+def test_the_tracks_are_on_the_pin_grid(routed):
+    tracks = [line for line in (routed / "block.def").read_text().splitlines() if line.startswith("TRACKS")]
+    for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        assert f"TRACKS X 240 DO 48 STEP 480 LAYER {layer} ;" in tracks
+        assert f"TRACKS Y 420 DO 59 STEP 420 LAYER {layer} ;" in tracks
+    assert len(tracks) == 10
+
+
+def test_the_supplies_are_metal4_stripes_with_pins(routed):
+    text = (routed / "block.def").read_text()
+    special = text[text.index("SPECIALNETS"):text.index("END SPECIALNETS")]
+    stripes = re.findall(r"Metal4 840 \+ SHAPE STRIPE \( (\d+) 0 \) \( \1 25200 \)", special)
+    # VSS from the core edge (4.80 um) at 1.68 um, VDD half a pitch of 6.72 um later, both every 6.72 um
+    assert sorted(int(x) for x in stripes) == [6480, 9840, 13200, 16560]
+    pins = text[text.index("\nPINS"):text.index("END PINS")]
+    assert pins.count("+ USE POWER") == 1 and pins.count("+ USE GROUND") == 1
+    assert re.findall(r"LAYER (\w+)", pins).count("Metal4") == 12
+    assert re.findall(r"LAYER (\w+)", pins).count("Metal3") == 8
 
 
 def test_a_missing_site_lef_fails(at_root, tmp_path):
@@ -307,34 +381,61 @@ def test_a_missing_pdk_root_fails(at_root, tmp_path, monkeypatch):
         b.build(tmp_path / "block")
 
 
+def stand_in(folder, lines, copies=()):
+    """An executable that stands in for OpenROAD: prints the lines and copies files into OUT."""
+    script = folder / "openroad"
+    body = "".join(f"cp {source} \"$OUT/{name}\"\n" for source, name in copies)
+    body += "".join(f"echo '{line}'\n" for line in lines)
+    script.write_text("#!/bin/sh\n" + body + "exit 0\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return str(script)
+
+
 def test_router_violations_stop_the_build(at_root, tmp_path):
-    """A stand-in for OpenROAD that ends well and leaves the case's report: the build must stop."""
-    fake = tmp_path / "openroad"
-    fake.write_text(f"#!/bin/sh\ncp {REPORT} \"$OUT/route_drc.rpt\"\nexit 0\n")
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    fake = stand_in(tmp_path, LOG.replace("= 0.", "= 7.").splitlines(), [(REPORT, b.REPORT)])
     with pytest.raises(BlockError, match="the router ended with 7 violations; the first: Metal Spacing"):
-        b.build(tmp_path / "block", openroad=str(fake))
+        b.build(tmp_path / "block", openroad=fake)
+
+
+def test_a_missing_wire_length_net_stops_the_build(at_root, tmp_path):
+    wires = tmp_path / "wires.csv"
+    wires.write_text("".join(line + "\n" for line in WIRES.read_text().splitlines() if " zero " not in line))
+    empty = tmp_path / "empty.rpt"
+    empty.write_text("")
+    fake = stand_in(tmp_path, LOG.splitlines(), [(empty, b.REPORT), (wires, b.WIRES)])
+    with pytest.raises(BlockError, match="wire_length.csv gives 13 nets, the block has 14$"):
+        b.build(tmp_path / "block", openroad=fake)
+
+
+def test_a_broken_power_grid_stops_the_build(at_root, tmp_path):
+    flow = tmp_path / "block.tcl"
+    shutil.copy(ROOT / b.FLOW, flow)
+    patched = subprocess.run(["patch", str(flow), str(CASES / "block_no_pdn_connect.patch")],
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    with pytest.raises(BlockError, match="ovtri block: power grid VDD is not connected: PSM-0069 "
+                                         r"\| \[ERROR PSM-0069\] Check connectivity failed on VDD."):
+        b.build(tmp_path / "block", flow=str(flow))
+
+
+def test_a_failed_run_leaves_no_product_of_an_earlier_one(at_root, tmp_path):
+    out = tmp_path / "block"
+    b.build(out)
+    assert (out / "block.gds").is_file() and (out / "block.odb").is_file()
+    with pytest.raises(BlockError, match="GPL-0301"):
+        b.build(out, CORE_SITES=20)
+    left = sorted(path.name for path in out.iterdir())
+    assert left == ["openroad.log"]
 
 
 # THE STREAM-OUT
-
-@pytest.fixture(scope="module")
-def routed(tmp_path_factory):
-    out = tmp_path_factory.mktemp("routed")
-    cwd = os.getcwd()
-    os.chdir(ROOT)
-    try:
-        b.build(out)
-    finally:
-        os.chdir(cwd)
-    return out
-
 
 def test_a_placed_cell_without_gds_fails(routed, tmp_path):
     gds = tmp_path / "gds"
     shutil.copytree(GDS, gds)
     (gds / "ovtri_inv_1.gds").unlink()
-    with pytest.raises(stream.StreamError, match=f"ovtri_inv_1 is placed in the block and {gds}/ovtri_inv_1.gds is missing"):
+    said = f"ovtri_inv_1 is placed in the block and {gds}/ovtri_inv_1.gds is missing"
+    with pytest.raises(stream.StreamError, match=said):
         stream.stream(routed / "block.def", gds, tmp_path / "x.gds", os.environ["PDK_ROOT"], str(LEF))
 
 
@@ -368,3 +469,62 @@ def test_the_streamed_block_holds_our_cells_as_drawn(routed):
     assert ours.bbox() == drawn.cell("ovtri_oplnor3_1").bbox()
     count = lambda lay, cell: sum(1 for _ in cell.begin_shapes_rec(lay.layer(8, 0)))
     assert count(layout, ours) == count(drawn, drawn.cell("ovtri_oplnor3_1"))
+
+
+def test_the_stream_gives_the_reader_absolute_lef_paths(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    files = stream.lef_files(tech, "lef")
+    assert all(Path(f).is_absolute() for f in files)
+    assert [Path(f).name for f in files[:2]] == ["sg13g2_tech.lef", "ovtri_site.lef"]
+    assert sorted(Path(f).stem for f in files[2:]) == sorted(library())
+
+
+def test_the_stream_fails_on_a_missing_lef(tmp_path):
+    with pytest.raises(stream.StreamError, match=f"missing LEF {tmp_path}/nokit_tech.lef"):
+        stream.lef_files(tmp_path / "nokit_tech.lef", LEF)
+
+
+def test_the_streamed_block_has_its_labels_and_wires(routed):
+    layout = db.Layout()
+    layout.read(str(routed / "block.gds"))
+    top = layout.cell("ovtri_block")
+    texts, shapes = [], {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                texts.append((info.layer, info.datatype, shape.text_string))
+            else:
+                shapes[(info.layer, info.datatype)] = shapes.get((info.layer, info.datatype), 0) + 1
+    signals = ["a", "c", "clk1", "clk2", "clk3", "clk4", "y", "y4"]
+    # Metal3 text 30/25 for the signal pins, Metal4 text 50/25 for the supplies
+    assert sorted(texts) == sorted([(30, 25, name) for name in signals] + [(50, 25, "VDD"), (50, 25, "VSS")])
+    # Metal1 follow-pins, Metal2 and Metal3 wires, Metal4 stripes and pins
+    assert shapes[(8, 0)] == 4
+    assert (shapes[(10, 0)], shapes[(30, 0)], shapes[(50, 0)]) == (30, 29, 16)
+    vias = sorted(layout.cell(inst.cell_index).name for inst in top.each_inst()
+                  if layout.cell(inst.cell_index).name.startswith("VIA_"))
+    assert {"VIA_Via1_YY", "VIA_Via2_YX", "VIA_via1_2_840_440_1_2_410_410",
+            "VIA_via3_4_840_440_1_2_410_410"} <= set(vias)
+
+
+FOUND = {"die_um": (23.04, 25.2), "core_area_um2": 203.2128, "cell_area_um2": 145.152, "cells": 15,
+         "instances": 39, "signal_nets": 14, "wire_length_um": 164.87, "nets": 14, "wall_s": 1.42,
+         "row_cells": ["ovtri_inv_1", "ovtri_tap_1"]}
+
+
+def test_the_page_gives_the_figures():
+    lines = b.page(FOUND, "make block-doc on a clean clone of nothing", "python3 -m ovtri.block").splitlines()
+    assert lines[0] == "<!-- Generated by `python3 -m ovtri.block`. Do not edit. -->"
+    assert lines[4] == ("Figures of `make block-doc on a clean clone of nothing`, in which flow/block.tcl placed "
+                        "and routed flow/block.v in OpenROAD and ovtri.stream wrote the GDS.")
+    assert "| die | 23.04 x 25.20 um |" in lines
+    assert "| core | 13.44 x 15.12 um, 3 rows of 28 sites, 203.21 um2 |" in lines
+    assert "| cells (taps included, fill not) | 15, 145.15 um2 |" in lines
+    # 145.152 / 203.2128
+    assert "| utilisation | 71.4 % |" in lines
+    assert "| fill (ovtri_tap_1) | 24 |" in lines
+    assert "| row cells placed | ovtri_inv_1, ovtri_tap_1 |" in lines
+    assert "| signal wire length (detailed route) | 164.87 um over 14 nets |" in lines
+    assert "| flow wall time (OpenROAD and the stream-out) | 1.4 s |" in lines
