@@ -335,19 +335,15 @@ def test_the_supplies_are_metal4_stripes_with_pins(routed):
     assert re.findall(r"LAYER (\w+)", pins).count("Metal3") == 8
 
 
-def test_a_missing_site_lef_fails(at_root, tmp_path):
+@pytest.mark.parametrize("name, said", [
+    ("ovtri_site.lef", "ovtri block: missing LEF {lef}/ovtri_site.lef"),
+    ("ovtri_inv_1.lef", "cannot link ovtri_block .* LEF master ovtri_inv_1 not found"),
+])
+def test_a_missing_lef_fails(at_root, tmp_path, name, said):
     lef = tmp_path / "lef"
     shutil.copytree(LEF, lef)
-    (lef / "ovtri_site.lef").unlink()
-    with pytest.raises(BlockError, match=f"ovtri block: missing LEF {lef}/ovtri_site.lef"):
-        b.build(tmp_path / "block", lef_dir=str(lef))
-
-
-def test_a_missing_cell_lef_fails(at_root, tmp_path):
-    lef = tmp_path / "lef"
-    shutil.copytree(LEF, lef)
-    (lef / "ovtri_inv_1.lef").unlink()
-    with pytest.raises(BlockError, match=r"cannot link ovtri_block .* LEF master ovtri_inv_1 not found"):
+    (lef / name).unlink()
+    with pytest.raises(BlockError, match=said.format(lef=lef)):
         b.build(tmp_path / "block", lef_dir=str(lef))
 
 
