@@ -303,6 +303,7 @@ def test_output_edge_follows_the_sense(tmp_path, sense, edge, output):
     (RISE, {"slew": 0.0}, "negative_unate", "the edge gave slew 0 s and delay 3e-11 s"),
     (FALL, {"slew": -1 * PS}, "negative_unate", "the edge gave slew -1e-12 s and delay 5e-11 s"),
     (FALL, {"delay": -2e-9}, "negative_unate", "the edge gave slew 6e-11 s and delay -2e-09 s"),
+    (FALL, {"delay": -1e-9}, "negative_unate", "the edge gave slew 6e-11 s and delay -1e-09 s"),
 ])
 def test_bad_point_fails(run, changed, sense, message):
     with pytest.raises(CharError, match=f"^{run.label}: {message}$"):
@@ -317,9 +318,10 @@ def test_output_just_inside_the_settled_band_passes():
     assert char.SETTLED == 0.02
 
 
-def test_early_output_of_a_slow_input_passes():
+@pytest.mark.parametrize("delay", [-5 * PS, -999 * PS])
+def test_early_output_of_a_slow_input_passes(delay):
     # Y may pass half VDD before a slow input does
-    assert char.point(measures(FALL, delay=-5 * PS), FALL, CORNER, "negative_unate")["delay"] == -5 * PS
+    assert char.point(measures(FALL, delay=delay), FALL, CORNER, "negative_unate")["delay"] == delay
 
 
 def test_internal_energy_leaves_out_leakage_and_load():

@@ -82,6 +82,17 @@ def kit_library():
 
 # WRITER
 
+@pytest.mark.parametrize("value, printed", [
+    (2 / 3, "0.666667"),
+    (-2 / 3, "-0.666667"),
+    (2e-3 / 3, "0.000666667"),
+    (2e6 / 3, "666667"),
+    (123456789, "1.23457e+08"),
+])
+def test_numbers_have_six_significant_digits(value, printed):
+    assert liberty.number(value) == printed
+
+
 def test_tables_read_back(hand):
     _, library = hand
     for name, offset in TABLES.items():
@@ -225,6 +236,8 @@ def test_command_with_a_bad_result_fails(tmp_path, capsys):
     ("library (x) { cell (y) { a : 1; }", r"expected '}', found 'the end' \(token 15\)"),
     ("library (x) { a : 1 }", r"expected ';', found 'the end' \(token 9\)"),
     ("library x { }", r"expected '\(', found 'x' \(token 1\)"),
+    ("library (x", r"expected '\)', found 'the end' \(token 3\)"),
+    ("library (x)", r"expected ';', found 'the end' \(token 4\)"),
     ("library (x) { }\n}", r"text after the last group \(token 6\)"),
     ("library (x) { } extra", r"expected '\(', found 'the end' \(token 7\)"),
     ("library (x) { }\ncell (y) { }", "the text is not one library group"),

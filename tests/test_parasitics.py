@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +15,8 @@ ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "parasitics_good.spice"
 BAD = CASES / "parasitics_bad.spice"
+ZERO = CASES / "parasitics_zero.spice"
+COMPARED = CASES / "parasitics_compare.spice"
 EXTRACTED = ROOT / "build" / "extracted"
 NOR3 = EXTRACTED / "ovtri_oplnor3_1.spice"
 NGSPICE_S = 60
@@ -91,6 +94,14 @@ def test_diffusion_goes_to_drain_and_source():
     assert cell.nets["VDD"].perimeter == pytest.approx(2 * 3)
 
 
+def test_zero_capacitor_and_zero_diffusion_read():
+    cell = par.read_cell(ZERO, "zero")
+    assert cell.nets["Y"] == par.Net("Y", 0.0, 0.0, 0.0)   # C0 of 0, X0 drain of ad=0 pd=0
+    assert cell.nets["A"] == par.Net("A", 0.0, 0.0, 0.0)   # C1 of 0f
+    vss = cell.nets["VSS"]
+    assert (vss.wiring, vss.area, vss.perimeter) == pytest.approx((1.0, 0.1, 1.0), rel=1e-12)
+
+
 def test_other_cells_of_the_file_are_left_alone():
     assert good("other").nets["Y"].wiring == pytest.approx(100)
     assert "n1" not in good("shared").nets
@@ -119,6 +130,11 @@ def test_other_cells_of_the_file_are_left_alone():
 def test_broken_netlist_fails(case, message):
     with pytest.raises(ParasiticsError, match=message):
         par.read_cell(BAD, case)
+
+
+def test_capacitor_just_below_zero_fails():
+    with pytest.raises(ParasiticsError, match=r"parasitics_zero.spice:9: capacitor C0 has a negative value -1e-21$"):
+        par.read_cell(ZERO, "below_zero")
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -287,3 +303,33 @@ def test_module_runs_as_a_command(tmp_path):
     result = subprocess.run(command, capture_output=True, text=True, env=environment)
     assert result.returncode == 2
     assert result.stderr.startswith("ovtri.parasitics: ") and "no such netlist" in result.stderr
+
+
+def test_compare_reads_build_extracted_of_the_project_root(tmp_path):
+    # The command runs from an empty folder on a copy of the package, so that only the copy's
+    # build/extracted holds the four cells; this worktree's build/ and the working folder cannot stand in.
+    root = tmp_path / "root"
+    shutil.copytree(ROOT / "ovtri", root / "ovtri", ignore=shutil.ignore_patterns("__pycache__"))
+    (root / "build" / "extracted").mkdir(parents=True)
+    for name in ("ovtri_oplinv_1", "sg13g2_inv_1", "ovtri_oplnor3_1", "sg13g2_nor3_1"):
+        shutil.copy(COMPARED, root / "build" / "extracted" / f"{name}.spice")
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    environment = dict(os.environ, PYTHONPATH=str(root))
+    result = subprocess.run([sys.executable, "-m", "ovtri.parasitics", "compare"], cwd=elsewhere,
+                            capture_output=True, text=True, env=environment, timeout=60)
+    assert (result.returncode, result.stderr) == (0, "")
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("| OPL cell | kit cell | net | OPL wiring (fF) |")
+    assert lines[2:] == [
+        "| ovtri_oplinv_1 | sg13g2_inv_1 | Y | 1.500 | 0.600 | 0.4500 | 0.3000 | 3.80 | 3.30 |",
+        "| ovtri_oplinv_1 | sg13g2_inv_1 | n1 | 0.500 | - | 0.2500 | - | 2.40 | - |",
+        "| ovtri_oplinv_1 | sg13g2_inv_1 | A | 0.250 | 0.350 | 0.0000 | 0.0000 | 0.00 | 0.00 |",
+        "| ovtri_oplinv_1 | sg13g2_inv_1 | CLK | 0.750 | - | 0.0000 | - | 0.00 | - |",
+        "| ovtri_oplnor3_1 | sg13g2_nor3_1 | Y | 2.125 | 1.750 | 0.3000 | 0.1500 | 3.00 | 1.60 |",
+        "| ovtri_oplnor3_1 | sg13g2_nor3_1 | n1 | 0.875 | - | 0.5000 | - | 5.00 | - |",
+        "| ovtri_oplnor3_1 | sg13g2_nor3_1 | A | 0.300 | 0.200 | 0.0000 | 0.0000 | 0.00 | 0.00 |",
+        "| ovtri_oplnor3_1 | sg13g2_nor3_1 | B | 0.400 | 0.220 | 0.0000 | 0.0000 | 0.00 | 0.00 |",
+        "| ovtri_oplnor3_1 | sg13g2_nor3_1 | C | 0.500 | 0.240 | 0.0000 | 0.0000 | 0.00 | 0.00 |",
+        "| ovtri_oplnor3_1 | sg13g2_nor3_1 | CLK | 0.900 | - | 0.0000 | - | 0.00 | - |",
+    ]
