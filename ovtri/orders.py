@@ -11,13 +11,17 @@ from pathlib import Path
 
 from ovtri import bench
 from ovtri import cells as c
+from ovtri import char
 from ovtri import generator
 from ovtri import layout
 from ovtri import parasitics
 from ovtri import speed
+from ovtri import template as t
 from ovtri.bench import BenchError
 
 TYPICAL = "typ_1p20V_25C"
+CORNERS = (TYPICAL, "slow_1p08V_125C")   # the corners of the order rule
+WITHIN = 0.03                            # settled delay's share over the fastest that the rule accepts
 CONFIG = ("signoff/ovtri.toml", "signoff/ovtri.limits.toml")
 EXTRACT_HANG_S = 600       # guards against a hung signoff extract only
 
@@ -102,6 +106,14 @@ def variants(cell):
 # ONE VARIANT
 
 @dataclass(frozen=True)
+class Timing:
+    corner: str
+    settled: float                     # s
+    slides: float
+    held_min: float                    # VDD
+
+
+@dataclass(frozen=True)
 class Outcome:
     cell: str
     label: str
@@ -110,14 +122,23 @@ class Outcome:
     current: bool
     failure: str = ""                  # why the variant has no figures
     sites: int = 0
+    clk_cap: float = 0.0               # F, CLK pin, charge over swing at TYPICAL
     nets: tuple = ()                   # (net, wiring fF, diffusion um2) for Y and the foot node
-    settled: float = 0.0               # s
-    slides: float = 0.0
-    held_min: float = 0.0
+    timings: tuple = ()                # one Timing per corner of the rule
 
     @property
     def drawn(self):
         return not self.failure
+
+    @property
+    def area(self):
+        return self.sites * t.SITE_WIDTH * t.ROW_HEIGHT
+
+    def at(self, corner):
+        for timing in self.timings:
+            if timing.corner == corner:
+                return timing
+        raise OrderError(f"{self.cell} variant {self.label} was not timed at {corner}")
 
 
 def chain_of(cell_name):
@@ -149,6 +170,31 @@ def extract(folder, cell_name, root=bench.ROOT, signoff="signoff"):
     return netlist
 
 
+def clk_capacitance(cell, netlist, run_dir, corner_name=TYPICAL):
+    """CLK pin capacitance by charge over swing, A high and other inputs low, mean of both edges.
+
+    One grid point is enough, because the charge over the whole window hardly moves with slew or load.
+    """
+    corner = bench.corner_by_name(corner_name)
+    models, osdi = bench.kit_files()
+    grid = char.kit_grid(corner_name)
+    found = [arc for arc in char.arcs(cell) if arc.pin == "CLK"]
+    if not found:
+        raise OrderError(f"{cell.name} has no arc from CLK")
+    arc = found[0]
+    state = tuple(sorted((pin, int(pin == "A")) for pin in cell.inputs if pin != "CLK"))
+    if state not in arc.states:
+        raise OrderError(f"{cell.name}: A high does not sensitise CLK")
+    span = char.rough_span(corner.process, grid.slews[0], grid.loads[0])
+    runs = [char.Run(f"clk{edge[0]}", state, grid.slews[0], grid.loads[0], edge, span, span / char.SCREEN_STEPS)
+            for edge in ("rise", "fall")]
+    cell_ports = speed.ports(Path(netlist).read_text(), cell.name, netlist)
+    deck = char.arc_deck(cell, cell_ports, netlist, corner, models, arc, runs)
+    values = char.run_deck(deck, run_dir, [name for run in runs for name in char.point_names(run.label)], osdi)
+    charges = [char.point(values, run, corner, arc.sense)["charge"] for run in runs]
+    return sum(charges) / len(charges) / corner.vdd
+
+
 def run_variant(task):
     variant, folder, step_ps, extracted, magic, signoff = task
     cell = variant.cell
@@ -167,56 +213,88 @@ def run_variant(task):
         netlist = extract(folder, cell.name, signoff=signoff)
         read = parasitics.read_cell(netlist, cell.name)
         nets = tuple((name, read.net(name).wiring, read.net(name).area) for name in ("Y", parasitics.FOOT))
+        clk_cap = clk_capacitance(cell, netlist, folder / "clk")
         chain = chain_of(cell.name)
         shutil.copyfile(Path(extracted) / f"{chain.kit}.spice", netlist.parent / f"{chain.kit}.spice")
-        (result,) = speed.run(TYPICAL, step_ps, folder / "speed", netlist.parent, chains=(chain,),
-                              made_by=f"python3 -m ovtri.orders, variant {variant.label} of {cell.name}")
+        timings = []
+        for corner in CORNERS:
+            (result,) = speed.run(corner, step_ps, folder / "speed" / corner, netlist.parent, chains=(chain,),
+                                  made_by=f"python3 -m ovtri.orders, variant {variant.label} of {cell.name}")
+            timings.append(Timing(corner, result.settled, result.slides, result.held_min))
     except (layout.LayoutError, OrderError, parasitics.ParasiticsError, BenchError) as error:
         return Outcome(**base, failure=str(error).splitlines()[0])
-    return Outcome(**base, sites=sites, nets=nets, settled=result.settled, slides=result.slides,
-                   held_min=result.held_min)
+    return Outcome(**base, sites=sites, clk_cap=clk_cap, nets=nets, timings=tuple(timings))
 
 
 # PICK AND REPORT
 
-def pick(outcomes, floor=speed.FLOORS[0]):
-    """The drawn outcome whose chain settles soonest with its held outputs at floor or above."""
-    holding = [o for o in outcomes if o.drawn and o.held_min >= floor]
-    if not holding:
-        raise OrderError(f"no order of {outcomes[0].cell if outcomes else 'the cell'} holds {floor} VDD")
-    return min(holding, key=lambda o: (o.settled, not o.current))
+def holding(outcomes, corners=CORNERS, floor=speed.FLOORS[0]):
+    """The drawn outcomes whose held outputs stay at floor or above at every corner."""
+    return [o for o in outcomes if o.drawn and all(o.at(corner).held_min >= floor for corner in corners)]
 
 
-def table(outcomes, kept):
-    lines = ["| variant | NMOS order | PMOS order | sites | Y wiring (fF) | Y diffusion (um2) | foot wiring (fF) "
-             "| foot diffusion (um2) | settled (ps) | slides' (ps) | lowest held (VDD) | note |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+def fastest(outcomes, corners=CORNERS, floor=speed.FLOORS[0]):
+    """Least settled delay at each corner among the outcomes that hold the floor."""
+    found = holding(outcomes, corners, floor)
+    if not found:
+        name = outcomes[0].cell if outcomes else "the cell"
+        raise OrderError(f"no order of {name} holds {floor} VDD at {' and '.join(corners)}")
+    return {corner: min(o.at(corner).settled for o in found) for corner in corners}
+
+
+def near(outcome, best, within=WITHIN):
+    """Whether the outcome settles within its share of the fastest at every corner of best."""
+    return all(outcome.at(corner).settled <= best[corner] * (1 + within) for corner in best)
+
+
+def pick(outcomes, corners=CORNERS, floor=speed.FLOORS[0], within=WITHIN):
+    """Fewest sites among the orders near the fastest at every corner, then the least CLK capacitance."""
+    best = fastest(outcomes, corners, floor)
+    candidates = [o for o in holding(outcomes, corners, floor) if near(o, best, within)]
+    return min(candidates, key=lambda o: (o.sites, o.clk_cap, not o.current))
+
+
+def table(outcomes, kept, best, corners=CORNERS):
+    timed = " | ".join(f"settled {corner} (ps) | lowest held {corner} (VDD)" for corner in corners)
+    lines = [f"| variant | NMOS order | PMOS order | sites | area (um2) | CLK (fF) | Y wiring (fF) "
+             f"| Y diffusion (um2) | foot wiring (fF) | foot diffusion (um2) | {timed} | note |",
+             "|---|---|---|---|---|---|---|---|---|---|" + "---|---|" * len(corners) + "---|"]
     for o in outcomes:
         notes = [word for word, flag in (("today's", o.current), ("kept", o is kept)) if flag]
         if not o.drawn:
-            lines.append(f"| {o.label} | {o.nmos} | {o.pmos} | | | | | | | | | "
+            lines.append(f"| {o.label} | {o.nmos} | {o.pmos} |" + " |" * (7 + 2 * len(corners)) + " "
                          + "; ".join(notes + [o.failure]) + " |")
             continue
+        if o not in holding([o]):
+            notes.append(f"under {speed.FLOORS[0]} VDD")
+        elif not near(o, best):
+            notes.append(f"over {WITHIN:.0%} from the fastest")
         (_, y_wiring, y_area), (_, foot_wiring, foot_area) = o.nets
-        lines.append(f"| {o.label} | {o.nmos} | {o.pmos} | {o.sites} | {y_wiring:.3f} | {y_area:.4f} | "
-                     f"{foot_wiring:.3f} | {foot_area:.4f} | {o.settled * 1e12:.1f} | {o.slides * 1e12:.1f} | "
-                     f"{o.held_min:.3f} | {', '.join(notes)} |")
+        figures = " | ".join(f"{o.at(corner).settled * 1e12:.1f} | {o.at(corner).held_min:.3f}" for corner in corners)
+        lines.append(f"| {o.label} | {o.nmos} | {o.pmos} | {o.sites} | {o.area:.2f} | {o.clk_cap * 1e15:.2f} | "
+                     f"{y_wiring:.3f} | {y_area:.4f} | {foot_wiring:.3f} | {foot_area:.4f} | {figures} | "
+                     f"{', '.join(notes)} |")
     return lines
 
 
-def report(by_cell, step_ps, made_by):
+def report(by_cell, step_ps, made_by, corners=CORNERS):
     lines = [f"<!-- generated by {made_by} -->", ""]
     kept = {}
     for name, outcomes in by_cell.items():
-        choice = pick(outcomes)
+        choice = pick(outcomes, corners)
+        best = fastest(outcomes, corners)
         kept[name] = choice
         drawn = sum(o.drawn for o in outcomes)
         orders = len({o.label[:-1] for o in outcomes})
+        bounds = " and ".join(f"{best[corner] * 1e12:.1f} ps at {corner}" for corner in corners)
         lines += [f"### {name}", "",
                   f"{orders} orders, each with its mirror image (sides a and b), {len(outcomes)} drawings tried, "
-                  f"{drawn} drawn, extracted and timed on the speed bench at {TYPICAL} and a phase step of "
-                  f"{step_ps:g} ps.", ""]
-        lines += table(outcomes, choice) + [""]
+                  f"{drawn} drawn, extracted and timed on the speed bench at {' and '.join(corners)} and a phase "
+                  f"step of {step_ps:g} ps.", "",
+                  f"The fastest orders that hold {speed.FLOORS[0]} VDD settle in {bounds}. Variant {choice.label} "
+                  f"is kept, with {choice.sites} sites and {choice.clk_cap * 1e15:.2f} fF on CLK: the fewest sites "
+                  f"within {WITHIN:.0%} of the fastest at every corner, and then the least CLK capacitance.", ""]
+        lines += table(outcomes, choice, best, corners) + [""]
     return "\n".join(lines), kept
 
 
@@ -258,8 +336,9 @@ def main(argv=None):
         print(f"ovtri.orders: {error}", file=sys.stderr)
         return 2
     for name, outcome in kept.items():
-        print(f"{name}: keep variant {outcome.label} ({outcome.nmos} / {outcome.pmos}), "
-              f"settled {outcome.settled * 1e12:.1f} ps")
+        settled = ", ".join(f"{outcome.at(corner).settled * 1e12:.1f} ps at {corner}" for corner in CORNERS)
+        print(f"{name}: keep variant {outcome.label} ({outcome.nmos} / {outcome.pmos}), {outcome.sites} sites, "
+              f"CLK {outcome.clk_cap * 1e15:.2f} fF, settled {settled}")
     print(f"tables in {Path(args.out) / 'orders.md'}")
     return 0
 

@@ -3,6 +3,7 @@ from dataclasses import replace
 
 import pytest
 
+from ovtri import bench, liberty
 from ovtri import cells as c
 from ovtri import generator
 from ovtri import orders
@@ -67,50 +68,116 @@ def test_cell_without_devices_has_no_orders():
 
 # PICK
 
-def outcome(label, settled_ps, held=0.75, current=False, failure=""):
+TT, SS = orders.CORNERS
+
+
+def outcome(label, settled_ps, held=0.75, current=False, failure="", sites=9, clk_ff=4.0, ss_ps=None,
+            ss_held=None):
+    """A made-up NOR3 order; at ss it settles 1.3 times later than at tt unless given."""
     nets = (("Y", 1.0, 0.9), ("n1", 0.5, 0.5))
+    ss_ps = settled_ps * 1.3 if ss_ps is None else ss_ps
+    timings = (orders.Timing(TT, settled_ps * PS, settled_ps * PS * 0.8, held),
+               orders.Timing(SS, ss_ps * PS, ss_ps * PS * 0.8, held if ss_held is None else ss_held))
     return Outcome("ovtri_oplnor3_1", label, "Y A n1 CLK VSS", "VDD A p1 B p2 C Y CLK VDD", current, failure,
-                   9, nets, settled_ps * PS, settled_ps * PS * 0.8, held)
+                   sites, clk_ff * 1e-15, nets, timings)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_pick_is_the_soonest_settled_chain(reverse):
-    found = [outcome("1a", 650.0, current=True), outcome("2b", 640.5), outcome("3a", 660.0)]
-    assert orders.pick(found[::-1] if reverse else found).label == "2b"
+def test_rule_keeps_the_fewest_sites_within_three_percent(reverse):
+    found = [outcome("1a", 600.0, sites=10), outcome("2a", 612.0, sites=9), outcome("3a", 624.0, sites=8)]
+    assert orders.pick(found[::-1] if reverse else found).label == "2a"
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_pick_keeps_the_current_order_on_a_tie(reverse):
-    found = [outcome("1a", 640.0), outcome("2b", 640.0, current=True)]
+def test_rule_follows_the_speeds_when_they_are_exchanged(reverse):
+    # the fewest sites are now fastest, and the most sites 4 % slower
+    found = [outcome("1a", 624.0, sites=10), outcome("2a", 612.0, sites=9), outcome("3a", 600.0, sites=8)]
+    assert orders.pick(found[::-1] if reverse else found).label == "3a"
+    # the middle one fastest: the fewest sites lie 2 % behind it
+    found = [outcome("1a", 624.0, sites=10), outcome("2a", 600.0, sites=9), outcome("3a", 612.0, sites=8)]
+    assert orders.pick(found[::-1] if reverse else found).label == "3a"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rule_bound_is_three_percent_of_the_fastest(reverse):
+    inside = [outcome("1a", 1000.0, sites=10), outcome("2a", 1029.9, sites=8)]
+    past = [outcome("1a", 1000.0, sites=10), outcome("2a", 1030.1, sites=8)]
+    assert orders.pick(inside[::-1] if reverse else inside).label == "2a"
+    assert orders.pick(past[::-1] if reverse else past).label == "1a"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rule_needs_both_corners(reverse):
+    # within 2 % at tt, 3.1 % behind at ss
+    found = [outcome("1a", 600.0, sites=10, ss_ps=800.0), outcome("2a", 612.0, sites=8, ss_ps=824.8)]
+    assert orders.pick(found[::-1] if reverse else found).label == "1a"
+    # the fastest at ss is another order than at tt
+    found = [outcome("1a", 600.0, sites=10, ss_ps=820.0), outcome("2a", 612.0, sites=8, ss_ps=800.0)]
+    assert orders.pick(found[::-1] if reverse else found).label == "2a"
+    assert orders.fastest(found) == {TT: 600.0 * PS, SS: 800.0 * PS}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rule_then_takes_the_least_clk_capacitance(reverse):
+    found = [outcome("1a", 600.0, sites=8, clk_ff=5.1), outcome("2a", 610.0, sites=8, clk_ff=3.5),
+             outcome("3a", 605.0, sites=9, clk_ff=3.0)]
+    assert orders.pick(found[::-1] if reverse else found).label == "2a"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rule_keeps_the_current_order_on_a_full_tie(reverse):
+    found = [outcome("1a", 600.0), outcome("2b", 601.0, current=True)]
     assert orders.pick(found[::-1] if reverse else found).label == "2b"
 
 
-def test_pick_skips_a_failed_drawing_and_an_output_under_the_floor():
-    found = [outcome("1a", 600.0, failure="refused by the generator: two jumpers"),
-             outcome("2a", 610.0, held=0.699), outcome("2b", 620.0, held=0.7), outcome("3a", 630.0, current=True)]
-    assert orders.pick(found).label == "2b"
+def test_rule_skips_a_failed_drawing_and_an_output_under_the_floor():
+    found = [outcome("1a", 500.0, sites=6, failure="refused by the generator: two jumpers"),
+             outcome("2a", 510.0, sites=6, ss_held=0.699), outcome("2b", 600.0, sites=9, held=0.7),
+             outcome("3a", 615.0, sites=8, current=True), outcome("3b", 620.0, sites=7)]
+    # the fastest that holds the floor at both corners is 2b, so 3b is 3.3 % behind and 3a 2.5 %
+    assert orders.fastest(found) == {TT: 600.0 * PS, SS: 780.0 * PS}
+    assert orders.pick(found).label == "3a"
 
 
-def test_pick_with_nothing_holding_fails():
-    with pytest.raises(OrderError, match="no order of ovtri_oplnor3_1 holds 0.7 VDD"):
-        orders.pick([outcome("1a", 600.0, held=0.69), outcome("1b", 600.0, failure="signoff extract failed")])
+def test_rule_with_nothing_holding_fails():
+    with pytest.raises(OrderError, match="no order of ovtri_oplnor3_1 holds 0.7 VDD at typ_1p20V_25C and "
+                                         "slow_1p08V_125C"):
+        orders.pick([outcome("1a", 600.0, ss_held=0.69), outcome("1b", 600.0, failure="signoff extract failed")])
     with pytest.raises(OrderError, match="no order of the cell holds"):
         orders.pick([])
 
 
+def test_outcome_without_a_corner_fails():
+    found = replace(outcome("1a", 600.0), timings=outcome("1a", 600.0).timings[:1])
+    with pytest.raises(OrderError, match="ovtri_oplnor3_1 variant 1a was not timed at slow_1p08V_125C"):
+        orders.pick([found])
+
+
+def test_outcome_area_is_its_sites_on_the_row():
+    assert outcome("1a", 600.0, sites=6).area == pytest.approx(14.5152)
+    assert outcome("1a", 600.0, sites=8).area == pytest.approx(19.3536)
+
+
 def test_report_marks_the_kept_and_the_current_order():
-    found = [outcome("1a", 650.0, current=True), outcome("2b", 640.5),
+    found = [outcome("1a", 650.0, current=True, sites=9, clk_ff=5.1), outcome("2b", 640.5, sites=8, clk_ff=3.6),
+             outcome("4a", 600.0, sites=10, ss_held=0.65),
              outcome("3a", 0.0, failure="refused by the generator: needs two channel jumpers")]
-    text, kept = orders.report({"ovtri_oplnor3_1": found}, 55, "python3 -m ovtri.orders --step 55")
-    assert text.startswith("<!-- generated by python3 -m ovtri.orders --step 55 -->")
+    text, kept = orders.report({"ovtri_oplnor3_1": found}, 45, "python3 -m ovtri.orders --step 45")
+    assert text.startswith("<!-- generated by python3 -m ovtri.orders --step 45 -->")
     assert kept["ovtri_oplnor3_1"].label == "2b"
-    assert "3 orders, each with its mirror image (sides a and b), 3 drawings tried, 2 drawn" in text
-    assert "| 2b | Y A n1 CLK VSS | VDD A p1 B p2 C Y CLK VDD | 9 | 1.000 | 0.9000 | 0.500 | 0.5000 | 640.5 | " \
-           "512.4 | 0.750 | kept |" in text
-    assert "| 1a | Y A n1 CLK VSS | VDD A p1 B p2 C Y CLK VDD | 9 | 1.000 | 0.9000 | 0.500 | 0.5000 | 650.0 | " \
-           "520.0 | 0.750 | today's |" in text
-    assert "| 3a | Y A n1 CLK VSS | VDD A p1 B p2 C Y CLK VDD | | | | | | | | | " \
+    assert "4 orders, each with its mirror image (sides a and b), 4 drawings tried, 3 drawn" in text
+    assert ("The fastest orders that hold 0.7 VDD settle in 640.5 ps at typ_1p20V_25C and 832.6 ps at "
+            "slow_1p08V_125C. Variant 2b is kept, with 8 sites and 3.60 fF on CLK") in text
+    assert "| 2b | Y A n1 CLK VSS | VDD A p1 B p2 C Y CLK VDD | 8 | 19.35 | 3.60 | 1.000 | 0.9000 | 0.500 | " \
+           "0.5000 | 640.5 | 0.750 | 832.6 | 0.750 | kept |" in text
+    assert "| 1a | Y A n1 CLK VSS | VDD A p1 B p2 C Y CLK VDD | 9 | 21.77 | 5.10 | 1.000 | 0.9000 | 0.500 | " \
+           "0.5000 | 650.0 | 0.750 | 845.0 | 0.750 | today's |" in text
+    assert "| 600.0 | 0.750 | 780.0 | 0.650 | under 0.7 VDD |" in text
+    assert "| 3a | Y A n1 CLK VSS | VDD A p1 B p2 C Y CLK VDD | | | | | | | | | | | | " \
            "refused by the generator: needs two channel jumpers |" in text
+    far = outcome("5a", 700.0, sites=6)
+    text, _ = orders.report({"ovtri_oplnor3_1": found + [far]}, 45, "python3 -m ovtri.orders")
+    assert "| 700.0 | 0.750 | 910.0 | 0.750 | over 3% from the fastest |" in text
 
 
 # ONE VARIANT
@@ -168,4 +235,12 @@ def test_real_variant_is_drawn_extracted_and_timed(tmp_path):
     assert result.sites == generator.draw(c.by_name("ovtri_oplinv_1")).sites
     (y, y_wiring, _), (foot, _, _) = result.nets
     assert (y, foot) == ("Y", "n1") and 0.3 < y_wiring < 2.0
-    assert 0.7 <= result.held_min < 1.0 and result.slides <= result.settled
+    assert [timing.corner for timing in result.timings] == list(orders.CORNERS)
+    for timing in result.timings:
+        assert 0.7 <= timing.held_min < 1.0 and timing.slides <= timing.settled
+    # the slow corner settles later
+    assert result.at(SS).settled > result.at(TT).settled
+    # second simulation: the characteriser's CLK capacitance, the mean over the whole grid and both edges
+    typical = liberty.read((bench.ROOT / "lib" / "ovtri_typ_1p20V_25C.lib").read_text())
+    pin = typical.one("cell", "ovtri_oplinv_1").one("pin", "CLK")
+    assert result.clk_cap * 1e12 == pytest.approx(float(pin.attributes["capacitance"]), rel=0.02)

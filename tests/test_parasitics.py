@@ -307,7 +307,7 @@ def test_module_runs_as_a_command(tmp_path):
 
 def test_compare_reads_build_extracted_of_the_project_root(tmp_path):
     # The command runs from an empty folder on a copy of the package, so that only the copy's
-    # build/extracted holds the four cells; this worktree's build/ and the working folder cannot stand in.
+    # build/extracted holds the four cells; the project's build/ and the working folder cannot stand in.
     root = tmp_path / "root"
     shutil.copytree(ROOT / "ovtri", root / "ovtri", ignore=shutil.ignore_patterns("__pycache__"))
     (root / "build" / "extracted").mkdir(parents=True)
