@@ -44,7 +44,7 @@ def tap_1():
     return Cell("ovtri_tap_1", "", (), "", nearest_kit="sg13g2_fill_1", sites=1)
 
 
-# OPL CELLS (foot of two fingers, precharge of one; the orders that settle soonest in the order study)
+# OPL CELLS (foot of two fingers, precharge of one; the orders that the order study keeps)
 
 def oplinv_1():
     return Cell("ovtri_oplinv_1", "!(CLK & A)", ("A", "CLK"), "Y",
@@ -55,8 +55,8 @@ def oplinv_1():
 
 def oplnor3_1():
     return Cell("ovtri_oplnor3_1", "!(CLK & (A | B | C))", ("A", "B", "C", "CLK"), "Y",
-                island("Y C n1 B Y A n1 CLK VSS", A=0.74, B=0.74, C=0.74, CLK=1.48),
-                island("Y C p2 B p1 A VDD CLK Y", A=1.12, B=1.12, C=1.12, CLK=1.12),
+                island("VSS CLK n1 A Y B n1 C Y", A=0.74, B=0.74, C=0.74, CLK=1.48),
+                island("VDD A p1 B p2 C Y CLK VDD", A=1.12, B=1.12, C=1.12, CLK=1.12),
                 "sg13g2_nor3_1")
 
 

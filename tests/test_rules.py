@@ -83,8 +83,8 @@ def test_drain_report_numbers_the_unlabelled_nets():
     rows = rules.drains(rules.read_gds(built("ovtri_oplnor3_1")))
     # unlabelled nets in the order their first source/drain piece is met, NMOS before PMOS
     assert [(net, kind, other) for net, kind, _, _, _, other in rows] == [
-        ("Y", "n", "internal1"), ("internal1", "n", "Y"), ("Y", "n", "internal1"), ("internal1", "n", "Y"),
-        ("internal1", "n", "Y"), ("Y", "p", "internal2"), ("internal2", "p", "Y"), ("internal3", "p", "internal2"),
+        ("internal1", "n", "Y"), ("internal1", "n", "Y"), ("Y", "n", "internal1"), ("internal1", "n", "Y"),
+        ("Y", "n", "internal1"), ("internal2", "p", "internal3"), ("internal3", "p", "internal2"),
         ("Y", "p", "internal3")]
 
 
@@ -237,9 +237,9 @@ def test_np_just_under_the_limit_fails_and_at_the_limit_passes(tmp_path):
 
 @pytest.mark.parametrize("near_first", [True, False])
 def test_np_reports_the_least_of_two_unequal_spacings_in_both_orders(tmp_path, near_first):
-    copy = copies.Copy(built("ovtri_oplnor3_1"))
+    copy = copies.Copy(built("ovtri_inv_1"))
     xs = copies.free_xs(copy, 0.1)
-    first, second = xs[0], next(x for x in xs if x > xs[0] + 1.0)
+    first, second = xs[0], next(x for x in xs if x > xs[0] + 0.6)
     near, far = (first, second) if near_first else (second, first)
     copies.pmos_tab(copy, 1.79, near)
     copies.pmos_tab(copy, 1.85, far)
