@@ -14,7 +14,7 @@ module ovtri_block (a, c, clk1, clk2, clk3, clk4, y4, y);
   // whose CLK is held high, so it acts as a static NOR3 of y4 and c
   ovtri_tiehi_1 tie_hi (.Y(one));
   ovtri_tielo_1 tie_lo (.Y(zero));
-  ovtri_oplnor3_1 nor (.A(y4), .B(zero), .C(c), .CLK(one), .Y(nor_y));
+  ovtri_oplnor3_1 nor3_gate (.A(y4), .B(zero), .C(c), .CLK(one), .Y(nor_y));
   ovtri_inv_1 out_inv (.A(nor_y), .Y(y));
 
   // one tap here, so that the netlist holds every row cell; tapcell adds the others

@@ -40,7 +40,30 @@ VIOLATION = re.compile(r"^violation type: (.+)$")
 SOURCES = re.compile(r"^\s+srcs: (.*)$")
 BOX = re.compile(r"^\s+bbox = (\(.+\) - \(.+\)) on Layer (\w+)$")
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(")
-KEYWORDS = {"module", "input", "output", "inout", "wire", "assign", "endmodule"}
+# Verilog-2005 and SystemVerilog keywords; read_slang and iverilog -g2012 refuse each one as an instance name
+KEYWORDS = frozenset("""
+    accept_on alias always always_comb always_ff always_latch and assert assign assume automatic
+    before begin bind bins binsof bit break buf bufif0 bufif1 byte case casex casez cell chandle
+    checker class clocking cmos config const constraint context continue cover covergroup coverpoint
+    cross deassign default defparam design disable dist do edge else end endcase endchecker endclass
+    endclocking endconfig endfunction endgenerate endgroup endinterface endmodule endpackage
+    endprimitive endprogram endproperty endsequence endspecify endtable endtask enum event
+    eventually expect export extends extern final first_match for force foreach forever fork
+    forkjoin function generate genvar global highz0 highz1 if iff ifnone ignore_bins illegal_bins
+    implements implies import incdir include initial inout input inside instance int integer
+    interconnect interface intersect join join_any join_none large let liblist library local
+    localparam logic longint macromodule matches medium modport module nand negedge nettype new
+    nexttime nmos nor noshowcancelled not notif0 notif1 null or output package packed parameter pmos
+    posedge primitive priority program property protected pull0 pull1 pulldown pullup
+    pulsestyle_ondetect pulsestyle_onevent pure rand randc randcase randsequence rcmos real realtime
+    ref reg reject_on release repeat restrict return rnmos rpmos rtran rtranif0 rtranif1 s_always
+    s_eventually s_nexttime s_until s_until_with scalared sequence shortint shortreal showcancelled
+    signed small soft solve specify specparam static string strong strong0 strong1 struct super
+    supply0 supply1 sync_accept_on sync_reject_on table tagged task this throughout time
+    timeprecision timeunit tran tranif0 tranif1 tri tri0 tri1 triand trior trireg type typedef union
+    unique unique0 unsigned until until_with untyped use uwire var vectored virtual void wait
+    wait_order wand weak weak0 weak1 while wildcard wire with within wor xnor xor
+""".split())
 
 
 class BlockError(Exception):
@@ -216,11 +239,23 @@ def instances(text, where="netlist"):
     found = []
     for statement in body.split(";"):
         match = INSTANCE.match(statement.strip("\n"))
-        if match and match.group(1) not in KEYWORDS:
-            found.append(match.groups())
+        if not match or match.group(1) in KEYWORDS:
+            continue
+        cell, name = match.groups()
+        if name in KEYWORDS:
+            raise BlockError(f"{where}: instance {name} of {cell} has a Verilog keyword for its name, "
+                             "which Icarus Verilog and Yosys's read_slang refuse")
+        found.append((cell, name))
     if not found:
         raise BlockError(f"{where}: no instance")
     return found
+
+
+def check_netlist(path, what="netlist"):
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"missing {what} {path}")
+    return instances(path.read_text(), path)
 
 
 def missing_cells(text, cells, where="netlist"):
@@ -240,12 +275,14 @@ def build(out, netlist=NETLIST, lef_dir="lef", gds_dir="build/gds", openroad="op
     values = settings(str(out), netlist, lef_dir, **changed)
     clear(out)
     start = time.monotonic()
+    check_netlist(netlist)
     log = run_flow(values, openroad, flow)
     routed_clean(Path(out) / REPORT, log)
     found = figures(log)
     found["wire_length_um"], found["nets"] = wire_length(Path(out) / WIRES)
     if found["nets"] != found["signal_nets"]:
         raise BlockError(f"{Path(out) / WIRES} gives {found['nets']} nets, the block has {found['signal_nets']}")
+    check_netlist(Path(out) / "block.v", "written netlist")
     cells = stream.stream(Path(out) / "block.def", gds_dir, Path(out) / "block.gds", os.environ["PDK_ROOT"], lef_dir)
     found["wall_s"] = time.monotonic() - start
     found["row_cells"] = cells

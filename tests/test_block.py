@@ -1,6 +1,7 @@
 # tests/cases/block_route_drc.rpt was written by OpenROAD's drt::check_drc on this flow's routed
 # block with chain2 moved 0.96 um to the right, so it has the detailed router's report format.
 # tests/cases/block_wire_length.csv is the wire length file of a `python3 -m ovtri.block` run.
+# tests/cases/block_keyword_instance.v is flow/block.v as it was with the NOR3 instance named nor.
 import os
 import re
 import shutil
@@ -21,6 +22,8 @@ CASES = Path(__file__).parent / "cases"
 NETLIST = ROOT / "flow" / "block.v"
 REPORT = CASES / "block_route_drc.rpt"
 WIRES = CASES / "block_wire_length.csv"
+KEYWORD = CASES / "block_keyword_instance.v"
+MODELS = sorted((ROOT / "verilog").glob("ovtri_*.v"))
 GDS = ROOT / "build" / "gds"
 LEF = ROOT / "lef"
 FIRST = "Metal Spacing (net:n2 net:VDD) at (20.1400, 8.4600) - (20.2950, 8.5450) on Metal1"
@@ -70,6 +73,32 @@ def test_instances_are_read_with_their_names():
     assert ("ovtri_oplinv_1", "chain4") in found
     assert ("ovtri_tap_1", "tap") in found
     assert len(found) == 9
+
+
+@pytest.mark.parametrize("name", ["nor", "table", "logic", "do"])
+def test_an_instance_named_by_a_keyword_fails(name):
+    text = NETLIST.read_text().replace("ovtri_oplnor3_1 nor3_gate (", f"ovtri_oplnor3_1 {name} (")
+    said = (f"case: instance {name} of ovtri_oplnor3_1 has a Verilog keyword for its name, "
+            "which Icarus Verilog and Yosys's read_slang refuse")
+    with pytest.raises(BlockError, match=f"^{re.escape(said)}$"):
+        b.instances(text, "case")
+
+
+def test_names_near_a_keyword_are_instances():
+    text = NETLIST.read_text()
+    for name in ("NOR", "nor3_gate", "nor_", "logic1"):
+        changed = text.replace("ovtri_oplnor3_1 nor3_gate (", f"ovtri_oplnor3_1 {name} (")
+        assert ("ovtri_oplnor3_1", name) in b.instances(changed)
+
+
+def test_the_keyword_case_is_refused():
+    with pytest.raises(BlockError, match=f"^{KEYWORD}: instance nor of ovtri_oplnor3_1 has a Verilog keyword"):
+        b.check_netlist(KEYWORD)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(BlockError, match=f"^missing netlist {tmp_path}/none.v$"):
+        b.check_netlist(tmp_path / "none.v")
 
 
 @pytest.mark.parametrize("text, said", [
@@ -347,6 +376,23 @@ def test_a_missing_lef_fails(at_root, tmp_path, name, said):
         b.build(tmp_path / "block", lef_dir=str(lef))
 
 
+def test_a_keyword_instance_stops_the_build_before_openroad(at_root, tmp_path):
+    with pytest.raises(BlockError, match=f"^{KEYWORD}: instance nor of ovtri_oplnor3_1 has a Verilog keyword"):
+        b.build(tmp_path / "block", netlist=str(KEYWORD), openroad="/nonexistent/openroad")
+    assert not (tmp_path / "block" / "openroad.log").exists()
+
+
+def test_the_fault_patch_applies_exactly_and_stops_the_flow(at_root, tmp_path):
+    shutil.copytree(ROOT / "flow", tmp_path / "flow")
+    patched = subprocess.run(["patch", "-p1", "-F0", "-i", str(CASES / "block_missing_cell.patch")],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    assert patched.stdout.strip() == "patching file flow/block.v"
+    netlist = tmp_path / "flow" / "block.v"
+    with pytest.raises(BlockError, match=f"ovtri block: row cell ovtri_inv_1 has no instance in {netlist}"):
+        b.build(tmp_path / "block", netlist=str(netlist))
+
+
 def test_an_unknown_cell_in_the_netlist_fails(at_root, tmp_path):
     netlist = tmp_path / "block.v"
     netlist.write_text(NETLIST.read_text().replace("ovtri_tielo_1 tie_lo", "ovtri_nocell_1 tie_lo"))
@@ -422,6 +468,80 @@ def test_a_failed_run_leaves_no_product_of_an_earlier_one(at_root, tmp_path):
         b.build(out, CORE_SITES=20)
     left = sorted(path.name for path in out.iterdir())
     assert left == ["openroad.log"]
+
+
+# THE NETLISTS IN ICARUS VERILOG AND YOSYS
+
+def icarus(netlist, scratch):
+    """iverilog's output on the netlist compiled with our cell models, and whether it compiled."""
+    assert shutil.which("iverilog"), "Icarus Verilog (iverilog) must be on PATH"
+    assert MODELS, "no cell model in verilog/"
+    command = ["iverilog", "-g2012", "-o", str(scratch / "block.vvp"), str(netlist)] + [str(m) for m in MODELS]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    return done.returncode == 0 and not (done.stdout + done.stderr).strip(), done.stdout + done.stderr
+
+
+def yosys(script, scratch):
+    """Yosys's full log of the script, and whether it ran without a warning or an error."""
+    assert shutil.which("yosys"), "Yosys (yosys) must be on PATH"
+    log = scratch / "yosys.log"
+    done = subprocess.run(["yosys", "-q", "-l", str(log), "-p", script], capture_output=True, text=True, timeout=120)
+    said = done.stdout + done.stderr
+    return done.returncode == 0 and not said.strip(), log.read_text() if log.is_file() else said
+
+
+def read_verilog(netlist):
+    models = " ".join(str(m) for m in MODELS)
+    return f"read_verilog -lib {models}; read_verilog {netlist}; hierarchy -check -top ovtri_block"
+
+
+def read_slang(netlist):
+    models = " ".join(str(m) for m in MODELS)
+    return f"read_slang {netlist} {models} --top ovtri_block; hierarchy -check -top ovtri_block"
+
+
+@pytest.fixture(params=["flow", "written"])
+def block_netlist(request):
+    if request.param == "flow":
+        return NETLIST
+    return request.getfixturevalue("routed") / "block.v"
+
+
+def test_the_block_netlists_compile_in_icarus(block_netlist, tmp_path):
+    clean, said = icarus(block_netlist, tmp_path)
+    assert clean, said
+
+
+def test_the_block_netlists_read_in_yosys(block_netlist, tmp_path):
+    clean, log = yosys(read_verilog(block_netlist), tmp_path)
+    assert clean, log
+    assert "Top module:  \\ovtri_block" in log
+    clean, log = yosys(read_slang(block_netlist), tmp_path)
+    assert clean, log
+    assert "Build succeeded: 0 errors, 0 warnings" in log
+
+
+def test_the_written_netlist_holds_the_routed_instances(routed):
+    found = b.check_netlist(routed / "block.v", "written netlist")
+    assert ("ovtri_oplnor3_1", "nor3_gate") in found
+    assert len(found) == 39
+
+
+def test_icarus_refuses_the_keyword_case(tmp_path):
+    clean, said = icarus(KEYWORD, tmp_path)
+    assert not clean
+    assert f"{KEYWORD}:18: error: Invalid module instantiation" in said.splitlines()
+
+
+def test_yosys_refuses_the_keyword_case(tmp_path):
+    clean, log = yosys(read_verilog(KEYWORD), tmp_path)
+    assert not clean
+    assert f"{KEYWORD}:18: ERROR: syntax error, unexpected TOK_PRIMITIVE, expecting TOK_ID or '#'" in log
+    clean, log = yosys(read_slang(KEYWORD), tmp_path)
+    assert not clean
+    # slang names the file relative to the working folder
+    assert any(line.endswith(f"{KEYWORD.name}:18:19: error: expected a declaration name") for line in log.splitlines())
+    assert "Build failed: 2 errors, 0 warnings" in log
 
 
 # THE STREAM-OUT
