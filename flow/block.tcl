@@ -3,7 +3,7 @@ proc fail {message} {
   exit 1
 }
 
-set settings {PDK_ROOT LEF_DIR NETLIST OUT TRACK_X_OFFSET TRACK_X_PITCH TRACK_Y SITE_WIDTH ROW_HEIGHT
+set settings {PDK_ROOT LEF_DIR LIBERTY NETLIST OUT TRACK_X_OFFSET TRACK_X_PITCH TRACK_Y SITE_WIDTH ROW_HEIGHT
   CORE_SITES CORE_ROWS MARGIN_SITES TAP_DISTANCE RAIL_WIDTH STRIPE_WIDTH STRIPE_PITCH STRIPE_OFFSET
   DENSITY SEED TAP FILL}
 foreach name $settings {
@@ -24,6 +24,8 @@ read_lef $LEF_DIR/ovtri_site.lef
 foreach lef $cell_lefs { read_lef $lef }
 set library {}
 foreach lef $cell_lefs { lappend library [file rootname [file tail $lef]] }
+if {![file exists $LIBERTY]} { fail "missing Liberty $LIBERTY" }
+if {[catch {read_liberty $LIBERTY} message]} { fail "cannot read Liberty $LIBERTY: $message" }
 
 # NETLIST
 if {![file exists $NETLIST]} { fail "missing netlist $NETLIST" }
@@ -37,6 +39,22 @@ foreach cell $library {
   }
   if {!$found} { fail "row cell $cell has no instance in $NETLIST" }
 }
+
+# PARASITICS
+# Layer and wire RC per um of OpenROAD-flow-scripts' ihp-sg13g2 platform, from its correlation on five designs,
+# in kohm and pF, the units of its Liberty and of ours. Metal1 takes the platform's tiny positive capacitance
+# in place of the negative value that the correlation gave.
+foreach {layer resistance capacitance} {
+  Metal1 8.54576E-03 1E-10
+  Metal2 2.53519E-03 1.69121E-04
+  Metal3 1.54329E-03 1.82832E-04
+  Metal4 6.31424E-04 1.66454E-04
+  Metal5 6.84051E-04 8.57431E-05
+} {
+  set_layer_rc -layer $layer -resistance $resistance -capacitance $capacitance
+}
+foreach via {Via1 Via2 Via3 Via4} { set_layer_rc -via $via -resistance 2.0E-3 }
+set_wire_rc -signal -resistance 2.07259E-03 -capacitance 1.73072E-04
 
 # FLOORPLAN
 # The core starts on the site grid in x and on the track grid in y.
@@ -71,7 +89,9 @@ if {[catch {pdngen} message]} { fail "power grid failed: $message" }
 # Global placement and pin placement take no seed, and both are deterministic.
 place_pins -hor_layers Metal3 -ver_layers Metal2
 set_routing_layers -signal Metal2-Metal5
-if {[catch {global_placement -density $DENSITY -skip_io} message]} { fail "global placement failed: $message" }
+if {[catch {global_placement -density $DENSITY -skip_io -timing_driven} message]} {
+  fail "global placement failed: $message"
+}
 if {[catch {detailed_placement} message]} { fail "detailed placement failed: $message" }
 if {[catch {check_placement -verbose} message]} { fail "placement is not legal: $message" }
 

@@ -14,6 +14,7 @@ from ovtri import template as t
 
 FLOW = "flow/block.tcl"
 NETLIST = "flow/block.v"
+LIBERTY = "lib/ovtri_typ_1p20V_25C.lib"
 TOP = stream.TOP
 
 # FLOORPLAN (the grid is the template's)
@@ -34,6 +35,7 @@ FIGURES = ("die_um", "core_area_um2", "cell_area_um2", "cells", "instances", "si
 REPORT = "route_drc.rpt"
 WIRES = "wire_length.csv"
 PRODUCTS = ("block.odb", "block.def", "block.v", "block.gds", REPORT, WIRES, "route.guide", "openroad.log")
+UNTIMED = re.compile(r"^\[WARNING (ORD-2011|GRT-0300)\]")   # a cell without Liberty, routing without timing
 COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 WIRES_HEADER = ["tool", "net", "total_wl", "#pins"]
 VIOLATION = re.compile(r"^violation type: (.+)$")
@@ -72,7 +74,7 @@ class BlockError(Exception):
 
 def settings(out, netlist=NETLIST, lef_dir="lef", **changed):
     values = {
-        "LEF_DIR": lef_dir, "NETLIST": netlist, "OUT": out,
+        "LEF_DIR": lef_dir, "LIBERTY": LIBERTY, "NETLIST": netlist, "OUT": out,
         "TRACK_X_OFFSET": t.TRACK_X_OFFSET, "TRACK_X_PITCH": t.TRACK_X_PITCH, "TRACK_Y": t.TRACK_Y,
         "SITE_WIDTH": t.SITE_WIDTH, "ROW_HEIGHT": t.ROW_HEIGHT, "RAIL_WIDTH": t.RAIL_WIDTH,
         "CORE_SITES": CORE_SITES, "CORE_ROWS": CORE_ROWS, "MARGIN_SITES": MARGIN_SITES,
@@ -110,9 +112,10 @@ def check_log(log, returncode, where):
     lines = log.splitlines()
     stops = [line for line in lines if line.startswith("ovtri block:")]
     errors = [line for line in lines if line.startswith("[ERROR") or line.startswith("Error:")]
-    if returncode == 0 and not stops and not errors:
+    untimed = [line for line in lines if UNTIMED.match(line)]
+    if returncode == 0 and not stops and not errors and not untimed:
         return log
-    said = stops[:1] + errors[:3]
+    said = stops[:1] + errors[:3] + untimed[:1]
     if not said:
         said = [f"openroad ended with exit code {returncode}; its last line: {lines[-1] if lines else '(none)'}"]
     raise BlockError(f"the flow failed ({where}): " + " | ".join(said))
@@ -326,19 +329,21 @@ def page(found, run, made_by):
         f"at a pitch of {STRIPE_PITCH} um joined to them. The supply pins are on Metal4, because the "
         "block's LVS names VDD and VSS from its pins, and OpenROAD's check_power_grid must find each net "
         "in one piece.",
-        "5. The pins are placed on Metal2 and Metal3 at the die edge, then global placement at a target "
-        f"density of {DENSITY}, detailed placement and a legality check follow.",
+        "5. The pins are placed on Metal2 and Metal3 at the die edge. Timing-driven global placement at a "
+        f"target density of {DENSITY}, detailed placement and a legality check follow. The timing comes from "
+        f"the typical Liberty ({LIBERTY}) and the layer RC of OpenROAD-flow-scripts' ihp-sg13g2 platform.",
         f"6. Every gap of a row takes `{FILL}`, one site of solid ptap1 and ntap1 bars, before routing "
         "(design review P7). It stands in for ovtri_fill_1 and ovtri_fill_2 until they are drawn.",
-        f"7. The signals are routed on Metal2 to Metal5 with detailed router seed {SEED}. "
-        "Global placement and pin placement take no seed.",
+        "7. The signals are routed on Metal2 to Metal5, by the global router with timing and by the "
+        f"detailed router with seed {SEED}. Global placement and pin placement take no seed.",
         "8. ovtri.stream reads the DEF with the kit's KLayout technology and layer map and puts our "
         "cells' GDS in place of their LEF views.",
         "",
         "`signoff run` judges build/block/block.gds and block.odb in its routed check, which holds that "
         "every row cell is used as now drawn and runs the kit's KLayout DRC and LVS on the block. It does "
         "not check the block's timing, antennas or density. The block has no phase generator yet, so its "
-        "four phases are block inputs.",
+        "four phases are block inputs, and it has no timing constraints yet, so no path has a slack for "
+        "the timing-driven steps to weigh.",
         "",
         "![the routed block, drawn by KLayout](block.png)",
         "",

@@ -180,6 +180,16 @@ def test_a_stop_line_fails_even_with_exit_code_zero():
         b.check_log(LOG + "ovtri block: fill failed: DPL-0001\n", 0, "x.log")
 
 
+@pytest.mark.parametrize("line", [
+    "[WARNING ORD-2011] LEF master ovtri_tap_1 has no liberty cell.",
+    "[WARNING GRT-0300] Timing is not available, setting critical nets percentage to 0.",
+])
+def test_a_flow_without_timing_fails(line):
+    with pytest.raises(BlockError) as raised:
+        b.check_log(LOG + line + "\n", 0, "x.log")
+    assert str(raised.value) == f"the flow failed (x.log): {line}"
+
+
 def test_a_flow_that_stops_without_a_word_gives_its_exit_code():
     with pytest.raises(BlockError, match="openroad ended with exit code 139; its last line: segfault"):
         b.check_log("starting\nsegfault", 139, "x.log")
@@ -305,6 +315,7 @@ def test_the_grid_is_the_templates():
     values = b.settings("out")
     assert (values["TRACK_X_OFFSET"], values["TRACK_X_PITCH"], values["TRACK_Y"]) == ("0.24", "0.48", "0.42")
     assert (values["TAP"], values["FILL"], values["SEED"]) == ("ovtri_tap_1", "ovtri_tap_1", "1")
+    assert values["LIBERTY"] == "lib/ovtri_typ_1p20V_25C.lib"
 
 
 def test_an_unknown_setting_fails():
@@ -342,6 +353,13 @@ def routed(tmp_path_factory):
     finally:
         os.chdir(cwd)
     return out
+
+
+def test_the_flow_runs_with_timing(routed):
+    warnings = [line for line in (routed / "openroad.log").read_text().splitlines() if line.startswith("[WARNING")]
+    assert not [line for line in warnings if "ORD-2011" in line or "GRT-0300" in line]
+    # the only warnings left are the detailed router's on the kit's technology LEF
+    assert {line.split("]")[0] for line in warnings} == {"[WARNING DRT-0349"}
 
 
 def test_the_tracks_are_on_the_pin_grid(routed):
@@ -391,6 +409,27 @@ def test_the_fault_patch_applies_exactly_and_stops_the_flow(at_root, tmp_path):
     netlist = tmp_path / "flow" / "block.v"
     with pytest.raises(BlockError, match=f"ovtri block: row cell ovtri_inv_1 has no instance in {netlist}"):
         b.build(tmp_path / "block", netlist=str(netlist))
+
+
+@pytest.mark.parametrize("name, said", [
+    ("none.lib", "ovtri block: missing Liberty {folder}/none.lib"),
+    ("", "ovtri block: setting LIBERTY is not given"),
+])
+def test_a_run_without_the_liberty_fails(at_root, tmp_path, name, said):
+    liberty = str(tmp_path / name) if name else ""
+    with pytest.raises(BlockError, match=f"^the flow failed .*: {re.escape(said.format(folder=tmp_path))}$"):
+        b.build(tmp_path / "block", LIBERTY=liberty)
+
+
+def test_a_liberty_without_a_row_cell_fails(at_root, tmp_path):
+    text = (ROOT / b.LIBERTY).read_text()
+    start = text.index("  cell (ovtri_tap_1) {")
+    end = text.index("  }\n", start) + len("  }\n")
+    liberty = tmp_path / "no_tap.lib"
+    liberty.write_text(text[:start] + text[end:])
+    with pytest.raises(BlockError) as raised:
+        b.build(tmp_path / "block", LIBERTY=str(liberty))
+    assert str(raised.value).endswith(": [WARNING ORD-2011] LEF master ovtri_tap_1 has no liberty cell.")
 
 
 def test_an_unknown_cell_in_the_netlist_fails(at_root, tmp_path):
@@ -644,3 +683,9 @@ def test_the_page_gives_the_figures():
     assert "| row cells placed | ovtri_inv_1, ovtri_tap_1 |" in lines
     assert "| signal wire length (detailed route) | 164.87 um over 14 nets |" in lines
     assert "| flow wall time (OpenROAD and the stream-out) | 1.4 s |" in lines
+    assert ("5. The pins are placed on Metal2 and Metal3 at the die edge. Timing-driven global placement at "
+            "a target density of 0.9, detailed placement and a legality check follow. The timing comes from "
+            "the typical Liberty (lib/ovtri_typ_1p20V_25C.lib) and the layer RC of "
+            "OpenROAD-flow-scripts' ihp-sg13g2 platform.") in lines
+    assert ("7. The signals are routed on Metal2 to Metal5, by the global router with timing and by the "
+            "detailed router with seed 1. Global placement and pin placement take no seed.") in lines
