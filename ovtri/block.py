@@ -14,6 +14,7 @@ from ovtri import template as t
 
 FLOW = "flow/block.tcl"
 NETLIST = "flow/block.v"
+LIBERTY = "lib/ovtri_typ_1p20V_25C.lib"
 TOP = stream.TOP
 
 # FLOORPLAN (the grid is the template's)
@@ -34,13 +35,37 @@ FIGURES = ("die_um", "core_area_um2", "cell_area_um2", "cells", "instances", "si
 REPORT = "route_drc.rpt"
 WIRES = "wire_length.csv"
 PRODUCTS = ("block.odb", "block.def", "block.v", "block.gds", REPORT, WIRES, "route.guide", "openroad.log")
+UNTIMED = re.compile(r"^\[WARNING (ORD-2011|GRT-0300)\]")   # a cell without Liberty, routing without timing
 COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 WIRES_HEADER = ["tool", "net", "total_wl", "#pins"]
 VIOLATION = re.compile(r"^violation type: (.+)$")
 SOURCES = re.compile(r"^\s+srcs: (.*)$")
 BOX = re.compile(r"^\s+bbox = (\(.+\) - \(.+\)) on Layer (\w+)$")
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(")
-KEYWORDS = {"module", "input", "output", "inout", "wire", "assign", "endmodule"}
+# Verilog-2005 and SystemVerilog keywords; read_slang and iverilog -g2012 refuse each one as an instance name
+KEYWORDS = frozenset("""
+    accept_on alias always always_comb always_ff always_latch and assert assign assume automatic
+    before begin bind bins binsof bit break buf bufif0 bufif1 byte case casex casez cell chandle
+    checker class clocking cmos config const constraint context continue cover covergroup coverpoint
+    cross deassign default defparam design disable dist do edge else end endcase endchecker endclass
+    endclocking endconfig endfunction endgenerate endgroup endinterface endmodule endpackage
+    endprimitive endprogram endproperty endsequence endspecify endtable endtask enum event
+    eventually expect export extends extern final first_match for force foreach forever fork
+    forkjoin function generate genvar global highz0 highz1 if iff ifnone ignore_bins illegal_bins
+    implements implies import incdir include initial inout input inside instance int integer
+    interconnect interface intersect join join_any join_none large let liblist library local
+    localparam logic longint macromodule matches medium modport module nand negedge nettype new
+    nexttime nmos nor noshowcancelled not notif0 notif1 null or output package packed parameter pmos
+    posedge primitive priority program property protected pull0 pull1 pulldown pullup
+    pulsestyle_ondetect pulsestyle_onevent pure rand randc randcase randsequence rcmos real realtime
+    ref reg reject_on release repeat restrict return rnmos rpmos rtran rtranif0 rtranif1 s_always
+    s_eventually s_nexttime s_until s_until_with scalared sequence shortint shortreal showcancelled
+    signed small soft solve specify specparam static string strong strong0 strong1 struct super
+    supply0 supply1 sync_accept_on sync_reject_on table tagged task this throughout time
+    timeprecision timeunit tran tranif0 tranif1 tri tri0 tri1 triand trior trireg type typedef union
+    unique unique0 unsigned until until_with untyped use uwire var vectored virtual void wait
+    wait_order wand weak weak0 weak1 while wildcard wire with within wor xnor xor
+""".split())
 
 
 class BlockError(Exception):
@@ -49,7 +74,7 @@ class BlockError(Exception):
 
 def settings(out, netlist=NETLIST, lef_dir="lef", **changed):
     values = {
-        "LEF_DIR": lef_dir, "NETLIST": netlist, "OUT": out,
+        "LEF_DIR": lef_dir, "LIBERTY": LIBERTY, "NETLIST": netlist, "OUT": out,
         "TRACK_X_OFFSET": t.TRACK_X_OFFSET, "TRACK_X_PITCH": t.TRACK_X_PITCH, "TRACK_Y": t.TRACK_Y,
         "SITE_WIDTH": t.SITE_WIDTH, "ROW_HEIGHT": t.ROW_HEIGHT, "RAIL_WIDTH": t.RAIL_WIDTH,
         "CORE_SITES": CORE_SITES, "CORE_ROWS": CORE_ROWS, "MARGIN_SITES": MARGIN_SITES,
@@ -87,9 +112,10 @@ def check_log(log, returncode, where):
     lines = log.splitlines()
     stops = [line for line in lines if line.startswith("ovtri block:")]
     errors = [line for line in lines if line.startswith("[ERROR") or line.startswith("Error:")]
-    if returncode == 0 and not stops and not errors:
+    untimed = [line for line in lines if UNTIMED.match(line)]
+    if returncode == 0 and not stops and not errors and not untimed:
         return log
-    said = stops[:1] + errors[:3]
+    said = stops[:1] + errors[:3] + untimed[:1]
     if not said:
         said = [f"openroad ended with exit code {returncode}; its last line: {lines[-1] if lines else '(none)'}"]
     raise BlockError(f"the flow failed ({where}): " + " | ".join(said))
@@ -216,11 +242,23 @@ def instances(text, where="netlist"):
     found = []
     for statement in body.split(";"):
         match = INSTANCE.match(statement.strip("\n"))
-        if match and match.group(1) not in KEYWORDS:
-            found.append(match.groups())
+        if not match or match.group(1) in KEYWORDS:
+            continue
+        cell, name = match.groups()
+        if name in KEYWORDS:
+            raise BlockError(f"{where}: instance {name} of {cell} has a Verilog keyword for its name, "
+                             "which Icarus Verilog and Yosys's read_slang refuse")
+        found.append((cell, name))
     if not found:
         raise BlockError(f"{where}: no instance")
     return found
+
+
+def check_netlist(path, what="netlist"):
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"missing {what} {path}")
+    return instances(path.read_text(), path)
 
 
 def missing_cells(text, cells, where="netlist"):
@@ -240,12 +278,14 @@ def build(out, netlist=NETLIST, lef_dir="lef", gds_dir="build/gds", openroad="op
     values = settings(str(out), netlist, lef_dir, **changed)
     clear(out)
     start = time.monotonic()
+    check_netlist(netlist)
     log = run_flow(values, openroad, flow)
     routed_clean(Path(out) / REPORT, log)
     found = figures(log)
     found["wire_length_um"], found["nets"] = wire_length(Path(out) / WIRES)
     if found["nets"] != found["signal_nets"]:
         raise BlockError(f"{Path(out) / WIRES} gives {found['nets']} nets, the block has {found['signal_nets']}")
+    check_netlist(Path(out) / "block.v", "written netlist")
     cells = stream.stream(Path(out) / "block.def", gds_dir, Path(out) / "block.gds", os.environ["PDK_ROOT"], lef_dir)
     found["wall_s"] = time.monotonic() - start
     found["row_cells"] = cells
@@ -289,19 +329,21 @@ def page(found, run, made_by):
         f"at a pitch of {STRIPE_PITCH} um joined to them. The supply pins are on Metal4, because the "
         "block's LVS names VDD and VSS from its pins, and OpenROAD's check_power_grid must find each net "
         "in one piece.",
-        "5. The pins are placed on Metal2 and Metal3 at the die edge, then global placement at a target "
-        f"density of {DENSITY}, detailed placement and a legality check follow.",
+        "5. The pins are placed on Metal2 and Metal3 at the die edge. Timing-driven global placement at a "
+        f"target density of {DENSITY}, detailed placement and a legality check follow. The timing comes from "
+        f"the typical Liberty ({LIBERTY}) and the layer RC of OpenROAD-flow-scripts' ihp-sg13g2 platform.",
         f"6. Every gap of a row takes `{FILL}`, one site of solid ptap1 and ntap1 bars, before routing "
         "(design review P7). It stands in for ovtri_fill_1 and ovtri_fill_2 until they are drawn.",
-        f"7. The signals are routed on Metal2 to Metal5 with detailed router seed {SEED}. "
-        "Global placement and pin placement take no seed.",
+        "7. The signals are routed on Metal2 to Metal5, by the global router with timing and by the "
+        f"detailed router with seed {SEED}. Global placement and pin placement take no seed.",
         "8. ovtri.stream reads the DEF with the kit's KLayout technology and layer map and puts our "
         "cells' GDS in place of their LEF views.",
         "",
         "`signoff run` judges build/block/block.gds and block.odb in its routed check, which holds that "
         "every row cell is used as now drawn and runs the kit's KLayout DRC and LVS on the block. It does "
         "not check the block's timing, antennas or density. The block has no phase generator yet, so its "
-        "four phases are block inputs.",
+        "four phases are block inputs, and it has no timing constraints yet, so no path has a slack for "
+        "the timing-driven steps to weigh.",
         "",
         "![the routed block, drawn by KLayout](block.png)",
         "",

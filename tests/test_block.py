@@ -1,6 +1,7 @@
 # tests/cases/block_route_drc.rpt was written by OpenROAD's drt::check_drc on this flow's routed
 # block with chain2 moved 0.96 um to the right, so it has the detailed router's report format.
 # tests/cases/block_wire_length.csv is the wire length file of a `python3 -m ovtri.block` run.
+# tests/cases/block_keyword_instance.v is flow/block.v as it was with the NOR3 instance named nor.
 import os
 import re
 import shutil
@@ -21,6 +22,8 @@ CASES = Path(__file__).parent / "cases"
 NETLIST = ROOT / "flow" / "block.v"
 REPORT = CASES / "block_route_drc.rpt"
 WIRES = CASES / "block_wire_length.csv"
+KEYWORD = CASES / "block_keyword_instance.v"
+MODELS = sorted((ROOT / "verilog").glob("ovtri_*.v"))
 GDS = ROOT / "build" / "gds"
 LEF = ROOT / "lef"
 FIRST = "Metal Spacing (net:n2 net:VDD) at (20.1400, 8.4600) - (20.2950, 8.5450) on Metal1"
@@ -70,6 +73,32 @@ def test_instances_are_read_with_their_names():
     assert ("ovtri_oplinv_1", "chain4") in found
     assert ("ovtri_tap_1", "tap") in found
     assert len(found) == 9
+
+
+@pytest.mark.parametrize("name", ["nor", "table", "logic", "do"])
+def test_an_instance_named_by_a_keyword_fails(name):
+    text = NETLIST.read_text().replace("ovtri_oplnor3_1 nor3_gate (", f"ovtri_oplnor3_1 {name} (")
+    said = (f"case: instance {name} of ovtri_oplnor3_1 has a Verilog keyword for its name, "
+            "which Icarus Verilog and Yosys's read_slang refuse")
+    with pytest.raises(BlockError, match=f"^{re.escape(said)}$"):
+        b.instances(text, "case")
+
+
+def test_names_near_a_keyword_are_instances():
+    text = NETLIST.read_text()
+    for name in ("NOR", "nor3_gate", "nor_", "logic1"):
+        changed = text.replace("ovtri_oplnor3_1 nor3_gate (", f"ovtri_oplnor3_1 {name} (")
+        assert ("ovtri_oplnor3_1", name) in b.instances(changed)
+
+
+def test_the_keyword_case_is_refused():
+    with pytest.raises(BlockError, match=f"^{KEYWORD}: instance nor of ovtri_oplnor3_1 has a Verilog keyword"):
+        b.check_netlist(KEYWORD)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(BlockError, match=f"^missing netlist {tmp_path}/none.v$"):
+        b.check_netlist(tmp_path / "none.v")
 
 
 @pytest.mark.parametrize("text, said", [
@@ -149,6 +178,16 @@ def test_an_error_line_fails_even_with_exit_code_zero():
 def test_a_stop_line_fails_even_with_exit_code_zero():
     with pytest.raises(BlockError, match="the flow failed \\(x.log\\): ovtri block: fill failed: DPL-0001$"):
         b.check_log(LOG + "ovtri block: fill failed: DPL-0001\n", 0, "x.log")
+
+
+@pytest.mark.parametrize("line", [
+    "[WARNING ORD-2011] LEF master ovtri_tap_1 has no liberty cell.",
+    "[WARNING GRT-0300] Timing is not available, setting critical nets percentage to 0.",
+])
+def test_a_flow_without_timing_fails(line):
+    with pytest.raises(BlockError) as raised:
+        b.check_log(LOG + line + "\n", 0, "x.log")
+    assert str(raised.value) == f"the flow failed (x.log): {line}"
 
 
 def test_a_flow_that_stops_without_a_word_gives_its_exit_code():
@@ -276,6 +315,7 @@ def test_the_grid_is_the_templates():
     values = b.settings("out")
     assert (values["TRACK_X_OFFSET"], values["TRACK_X_PITCH"], values["TRACK_Y"]) == ("0.24", "0.48", "0.42")
     assert (values["TAP"], values["FILL"], values["SEED"]) == ("ovtri_tap_1", "ovtri_tap_1", "1")
+    assert values["LIBERTY"] == "lib/ovtri_typ_1p20V_25C.lib"
 
 
 def test_an_unknown_setting_fails():
@@ -315,6 +355,13 @@ def routed(tmp_path_factory):
     return out
 
 
+def test_the_flow_runs_with_timing(routed):
+    warnings = [line for line in (routed / "openroad.log").read_text().splitlines() if line.startswith("[WARNING")]
+    assert not [line for line in warnings if "ORD-2011" in line or "GRT-0300" in line]
+    # the only warnings left are the detailed router's on the kit's technology LEF
+    assert {line.split("]")[0] for line in warnings} == {"[WARNING DRT-0349"}
+
+
 def test_the_tracks_are_on_the_pin_grid(routed):
     tracks = [line for line in (routed / "block.def").read_text().splitlines() if line.startswith("TRACKS")]
     for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
@@ -345,6 +392,44 @@ def test_a_missing_lef_fails(at_root, tmp_path, name, said):
     (lef / name).unlink()
     with pytest.raises(BlockError, match=said.format(lef=lef)):
         b.build(tmp_path / "block", lef_dir=str(lef))
+
+
+def test_a_keyword_instance_stops_the_build_before_openroad(at_root, tmp_path):
+    with pytest.raises(BlockError, match=f"^{KEYWORD}: instance nor of ovtri_oplnor3_1 has a Verilog keyword"):
+        b.build(tmp_path / "block", netlist=str(KEYWORD), openroad="/nonexistent/openroad")
+    assert not (tmp_path / "block" / "openroad.log").exists()
+
+
+def test_the_fault_patch_applies_exactly_and_stops_the_flow(at_root, tmp_path):
+    shutil.copytree(ROOT / "flow", tmp_path / "flow")
+    patched = subprocess.run(["patch", "-p1", "-F0", "-i", str(CASES / "block_missing_cell.patch")],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    assert patched.stdout.strip() == "patching file flow/block.v"
+    netlist = tmp_path / "flow" / "block.v"
+    with pytest.raises(BlockError, match=f"ovtri block: row cell ovtri_inv_1 has no instance in {netlist}"):
+        b.build(tmp_path / "block", netlist=str(netlist))
+
+
+@pytest.mark.parametrize("name, said", [
+    ("none.lib", "ovtri block: missing Liberty {folder}/none.lib"),
+    ("", "ovtri block: setting LIBERTY is not given"),
+])
+def test_a_run_without_the_liberty_fails(at_root, tmp_path, name, said):
+    liberty = str(tmp_path / name) if name else ""
+    with pytest.raises(BlockError, match=f"^the flow failed .*: {re.escape(said.format(folder=tmp_path))}$"):
+        b.build(tmp_path / "block", LIBERTY=liberty)
+
+
+def test_a_liberty_without_a_row_cell_fails(at_root, tmp_path):
+    text = (ROOT / b.LIBERTY).read_text()
+    start = text.index("  cell (ovtri_tap_1) {")
+    end = text.index("  }\n", start) + len("  }\n")
+    liberty = tmp_path / "no_tap.lib"
+    liberty.write_text(text[:start] + text[end:])
+    with pytest.raises(BlockError) as raised:
+        b.build(tmp_path / "block", LIBERTY=str(liberty))
+    assert str(raised.value).endswith(": [WARNING ORD-2011] LEF master ovtri_tap_1 has no liberty cell.")
 
 
 def test_an_unknown_cell_in_the_netlist_fails(at_root, tmp_path):
@@ -422,6 +507,80 @@ def test_a_failed_run_leaves_no_product_of_an_earlier_one(at_root, tmp_path):
         b.build(out, CORE_SITES=20)
     left = sorted(path.name for path in out.iterdir())
     assert left == ["openroad.log"]
+
+
+# THE NETLISTS IN ICARUS VERILOG AND YOSYS
+
+def icarus(netlist, scratch):
+    """iverilog's output on the netlist compiled with our cell models, and whether it compiled."""
+    assert shutil.which("iverilog"), "Icarus Verilog (iverilog) must be on PATH"
+    assert MODELS, "no cell model in verilog/"
+    command = ["iverilog", "-g2012", "-o", str(scratch / "block.vvp"), str(netlist)] + [str(m) for m in MODELS]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    return done.returncode == 0 and not (done.stdout + done.stderr).strip(), done.stdout + done.stderr
+
+
+def yosys(script, scratch):
+    """Yosys's full log of the script, and whether it ran without a warning or an error."""
+    assert shutil.which("yosys"), "Yosys (yosys) must be on PATH"
+    log = scratch / "yosys.log"
+    done = subprocess.run(["yosys", "-q", "-l", str(log), "-p", script], capture_output=True, text=True, timeout=120)
+    said = done.stdout + done.stderr
+    return done.returncode == 0 and not said.strip(), log.read_text() if log.is_file() else said
+
+
+def read_verilog(netlist):
+    models = " ".join(str(m) for m in MODELS)
+    return f"read_verilog -lib {models}; read_verilog {netlist}; hierarchy -check -top ovtri_block"
+
+
+def read_slang(netlist):
+    models = " ".join(str(m) for m in MODELS)
+    return f"read_slang {netlist} {models} --top ovtri_block; hierarchy -check -top ovtri_block"
+
+
+@pytest.fixture(params=["flow", "written"])
+def block_netlist(request):
+    if request.param == "flow":
+        return NETLIST
+    return request.getfixturevalue("routed") / "block.v"
+
+
+def test_the_block_netlists_compile_in_icarus(block_netlist, tmp_path):
+    clean, said = icarus(block_netlist, tmp_path)
+    assert clean, said
+
+
+def test_the_block_netlists_read_in_yosys(block_netlist, tmp_path):
+    clean, log = yosys(read_verilog(block_netlist), tmp_path)
+    assert clean, log
+    assert "Top module:  \\ovtri_block" in log
+    clean, log = yosys(read_slang(block_netlist), tmp_path)
+    assert clean, log
+    assert "Build succeeded: 0 errors, 0 warnings" in log
+
+
+def test_the_written_netlist_holds_the_routed_instances(routed):
+    found = b.check_netlist(routed / "block.v", "written netlist")
+    assert ("ovtri_oplnor3_1", "nor3_gate") in found
+    assert len(found) == 39
+
+
+def test_icarus_refuses_the_keyword_case(tmp_path):
+    clean, said = icarus(KEYWORD, tmp_path)
+    assert not clean
+    assert f"{KEYWORD}:18: error: Invalid module instantiation" in said.splitlines()
+
+
+def test_yosys_refuses_the_keyword_case(tmp_path):
+    clean, log = yosys(read_verilog(KEYWORD), tmp_path)
+    assert not clean
+    assert f"{KEYWORD}:18: ERROR: syntax error, unexpected TOK_PRIMITIVE, expecting TOK_ID or '#'" in log
+    clean, log = yosys(read_slang(KEYWORD), tmp_path)
+    assert not clean
+    # slang names the file relative to the working folder
+    assert any(line.endswith(f"{KEYWORD.name}:18:19: error: expected a declaration name") for line in log.splitlines())
+    assert "Build failed: 2 errors, 0 warnings" in log
 
 
 # THE STREAM-OUT
@@ -524,3 +683,9 @@ def test_the_page_gives_the_figures():
     assert "| row cells placed | ovtri_inv_1, ovtri_tap_1 |" in lines
     assert "| signal wire length (detailed route) | 164.87 um over 14 nets |" in lines
     assert "| flow wall time (OpenROAD and the stream-out) | 1.4 s |" in lines
+    assert ("5. The pins are placed on Metal2 and Metal3 at the die edge. Timing-driven global placement at "
+            "a target density of 0.9, detailed placement and a legality check follow. The timing comes from "
+            "the typical Liberty (lib/ovtri_typ_1p20V_25C.lib) and the layer RC of "
+            "OpenROAD-flow-scripts' ihp-sg13g2 platform.") in lines
+    assert ("7. The signals are routed on Metal2 to Metal5, by the global router with timing and by the "
+            "detailed router with seed 1. Global placement and pin placement take no seed.") in lines
