@@ -9,7 +9,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ovtri import datasheet, stream
+import klayout.db as db
+
+from ovtri import datasheet, liberty, rules, stream
 from ovtri import template as t
 
 FLOW = "flow/block.tcl"
@@ -29,6 +31,12 @@ STRIPE_PITCH = 6.72
 STRIPE_OFFSET = 1.68
 DENSITY = 0.9              # global placement's target
 SEED = 1                   # the detailed router's; placement has no seed
+
+# PINS IN PIECES
+GATPOLY_OHM_SQ = (7.0, 6.02, 7.98)   # silicided GatPoly (the kit's rsil): typical, least and most
+CONTACT_OHM = 15.0                   # one Cont on GatPoly, the kit's Magic extraction value
+PHASE_EDGE_PS = 20                   # the speed bench's 0 to 100 % phase ramp
+RECT = re.compile(r"^\s*RECT\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s*;")
 
 FIGURE = re.compile(r"^ovtri block figure: (\w+) = (.+)$")
 FIGURES = ("die_um", "core_area_um2", "cell_area_um2", "cells", "instances", "signal_nets")
@@ -292,7 +300,115 @@ def build(out, netlist=NETLIST, lef_dir="lef", gds_dir="build/gds", openroad="op
     return found
 
 
-def page(found, run, made_by):
+# PINS IN PIECES
+
+def pin_pieces(text, where):
+    """Metal1 pieces of each signal pin of a cell LEF, as lists of rectangles in um."""
+    pieces, pin, layer, rects = {}, None, None, []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"] and len(words) == 2:
+            if pin:
+                raise BlockError(f"{where}: pin {pin} has no END")
+            pin, layer, rects = words[1], None, []
+        elif pin and words[:1] == ["LAYER"]:
+            layer = words[1] if len(words) > 1 else None
+        elif pin and words[:1] == ["RECT"]:
+            match = RECT.match(line)
+            if not match:
+                raise BlockError(f"{where}: unreadable line {line.strip()!r} in pin {pin}")
+            if layer == "Metal1":
+                rects.append(tuple(float(value) for value in match.groups()))
+        elif pin and words == ["END", pin]:
+            if pin not in ("VDD", "VSS"):
+                if not rects:
+                    raise BlockError(f"{where}: pin {pin} has no Metal1")
+                region = db.Region([db.Box(*(round(v * 1000) for v in rect)) for rect in rects]).merged()
+                pieces[pin] = sorted(tuple(v / 1000 for v in (b.left, b.bottom, b.right, b.top))
+                                     for b in (polygon.bbox() for polygon in region.each()))
+            pin = None
+    if pin:
+        raise BlockError(f"{where}: pin {pin} has no END")
+    return pieces
+
+
+def split_pins(lef_dir, cells):
+    """Pins of the cells whose Metal1 is in more than one piece."""
+    found = {}
+    for cell in cells:
+        path = Path(lef_dir) / f"{cell}.lef"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise BlockError(f"LEF of {cell} not readable ({error})") from None
+        for pin, rects in pin_pieces(text, path).items():
+            if len(rects) > 1:
+                found[(cell, pin)] = rects
+    return found
+
+
+def jumper(gds_path, rects):
+    """Length between the end contacts and width, in um, of the channel jumper under a pin's pieces."""
+    try:
+        g = rules.read_gds(gds_path)
+    except rules.RulesError as error:
+        raise BlockError(str(error)) from None
+    low, high = (g.to_dbu(y) for y in t.JUMPER_Y)
+    pieces = [db.Box(*(g.to_dbu(v) for v in rect)) for rect in rects]
+    for polygon in g.layers["GatPoly"].each():
+        box = polygon.bbox()
+        if box.bottom < low or box.top > high:
+            continue
+        contacts = sorted((c.bbox() for c in (g.layers["Cont"] & db.Region(box)).each()), key=lambda c: c.left)
+        covered = {i for c in contacts for i, piece in enumerate(pieces) if piece.contains(c.center())}
+        if len(contacts) >= 2 and covered == set(range(len(pieces))):
+            return g.um(contacts[-1].left - contacts[0].right), g.um(box.height())
+    raise BlockError(f"{gds_path}: no channel jumper joins the Metal1 pieces {rects}")
+
+
+def jumper_ohms(length, width, sheet):
+    return length / width * sheet + 2 * CONTACT_OHM
+
+
+def pin_capacitance(text, cell, pin):
+    """A pin's capacitance in fF from a Liberty text in pF."""
+    try:
+        return float(liberty.read(text).one("cell", cell).one("pin", pin).attributes["capacitance"]) * 1000
+    except (liberty.LibertyError, KeyError, ValueError) as error:
+        raise BlockError(f"no capacitance of {cell} pin {pin} in the Liberty ({error})") from None
+
+
+def split_section(split, liberty_text, gds_dir):
+    """The report's section on pins in pieces, each with the jumper that joins them."""
+    if not split:
+        return []
+    lines = ["## Pins in pieces", "",
+             "These pins are Metal1 pieces that only a GatPoly jumper in the channel joins, because another "
+             "net's Metal1 column lies between them. The LEF gives every piece in one port, so the router may "
+             "land on any of them, and the device gates of the other piece are then fed through the jumper. "
+             f"Its series resistance is the jumper's squares at the sheet resistance of silicided GatPoly "
+             f"(the kit's rsil, {GATPOLY_OHM_SQ[0]:g} ohm per square, {GATPOLY_OHM_SQ[1]:g} to "
+             f"{GATPOLY_OHM_SQ[2]:g} at the corners) and one contact of {CONTACT_OHM:g} ohm at each end. "
+             "It is not in the extracted netlists, which carry capacitance only. The time constant is at most "
+             "that resistance times the whole pin's capacitance in the typical Liberty.", "",
+             "| cell | pin | Metal1 pieces (um) | jumper between contacts (um) | resistance (ohm) "
+             "| pin capacitance (fF) | time constant at most (ps) |",
+             "|---|---|---|---|---|---|---|"]
+    worst = 0.0
+    for (cell, pin), rects in sorted(split.items()):
+        length, width = jumper(Path(gds_dir) / f"{cell}.gds", rects)
+        ohms = [jumper_ohms(length, width, sheet) for sheet in GATPOLY_OHM_SQ]
+        farads = pin_capacitance(liberty_text, cell, pin)
+        pieces = ", ".join(f"x {x0:.3f} to {x1:.3f}, y {y0:.3f} to {y1:.3f}" for x0, y0, x1, y1 in rects)
+        lines.append(f"| {cell} | {pin} | {pieces} | {length:.2f} by {width:.2f} | {ohms[0]:.1f} "
+                     f"({ohms[1]:.1f} to {ohms[2]:.1f}) | {farads:.2f} | {ohms[2] * farads * 1e-3:.2f} |")
+        worst = max(worst, ohms[2] * farads * 1e-3)
+    lines += ["", f"The longest time constant, {worst:.2f} ps, is small against the {PHASE_EDGE_PS} ps phase edge "
+              "of the speed bench, so either piece serves as the pin.", ""]
+    return lines
+
+
+def page(found, run, made_by, pieces=()):
     width, height = found["die_um"]
     utilisation = 100 * found["cell_area_um2"] / found["core_area_um2"]
     core_w, core_h = CORE_SITES * t.SITE_WIDTH, CORE_ROWS * t.ROW_HEIGHT
@@ -345,6 +461,7 @@ def page(found, run, made_by):
         "four phases are block inputs, and it has no timing constraints yet, so no path has a slack for "
         "the timing-driven steps to weigh.",
         "",
+        *pieces,
         "![the routed block, drawn by KLayout](block.png)",
         "",
     ])
@@ -366,7 +483,12 @@ def main(argv=None):
                                 shlex.quote(args.gds), "--doc", shlex.quote(args.doc), "--run", shlex.quote(args.run)])
             doc = Path(args.doc)
             doc.parent.mkdir(parents=True, exist_ok=True)
-            doc.write_text(page(found, args.run, made_by))
+            try:
+                typical = Path(LIBERTY).read_text()
+            except OSError as error:
+                raise BlockError(f"Liberty not readable ({error})") from None
+            pieces = split_section(split_pins("lef", found["row_cells"]), typical, args.gds)
+            doc.write_text(page(found, args.run, made_by, pieces))
             datasheet.draw(Path(args.out) / "block.gds", TOP, doc.parent / "block.png", datasheet.layer_properties())
     except (BlockError, stream.StreamError, datasheet.DatasheetError) as error:
         print(f"ovtri.block: {error}", file=sys.stderr)

@@ -689,3 +689,110 @@ def test_the_page_gives_the_figures():
             "OpenROAD-flow-scripts' ihp-sg13g2 platform.") in lines
     assert ("7. The signals are routed on Metal2 to Metal5, by the global router with timing and by the "
             "detailed router with seed 1. Global placement and pin placement take no seed.") in lines
+
+
+# PINS IN PIECES
+
+PIECES = CASES / "block_pin_pieces.lef"
+ROW_CELLS = ["ovtri_inv_1", "ovtri_oplinv_1", "ovtri_oplnor3_1", "ovtri_tiehi_1", "ovtri_tielo_1", "ovtri_tap_1"]
+
+
+def test_pin_pieces_are_the_merged_metal1_of_each_signal_pin():
+    found = b.pin_pieces(PIECES.read_text(), PIECES)
+    # A in two pieces; B's two touching rectangles are one piece and its Metal2 is left out; VDD is a supply
+    assert found == {"A": [(0.615, 1.42, 0.825, 2.44), (2.535, 2.18, 2.745, 3.2)], "B": [(1.0, 1.0, 1.6, 2.0)]}
+
+
+@pytest.mark.parametrize("old, new, said", [
+    ("        RECT 1.000 1.000 1.210 2.000 ;", "        RECT 1.000 1.000 1.210 ;", "unreadable line 'RECT 1.000 1.000 1.210 ;' in pin B"),
+    ("  END A\n", "", "pin A has no END"),
+    ("  END VDD\n", "", "pin VDD has no END"),
+    ("      LAYER Metal1 ;\n        RECT 0.615", "      LAYER Metal2 ;\n        RECT 0.615", "pin A has no Metal1"),
+])
+def test_garbled_pin_pieces_fail(old, new, said):
+    text = PIECES.read_text()
+    assert old in text
+    with pytest.raises(BlockError, match=re.escape(f"{PIECES}: {said}")):
+        b.pin_pieces(text.replace(old, new, 1), PIECES)
+
+
+def test_split_pins_of_the_library_are_the_clk_pins_of_the_opl_cells():
+    found = b.split_pins(LEF, ROW_CELLS)
+    assert found == {("ovtri_oplinv_1", "CLK"): [(0.615, 1.42, 0.825, 2.44), (2.535, 2.18, 2.745, 3.2)],
+                     ("ovtri_oplnor3_1", "CLK"): [(0.615, 1.42, 0.825, 2.44), (3.495, 2.18, 3.705, 3.2)]}
+
+
+def test_split_pins_without_a_lef_fail(tmp_path):
+    with pytest.raises(BlockError, match="LEF of ovtri_inv_1 not readable"):
+        b.split_pins(tmp_path, ["ovtri_inv_1"])
+
+
+@pytest.mark.parametrize("cell, length", [("ovtri_oplinv_1", 1.76), ("ovtri_oplnor3_1", 2.72)])
+def test_the_jumper_is_measured_between_its_end_contacts(cell, length):
+    # labelled by reading the GDS shapes: the inverter's jumper is GatPoly from x 0.57 to 2.79 um and
+    # y 2.16 to 2.46 um with contacts from x 0.64 to 0.80 and 2.56 to 2.72 um; the NOR3's second
+    # contact sits one pitch of 0.96 um further right
+    rects = b.split_pins(LEF, [cell])[(cell, "CLK")]
+    assert b.jumper(GDS / f"{cell}.gds", rects) == (pytest.approx(length), pytest.approx(0.30))
+
+
+def test_pieces_that_no_jumper_joins_fail():
+    pieces = [(2.055, 1.42, 2.265, 3.2), (3.015, 1.2, 3.225, 3.42)]    # A and Y of the inverter
+    with pytest.raises(BlockError, match=re.escape(f"no channel jumper joins the Metal1 pieces {pieces}")):
+        b.jumper(GDS / "ovtri_oplinv_1.gds", pieces)
+
+
+def test_a_jumper_in_a_missing_gds_fails(tmp_path):
+    with pytest.raises(BlockError, match="no such GDS file"):
+        b.jumper(tmp_path / "ovtri_oplinv_1.gds", [(0, 0, 1, 1)])
+
+
+def test_the_jumper_resistance_is_squares_and_two_contacts():
+    # 1.76 / 0.30 squares of 7 ohm and two contacts of 15 ohm
+    assert b.jumper_ohms(1.76, 0.30, 7.0) == pytest.approx(41.0667 + 30, abs=1e-3)
+    assert b.jumper_ohms(0.30, 0.30, 8.0) == pytest.approx(38.0)
+
+
+def test_a_pin_without_capacitance_in_the_liberty_fails():
+    text = (ROOT / "lib" / "ovtri_typ_1p20V_25C.lib").read_text()
+    assert b.pin_capacitance(text, "ovtri_oplinv_1", "CLK") == pytest.approx(5.1492, abs=0.5)
+    with pytest.raises(BlockError, match=r"no capacitance of ovtri_oplinv_1 pin D in the Liberty"):
+        b.pin_capacitance(text, "ovtri_oplinv_1", "D")
+    with pytest.raises(BlockError, match=r"no capacitance of ovtri_oplinv_1 pin CLK in the Liberty"):
+        b.pin_capacitance("library (x", "ovtri_oplinv_1", "CLK")
+
+
+def test_the_section_gives_each_split_pin_and_the_longest_time_constant():
+    split = b.split_pins(LEF, ROW_CELLS)
+    text = (ROOT / "lib" / "ovtri_typ_1p20V_25C.lib").read_text()
+    lines = b.split_section(split, text, GDS)
+    assert lines[0] == "## Pins in pieces"
+    inverter = b.pin_capacitance(text, "ovtri_oplinv_1", "CLK")
+    nor3 = b.pin_capacitance(text, "ovtri_oplnor3_1", "CLK")
+    assert (f"| ovtri_oplinv_1 | CLK | x 0.615 to 0.825, y 1.420 to 2.440, x 2.535 to 2.745, y 2.180 to 3.200 "
+            f"| 1.76 by 0.30 | 71.1 (65.3 to 76.8) | {inverter:.2f} | {76.8 * inverter * 1e-3:.2f} |") in lines
+    assert (f"| ovtri_oplnor3_1 | CLK | x 0.615 to 0.825, y 1.420 to 2.440, x 3.495 to 3.705, y 2.180 to 3.200 "
+            f"| 2.72 by 0.30 | 93.5 (84.6 to 102.4) | {nor3:.2f} | {102.4 * nor3 * 1e-3:.2f} |") in lines
+    worst = max(b.jumper_ohms(1.76, 0.30, 7.98) * inverter, b.jumper_ohms(2.72, 0.30, 7.98) * nor3) * 1e-3
+    assert lines[-2] == (f"The longest time constant, {worst:.2f} ps, is small against the 20 ps phase edge of "
+                         "the speed bench, so either piece serves as the pin.")
+
+
+def test_the_longest_time_constant_is_taken_in_either_order(monkeypatch):
+    text = (ROOT / "lib" / "ovtri_typ_1p20V_25C.lib").read_text()
+    for lengths in ((1.0, 3.0), (3.0, 1.0)):
+        sizes = dict(zip(["ovtri_oplinv_1", "ovtri_oplnor3_1"], lengths))
+        monkeypatch.setattr(b, "jumper", lambda path, rects: (sizes[Path(path).stem], 0.30))
+        lines = b.split_section(b.split_pins(LEF, ROW_CELLS), text, GDS)
+        cell = "ovtri_oplinv_1" if lengths[0] > lengths[1] else "ovtri_oplnor3_1"
+        worst = b.jumper_ohms(3.0, 0.30, 7.98) * b.pin_capacitance(text, cell, "CLK") * 1e-3
+        assert lines[-2].startswith(f"The longest time constant, {worst:.2f} ps,")
+
+
+def test_no_split_pin_gives_no_section():
+    assert b.split_section({}, "", GDS) == []
+
+
+def test_the_page_holds_the_section_before_the_picture():
+    lines = b.page(FOUND, "a run", "python3 -m ovtri.block", ["## Pins in pieces", ""]).splitlines()
+    assert lines[-3:] == ["## Pins in pieces", "", "![the routed block, drawn by KLayout](block.png)"]
