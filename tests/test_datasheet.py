@@ -379,8 +379,7 @@ def simulated(tmp_path_factory):
     ("ovtri_inv_1", "rise"),
     ("ovtri_inv_1", "fall"),
     pytest.param("ovtri_oplnor3_1", "rise", marks=pytest.mark.xfail(strict=True, reason=(
-        "the chain rises in 198 ps, 11 % short of the Liberty's 222 ps, though a ramp into a lumped "
-        "load of four pin capacitances gives the Liberty's figure"))),
+        "the chain of the NOR3 order kept at 45 ps rises in 181 ps, 11 % short of the Liberty's 203 ps"))),
     ("ovtri_oplnor3_1", "fall"),
 ])
 def test_simulated_fo4_matches_the_liberty(simulated, ours, name, edge):
@@ -389,7 +388,7 @@ def test_simulated_fo4_matches_the_liberty(simulated, ours, name, edge):
 
 
 def test_simulated_fo4_keeps_rise_and_fall_apart(simulated, ours):
-    # the Liberty gives about 222 ps rising and 156 ps falling, the chain 198 and 162 ps
+    # the Liberty gives about 203 ps rising and 141 ps falling, the chain 181 and 147 ps
     found = simulated["ovtri_oplnor3_1"]
     derived = d.fo4(ours, "ovtri_oplnor3_1")
     assert derived.rise > 1.3 * derived.fall
