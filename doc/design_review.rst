@@ -26,7 +26,9 @@ the tests of these parts. Rows B1 to B5 were found while the routed block
 (``flow/block.tcl``, ``ovtri.block``, ``ovtri.stream``) was built and run
 with broken inputs and probe settings, and rows B6 to B10 by a reviewer
 who ran the flow with broken inputs and changed copies of its code in a
-scratch clone.
+scratch clone. Rows F3, F4, F5, F8 and F10 come from the section of
+*Design review of the ovtri plan* on the fourth review, and rows O3 and
+B11 to B13 were found while those repairs were built.
 
 For each finding the table names the test or run that covers it, or the
 pending key of the plan item that will cover it when nothing does yet.
@@ -789,12 +791,134 @@ pending key of the plan item that will cover it when nothing does yet.
      - low
      - Block comments are removed first.
      - ``tests/test_block.py``.
+   * - F3
+     - The order study kept the fastest order outright, so the OPL
+       inverter went from 6 to 8 sites (3.56 times ``sg13g2_inv_1``) and
+       its CLK pin from 3.5 to 5.1 fF for 1.5 % of settled delay at 60 ps
+       and typ_1p20V_25C.
+     - medium
+     - ``ovtri.orders`` times every order at typ_1p20V_25C and
+       slow_1p08V_125C at the CI step, measures its CLK pin by charge
+       over swing with A high, and keeps the fewest sites among the
+       orders within 3 % of the fastest at both corners, then the least
+       CLK capacitance. Run at 45 ps, the rule still keeps the 8-site
+       inverter, because every 6- and 7-site order sags to 0.600 to
+       0.636 VDD at slow_1p08V_125C, under the 0.7 VDD floor. It moves
+       the NOR3 from variant 4b to 1a (row O3).
+     - The rule's tests in ``tests/test_orders.py`` (three made-up orders
+       in both speed orders, the 3 % bound from both sides, a corner
+       where another order is fastest, the CLK tie-break in both orders)
+       and the study at commit 7051723 (``doc/speed.md``).
+   * - O3
+     - The order rule grew ``ovtri_oplnor3_1`` from 9 to 10 sites (21.77
+       to 24.19 um2) and its CLK pin from 4.64 to 5.28 fF, where the
+       review expected the rule to give area back. Variant 4b settles
+       812.5 ps at slow_1p08V_125C and 45 ps, 5.3 % after variant 1a
+       (771.9 ps), so it falls outside the 3 % of the rule. Variant 1a
+       also joins its CLK gates by a channel jumper.
+     - low
+     - None. The rule is kept as the plan states it. On the sweep at
+       commit ae1868e the new NOR3 chain is faster and draws less energy
+       at every corner (speedup 2.90, 2.93 and 2.69 at the least 0.7 VDD
+       step against 2.79, 2.78 and 2.47), and its Y carries less wiring
+       (1.152 against 1.529 fF). The area against the kit cells stays on
+       the pending list.
+     - ``plan:study:order_area`` in ``signoff/pending``.
+   * - F4
+     - ``flow/block.v`` named an instance ``nor``, a Verilog keyword.
+       Icarus, Yosys and its SystemVerilog reader refuse the file and the
+       routed block's written netlist, while OpenROAD took it.
+     - medium
+     - The instance is ``nor3_gate``.
+     - ``tests/test_block.py`` compiles both netlists in Icarus with the
+       cell models and reads them with Yosys ``read_verilog`` and
+       ``read_slang``, and holds each tool's refusal of the keyword case
+       ``tests/cases/block_keyword_instance.v``.
+   * - B11
+     - ``ovtri.block`` looked for keywords only where a cell name stands,
+       so it accepted an instance named ``nor``.
+     - low
+     - The reader knows the 248 Verilog and SystemVerilog keywords, and
+       the build refuses a keyword instance before OpenROAD runs and in
+       the netlist that the flow writes. ``read_slang`` and Icarus refused
+       all 248 as instance names in a probe, Yosys ``read_verilog`` only
+       62 of them.
+     - ``tests/test_block.py`` (four keywords, names close to a keyword,
+       the build that stops).
+   * - B12
+     - ``tests/cases/block_missing_cell.patch`` applied only with a fuzz
+       of 2 and an offset, against a comment line that had changed.
+     - low
+     - The patch was made again from the netlist.
+     - ``tests/test_block.py`` applies it with ``-F0`` and the flow stops.
+   * - F5
+     - The block flow read no Liberty. OpenROAD reported ORD-2011 for
+       every cell and GRT-0300 "Timing is not available".
+     - medium
+     - ``flow/block.tcl`` reads the typical Liberty and the layer RC of
+       OpenROAD-flow-scripts' ihp-sg13g2 platform and places
+       timing-driven, and ``ovtri.block`` fails on either message. The
+       block has no timing constraints yet, so no path has a slack for
+       the timing-driven steps to weigh, and the placement and wires are
+       unchanged.
+     - ``tests/test_block.py`` (the routed log, a missing and an empty
+       Liberty setting, a Liberty without the tap).
+   * - F8
+     - The tap was ``CLASS CORE``, the supply pins had no
+       ``SHAPE ABUTMENT`` and the antenna gate area had no layer.
+     - low
+     - ``ovtri.lef`` writes ``CORE WELLTAP`` for the tap, ``CORE TIEHIGH``
+       and ``CORE TIELOW`` for the ties and ``CORE SPACER`` for fill,
+       ``SHAPE ABUTMENT`` on VDD and VSS, and ``ANTENNAMODEL OXIDE1`` with
+       ``ANTENNAGATEAREA`` on Metal1. The kit's own LEF gives its ties
+       plain ``CORE`` and has no ``WELLTAP``. OpenROAD's tapcell and
+       fill take the tap as before.
+     - ``tests/test_views.py`` (the finisher on a Magic-style case, and
+       OpenROAD reading the kit's technology LEF with lef/ and build/lef/
+       with no warning).
+   * - B13
+     - The CLK pins of both OPL cells are two Metal1 pieces that only a
+       GatPoly jumper in the channel joins, because the A column lies
+       between them. The block report did not say which piece the router
+       may take or what the jumper adds. While the section was written,
+       its LEF reader passed a pin whose END was missing when another
+       PIN followed.
+     - low
+     - ``doc/block.md`` lists every pin in pieces with the jumper measured
+       in the GDS (1.76 and 2.72 um by 0.30 um between its contacts), its
+       resistance from the kit's silicided GatPoly and contact values
+       (71.1 and 93.5 ohm at typical) and the time constant against the
+       pin's capacitance (at most 0.54 ps), so either piece serves. The
+       reader fails on a PIN inside an open one.
+     - ``tests/test_block.py`` (the reader and its broken cases, the
+       jumper measured in both cells, the arithmetic, the section).
+   * - F10
+     - A draw of 100 mutants (seed 77031) over ``ovtri/parasitics.py``,
+       ``ovtri/liberty.py``, the arc and point logic of ``ovtri/char.py``
+       and the readers of ``ovtri/block.py`` killed 94 of 99 that were
+       not equivalent. The five left were a capacitor of exactly 0 F
+       refused, the default ``build/extracted`` of
+       ``parasitics compare``, an unterminated Liberty read past its
+       end, the printed precision of ``liberty.number``, and a delay of
+       exactly -1e-9 s passed by ``char.point``.
+     - low
+     - No product change was needed. The reader already raises
+       LibertyError at the end of the text. A test was added for each
+       survivor and for nearby mutants (zero diffusion, a capacitor just
+       below zero, a text that ends after a group's arguments, ``f`` for
+       ``g`` in ``liberty.number``, a delay of -999 ps), and each failed
+       on its mutant in a scratch copy.
+     - ``test_zero_capacitor_and_zero_diffusion_read``,
+       ``test_compare_reads_build_extracted_of_the_project_root``,
+       ``test_garbled_liberty_fails``,
+       ``test_numbers_have_six_significant_digits`` and
+       ``test_bad_point_fails``.
 
 What has been run so far is pytest, the guard-rule check ``make rules`` and
 ``signoff run signoff/ovtri.toml`` on the six generated cells, with its seven
 ``[[fault]]`` entries and the speed bench at every corner, the step sweep
-``make speed-sweep`` at commits 648f377, 62dba29 and 99844ad, the order
-study ``make order-study`` at commit a60284d, the characterisation
+``make speed-sweep`` at commits 648f377, 62dba29, 99844ad and ae1868e, the
+order study ``make order-study`` at commits a60284d and 7051723, the characterisation
 ``make library`` with ``signoff run`` liberty, arcs, logic and rebuilt on
 its Liberty at commit d27f445, the routed block ``make block`` with
 ``signoff run`` routed at commit 9e12a37, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of

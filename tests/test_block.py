@@ -335,11 +335,11 @@ def at_root(monkeypatch):
 def test_the_block_routes_clean_with_every_row_cell(at_root, tmp_path):
     found = b.build(tmp_path / "block")
     assert found["row_cells"] == sorted(library())
-    assert (found["cells"], found["instances"], found["signal_nets"], found["nets"]) == (15, 39, 14, 14)
+    assert (found["cells"], found["instances"], found["signal_nets"], found["nets"]) == (15, 38, 14, 14)
     assert found["die_um"] == (23.04, 25.2)
     # 28 sites of 0.48 um by 3 rows of 5.04 um
     assert found["core_area_um2"] == pytest.approx(203.2128, abs=1e-3)
-    assert found["wire_length_um"] == pytest.approx(164.87, abs=0.005)
+    assert found["wire_length_um"] == pytest.approx(169.96, abs=0.005)
     assert b.violations(tmp_path / "block" / b.REPORT) == []
 
 
@@ -563,7 +563,7 @@ def test_the_block_netlists_read_in_yosys(block_netlist, tmp_path):
 def test_the_written_netlist_holds_the_routed_instances(routed):
     found = b.check_netlist(routed / "block.v", "written netlist")
     assert ("ovtri_oplnor3_1", "nor3_gate") in found
-    assert len(found) == 39
+    assert len(found) == 38
 
 
 def test_icarus_refuses_the_keyword_case(tmp_path):
@@ -657,7 +657,7 @@ def test_the_streamed_block_has_its_labels_and_wires(routed):
     assert sorted(texts) == sorted([(30, 25, name) for name in signals] + [(50, 25, "VDD"), (50, 25, "VSS")])
     # Metal1 follow-pins, Metal2 and Metal3 wires, Metal4 stripes and pins
     assert shapes[(8, 0)] == 4
-    assert (shapes[(10, 0)], shapes[(30, 0)], shapes[(50, 0)]) == (30, 29, 16)
+    assert (shapes[(10, 0)], shapes[(30, 0)], shapes[(50, 0)]) == (30, 33, 16)
     vias = sorted(layout.cell(inst.cell_index).name for inst in top.each_inst()
                   if layout.cell(inst.cell_index).name.startswith("VIA_"))
     assert {"VIA_Via1_YY", "VIA_Via2_YX", "VIA_via1_2_840_440_1_2_410_410",

@@ -12,7 +12,7 @@ Our guard-rule check (`make rules`, `ovtri.rules`) holds every cell, alone and i
 |---|---|---|---|---|
 | ovtri_inv_1 | Y = !A | 4 | 9.68 | sg13g2_inv_1 |
 | ovtri_oplinv_1 | Y = !(CLK & A) | 8 | 19.35 | sg13g2_inv_1 |
-| ovtri_oplnor3_1 | Y = !(CLK & (A \| B \| C)) | 9 | 21.77 | sg13g2_nor3_1 |
+| ovtri_oplnor3_1 | Y = !(CLK & (A \| B \| C)) | 10 | 24.19 | sg13g2_nor3_1 |
 | ovtri_tiehi_1 | Y = 1 | 4 | 9.68 | sg13g2_tiehi |
 | ovtri_tielo_1 | Y = 0 | 4 | 9.68 | sg13g2_tielo |
 | ovtri_tap_1 | ring and well ties only | 1 | 2.42 | sg13g2_fill_1 |
@@ -34,8 +34,8 @@ make test PYTHON=.venv/bin/python
 | command | does |
 |---|---|
 | `make library` | draws every cell, writes the LEF view, extracts the cells and the speed bench's kit cells with `signoff extract`, characterises every cell at the three corners, writes the Liberty and Verilog views and places and routes the block, all under build/ |
-| `make block` | places and routes the block (flow/block.tcl in OpenROAD on flow/block.v, run by `ovtri.block`), fails on any router violation, and streams it with our cells' GDS to build/block/block.gds |
-| `make block-doc RUN="..."` | `make block`, then writes doc/block.md and its picture, with RUN naming the run |
+| `make block` | places and routes the block (flow/block.tcl in OpenROAD on flow/block.v with the typical Liberty, run by `ovtri.block`), fails on any router violation, a cell without timing or an instance named by a Verilog keyword, and streams it with our cells' GDS to build/block/block.gds |
+| `make block-doc RUN="..."` | `make block`, then writes doc/block.md and its picture, with RUN naming the run, and the pins whose Metal1 is in pieces with the jumper that joins them |
 | `make lib` | characterises every cell from its extracted netlist (`ovtri.char`, one worker per core) and writes build/lib/ovtri_CORNER.lib |
 | `make test` | `make library`, then the guard-rule check, pytest and `signoff run`, then prints signoff/pending |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed ones after a change to the cells |
@@ -43,7 +43,7 @@ make test PYTHON=.venv/bin/python
 | `make rules` | runs the guard-rule check over build/gds alone and writes build/rules/report.md |
 | `make foot` | runs the foot check over build/extracted alone |
 | `make speed-sweep` | runs the FO4 speed chains over phase steps of 0 to 70 ps at every corner, outside CI (`SPEED_JOBS` workers, default 2), and writes its tables to build/speed/ |
-| `make order-study` | draws every diffusion order of the OPL cells, extracts each and runs it on the speed bench at typ_1p20V_25C, outside CI, and writes its tables to build/orders/ |
+| `make order-study` | draws every diffusion order of the OPL cells, extracts each, measures its CLK pin and runs it on the speed bench at typ_1p20V_25C and slow_1p08V_125C, outside CI, keeps the order with the fewest sites within 3 % of the fastest at both corners and then the least CLK capacitance, and writes its tables to build/orders/ |
 
 `make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. A `.ci/run` on a fresh clone of commit 66112de, with an empty HOME on 2 cores (`taskset -c 0,1`), took 419 s in all. Of that, the characterisation `make lib` took 78 s, the routed block `make block` 2 s, pytest 142 s and `signoff run` 181 s, in which the Liberty and arcs checks (127 s), the logic check (117 s), the spec check with the speed bench (126 s), the routed block's DRC and LVS (43 s) and the eight planted faults (53 s) share the two cores. Most of the pytest time is ngspice: the speed chains at the typical corner, the warm-evaluation test, one variant of the order study, the FO4 chains of the datasheet check and one inverter characterisation.
 
@@ -59,7 +59,7 @@ The project needs the `signoff` command, which judges the built library against 
 | ovtri/cells.py | the cell descriptions (one diffusion string per island with a width per device) and the plan's cell list |
 | ovtri/generator.py | places and wires a cell from its description: fingers, pad bars on the 0.48 um grid, Metal1 straps and risers, channel bridges and jumpers |
 | ovtri/layout.py | Magic Tcl from the generated shapes, one run folder per cell |
-| ovtri/lef.py, ovtri/verilog.py | LEF finishing and the Verilog models with their specify delays |
+| ovtri/lef.py, ovtri/verilog.py | LEF finishing (class of each cell, SHAPE ABUTMENT on the supplies, antenna areas on Metal1 in the kit's form) and the Verilog models with their specify delays |
 | ovtri/char.py | the characteriser: arcs from the function, screening of side states, 7 by 7 delay, slew and energy tables, pin capacitance and leakage from ngspice |
 | ovtri/liberty.py, ovtri/templates/ | the Liberty writer (jinja2) and reader |
 | ovtri/datasheet.py | the datasheet pages, with the FO4 delay from the Liberty tables and a KLayout picture |
@@ -68,7 +68,7 @@ The project needs the `signoff` command, which judges the built library against 
 | ovtri/bench.py | our own ngspice runner for a bench deck at one corner |
 | ovtri/speed.py | the FO4 speed bench: OPL chains on ideal phases against kit chains, one unmeasured evaluation first, its sweep and its figures |
 | ovtri/parasitics.py | per-net wiring capacitance and source/drain diffusion of an extracted cell, and the table of the OPL nets beside the kit cells' |
-| ovtri/orders.py | the diffusion order study: every order of an OPL cell's islands that the generator draws, extracted and timed |
+| ovtri/orders.py | the diffusion order study: every order of an OPL cell's islands that the generator draws, extracted, timed and weighed by the order rule |
 | ovtri/block.py, ovtri/stream.py | the routed block: runs the OpenROAD flow, reads its figures, the router's report and the wire lengths, and streams the routed DEF to GDS with KLayout |
 | flow/ | the block's OpenROAD script (block.tcl) and its netlist (block.v), written by hand |
 | cells/ | schematics in CDL, written by hand |
