@@ -391,7 +391,7 @@ def split_section(split, liberty_text, gds_dir):
              f"{GATPOLY_OHM_SQ[2]:g} at the corners) and one contact of {CONTACT_OHM:g} ohm at each end. "
              "It is not in the extracted netlists, which carry capacitance only. The time constant is at most "
              "that resistance times the whole pin's capacitance in the typical Liberty.", "",
-             "| cell | pin | Metal1 pieces (um) | jumper between contacts (um) | resistance (ohm) "
+             "| cell | pin | Metal1 pieces, corners (um) | jumper between contacts (um) | resistance (ohm) "
              "| pin capacitance (fF) | time constant at most (ps) |",
              "|---|---|---|---|---|---|---|"]
     worst = 0.0
@@ -399,7 +399,7 @@ def split_section(split, liberty_text, gds_dir):
         length, width = jumper(Path(gds_dir) / f"{cell}.gds", rects)
         ohms = [jumper_ohms(length, width, sheet) for sheet in GATPOLY_OHM_SQ]
         farads = pin_capacitance(liberty_text, cell, pin)
-        pieces = ", ".join(f"x {x0:.3f} to {x1:.3f}, y {y0:.3f} to {y1:.3f}" for x0, y0, x1, y1 in rects)
+        pieces = " and ".join(f"({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})" for x0, y0, x1, y1 in rects)
         lines.append(f"| {cell} | {pin} | {pieces} | {length:.2f} by {width:.2f} | {ohms[0]:.1f} "
                      f"({ohms[1]:.1f} to {ohms[2]:.1f}) | {farads:.2f} | {ohms[2] * farads * 1e-3:.2f} |")
         worst = max(worst, ohms[2] * farads * 1e-3)

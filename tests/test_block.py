@@ -769,9 +769,9 @@ def test_the_section_gives_each_split_pin_and_the_longest_time_constant():
     assert lines[0] == "## Pins in pieces"
     inverter = b.pin_capacitance(text, "ovtri_oplinv_1", "CLK")
     nor3 = b.pin_capacitance(text, "ovtri_oplnor3_1", "CLK")
-    assert (f"| ovtri_oplinv_1 | CLK | x 0.615 to 0.825, y 1.420 to 2.440, x 2.535 to 2.745, y 2.180 to 3.200 "
+    assert (f"| ovtri_oplinv_1 | CLK | (0.615, 1.420) to (0.825, 2.440) and (2.535, 2.180) to (2.745, 3.200) "
             f"| 1.76 by 0.30 | 71.1 (65.3 to 76.8) | {inverter:.2f} | {76.8 * inverter * 1e-3:.2f} |") in lines
-    assert (f"| ovtri_oplnor3_1 | CLK | x 0.615 to 0.825, y 1.420 to 2.440, x 3.495 to 3.705, y 2.180 to 3.200 "
+    assert (f"| ovtri_oplnor3_1 | CLK | (0.615, 1.420) to (0.825, 2.440) and (3.495, 2.180) to (3.705, 3.200) "
             f"| 2.72 by 0.30 | 93.5 (84.6 to 102.4) | {nor3:.2f} | {102.4 * nor3 * 1e-3:.2f} |") in lines
     worst = max(b.jumper_ohms(1.76, 0.30, 7.98) * inverter, b.jumper_ohms(2.72, 0.30, 7.98) * nor3) * 1e-3
     assert lines[-2] == (f"The longest time constant, {worst:.2f} ps, is small against the 20 ps phase edge of "
