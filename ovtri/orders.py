@@ -188,7 +188,11 @@ def clk_capacitance(cell, netlist, run_dir, corner_name=TYPICAL):
     span = char.rough_span(corner.process, grid.slews[0], grid.loads[0])
     runs = [char.Run(f"clk{edge[0]}", state, grid.slews[0], grid.loads[0], edge, span, span / char.SCREEN_STEPS)
             for edge in ("rise", "fall")]
-    cell_ports = speed.ports(Path(netlist).read_text(), cell.name, netlist)
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise OrderError(f"netlist of {cell.name} not readable ({error})") from None
+    cell_ports = speed.ports(text, cell.name, netlist)
     deck = char.arc_deck(cell, cell_ports, netlist, corner, models, arc, runs)
     values = char.run_deck(deck, run_dir, [name for run in runs for name in char.point_names(run.label)], osdi)
     charges = [char.point(values, run, corner, arc.sense)["charge"] for run in runs]

@@ -7,6 +7,7 @@ from ovtri import bench, liberty
 from ovtri import cells as c
 from ovtri import generator
 from ovtri import orders
+from ovtri.bench import BenchError
 from ovtri.orders import OrderError, Outcome
 
 PS = 1e-12
@@ -215,6 +216,29 @@ def test_study_without_its_tools_fails_before_any_run(tmp_path, tool, message):
     with pytest.raises((OrderError, orders.layout.LayoutError), match=message):
         orders.study(["ovtri_oplinv_1"], 45, 1, tmp_path / "out", magic=tools["magic"], signoff=tools["signoff"])
     assert not (tmp_path / "out").exists()
+
+
+def test_clk_capacitance_of_a_cell_without_clk_fails(tmp_path):
+    with pytest.raises(OrderError, match="ovtri_inv_1 has no arc from CLK"):
+        orders.clk_capacitance(c.by_name("ovtri_inv_1"), tmp_path / "none.spice", tmp_path / "run")
+
+
+def test_clk_capacitance_needs_a_high_a_to_sensitise_clk(tmp_path):
+    cell = c.Cell("ovtri_oplinvn_1", "!(CLK & !A)", ("A", "CLK"), "Y")
+    with pytest.raises(OrderError, match="ovtri_oplinvn_1: A high does not sensitise CLK"):
+        orders.clk_capacitance(cell, tmp_path / "none.spice", tmp_path / "run")
+
+
+def test_clk_capacitance_without_a_netlist_fails(tmp_path):
+    with pytest.raises(OrderError, match="netlist of ovtri_oplinv_1 not readable"):
+        orders.clk_capacitance(c.by_name("ovtri_oplinv_1"), tmp_path / "none.spice", tmp_path / "run")
+
+
+def test_clk_capacitance_of_a_garbled_netlist_fails(tmp_path):
+    garbled = tmp_path / "ovtri_oplinv_1.spice"
+    garbled.write_text(".subckt other A Y VDD VSS\n.ends\n")
+    with pytest.raises(BenchError, match=r"ovtri_oplinv_1.spice: no .subckt ovtri_oplinv_1"):
+        orders.clk_capacitance(c.by_name("ovtri_oplinv_1"), garbled, tmp_path / "run")
 
 
 def test_cell_off_the_bench_fails():
