@@ -45,7 +45,7 @@ make test PYTHON=.venv/bin/python
 | `make speed-sweep` | runs the FO4 speed chains over phase steps of 0 to 70 ps at every corner, outside CI (`SPEED_JOBS` workers, default 2), and writes its tables to build/speed/ |
 | `make order-study` | draws every diffusion order of the OPL cells, extracts each, measures its CLK pin and runs it on the speed bench at typ_1p20V_25C and slow_1p08V_125C, outside CI, keeps the order with the fewest sites within 3 % of the fastest at both corners and then the least CLK capacitance, and writes its tables to build/orders/ |
 
-`make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. A `.ci/run` on a fresh clone of commit 66112de, with an empty HOME on 2 cores (`taskset -c 0,1`), took 419 s in all. Of that, the characterisation `make lib` took 78 s, the routed block `make block` 2 s, pytest 142 s and `signoff run` 181 s, in which the Liberty and arcs checks (127 s), the logic check (117 s), the spec check with the speed bench (126 s), the routed block's DRC and LVS (43 s) and the eight planted faults (53 s) share the two cores. Most of the pytest time is ngspice: the speed chains at the typical corner, the warm-evaluation test, one variant of the order study, the FO4 chains of the datasheet check and one inverter characterisation.
+`make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. A `.ci/run` on a fresh clone of commit 690eff8, with an empty HOME on 2 cores (`taskset -c 0,1`, while two other runs used the other six cores), took 537 s in all. Of that, the characterisation `make lib` took 116 s, the routed block `make block` 3 s, pytest 193 s and `signoff run` 209 s, in which the logic check (139 s), the Liberty and arcs checks (151 s), the spec check with the speed bench (153 s), the routed block's DRC and LVS (66 s) and the eight planted faults (53 s) share the two cores. Most of the pytest time is ngspice: the speed chains at the typical corner, the warm-evaluation test, one variant of the order study at two corners, the FO4 chains of the datasheet check and one inverter characterisation.
 
 ## Sign-off
 
