@@ -4,9 +4,12 @@ export PYTHONPATH := $(CURDIR)
 
 CONFIG := signoff/ovtri.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_nor3_1
+KIT_CORNERS := typ_1p20V_25C slow_1p08V_125C
 SPEED_JOBS ?= 2
+KIT_JOBS ?= 2
+KIT_CHECK := build/kit-check
 
-.PHONY: library cells lib verilog datasheets block block-doc extract views test rules pytest foot signoff pending speed-sweep order-study clean
+.PHONY: library cells lib verilog datasheets block block-doc extract views test rules pytest foot signoff pending speed-sweep order-study kit-check clean
 
 # the Python packages are installed by .ci/run or by the user, never here
 library: cells extract lib verilog block
@@ -73,6 +76,20 @@ speed-sweep: extract
 # every diffusion order of the OPL cells, drawn, extracted and timed at typ_1p20V_25C; its tables go into doc/speed.md
 order-study: extract
 	@$(TIMED) order-study $(PYTHON) -m ovtri.orders --jobs $(SPEED_JOBS) --out build/orders
+
+# ovtri.char on the kit cells, extracted and from the kit's schematic netlist, against the kit's Liberty; out of CI,
+# its tables go into doc/characterisation.md
+kit-check: extract
+	rm -rf $(KIT_CHECK)
+	@$(TIMED) kit-char $(PYTHON) -m ovtri.char --cells $(KIT_CELLS) --corners $(KIT_CORNERS) --jobs $(KIT_JOBS) \
+		--out $(KIT_CHECK)/extracted/char
+	@$(TIMED) kit-liberty $(PYTHON) -m ovtri.liberty --char $(KIT_CHECK)/extracted/char --out $(KIT_CHECK)/extracted/lib
+	@$(TIMED) kit-netlists $(PYTHON) -m ovtri.kitcheck netlists --cells $(KIT_CELLS) --out $(KIT_CHECK)/schematic/netlists
+	@$(TIMED) kit-char $(PYTHON) -m ovtri.char --cells $(KIT_CELLS) --corners $(KIT_CORNERS) --jobs $(KIT_JOBS) \
+		--extracted $(KIT_CHECK)/schematic/netlists --out $(KIT_CHECK)/schematic/char
+	@$(TIMED) kit-liberty $(PYTHON) -m ovtri.liberty --char $(KIT_CHECK)/schematic/char --out $(KIT_CHECK)/schematic/lib
+	@$(TIMED) kit-check $(PYTHON) -m ovtri.kitcheck compare --cells $(KIT_CELLS) --corners $(KIT_CORNERS) \
+		--ours $(KIT_CHECK)/extracted/lib --schematic $(KIT_CHECK)/schematic/lib --out $(KIT_CHECK)/report.md
 
 pending:
 	@echo "signoff/pending ($$(grep -c '^[^#[:space:]]' signoff/pending) rows):"

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from ovtri.generator import DescriptionError, Island, island
 
-__all__ = ["Cell", "DescriptionError", "Island", "PLAN", "by_name", "library"]
+__all__ = ["Cell", "DescriptionError", "Island", "PLAN", "by_name", "described", "kit", "library"]
 
 
 @dataclass
@@ -76,6 +76,28 @@ def library():
 
 def by_name(name):
     for cell in library():
+        if cell.name == name:
+            return cell
+    raise DescriptionError(f"no cell description named {name}")
+
+
+# KIT CELLS (characterised by make kit-check only, never drawn)
+
+def kit_inv_1():
+    return Cell("sg13g2_inv_1", "!A", ("A",), "Y")
+
+
+def kit_nor3_1():
+    return Cell("sg13g2_nor3_1", "!(A | B | C)", ("A", "B", "C"), "Y")
+
+
+def kit():
+    return [kit_inv_1(), kit_nor3_1()]
+
+
+def described(name):
+    """A cell of the library or of the kit list, for ovtri.char."""
+    for cell in library() + kit():
         if cell.name == name:
             return cell
     raise DescriptionError(f"no cell description named {name}")

@@ -28,6 +28,7 @@ SETTLED = 0.02                     # share of VDD from the rail at a window's en
 TAIL_S = 1e-12                     # run past the last window
 HANG_S = 1800                      # guards against a hung ngspice only; windows bound every run
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 TEMPLATE = "TIMING_DELAY_7x7ds1"
 EXTRACTED = bench.ROOT / "build" / "extracted"
 LEF = bench.ROOT / "build" / "lef"
@@ -441,21 +442,43 @@ def characterise_leakage(cell, cell_ports, netlist, corner, run_dir, osdi, model
 
 
 def cell_area(name, lef_dir=LEF):
+    if name in [cell.name for cell in c.kit()]:
+        return kit_area(name)
     path = Path(lef_dir) / f"{name}.lef"
     try:
         text = path.read_text()
     except OSError as error:
         raise CharError(f"LEF of {name} not readable ({error})") from error
+    return size_area(text, path)
+
+
+def kit_area(name):
+    """Area of a kit cell from the SIZE of its macro in the kit's LEF."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharError("PDK_ROOT is not set")
+    path = Path(root) / bench.KIT / KIT_LEF
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharError(f"kit LEF not readable ({error})") from error
+    match = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$", text, re.M | re.S)
+    if not match:
+        raise CharError(f"{path} has no MACRO {name}")
+    return size_area(match.group(1), f"{path} MACRO {name}")
+
+
+def size_area(text, where):
     match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
     if not match:
-        raise CharError(f"{path} has no SIZE")
+        raise CharError(f"{where} has no SIZE")
     return float(match.group(1)) * float(match.group(2))
 
 
 # JOBS
 
 def job(kind, cell_name, corner_name, pin, out, extracted):
-    cell = c.by_name(cell_name)
+    cell = c.described(cell_name)
     corner = bench.corner_by_name(corner_name)
     models, osdi = bench.kit_files()
     netlist = Path(extracted) / f"{cell.name}.spice"
@@ -485,11 +508,11 @@ def jobs(cell_names, corner_names):
     found = []
     for corner_name in corner_names:
         for name in cell_names:
-            cell = c.by_name(name)
+            cell = c.described(name)
             found.append(("leakage", name, corner_name, ""))
             found += [("arc", name, corner_name, arc.pin) for arc in arcs(cell)]
     # arcs of wide cells first, so that the pool stays full at the end
-    return sorted(found, key=lambda entry: (entry[0] != "arc", -len(c.by_name(entry[1]).inputs)))
+    return sorted(found, key=lambda entry: (entry[0] != "arc", -len(c.described(entry[1]).inputs)))
 
 
 def characterise(cell_names, corner_names, out, extracted=EXTRACTED, lef_dir=LEF, workers=None, cpu=None):
@@ -511,7 +534,7 @@ def characterise(cell_names, corner_names, out, extracted=EXTRACTED, lef_dir=LEF
         grid = kit_grid(corner_name)
         cells_out = []
         for name in cell_names:
-            cell = c.by_name(name)
+            cell = c.described(name)
             cells_out.append({
                 "name": name,
                 "function": cell.function,
@@ -535,13 +558,14 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="*", help="default: every signoff corner")
     parser.add_argument("--out", default="build/char")
     parser.add_argument("--jobs", type=int, default=0, help="default: one worker per core")
+    parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the cell netlists")
     args = parser.parse_args(argv)
     try:
         names = args.cells or [cell.name for cell in c.library()]
         corner_names = args.corners or list(bench.corners())
         began = time.monotonic()
         cpu = {}
-        found = characterise(names, corner_names, args.out, workers=args.jobs or None, cpu=cpu)
+        found = characterise(names, corner_names, args.out, args.extracted, workers=args.jobs or None, cpu=cpu)
     except (BenchError, c.DescriptionError) as error:
         print(f"ovtri.char: {error}", file=sys.stderr)
         return 2

@@ -44,6 +44,7 @@ make test PYTHON=.venv/bin/python
 | `make foot` | runs the foot check over build/extracted alone |
 | `make speed-sweep` | runs the FO4 speed chains over phase steps of 0 to 70 ps at every corner, outside CI (`SPEED_JOBS` workers, default 2), and writes its tables to build/speed/ |
 | `make order-study` | draws every diffusion order of the OPL cells, extracts each, measures its CLK pin and runs it on the speed bench at typ_1p20V_25C and slow_1p08V_125C, outside CI, keeps the order with the fewest sites within 3 % of the fastest at both corners and then the least CLK capacitance, and writes its tables to build/orders/ |
+| `make kit-check` | characterises the kit's sg13g2_inv_1 and sg13g2_nor3_1 with `ovtri.char` at typ_1p20V_25C and slow_1p08V_125C, from their extracted netlists and from the kit's schematic netlist, outside CI (`KIT_JOBS` workers, default 2), and writes the median and worst error of every table, pin capacitance and leakage state against the kit's Liberty to build/kit-check/report.md |
 
 `make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. A `.ci/run` on a fresh clone of commit 690eff8, with an empty HOME on 2 cores (`taskset -c 0,1`, while two other runs used the other six cores), took 537 s in all. Of that, the characterisation `make lib` took 116 s, the routed block `make block` 3 s, pytest 193 s and `signoff run` 209 s, in which the logic check (139 s), the Liberty and arcs checks (151 s), the spec check with the speed bench (153 s), the routed block's DRC and LVS (66 s) and the eight planted faults (53 s) share the two cores. Most of the pytest time is ngspice: the speed chains at the typical corner, the warm-evaluation test, one variant of the order study at two corners, the FO4 chains of the datasheet check and one inverter characterisation.
 
@@ -56,7 +57,7 @@ The project needs the `signoff` command, which judges the built library against 
 | path | contents |
 |---|---|
 | ovtri/template.py | every number of the row template |
-| ovtri/cells.py | the cell descriptions (one diffusion string per island with a width per device) and the plan's cell list |
+| ovtri/cells.py | the cell descriptions (one diffusion string per island with a width per device), the plan's cell list and the kit cells that `make kit-check` characterises |
 | ovtri/generator.py | places and wires a cell from its description: fingers, pad bars on the 0.48 um grid, Metal1 straps and risers, channel bridges and jumpers |
 | ovtri/layout.py | Magic Tcl from the generated shapes, one run folder per cell |
 | ovtri/lef.py, ovtri/verilog.py | LEF finishing (class of each cell, SHAPE ABUTMENT on the supplies, antenna areas on Metal1 in the kit's form) and the Verilog models with their specify delays |
@@ -68,6 +69,7 @@ The project needs the `signoff` command, which judges the built library against 
 | ovtri/bench.py | our own ngspice runner for a bench deck at one corner |
 | ovtri/speed.py | the FO4 speed bench: OPL chains on ideal phases against kit chains, one unmeasured evaluation first, its sweep and its figures |
 | ovtri/parasitics.py | per-net wiring capacitance and source/drain diffusion of an extracted cell, and the table of the OPL nets beside the kit cells' |
+| ovtri/kitcheck.py | the kit check: our Liberty of the kit cells read back beside the kit's own, table by table, with the kit's leakage rows that cover several states compared with each |
 | ovtri/orders.py | the diffusion order study: every order of an OPL cell's islands that the generator draws, extracted, timed and weighed by the order rule |
 | ovtri/block.py, ovtri/stream.py | the routed block: runs the OpenROAD flow, reads its figures, the router's report and the wire lengths, and streams the routed DEF to GDS with KLayout |
 | flow/ | the block's OpenROAD script (block.tcl) and its netlist (block.v), written by hand |
