@@ -85,6 +85,13 @@ def test_kit_cells_have_the_arcs_and_jobs_of_the_kit():
         ("leakage", "sg13g2_nor3_1", TYPICAL, ""), ("leakage", "sg13g2_inv_1", TYPICAL, "")]
 
 
+def test_char_command_reads_the_netlists_of_the_folder_named(tmp_path, capsys):
+    assert char.main(["--cells", "sg13g2_inv_1", "--corners", TYPICAL, "--jobs", "1", "--extracted", str(tmp_path),
+                      "--out", str(tmp_path / "out")]) == 2
+    assert capsys.readouterr().err == (f"ovtri.char: extracted netlist {tmp_path}/sg13g2_inv_1.spice not found; "
+                                       "run `make extract`\n")
+
+
 # KIT CELL AREA
 
 def test_kit_cell_area_is_the_size_in_the_kit_lef():
