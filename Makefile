@@ -27,10 +27,11 @@ extract: cells
 	@$(TIMED) extract signoff extract $(CONFIG)
 	@$(TIMED) extract-kit signoff extract $(CONFIG) $(KIT_CELLS)
 
-# the pages read the committed typical Liberty; RUN names the run that made it, e.g. RUN="make lib at commit abc1234"
+# the pages read the committed Liberty of every corner beside the kit's
+# RUN names the run that made lib/, e.g. RUN="make lib at commit abc1234"
 datasheets: cells
 	@test -n "$(RUN)" || { echo "make datasheets: set RUN to the run that made lib/" >&2; exit 2; }
-	@$(TIMED) datasheets $(PYTHON) -m ovtri.datasheet --liberty lib/ovtri_typ_1p20V_25C.lib --gds build/gds --out doc/datasheets --run "$(RUN)"
+	@$(TIMED) datasheets $(PYTHON) -m ovtri.datasheet --lib lib --gds build/gds --out doc/datasheets --run "$(RUN)"
 
 # the routed block: flow/block.tcl in OpenROAD on flow/block.v, streamed to build/block/block.gds
 block: cells

@@ -1,31 +1,55 @@
 """Datasheet page of every ovtri cell, with its figures beside the nearest kit cell's own Liberty."""
 import argparse
+import itertools
 import os
 import shlex
 import sys
-from bisect import bisect_right
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db
 import klayout.lay
+import numpy
 
-from ovtri import bench, cells as c, liberty
+from ovtri import bench, cells as c, char, liberty
 from ovtri.liberty import LibertyError
 
-KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+OWN_LIBERTY = "ovtri_{corner}.lib"
+KIT_LIBERTY = "sg13g2_stdcell_{corner}.lib"
+KIT_LIBERTY_FOLDER = "libs.ref/sg13g2_stdcell/lib"
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
-OWN_PREFIX = "ovtri_"
 FANOUT = 4
 FO4_PIN = "A"
 CLOCK = "CLK"
+EDGES = ("rise", "fall")
+EDGE_TYPES = {"rising_edge": "rise", "falling_edge": "fall"}    # timing_type: input edge
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
 UNITS = (("time_unit", "1ns"), ("leakage_power_unit", "1pW"), ("capacitive_load_unit", ["1", "pf"]))
 ROUNDS = 100               # fixed-point rounds before the FO4 slew counts as diverged
 CONVERGED_NS = 1e-9
 PICTURE_HEIGHT = 480       # px
+MARGIN_UM = 0.7            # below the cell, for the scale bar
+SCALE_UM = 1.0
+TEXT_UM = 0.3              # height of a pin label
+CHARACTER_UM = 0.3         # width of one of its characters, 0.27 to 0.29 um as drawn
 MISSING = "-"
 FF = PS = 1e3              # pF to fF, ns to ps
+
+PLAIN = {"background-color": "#ffffff", "grid-visible": "false"}
+
+# Our pin labels are texts of size 0, which KLayout draws at default-text-size. Font 2 is a
+# sans font that scales with the text size, and default-font-size sets the ruler's label.
+ANNOTATED = {
+    **PLAIN,
+    "text-visible": "true",
+    "text-lazy-rendering": "false",
+    "text-font": "2",
+    "default-text-size": f"{TEXT_UM:g}",
+    "text-color": "#000000",
+    "ruler-color": "#000000",
+    "default-font-size": "3",
+}
 
 
 class DatasheetError(ValueError):
@@ -74,11 +98,43 @@ def pins(cell):
     return {pin.args[0]: pin for pin in cell.find("pin")}
 
 
-def corner(library):
+def conditions(library):
+    """Nominal voltage (V) and temperature (C) of a Liberty."""
     name = library.args[0]
     voltage = number(library, "nom_voltage", f"Liberty {name}")
     temperature = number(library, "nom_temperature", f"Liberty {name}")
     return voltage, temperature
+
+
+def same_corner(ours, kit):
+    if conditions(ours) != conditions(kit):
+        (voltage, temperature), (kit_voltage, kit_temperature) = conditions(ours), conditions(kit)
+        raise DatasheetError(f"the kit's Liberty {kit.args[0]} is at {kit_voltage:g} V and {kit_temperature:g} C, "
+                             f"ours at {voltage:g} V and {temperature:g} C")
+
+
+def at_corner(library, corner):
+    voltage, temperature = conditions(library)
+    if (voltage, temperature) != (corner.vdd, corner.temp):
+        raise DatasheetError(f"Liberty {library.args[0]} is at {voltage:g} V and {temperature:g} C, the corner "
+                             f"{corner.name} at {corner.vdd:g} V and {corner.temp:g} C")
+
+
+def libraries(lib, kit_lib, corners=None):
+    """Our Liberty and the kit's at every signoff corner, by corner name."""
+    if corners is None:
+        try:
+            corners = bench.corners()
+        except bench.BenchError as error:
+            raise DatasheetError(str(error)) from None
+    found = {}
+    for corner in corners.values():
+        ours = read_liberty(Path(lib) / OWN_LIBERTY.format(corner=corner.name))
+        kit = read_liberty(Path(kit_lib) / KIT_LIBERTY.format(corner=corner.name))
+        same_corner(ours, kit)
+        at_corner(ours, corner)
+        found[corner.name] = (ours, kit)
+    return found
 
 
 # TABLES
@@ -137,21 +193,92 @@ def table(library, timing, kind, where):
     return Table(where, slews, loads, tuple(tuple(row) for row in rows))
 
 
-def segment(values, value, what, where):
+def inside(values, value, what, where):
     if not values[0] <= value <= values[-1]:
         raise DatasheetError(f"{where}: {what} {value:.9g} is outside the grid ({values[0]:g} to {values[-1]:g})")
-    return min(bisect_right(values, value), len(values) - 1) - 1
 
 
 def interpolate(grid, slew, load):
-    """Bilinear value of a table at an input slew (ns) and a load (pF)."""
-    i = segment(grid.slews, slew, "input slew", grid.where)
-    j = segment(grid.loads, load, "load", grid.where)
-    u = (slew - grid.slews[i]) / (grid.slews[i + 1] - grid.slews[i])
-    v = (load - grid.loads[j]) / (grid.loads[j + 1] - grid.loads[j])
-    rows = grid.rows
-    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
-            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+    """Bilinear value of a table at an input slew (ns) and a load (pF): along the loads, then the slews."""
+    inside(grid.slews, slew, "input slew", grid.where)
+    inside(grid.loads, load, "load", grid.where)
+    at_load = [numpy.interp(load, grid.loads, row) for row in grid.rows]
+    return float(numpy.interp(slew, grid.slews, at_load))
+
+
+# ARCS
+
+@dataclass(frozen=True)
+class Edge:
+    source: str            # the input edge that makes this output edge, rise or fall
+    delay: Table
+    transition: Table
+
+
+def output_pin(cell, name):
+    outputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "output"]
+    if len(outputs) != 1:
+        raise DatasheetError(f"{name} has {len(outputs)} output pins, not one")
+    return outputs[0]
+
+
+def timing_groups(library, name, pin):
+    """The timing groups of a cell's output from pin, and their name for messages."""
+    output = output_pin(cell_group(library, name), name)
+    where = f"{name} {output.args[0]} from {pin}"
+    return [group for group in output.find("timing") if group.attributes.get("related_pin") == pin], where
+
+
+def timing_group(library, name, pin):
+    """The one timing group of a cell's output from pin, and its name for messages."""
+    timings, where = timing_groups(library, name, pin)
+    if len(timings) != 1:
+        raise DatasheetError(f"{where}: {len(timings)} timing groups, not one")
+    return timings[0], where
+
+
+def arc(library, name, pin):
+    """Both output edges of the arc from pin, each with its input edge and tables, and the arc's name."""
+    timings, where = timing_groups(library, name, pin)
+    kinds = sorted(timing.attributes.get("timing_type", "combinational") for timing in timings)
+    if kinds == ["combinational"]:
+        return combinational(library, timings[0], where), where
+    if kinds == sorted(EDGE_TYPES):
+        return clocked(library, timings, where), where
+    raise DatasheetError(f"{where}: timing groups {', '.join(kinds) or 'none'}, not one combinational "
+                         f"or one rising_edge and one falling_edge")
+
+
+def combinational(library, timing, where):
+    sense = timing.attributes.get("timing_sense")
+    if sense not in ("negative_unate", "positive_unate"):
+        raise DatasheetError(f"{where}: timing_sense {sense} has no FO4")
+    tables = {kind: table(library, timing, kind, where)
+              for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    opposite = dict(zip(EDGES, reversed(EDGES)))
+    return {out: Edge(out if sense == "positive_unate" else opposite[out], tables[f"cell_{out}"],
+                      tables[f"{out}_transition"])
+            for out in EDGES}
+
+
+def clocked(library, timings, where):
+    """Edges of a rising_edge and a falling_edge group, each of which must make one output edge."""
+    edges = {}
+    for timing in timings:
+        kind = timing.attributes["timing_type"]
+        there = f"{where} {kind}"
+        made = [out for out in EDGES if timing.find(f"cell_{out}") or timing.find(f"{out}_transition")]
+        if len(made) != 1:
+            raise DatasheetError(f"{there} makes {len(made)} output edges, not one")
+        out, source = made[0], EDGE_TYPES[kind]
+        sense = timing.attributes.get("timing_sense")
+        if sense not in (None, "positive_unate" if out == source else "negative_unate"):
+            raise DatasheetError(f"{there}: timing_sense {sense} for an output {out} from an input {source}")
+        if out in edges:
+            raise DatasheetError(f"{where}: the rising_edge and falling_edge groups both make a {out}")
+        edges[out] = Edge(source, table(library, timing, f"cell_{out}", there),
+                          table(library, timing, f"{out}_transition", there))
+    return edges
 
 
 # FO4
@@ -166,53 +293,28 @@ class Fo4:
     rounds: int
 
 
-def output_pin(cell, name):
-    outputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "output"]
-    if len(outputs) != 1:
-        raise DatasheetError(f"{name} has {len(outputs)} output pins, not one")
-    return outputs[0]
-
-
-def timing_group(library, name, pin):
-    """The one timing group of a cell's output from pin, and its name for messages."""
-    output = output_pin(cell_group(library, name), name)
-    where = f"{name} {output.args[0]} from {pin}"
-    timings = [group for group in output.find("timing") if group.attributes.get("related_pin") == pin]
-    if len(timings) != 1:
-        raise DatasheetError(f"{where}: {len(timings)} timing groups, not one")
-    return timings[0], where
-
-
 def fo4(library, name, pin=FO4_PIN, fanout=FANOUT):
-    """Delays of a cell driving fanout copies of its own pin, with its own output slew at its input."""
+    """Delays of the arc from pin, driving fanout copies of the cell's pin A, with its own output slew at pin."""
     inputs = pins(cell_group(library, name))
-    if pin not in inputs:
-        raise DatasheetError(f"{name} has no pin {pin}")
-    load = fanout * number(inputs[pin], "capacitance", f"{name} pin {pin}")
-    timing, where = timing_group(library, name, pin)
-    sense = timing.attributes.get("timing_sense")
-    if sense not in ("negative_unate", "positive_unate"):
-        raise DatasheetError(f"{where}: timing_sense {sense} has no FO4")
-    tables = {kind: table(library, timing, kind, where)
-              for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    for wanted in (FO4_PIN, pin):
+        if wanted not in inputs:
+            raise DatasheetError(f"{name} has no pin {wanted}")
+    load = fanout * number(inputs[FO4_PIN], "capacitance", f"{name} pin {FO4_PIN}")
+    edges, where = arc(library, name, pin)
 
-    # the slew that makes an output edge is that of the input edge the sense gives
-    inverting = sense == "negative_unate"
-    rise_slew = fall_slew = tables["rise_transition"].slews[0]
+    # the slew into an output edge is that of its input edge, which a copy of the cell makes
+    slews = dict.fromkeys(EDGES, edges["rise"].transition.slews[0])
     for rounds in range(1, ROUNDS + 1):
-        into_rise, into_fall = (fall_slew, rise_slew) if inverting else (rise_slew, fall_slew)
-        rise = interpolate(tables["rise_transition"], into_rise, load)
-        fall = interpolate(tables["fall_transition"], into_fall, load)
-        moved = max(abs(rise - rise_slew), abs(fall - fall_slew))
-        rise_slew, fall_slew = rise, fall
+        found = {out: interpolate(edge.transition, slews[edge.source], load) for out, edge in edges.items()}
+        moved = max(abs(found[out] - slews[out]) for out in EDGES)
+        slews = found
         if moved < CONVERGED_NS:
             break
     else:
         raise DatasheetError(f"{where}: the FO4 slew has no fixed point after {ROUNDS} rounds "
                              f"(last step {moved:.3g} ns)")
-    into_rise, into_fall = (fall_slew, rise_slew) if inverting else (rise_slew, fall_slew)
-    return Fo4(load, interpolate(tables["cell_rise"], into_rise, load),
-               interpolate(tables["cell_fall"], into_fall, load), rise_slew, fall_slew, rounds)
+    delays = {out: interpolate(edge.delay, slews[edge.source], load) for out, edge in edges.items()}
+    return Fo4(load, delays["rise"], delays["fall"], slews["rise"], slews["fall"], rounds)
 
 
 # LEAKAGE
@@ -272,10 +374,39 @@ def gds_path(folder, name):
     return path
 
 
-def draw(gds, name, png, properties, height=PICTURE_HEIGHT):
+def framed(layout, cell):
+    """The area of a picture (um): the cell, its labels, and a margin below them for the scale bar."""
+    box = cell.dbbox()
+    right = max(box.right, box.left + SCALE_UM + MARGIN_UM / 2)
+
+    # labels are drawn right of their origin, and a narrow cell's run past its edge
+    for layer in layout.layer_indexes():
+        shapes = cell.begin_shapes_rec(layer)
+        shapes.shape_flags = klayout.db.Shapes.STexts
+        for item in shapes.each():
+            text = item.shape().dtext.transformed(item.dtrans())
+            right = max(right, text.x + CHARACTER_UM * len(text.string))
+    return klayout.db.DBox(box.left, box.bottom - MARGIN_UM, right, box.top)
+
+
+def scale_bar(frame):
+    bar = klayout.lay.Annotation()
+    left, y = frame.left + MARGIN_UM / 4, frame.bottom + MARGIN_UM * 3 / 4
+    bar.p1 = klayout.db.DPoint(left, y)
+    bar.p2 = klayout.db.DPoint(left + SCALE_UM, y)
+    bar.style = klayout.lay.Annotation.StyleRuler
+    bar.fmt = f"{SCALE_UM:g} um"
+    bar.main_position = klayout.lay.Annotation.PositionCenter
+    bar.main_xalign = klayout.lay.Annotation.AlignCenter
+    bar.main_yalign = klayout.lay.Annotation.AlignTop
+    return bar
+
+
+def draw(gds, name, png, properties, height=PICTURE_HEIGHT, annotated=False):
+    """A picture of the top cell of a GDS, annotated with its labels and a scale bar on request."""
     view = klayout.lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
+    for key, value in (ANNOTATED if annotated else PLAIN).items():
+        view.set_config(key, value)
     try:
         view.load_layout(str(gds), True)
     except RuntimeError as error:
@@ -285,27 +416,46 @@ def draw(gds, name, png, properties, height=PICTURE_HEIGHT):
         raise DatasheetError(f"{gds}: top cells are {', '.join(tops) or 'none'}, not {name}")
     view.load_layer_props(str(properties))
     view.max_hier()
-    view.zoom_fit()
-    box = view.cellview(0).cell.dbbox()
-    width = round(height * box.width() / box.height())
-    view.save_image(str(png), width, height)
+    if annotated:
+        frame = framed(view.cellview(0).layout(), view.cellview(0).cell)
+        view.insert_annotation(scale_bar(frame))
+        view.zoom_box(frame)
+    else:
+        frame = view.cellview(0).cell.dbbox()
+        view.zoom_fit()
+    view.save_image(str(png), round(height * frame.width() / frame.height()), height)
 
 
 # PAGE
+
+@dataclass(frozen=True)
+class Figures:
+    corner: str
+    capacitances: dict     # input pin: (rise fF, fall fF)
+    fo4: dict              # input pin: Fo4
+    kit_fo4: dict          # input pin: Fo4, or None where the kit cell has no such pin
+    leakage: Leakage
+    kit_leakage: Leakage
+
 
 @dataclass(frozen=True)
 class Sheet:
     name: str
     function: str
     output: str
-    pins: list             # (pin, direction, rise fF, fall fF)
+    pins: list             # (pin, direction), in the Liberty's order
+    inputs: tuple          # in the cell description's order
+    sides: dict            # input pin: the side state of its arc in words
+    precharge: str         # the sentence on CLK, or ""
     kit: str
     area: float            # um2
     kit_area: float
-    fo4: Fo4
-    kit_fo4: Fo4
-    leakage: Leakage
-    kit_leakage: Leakage
+    corners: tuple         # Figures, one per corner
+
+
+def listed(names, joint="and"):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} {joint} {names[-1]}"
 
 
 def pin_rows(cell, described):
@@ -327,76 +477,177 @@ def pin_rows(cell, described):
     return rows
 
 
-def sheet(described, ours, kit):
-    cell = cell_group(ours, described.name)
-    kit_cell = cell_group(kit, described.nearest_kit)
-    output = cell.find("pin", described.output)
-    function = output[0].attributes.get("function", "") if output else ""
-    if function.replace(" ", "") != described.function.replace(" ", ""):
-        raise DatasheetError(f"{described.name}: the Liberty's function '{function}' is not the cell "
-                             f"description's '{described.function}'")
-    timed = bool(described.inputs)
+def side_state(described, pin):
+    """Levels of the other inputs under which the Liberty's arc from pin is timed, in words."""
+    try:
+        found = {timed.pin: timed.states for timed in char.arcs(described)}
+    except bench.BenchError as error:
+        raise DatasheetError(str(error)) from None
+    if pin not in found:
+        raise DatasheetError(f"{described.name}: no state of the other inputs lets {pin} switch {described.output}")
+    states = [dict(state) for state in found[pin]]
+    others = [other for other in described.inputs if other != pin]
+    fixed = [other for other in others if len({state[other] for state in states}) == 1]
+    free = [other for other in others if other not in fixed]
+    words = [f"{listed(group)} {level}" for level, group in
+             (("high", [other for other in fixed if states[0][other]]),
+              ("low", [other for other in fixed if not states[0][other]])) if group]
+    if free:
+        levels = {tuple(state[other] for other in free) for state in states}
+        every = set(itertools.product((0, 1), repeat=len(free)))
+        for level, value in (("high", 0), ("low", 1)):
+            if levels == every - {(value,) * len(free)}:
+                words.append(f"{listed(free, 'or')} {level}")
+        words.append(f"slowest of {len(states)} states")
+    return ", ".join(words)
+
+
+def precharge(described):
+    """The sentence on the clock of an OPL cell, once its function is seen to hold the output high."""
+    if CLOCK not in described.inputs:
+        return ""
+    data = [pin for pin in described.inputs if pin != CLOCK]
+    for levels in itertools.product((0, 1), repeat=len(data)):
+        try:
+            value = char.evaluate(described.function, {**dict(zip(data, levels)), CLOCK: 0})
+        except bench.BenchError as error:
+            raise DatasheetError(f"{described.name}: {error}") from None
+        if value != 1:
+            raise DatasheetError(f"{described.name}: {CLOCK} low does not hold {described.output} high "
+                                 f"in '{described.function}'")
+    return (f"{CLOCK} low precharges {described.output} and holds it high, and with {CLOCK} high the cell "
+            f"computes its function of {listed(data)}.")
+
+
+def one_area(cells, name):
+    """The area of a cell, which every corner's Liberty must give alike (um2)."""
+    found = {corner: number(cell, "area", name) for corner, cell in cells.items()}
+    if len(set(found.values())) != 1:
+        raise DatasheetError(f"{name} has the areas " + ", ".join(f"{area:g} um2 at {corner}"
+                                                                  for corner, area in found.items()))
+    return next(iter(found.values()))
+
+
+def kit_fo4(kit, kit_cell, described, pin):
+    if pin in pins(kit_cell):
+        return fo4(kit, described.nearest_kit, pin)
+    if pin == CLOCK:
+        return None
+    raise DatasheetError(f"the kit's {described.nearest_kit} has no pin {pin} of {described.name}")
+
+
+def sheet(described, found):
+    """One cell's figures from our Liberty and the kit's, found by corner name."""
+    cells = {corner: cell_group(ours, described.name) for corner, (ours, kit) in found.items()}
+    kit_cells = {corner: cell_group(kit, described.nearest_kit) for corner, (ours, kit) in found.items()}
+    for corner, cell in cells.items():
+        output = cell.find("pin", described.output)
+        function = output[0].attributes.get("function", "") if output else ""
+        if function.replace(" ", "") != described.function.replace(" ", ""):
+            raise DatasheetError(f"{described.name}: the Liberty's function '{function}' at {corner} is not the "
+                                 f"cell description's '{described.function}'")
+    figures = []
+    for corner, (ours, kit) in found.items():
+        rows = pin_rows(cells[corner], described)
+        figures.append(Figures(
+            corner, {pin: (rise, fall) for pin, direction, rise, fall in rows if direction == "input"},
+            {pin: fo4(ours, described.name, pin) for pin in described.inputs},
+            {pin: kit_fo4(kit, kit_cells[corner], described, pin) for pin in described.inputs},
+            leakage(ours, described.name), leakage(kit, described.nearest_kit)))
     return Sheet(
-        described.name, described.function, described.output, pin_rows(cell, described), described.nearest_kit,
-        number(cell, "area", described.name), number(kit_cell, "area", described.nearest_kit),
-        fo4(ours, described.name) if timed else None, fo4(kit, described.nearest_kit) if timed else None,
-        leakage(ours, described.name), leakage(kit, described.nearest_kit))
+        described.name, described.function, described.output,
+        [(pin, direction) for pin, direction, *_ in pin_rows(next(iter(cells.values())), described)],
+        described.inputs, {pin: side_state(described, pin) for pin in described.inputs}, precharge(described),
+        described.nearest_kit, one_area(cells, described.name), one_area(kit_cells, described.nearest_kit),
+        tuple(figures))
 
 
 def figure(value, digits):
     return MISSING if value is None else f"{value:.{digits}f}"
 
 
+def delay(found, edge):
+    """An FO4 delay in ps, or None for an arc that the cell does not have."""
+    return None if found is None else getattr(found, edge) * PS
+
+
+def row(label, unit, pairs, digits):
+    return f"| {label} | {unit} | " + " | ".join(f"{figure(own, digits)} | {figure(kit, digits)}"
+                                                 for own, kit in pairs) + " |"
+
+
 def page(cell, made_by, source):
     """Markdown of one sheet, with source saying where its figures come from."""
+    corners = cell.corners
     lines = [f"<!-- Generated by `{made_by}`. Do not edit. -->", "", f"# {cell.name}", ""]
     if cell.output:
-        lines += [f"The cell computes {cell.output} = `{cell.function}`.", "",
-                  "| pin | direction | rise capacitance (fF) | fall capacitance (fF) |",
-                  "|---|---|---:|---:|"]
-        lines += [f"| {pin} | {direction} | {figure(rise, 2)} | {figure(fall, 2)} |"
-                  for pin, direction, rise, fall in cell.pins]
+        lines.append(" ".join(filter(None, [f"The cell computes {cell.output} = `{cell.function}`.", cell.precharge])))
+        if cell.inputs:
+            lines += ["", "Input capacitances are given as rise / fall in fF."]
+        lines += ["", "| pin | direction | " + " | ".join(figures.corner for figures in corners) + " |",
+                  "|---|---|" + "---:|" * len(corners)]
+        for pin, direction in cell.pins:
+            values = [MISSING if direction == "output" else
+                      " / ".join(f"{value:.2f}" for value in figures.capacitances[pin]) for figures in corners]
+            lines.append(f"| {pin} | {direction} | " + " | ".join(values) + " |")
     else:
         lines.append("The cell has no logic function and no signal pin.")
     lines += ["", f"![Layout of {cell.name}]({cell.name}.png)", "",
               f"| figure | {cell.name} | {cell.kit} |", "|---|---:|---:|",
-              f"| area (um2) | {cell.area:.2f} | {cell.kit_area:.2f} |"]
-    if cell.fo4:
-        arc = f"from {FO4_PIN}, {CLOCK} high" if CLOCK in (pin for pin, *_ in cell.pins) else f"from {FO4_PIN}"
-        lines += [f"| FO4 load, {FANOUT} x capacitance of {FO4_PIN} (fF) | {cell.fo4.load * FF:.2f} "
-                  f"| {cell.kit_fo4.load * FF:.2f} |",
-                  f"| FO4 rise delay {arc} (ps) | {cell.fo4.rise * PS:.1f} | {cell.kit_fo4.rise * PS:.1f} |",
-                  f"| FO4 fall delay {arc} (ps) | {cell.fo4.fall * PS:.1f} | {cell.kit_fo4.fall * PS:.1f} |"]
-    if cell.leakage.clock_low is not None:
-        lines += [f"| leakage, mean of the states with {CLOCK} low (pW) | {cell.leakage.clock_low:.1f} | {MISSING} |",
-                  f"| leakage, mean of the states with {CLOCK} high (pW) | {cell.leakage.clock_high:.1f} | {MISSING} |"]
-    lines += [f"| leakage, cell_leakage_power (pW) | {cell.leakage.cell:.1f} | {cell.kit_leakage.cell:.1f} |",
+              f"| area (um2) | {cell.area:.2f} | {cell.kit_area:.2f} |", ""]
+
+    # figures by corner, ours beside the kit's
+    lines.append(f"At each corner our {cell.name} stands beside the kit's {cell.kit}.")
+    if cell.inputs:
+        lines[-1] += (f" An FO4 delay is read from the tables of its arc at a load of {FANOUT} times the "
+                      f"capacitance of pin {FO4_PIN}, with the arc's own output slew as its input slew.")
+    if any(figures.kit_fo4[pin] is None for figures in corners for pin in cell.inputs):
+        lines[-1] += f" The kit's {cell.kit} has no {CLOCK} pin, so its {CLOCK} figures are shown as {MISSING}."
+    lines += ["", "| figure | unit | " + " | ".join(f"ours {figures.corner} | kit {figures.corner}"
+                                                   for figures in corners) + " |",
+              "|---|---|" + "---:|" * (2 * len(corners))]
+    if cell.inputs:
+        lines.append(row(f"FO4 load, {FANOUT} x capacitance of {FO4_PIN}", "fF",
+                         [(figures.fo4[FO4_PIN].load * FF, figures.kit_fo4[FO4_PIN].load * FF)
+                          for figures in corners], 2))
+    for pin in cell.inputs:
+        arc_text = ", ".join(filter(None, [f"from {pin}", cell.sides[pin]]))
+        for edge in EDGES:
+            lines.append(row(f"FO4 {edge} delay {arc_text}", "ps",
+                             [(delay(figures.fo4[pin], edge), delay(figures.kit_fo4[pin], edge))
+                              for figures in corners], 1))
+    if corners[0].leakage.clock_low is not None:
+        for level, key in (("low", "clock_low"), ("high", "clock_high")):
+            lines.append(row(f"leakage, mean of the states with {CLOCK} {level}", "pW",
+                             [(getattr(figures.leakage, key), getattr(figures.kit_leakage, key))
+                              for figures in corners], 1))
+    lines += [row("leakage, cell_leakage_power", "pW",
+                  [(figures.leakage.cell, figures.kit_leakage.cell) for figures in corners], 1),
               "", source, ""]
     return "\n".join(lines)
 
 
-def same_corner(ours, kit):
-    if corner(ours) != corner(kit):
-        (voltage, temperature), (kit_voltage, kit_temperature) = corner(ours), corner(kit)
-        raise DatasheetError(f"the kit's Liberty {kit.args[0]} is at {kit_voltage:g} V and {kit_temperature:g} C, "
-                             f"ours at {voltage:g} V and {temperature:g} C")
-
-
-def source_text(name, liberty_path, kit_path, gds, run, ours, kit):
-    revision = kit.attributes.get("revision", "").strip("$ ").removeprefix("Revision:").strip()
-    kit_text = f"{Path(kit_path).name} (revision {revision})" if revision else Path(kit_path).name
-    corner_name = ours.args[0].removeprefix(OWN_PREFIX)
-    return (f"Our figures are read from {liberty_path} as made by {run}, and the kit's from {kit_text}, "
-            f"both at {corner_name}. The layout of {Path(gds) / f'{name}.gds'} is drawn by KLayout.")
+def source_text(name, lib, kit_path, gds, run, found):
+    revisions = {corner: kit.attributes.get("revision", "").strip("$ ").removeprefix("Revision:").strip()
+                 for corner, (ours, kit) in found.items()}
+    if len(set(revisions.values())) == 1:
+        revision = next(iter(revisions.values()))
+        kit_text = KIT_LIBERTY + (f" (revision {revision})" if revision else "")
+    else:
+        kit_text = KIT_LIBERTY + " (revision " + ", ".join(f"{revision or 'none'} at {corner}"
+                                                          for corner, revision in revisions.items()) + ")"
+    return (f"Our figures are read from {Path(lib) / OWN_LIBERTY} as made by {run}, and the kit's from "
+            f"{kit_text} in {kit_path}, with {{corner}} each of {listed(found)}. "
+            f"The layout of {Path(gds) / f'{name}.gds'} is drawn by KLayout.")
 
 
 # COMMAND LINE
 
-def kit_liberty():
+def kit_folder():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise DatasheetError("PDK_ROOT is not set")
-    return Path(root) / bench.KIT / KIT_LIBERTY
+    return Path(root) / bench.KIT / KIT_LIBERTY_FOLDER
 
 
 def shown(path):
@@ -407,37 +658,37 @@ def shown(path):
     return str(path)
 
 
-def write(liberty_path, kit_path, gds, out, run, made_by):
-    ours, kit = read_liberty(liberty_path), read_liberty(kit_path)
-    same_corner(ours, kit)
+def write(lib, kit_lib, gds, out, run, made_by):
+    found = libraries(lib, kit_lib)
     properties = layer_properties()
     sheets = {}
     for cell in c.library():
         gds_path(gds, cell.name)
-        source = source_text(cell.name, liberty_path, shown(kit_path), gds, run, ours, kit)
-        sheets[cell.name] = page(sheet(cell, ours, kit), made_by, source)
+        source = source_text(cell.name, lib, shown(kit_lib), gds, run, found)
+        sheets[cell.name] = page(sheet(cell, found), made_by, source)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for name, text in sheets.items():
-        draw(gds_path(gds, name), name, out / f"{name}.png", properties)
+        draw(gds_path(gds, name), name, out / f"{name}.png", properties, annotated=True)
         (out / f"{name}.md").write_text(text)
     return sorted(sheets)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ovtri.datasheet", description=__doc__)
-    parser.add_argument("--liberty", default="lib/ovtri_typ_1p20V_25C.lib", help="our Liberty at the typical corner")
-    parser.add_argument("--kit-liberty", help=f"default: $PDK_ROOT/{bench.KIT}/{KIT_LIBERTY}")
+    parser.add_argument("--lib", default="lib", help=f"folder of our {OWN_LIBERTY}")
+    parser.add_argument("--kit-lib", help=f"folder of the kit's {KIT_LIBERTY}, "
+                                          f"default $PDK_ROOT/{bench.KIT}/{KIT_LIBERTY_FOLDER}")
     parser.add_argument("--gds", default="build/gds", help="folder of <cell>.gds")
     parser.add_argument("--out", default="doc/datasheets")
     parser.add_argument("--run", required=True, help="the run that made our Liberty, as the pages state it")
     args = parser.parse_args(argv)
     try:
-        kit_path = args.kit_liberty or kit_liberty()
-        made_by = " ".join(["python3 -m ovtri.datasheet", "--liberty", shlex.quote(args.liberty),
-                            "--kit-liberty", shown(kit_path), "--gds", shlex.quote(args.gds),
+        kit_lib = args.kit_lib or kit_folder()
+        made_by = " ".join(["python3 -m ovtri.datasheet", "--lib", shlex.quote(args.lib),
+                            "--kit-lib", shown(kit_lib), "--gds", shlex.quote(args.gds),
                             "--out", shlex.quote(args.out), "--run", shlex.quote(args.run)])
-        names = write(args.liberty, kit_path, args.gds, args.out, args.run, made_by)
+        names = write(args.lib, kit_lib, args.gds, args.out, args.run, made_by)
     except DatasheetError as error:
         print(f"ovtri.datasheet: {error}", file=sys.stderr)
         return 2

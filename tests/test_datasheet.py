@@ -3,26 +3,35 @@ import shlex
 import struct
 import subprocess
 import sys
+from bisect import bisect_right
 from pathlib import Path
 
+import klayout.db
+import klayout.lay
+import numpy
 import pytest
 
 from ovtri import bench
 from ovtri import cells as c
 from ovtri import datasheet as d
+from ovtri import liberty
 from ovtri import speed
 from ovtri.datasheet import DatasheetError
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 HAND = CASES / "datasheet_cases.lib"
-OURS = ROOT / "lib" / "ovtri_typ_1p20V_25C.lib"
+CLOCK_ARCS = CASES / "datasheet_clock_arcs.lib"
+LIB = ROOT / "lib"
 GDS = ROOT / "build" / "gds"
 EXTRACTED = ROOT / "build" / "extracted"
 PAGES = ROOT / "doc" / "datasheets"
 TYPICAL = "typ_1p20V_25C"
+SLOW = "slow_1p08V_125C"
+FAST = "fast_1p32V_m40C"
 NS = 1e-8                  # ns, slack on a hand-calculated figure
 PNG_BYTES = 50_000
+BLACK = 0x000000           # the colour of the labels and the scale bar
 
 
 @pytest.fixture(scope="module")
@@ -31,18 +40,43 @@ def hand():
 
 
 @pytest.fixture(scope="module")
-def ours():
-    return d.read_liberty(OURS)
+def clock_arcs():
+    return d.read_liberty(CLOCK_ARCS)
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return d.read_liberty(d.kit_liberty())
+def found():
+    return d.libraries(LIB, d.kit_folder())
+
+
+@pytest.fixture(scope="module")
+def ours(found):
+    return found[TYPICAL][0]
+
+
+@pytest.fixture(scope="module")
+def kit(found):
+    return found[TYPICAL][1]
 
 
 def hand_table(library, name, kind="cell_rise"):
     timing, where = d.timing_group(library, name, "A")
     return d.table(library, timing, kind, where)
+
+
+# the look-up that ovtri.datasheet used before it took numpy.interp, kept as the reference
+def former_interpolate(grid, slew, load):
+    def segment(values, value):
+        assert values[0] <= value <= values[-1]
+        return min(bisect_right(values, value), len(values) - 1) - 1
+
+    i = segment(grid.slews, slew)
+    j = segment(grid.loads, load)
+    u = (slew - grid.slews[i]) / (grid.slews[i + 1] - grid.slews[i])
+    v = (load - grid.loads[j]) / (grid.loads[j + 1] - grid.loads[j])
+    rows = grid.rows
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
 
 
 # INTERPOLATION
@@ -70,6 +104,43 @@ def test_own_index_wins_over_the_template(hand):
 def test_point_just_outside_the_grid_fails(hand, slew, load, message):
     with pytest.raises(DatasheetError, match="bumpy Y from A cell_rise: " + message):
         d.interpolate(hand_table(hand, "bumpy"), slew, load)
+
+
+# tables of four cells, both kinds and both edges, from every input pin that our cells have
+FORMER_TABLES = (("ovtri_inv_1", "A", "cell_rise"), ("ovtri_oplinv_1", "CLK", "fall_transition"),
+                 ("ovtri_oplnor3_1", "B", "cell_fall"), ("ovtri_oplnor3_1", "C", "rise_transition"),
+                 ("ovtri_oplnor3_1", "CLK", "cell_rise"), ("ovtri_oplinv_1", "A", "cell_fall"))
+DRAWN_POINTS = 200
+
+
+def look_up_points(grid, generator):
+    """Every grid point, every middle of a grid square and of its sides, and points drawn at random."""
+    slews, loads = numpy.array(grid.slews), numpy.array(grid.loads)
+    slews_between = numpy.concatenate([slews, (slews[1:] + slews[:-1]) / 2])
+    loads_between = numpy.concatenate([loads, (loads[1:] + loads[:-1]) / 2])
+    fixed = [(slew, load) for slew in slews_between for load in loads_between]
+    drawn = zip(generator.uniform(slews[0], slews[-1], DRAWN_POINTS),
+                generator.uniform(loads[0], loads[-1], DRAWN_POINTS))
+    return fixed + list(drawn)
+
+
+@pytest.mark.parametrize("name, pin, kind", FORMER_TABLES)
+def test_numpy_look_up_gives_the_former_values(ours, name, pin, kind):
+    timing, where = d.timing_group(ours, name, pin)
+    grid = d.table(ours, timing, kind, where)
+    points = look_up_points(grid, numpy.random.default_rng(20))
+    # the 7 by 7 grid gives 13 by 13 fixed points
+    assert len(points) == 13 * 13 + DRAWN_POINTS
+    for slew, load in points:
+        former = former_interpolate(grid, float(slew), float(load))
+        assert d.interpolate(grid, float(slew), float(load)) == pytest.approx(former, rel=1e-12, abs=0), (slew, load)
+
+
+def test_numpy_look_up_is_exact_at_grid_points(ours):
+    timing, where = d.timing_group(ours, "ovtri_oplnor3_1", "A")
+    grid = d.table(ours, timing, "cell_rise", where)
+    found = [[d.interpolate(grid, slew, load) for load in grid.loads] for slew in grid.slews]
+    assert tuple(map(tuple, found)) == grid.rows
 
 
 # FO4 FIXED POINT
@@ -108,6 +179,93 @@ def test_fo4_of_our_inverter_and_the_kit_inverter(ours, kit):
         capacitance = float(library.one("cell", name).one("pin", "A").attributes["capacitance"])
         assert found.load == pytest.approx(4 * capacitance, rel=1e-12)
         assert 0.02 < found.rise < 0.2 and 0.02 < found.fall < 0.2
+
+
+# CLK ARCS, AS ONE COMBINATIONAL GROUP OR AS TWO EDGE GROUPS
+
+@pytest.mark.parametrize("name", ["clock_combinational", "clock_edges", "clock_edges_reversed"])
+def test_fo4_of_a_clock_arc_in_either_form(clock_arcs, name):
+    # the tables of handinv, so its figures; the load is 4 x pin A, not 4 x CLK
+    found = d.fo4(clock_arcs, name, "CLK")
+    assert found.load == pytest.approx(0.01, rel=1e-12)
+    assert found.rise_slew == pytest.approx(33 / 380, abs=NS)
+    assert found.fall_slew == pytest.approx(25.6 / 380, abs=NS)
+    assert found.rise == pytest.approx(0.0936842105, abs=NS)
+    assert found.fall == pytest.approx(0.0747368421, abs=NS)
+
+
+def test_edge_groups_take_their_input_edge_from_the_timing_type(clock_arcs):
+    # CLK rising makes Y rise here, so each edge keeps its own slew as in handbuf
+    found = d.fo4(clock_arcs, "clock_edges_positive", "CLK")
+    assert found.rise_slew == pytest.approx(0.07 / 0.75, abs=NS)
+    assert found.fall_slew == pytest.approx(0.0625, abs=NS)
+    assert found.rise == pytest.approx(0.06 + 0.5 * 0.07 / 0.75, abs=NS)
+    assert found.fall == pytest.approx(0.065, abs=NS)
+
+
+def test_edge_groups_name_their_tables(clock_arcs):
+    edges, where = d.arc(clock_arcs, "clock_edges_reversed", "CLK")
+    assert where == "clock_edges_reversed Y from CLK"
+    assert {out: (edge.source, edge.delay.where, edge.transition.where) for out, edge in edges.items()} == {
+        "rise": ("fall", f"{where} falling_edge cell_rise", f"{where} falling_edge rise_transition"),
+        "fall": ("rise", f"{where} rising_edge cell_fall", f"{where} rising_edge fall_transition"),
+    }
+
+
+@pytest.mark.parametrize("name, message", [
+    ("edge_both", r"edge_both Y from CLK rising_edge makes 2 output edges, not one"),
+    ("edge_twice", r"edge_twice Y from CLK: the rising_edge and falling_edge groups both make a fall"),
+    ("edge_sense", r"edge_sense Y from CLK rising_edge: timing_sense positive_unate for an output fall "
+                   r"from an input rise"),
+    ("edge_and_combinational", r"edge_and_combinational Y from CLK: timing groups combinational, falling_edge, "
+                               r"rising_edge, not one combinational or one rising_edge and one falling_edge"),
+    ("edge_alone", r"edge_alone Y from CLK: timing groups rising_edge, not one combinational or one "
+                   r"rising_edge and one falling_edge"),
+])
+def test_broken_clock_arc_fails(clock_arcs, name, message):
+    with pytest.raises(DatasheetError, match=message):
+        d.fo4(clock_arcs, name, "CLK")
+
+
+def test_arc_from_a_pin_with_no_timing_group_fails(clock_arcs):
+    with pytest.raises(DatasheetError, match=r"clock_edges Y from A: timing groups none, not one combinational"):
+        d.fo4(clock_arcs, "clock_edges", "A")
+
+
+def test_arc_from_a_missing_pin_fails(hand):
+    with pytest.raises(DatasheetError, match=r"handinv has no pin CLK"):
+        d.fo4(hand, "handinv", "CLK")
+
+
+# a negative_unate arc: rise from the fall slew, fall from the rise slew
+def recomputed_fo4(library, name, pin):
+    """The FO4 fixed point on the raw tables with the former look-up, in ns."""
+    load = 4 * float(library.one("cell", name).one("pin", "A").attributes["capacitance"])
+    timing, where = d.timing_group(library, name, pin)
+    assert timing.attributes["timing_sense"] == "negative_unate"
+    grid = {kind: d.table(library, timing, kind, where)
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    rise_slew = fall_slew = grid["rise_transition"].slews[0]
+    for _ in range(d.ROUNDS):
+        rise_slew, fall_slew = (former_interpolate(grid["rise_transition"], fall_slew, load),
+                                former_interpolate(grid["fall_transition"], rise_slew, load))
+    return (former_interpolate(grid["cell_rise"], fall_slew, load),
+            former_interpolate(grid["cell_fall"], rise_slew, load))
+
+
+def test_clock_arc_of_our_opl_inverter_recomputed_from_the_liberty(found):
+    # rise and fall (ps) on the committed Liberty, to the page's 0.1 ps
+    pinned = {TYPICAL: (81.6, 81.2), SLOW: (130.0, 133.2), FAST: (53.2, 53.6)}
+    for corner, (rise, fall) in pinned.items():
+        ours = found[corner][0]
+        derived = d.fo4(ours, "ovtri_oplinv_1", "CLK")
+        again = recomputed_fo4(ours, "ovtri_oplinv_1", "CLK")
+        assert (derived.rise, derived.fall) == pytest.approx(again, abs=NS)
+        assert (round(derived.rise * 1e3, 1), round(derived.fall * 1e3, 1)) == (rise, fall)
+    sheet = d.sheet(c.by_name("ovtri_oplinv_1"), found)
+    lines = d.page(sheet, "the command", "The run.").splitlines()
+    assert "| FO4 rise delay from CLK, A high | ps | 81.6 | - | 130.0 | - | 53.2 | - |" in lines
+    assert "| FO4 fall delay from CLK, A high | ps | 81.2 | - | 133.2 | - | 53.6 | - |" in lines
 
 
 # BROKEN LIBERTY
@@ -186,27 +344,97 @@ def png_size(path):
     return struct.unpack(">II", data[16:24])
 
 
-def test_page_of_an_opl_cell(ours, kit):
-    text = d.page(d.sheet(c.by_name("ovtri_oplinv_1"), ours, kit), "the command", "The run.")
+def test_page_of_an_opl_cell(found):
+    text = d.page(d.sheet(c.by_name("ovtri_oplinv_1"), found), "the command", "The run.")
     lines = text.splitlines()
     assert lines[0] == "<!-- Generated by `the command`. Do not edit. -->"
     assert lines[2] == "# ovtri_oplinv_1"
-    assert "The cell computes Y = `!(CLK & A)`." in lines
-    capacitance = ours.one("cell", "ovtri_oplinv_1").one("pin", "CLK").attributes
-    assert (f"| CLK | input | {float(capacitance['rise_capacitance']) * 1e3:.2f} "
-            f"| {float(capacitance['fall_capacitance']) * 1e3:.2f} |") in lines
-    own, other = d.fo4(ours, "ovtri_oplinv_1"), d.fo4(kit, "sg13g2_inv_1")
-    assert f"| FO4 fall delay from A, CLK high (ps) | {own.fall * 1e3:.1f} | {other.fall * 1e3:.1f} |" in lines
-    leak = d.leakage(ours, "ovtri_oplinv_1")
-    assert f"| leakage, mean of the states with CLK high (pW) | {leak.clock_high:.1f} | - |" in lines
+    assert lines[4] == ("The cell computes Y = `!(CLK & A)`. CLK low precharges Y and holds it high, and with CLK "
+                        "high the cell computes its function of A.")
+    assert "| pin | direction | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |" in lines
+    capacitances = []
+    for corner in (TYPICAL, SLOW, FAST):
+        pin = found[corner][0].one("cell", "ovtri_oplinv_1").one("pin", "CLK").attributes
+        rise, fall = float(pin["rise_capacitance"]) * 1e3, float(pin["fall_capacitance"]) * 1e3
+        capacitances.append(f"{rise:.2f} / {fall:.2f}")
+    assert f"| CLK | input | {' | '.join(capacitances)} |" in lines
+    assert "| CLK | input | 5.22 / 5.08 | 5.03 / 4.90 | 5.41 / 5.29 |" in lines
+    assert "| area (um2) | 19.35 | 5.44 |" in lines
+    assert ("| figure | unit | ours typ_1p20V_25C | kit typ_1p20V_25C | ours slow_1p08V_125C | kit slow_1p08V_125C "
+            "| ours fast_1p32V_m40C | kit fast_1p32V_m40C |") in lines
+    delays = []
+    for corner in (TYPICAL, SLOW, FAST):
+        ours, kit = found[corner]
+        delays += [f"{d.fo4(ours, 'ovtri_oplinv_1').fall * 1e3:.1f}", f"{d.fo4(kit, 'sg13g2_inv_1').fall * 1e3:.1f}"]
+    assert f"| FO4 fall delay from A, CLK high | ps | {' | '.join(delays)} |" in lines
+    leak = [d.leakage(found[corner][0], "ovtri_oplinv_1").clock_high for corner in (TYPICAL, SLOW, FAST)]
+    assert (f"| leakage, mean of the states with CLK high | pW | {leak[0]:.1f} | - | {leak[1]:.1f} | - "
+            f"| {leak[2]:.1f} | - |") in lines
+    assert ("At each corner our ovtri_oplinv_1 stands beside the kit's sg13g2_inv_1. An FO4 delay is read from the "
+            "tables of its arc at a load of 4 times the capacitance of pin A, with the arc's own output slew as its "
+            "input slew. The kit's sg13g2_inv_1 has no CLK pin, so its CLK figures are shown as -.") in lines
     assert lines[-1] == "The run."
 
 
-def test_page_of_the_tap_has_no_pin_and_no_fo4(ours, kit):
-    text = d.page(d.sheet(c.by_name("ovtri_tap_1"), ours, kit), "the command", "The run.")
+def test_page_of_the_nor3_names_the_side_states(found):
+    lines = d.page(d.sheet(c.by_name("ovtri_oplnor3_1"), found), "the command", "The run.").splitlines()
+    labels = [line.split(" | ")[0] for line in lines if line.startswith("| FO4 ")]
+    assert labels == ["| FO4 load, 4 x capacitance of A",
+                      "| FO4 rise delay from A, CLK high, B and C low",
+                      "| FO4 fall delay from A, CLK high, B and C low",
+                      "| FO4 rise delay from B, CLK high, A and C low",
+                      "| FO4 fall delay from B, CLK high, A and C low",
+                      "| FO4 rise delay from C, CLK high, A and B low",
+                      "| FO4 fall delay from C, CLK high, A and B low",
+                      "| FO4 rise delay from CLK, A, B or C high, slowest of 7 states",
+                      "| FO4 fall delay from CLK, A, B or C high, slowest of 7 states"]
+
+
+def test_page_of_the_tap_has_no_pin_and_no_fo4(found):
+    text = d.page(d.sheet(c.by_name("ovtri_tap_1"), found), "the command", "The run.")
     assert "The cell has no logic function and no signal pin." in text
-    assert "FO4" not in text and "| pin |" not in text
+    assert "FO4" not in text and "| pin |" not in text and "capacitance" not in text
     assert "| figure | ovtri_tap_1 | sg13g2_fill_1 |" in text
+    assert "| leakage, cell_leakage_power | pW | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |" in text
+
+
+def test_page_of_a_tie_cell_has_leakage_by_corner(found):
+    text = d.page(d.sheet(c.by_name("ovtri_tiehi_1"), found), "the command", "The run.")
+    assert "| Y | output | - | - | - |" in text and "Input capacitances" not in text and "FO4" not in text
+    assert "| leakage, cell_leakage_power | pW | 14.8 | 58.1 | 5.1 | 14.3 | 41.3 | 230.9 |" in text
+
+
+@pytest.mark.parametrize("name, pin, words", [
+    ("ovtri_inv_1", "A", ""),
+    ("ovtri_oplinv_1", "A", "CLK high"),
+    ("ovtri_oplinv_1", "CLK", "A high"),
+    ("ovtri_oplnor3_1", "B", "CLK high, A and C low"),
+    ("ovtri_oplnor3_1", "CLK", "A, B or C high, slowest of 7 states"),
+])
+def test_side_state_of_our_arcs(name, pin, words):
+    assert d.side_state(c.by_name(name), pin) == words
+
+
+@pytest.mark.parametrize("function, inputs, words", [
+    ("!(CLK & !(A & B))", ("A", "B", "CLK"), "A or B low, slowest of 3 states"),
+    ("!(CLK & (A | (B & C)))", ("A", "B", "C", "CLK"), "slowest of 5 states"),
+    ("!(CLK & A & B)", ("A", "B", "CLK"), "A and B high"),
+])
+def test_side_state_of_made_up_clock_arcs(function, inputs, words):
+    assert d.side_state(c.Cell("made_up", function, inputs, "Y"), "CLK") == words
+
+
+def test_pin_that_never_switches_the_output_fails():
+    with pytest.raises(DatasheetError, match=r"made_up: no state of the other inputs lets A switch Y"):
+        d.side_state(c.Cell("made_up", "!CLK", ("A", "CLK"), "Y"), "A")
+
+
+def test_opl_sentence_needs_clk_low_to_hold_the_output_high():
+    assert d.precharge(c.by_name("ovtri_inv_1")) == ""
+    assert d.precharge(c.by_name("ovtri_oplnor3_1")) == ("CLK low precharges Y and holds it high, and with CLK "
+                                                        "high the cell computes its function of A, B and C.")
+    with pytest.raises(DatasheetError, match=r"made_up: CLK low does not hold Y high in '!\(CLK \| A\)'"):
+        d.precharge(c.Cell("made_up", "!(CLK | A)", ("A", "CLK"), "Y"))
 
 
 def test_kit_liberty_of_another_corner_fails(ours, hand):
@@ -215,26 +443,58 @@ def test_kit_liberty_of_another_corner_fails(ours, hand):
         d.same_corner(ours, hand)
 
 
-def test_cell_missing_from_the_kit_liberty_fails(ours, kit):
+@pytest.mark.parametrize("corner, message", [
+    (SLOW, r"Liberty ovtri_typ_1p20V_25C is at 1.2 V and 25 C, the corner slow_1p08V_125C at 1.08 V and 125 C"),
+    (FAST, r"Liberty ovtri_typ_1p20V_25C is at 1.2 V and 25 C, the corner fast_1p32V_m40C at 1.32 V and -40 C"),
+])
+def test_liberty_away_from_its_corner_fails(ours, corner, message):
+    d.at_corner(ours, bench.corner_by_name(TYPICAL))
+    with pytest.raises(DatasheetError, match=message):
+        d.at_corner(ours, bench.corner_by_name(corner))
+
+
+def test_cell_missing_from_the_kit_liberty_fails(found):
     described = c.by_name("ovtri_inv_1")
     described.nearest_kit = "nokit_inv_1"
     with pytest.raises(DatasheetError, match=r"Liberty sg13g2_stdcell_typ_1p20V_25C has 0 cells nokit_inv_1"):
-        d.sheet(described, ours, kit)
+        d.sheet(described, found)
 
 
-def test_liberty_pins_other_than_the_description_fail(ours, kit):
+@pytest.mark.parametrize("name, kit, message", [
+    ("ovtri_oplnor3_1", "sg13g2_inv_1", r"the kit's sg13g2_inv_1 has no pin B of ovtri_oplnor3_1"),
+    ("ovtri_inv_1", "sg13g2_tiehi", r"the kit's sg13g2_tiehi has no pin A of ovtri_inv_1"),
+])
+def test_kit_cell_without_the_pin_fails(found, name, kit, message):
+    described = c.by_name(name)
+    described.nearest_kit = kit
+    with pytest.raises(DatasheetError, match=message):
+        d.sheet(described, found)
+
+
+def test_area_is_one_figure_at_every_corner():
+    def cell(area):
+        return liberty.Group("cell", ["made_up"], {"area": area})
+
+    assert d.one_area({TYPICAL: cell("2.5"), SLOW: cell("2.5")}, "made_up") == 2.5
+    for areas, text in ((("2.5", "2.75"), "2.5 um2 at typ_1p20V_25C, 2.75 um2 at slow_1p08V_125C"),
+                        (("2.75", "2.5"), "2.75 um2 at typ_1p20V_25C, 2.5 um2 at slow_1p08V_125C")):
+        with pytest.raises(DatasheetError, match=f"made_up has the areas {text}"):
+            d.one_area({TYPICAL: cell(areas[0]), SLOW: cell(areas[1])}, "made_up")
+
+
+def test_liberty_pins_other_than_the_description_fail(found):
     described = c.by_name("ovtri_inv_1")
     described.inputs = ("A", "B")
     with pytest.raises(DatasheetError, match=r"ovtri_inv_1: the Liberty has pins A, Y, the cell description A, B, Y"):
-        d.sheet(described, ours, kit)
+        d.sheet(described, found)
 
 
-def test_liberty_function_other_than_the_description_fails(ours, kit):
+def test_liberty_function_other_than_the_description_fails(found):
     described = c.by_name("ovtri_inv_1")
     described.function = "A"
-    with pytest.raises(DatasheetError, match=r"ovtri_inv_1: the Liberty's function '!A' is not the cell "
-                                             r"description's 'A'"):
-        d.sheet(described, ours, kit)
+    with pytest.raises(DatasheetError, match=r"ovtri_inv_1: the Liberty's function '!A' at typ_1p20V_25C is not "
+                                             r"the cell description's 'A'"):
+        d.sheet(described, found)
 
 
 def test_missing_gds_fails(tmp_path):
@@ -256,12 +516,84 @@ def test_gds_of_another_cell_fails(tmp_path):
 
 def test_picture_keeps_the_cell_shape(tmp_path):
     png = tmp_path / "inv.png"
-    d.draw(d.gds_path(GDS, "ovtri_inv_1"), "ovtri_inv_1", png, d.layer_properties())
+    d.draw(d.gds_path(GDS, "ovtri_inv_1"), "ovtri_inv_1", png, d.layer_properties(), annotated=True)
     width, height = png_size(png)
     assert height == d.PICTURE_HEIGHT
-    # ovtri_inv_1 spans 2.70 by 5.65 um with its n-well
-    assert width == round(d.PICTURE_HEIGHT * 2.70 / 5.65)
+    # ovtri_inv_1 spans 2.70 by 5.65 um with its n-well, and 0.7 um below it hold the scale bar
+    assert width == round(d.PICTURE_HEIGHT * 2.70 / 6.35)
     assert png.stat().st_size < PNG_BYTES
+
+
+def test_plain_picture_is_the_cell_alone(tmp_path):
+    # the block's picture is drawn plain, with no margin and no scale bar
+    png = tmp_path / "inv.png"
+    d.draw(d.gds_path(GDS, "ovtri_inv_1"), "ovtri_inv_1", png, d.layer_properties())
+    assert png_size(png) == (round(d.PICTURE_HEIGHT * 2.70 / 5.65), d.PICTURE_HEIGHT)
+
+
+def test_picture_of_a_narrow_cell_holds_its_labels(tmp_path):
+    # ovtri_tap_1 is 1.26 um wide, and its VDD label starts 0.63 um from its left edge
+    png = tmp_path / "tap.png"
+    d.draw(d.gds_path(GDS, "ovtri_tap_1"), "ovtri_tap_1", png, d.layer_properties(), annotated=True)
+    assert png_size(png) == (round(d.PICTURE_HEIGHT * (0.63 + 3 * d.CHARACTER_UM) / 6.35), d.PICTURE_HEIGHT)
+
+
+def labels(name):
+    layout = klayout.db.Layout()
+    layout.read(str(d.gds_path(GDS, name)))
+    shapes = layout.top_cell().shapes(layout.find_layer(8, 25))
+    return {shape.text_string: (shape.text.x * layout.dbu, shape.text.y * layout.dbu) for shape in shapes.each()}
+
+
+def black(png, left, bottom, right, top, frame):
+    """Black pixels of a picture of frame (um) inside a box (um)."""
+    pixels = klayout.lay.PixelBuffer.read_png(str(png))
+    scale = pixels.height() / frame.height()
+    columns = range(max(0, int((left - frame.left) * scale)), min(pixels.width(), int((right - frame.left) * scale)))
+    rows = range(max(0, int((frame.top - top) * scale)), min(pixels.height(), int((frame.top - bottom) * scale)))
+    return [(x, y) for x in columns for y in rows if pixels.pixel(x, y) & 0xffffff == BLACK]
+
+
+@pytest.mark.parametrize("name", ["ovtri_oplnor3_1", "ovtri_tap_1"])
+def test_picture_shows_the_pin_names(tmp_path, name):
+    layout = klayout.db.Layout()
+    layout.read(str(d.gds_path(GDS, name)))
+    frame = d.framed(layout, layout.top_cell())
+    shown = tmp_path / "shown.png"
+    d.draw(d.gds_path(GDS, name), name, shown, d.layer_properties(), annotated=True)
+
+    # the same cell without its labels, whose frame keeps its left and top edges and its scale
+    layout.clear_layer(layout.find_layer(8, 25))
+    (tmp_path / "bare").mkdir()
+    layout.write(str(tmp_path / "bare" / f"{name}.gds"))
+    hidden = tmp_path / "hidden.png"
+    d.draw(d.gds_path(tmp_path / "bare", name), name, hidden, d.layer_properties(), annotated=True)
+
+    found = labels(name)
+    assert {"VDD", "VSS"} <= set(found)
+    for text, (x, y) in found.items():
+        # one character's box right above the label's origin, clear of its neighbours 0.48 um away
+        box = (x, y, x + d.CHARACTER_UM, y + d.TEXT_UM)
+        assert len(black(shown, *box, frame)) > 20, text
+        assert black(hidden, *box, frame) == [], text
+
+
+def test_picture_has_a_scale_bar_of_one_micron(tmp_path):
+    layout = klayout.db.Layout()
+    layout.read(str(d.gds_path(GDS, "ovtri_oplnor3_1")))
+    frame = d.framed(layout, layout.top_cell())
+    png = tmp_path / "nor3.png"
+    d.draw(d.gds_path(GDS, "ovtri_oplnor3_1"), "ovtri_oplnor3_1", png, d.layer_properties(), annotated=True)
+
+    # the bar runs along the margin's upper half, its label below
+    bar = black(png, frame.left, frame.bottom + d.MARGIN_UM / 2, frame.right, frame.bottom + d.MARGIN_UM, frame)
+    assert bar
+    row = max({y for x, y in bar}, key=lambda y: sum(1 for x, other in bar if other == y))
+    columns = [x for x, y in bar if y == row]
+    scale = d.PICTURE_HEIGHT / frame.height()
+    assert max(columns) - min(columns) == pytest.approx(d.SCALE_UM * scale, abs=2)
+    assert min(columns) == pytest.approx(d.MARGIN_UM / 4 * scale, abs=2)
+    assert len(black(png, frame.left, frame.bottom, frame.right, frame.bottom + d.MARGIN_UM / 2, frame)) > 20
 
 
 def test_committed_pages_are_current(tmp_path, monkeypatch):
@@ -271,8 +603,7 @@ def test_committed_pages_are_current(tmp_path, monkeypatch):
     command = shlex.split(pages[0].read_text().splitlines()[0].split("`")[1])
     run = command[command.index("--run") + 1]
     monkeypatch.chdir(ROOT)
-    assert d.main(["--liberty", "lib/ovtri_typ_1p20V_25C.lib", "--gds", "build/gds", "--out", str(tmp_path),
-                   "--run", run]) == 0
+    assert d.main(["--lib", "lib", "--gds", "build/gds", "--out", str(tmp_path), "--run", run]) == 0
     for page in pages:
         committed, fresh = page.read_text().splitlines(), (tmp_path / page.name).read_text().splitlines()
         assert committed[0] == fresh[0].replace(shlex.quote(str(tmp_path)), "doc/datasheets")
@@ -283,18 +614,72 @@ def test_committed_pages_are_current(tmp_path, monkeypatch):
 
 # COMMAND LINE
 
-@pytest.mark.parametrize("arguments, message", [
-    (["--liberty", "nothing.lib"], "nothing.lib: no such Liberty"),
-    (["--liberty", str(HAND)], "the kit's Liberty sg13g2_stdcell_typ_1p20V_25C is at 1.2 V and 25 C, ours at 1.08 V"),
-    (["--gds", "nothing"], "nothing/ovtri_inv_1.gds: no such GDS"),
-    (["--kit-liberty", str(OURS)], "Liberty ovtri_typ_1p20V_25C has 0 cells sg13g2_inv_1, not one"),
+def corner_folder(folder, pattern, files):
+    """A Liberty folder of links, one per corner, to the given files (None leaves the corner out)."""
+    folder.mkdir()
+    for corner, source in files.items():
+        if source is not None:
+            (folder / pattern.format(corner=corner)).symlink_to(source)
+    return folder
+
+
+def ours_at(corner):
+    return LIB / d.OWN_LIBERTY.format(corner=corner)
+
+
+def kit_at(corner):
+    return d.kit_folder() / d.KIT_LIBERTY.format(corner=corner)
+
+
+def garbled(folder, source):
+    folder.mkdir(exist_ok=True)
+    text = source.read_text()
+    path = folder / "garbled.lib"
+    path.write_text(text[:len(text) // 2])
+    return path
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_lib", "nothing/ovtri_typ_1p20V_25C.lib: no such Liberty"),
+    ("no_slow", "ours/ovtri_slow_1p08V_125C.lib: no such Liberty"),
+    ("no_kit_fast", "kit/sg13g2_stdcell_fast_1p32V_m40C.lib: no such Liberty"),
+    ("typ_as_slow", "the kit's Liberty sg13g2_stdcell_slow_1p08V_125C is at 1.08 V and 125 C, ours at 1.2 V and 25 C"),
+    ("both_typ_as_slow", "Liberty ovtri_typ_1p20V_25C is at 1.2 V and 25 C, the corner slow_1p08V_125C at 1.08 V "
+                         "and 125 C"),
+    ("garbled_fast", "ours/ovtri_fast_1p32V_m40C.lib: expected '}', found 'the end'"),
+    ("ours_as_kit", "Liberty ovtri_typ_1p20V_25C has 0 cells sg13g2_inv_1, not one"),
+    ("no_gds", "nothing/ovtri_inv_1.gds: no such GDS"),
 ])
-def test_command_fails_loudly(arguments, message, tmp_path, capsys, monkeypatch):
+def test_command_fails_loudly(case, message, tmp_path, capsys, monkeypatch):
+    corners = (TYPICAL, SLOW, FAST)
+    ours = {corner: ours_at(corner) for corner in corners}
+    kit = {corner: kit_at(corner) for corner in corners}
+    arguments = []
+    if case == "no_lib":
+        arguments = ["--lib", "nothing"]
+    elif case == "no_gds":
+        arguments = ["--gds", "nothing"]
+    else:
+        if case == "no_slow":
+            ours[SLOW] = None
+        elif case == "no_kit_fast":
+            kit[FAST] = None
+        elif case == "typ_as_slow":
+            ours[SLOW] = ours[TYPICAL]
+        elif case == "both_typ_as_slow":
+            ours[SLOW], kit[SLOW] = ours[TYPICAL], kit[TYPICAL]
+        elif case == "garbled_fast":
+            ours[FAST] = garbled(tmp_path / "sources", ours[FAST])
+        elif case == "ours_as_kit":
+            kit = dict(ours)
+        arguments = ["--lib", str(corner_folder(tmp_path / "ours", d.OWN_LIBERTY, ours)),
+                     "--kit-lib", str(corner_folder(tmp_path / "kit", d.KIT_LIBERTY, kit))]
+    out = tmp_path / "out"
     monkeypatch.chdir(ROOT)
-    assert d.main(arguments + ["--out", str(tmp_path), "--run", "a run"]) == 2
+    assert d.main(arguments + ["--out", str(out), "--run", "a run"]) == 2
     error = capsys.readouterr().err
-    assert error.startswith("ovtri.datasheet: ") and message in error
-    assert not list(tmp_path.iterdir())
+    assert error.startswith("ovtri.datasheet: ") and message in error, error
+    assert not out.exists()
 
 
 def test_module_without_pdk_root_fails(tmp_path):
@@ -308,10 +693,13 @@ def test_module_without_pdk_root_fails(tmp_path):
 
 # SECOND SIMULATION OF THE FO4 FIGURES
 
-# inputs held at their non-controlling level on every copy of the cell
-FO4_SIDES = {"ovtri_inv_1": {}, "ovtri_oplnor3_1": {"B": "vss", "C": "vss", "CLK": "vdd"}}
+# inputs held at their non-controlling level, by cell and driven pin
+FO4_SIDES = {("ovtri_inv_1", "A"): {}, ("ovtri_oplnor3_1", "A"): {"B": "vss", "C": "vss", "CLK": "vdd"},
+             ("ovtri_oplinv_1", "A"): {"CLK": "vdd"}, ("ovtri_oplinv_1", "CLK"): {"A": "vdd"}}
+CHAINS = (("ovtri_inv_1", "A"), ("ovtri_oplnor3_1", "A"), ("ovtri_oplinv_1", "CLK"))
 # The inverter chain and the tables agree within 4 %, so a factor of 2 fails. Rise and fall of
 # ovtri_inv_1 differ by 4 % only, so a swap of the two is caught by ovtri_oplnor3_1, whose differ by 40 %.
+# The CLK chain of ovtri_oplinv_1 gave 83.4 ps rising and 78.8 ps falling, the tables 81.6 and 81.2 ps.
 FO4_TOLERANCE = 0.10
 WINDOW_S = 1.5e-9          # one input edge each, the slower NOR3 chain settles in 1.2 ns
 RAMP_S = 100e-12
@@ -321,12 +709,16 @@ SETTLED = 0.02             # share of VDD from the rail at a window's end
 FIGURES = ("fo4_rise", "fo4_fall", "y_low", "y_high")
 
 
-def fo4_deck(name, netlist, corner, models):
-    """A copy of the cell drives the cell, which drives four copies, and every copy sees four more."""
+def fo4_deck(name, pin, netlist, corner, models):
+    """A copy of the cell drives the cell, which drives four copies, and every copy sees four more.
+
+    The chain is driven at pin, and the loads at A, so that the cell's load is that of the Liberty's
+    FO4. On a CLK chain the driving copy sees one CLK pin and three A pins.
+    """
     cell_ports = speed.ports(netlist.read_text(), name, netlist)
 
-    def copies(copy, a, y, count=1):
-        nets = {"A": a, "Y": y, "VDD": "vdd", "VSS": "vss", **FO4_SIDES[name]}
+    def copies(copy, a, y, count=1, driven=pin):
+        nets = {driven: a, "Y": y, "VDD": "vdd", "VSS": "vss", **FO4_SIDES[name, driven]}
         return speed.instance(copy, name, cell_ports, nets, count)
 
     half = corner.vdd / 2
@@ -339,8 +731,8 @@ def fo4_deck(name, netlist, corner, models):
     # Every load drives four loads of its own. With open outputs the loads switch early and their
     # Miller charge slows the cell's fall by 17 % against the tables.
     for copy, a, y, others in (("shape", "in", "n1", 3), ("drive", "n1", "n2", 3), ("dut", "n2", "y", 4)):
-        lines += [copies(copy, a, y), copies(f"{copy}_load", y, f"{y}_l", others),
-                  copies(f"{copy}_far", f"{y}_l", f"{y}_ll", 4 * others)]
+        lines += [copies(copy, a, y), copies(f"{copy}_load", y, f"{y}_l", others, "A"),
+                  copies(f"{copy}_far", f"{y}_l", f"{y}_ll", 4 * others, "A")]
 
     lines += [".control",
               f"tran {PRINT_S:g} {2 * WINDOW_S:g} 0 {PRINT_S:g}",
@@ -355,13 +747,13 @@ def fo4_deck(name, netlist, corner, models):
     return "\n".join(lines) + "\n"
 
 
-def simulated_fo4(name, folder):
-    """Rise and fall delay of the cell's FO4 chain, in ns."""
+def simulated_fo4(name, pin, folder):
+    """Rise and fall delay of the cell's FO4 chain driven at pin, in ns."""
     netlist = EXTRACTED / f"{name}.spice"
     assert netlist.is_file(), f"{netlist} is missing: the Makefile extracts it before pytest"
     corner = bench.corner_by_name(TYPICAL)
     models, osdi = bench.kit_files()
-    log = bench.simulate(fo4_deck(name, netlist, corner, models), folder, osdi).read_text()
+    log = bench.simulate(fo4_deck(name, pin, netlist, corner, models), folder, osdi).read_text()
     bench.check_log(log)
     # ngspice also prints each measure with its trig and targ times, which are not figures
     found = bench.figures("\n".join(line for line in log.splitlines() if line.startswith(FIGURES)))
@@ -372,24 +764,27 @@ def simulated_fo4(name, folder):
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    return {name: simulated_fo4(name, tmp_path_factory.mktemp(name)) for name in FO4_SIDES}
+    return {(name, pin): simulated_fo4(name, pin, tmp_path_factory.mktemp(f"{name}_{pin}")) for name, pin in CHAINS}
 
 
-@pytest.mark.parametrize("name, edge", [
-    ("ovtri_inv_1", "rise"),
-    ("ovtri_inv_1", "fall"),
-    pytest.param("ovtri_oplnor3_1", "rise", marks=pytest.mark.xfail(strict=True, reason=(
+@pytest.mark.parametrize("name, pin, edge", [
+    ("ovtri_inv_1", "A", "rise"),
+    ("ovtri_inv_1", "A", "fall"),
+    pytest.param("ovtri_oplnor3_1", "A", "rise", marks=pytest.mark.xfail(strict=True, reason=(
         "the chain of the NOR3 order kept at 45 ps rises in 181 ps, 11 % short of the Liberty's 203 ps"))),
-    ("ovtri_oplnor3_1", "fall"),
+    ("ovtri_oplnor3_1", "A", "fall"),
+    ("ovtri_oplinv_1", "CLK", "rise"),
+    ("ovtri_oplinv_1", "CLK", "fall"),
 ])
-def test_simulated_fo4_matches_the_liberty(simulated, ours, name, edge):
-    derived = d.fo4(ours, name)
-    assert simulated[name][edge] == pytest.approx(getattr(derived, edge), rel=FO4_TOLERANCE), simulated[name]
+def test_simulated_fo4_matches_the_liberty(simulated, ours, name, pin, edge):
+    derived = d.fo4(ours, name, pin)
+    found = simulated[name, pin]
+    assert found[edge] == pytest.approx(getattr(derived, edge), rel=FO4_TOLERANCE), found
 
 
 def test_simulated_fo4_keeps_rise_and_fall_apart(simulated, ours):
     # the Liberty gives about 203 ps rising and 141 ps falling, the chain 181 and 147 ps
-    found = simulated["ovtri_oplnor3_1"]
+    found = simulated["ovtri_oplnor3_1", "A"]
     derived = d.fo4(ours, "ovtri_oplnor3_1")
     assert derived.rise > 1.3 * derived.fall
     figures = f"simulated {found}, Liberty rise {derived.rise:.4g} and fall {derived.fall:.4g} ns"

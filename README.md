@@ -17,11 +17,11 @@ Our guard-rule check (`make rules`, `ovtri.rules`) holds every cell, alone and i
 | ovtri_tielo_1 | Y = 0 | 4 | 9.68 | sg13g2_tielo |
 | ovtri_tap_1 | ring and well ties only | 1 | 2.42 | sg13g2_fill_1 |
 
-The areas are the `area_um2` figures of `signoff run signoff/ovtri.toml`. Cells that the plan names but that are not drawn yet are listed in `signoff/pending`. Each cell has a datasheet in doc/datasheets/ with its pins, a picture of its layout and its FO4 delay, area and leakage beside the nearest kit cell, and Liberty at three corners in lib/ (doc/characterisation.md).
+The areas are the `area_um2` figures of `signoff run signoff/ovtri.toml`. Cells that the plan names but that are not drawn yet are listed in `signoff/pending`. Each cell has a datasheet in doc/datasheets/ with its pins, a picture of its layout with the pin names and a scale bar, and the FO4 delay of every arc, area and leakage beside the nearest kit cell at each corner. The Liberty of the three corners is in lib/ (doc/characterisation.md).
 
 ## Set-up
 
-The library needs the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic 8.3, ngspice 45, Netgen, KLayout, Icarus Verilog, OpenROAD (`openroad`), OpenSTA (`sta`), Yosys, GNU patch, the `signoff` command and Python 3.11 with the packages `jinja2`, `klayout` and `pytest`. The Makefile installs nothing. `.ci/run` installs the three Python packages into `python3` and then runs `make test`. On a machine that already has them, the build needs no network, and `PIP_NO_INDEX=1 make test` passes.
+The library needs the IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Magic 8.3, ngspice 45, Netgen, KLayout, Icarus Verilog, OpenROAD (`openroad`), OpenSTA (`sta`), Yosys, GNU patch, the `signoff` command and Python 3.11 with the packages `jinja2`, `klayout`, `numpy` and `pytest`. The Makefile installs nothing. `.ci/run` installs the four Python packages into `python3` and then runs `make test`. On a machine that already has them, the build needs no network, and `PIP_NO_INDEX=1 make test` passes.
 
 Users who keep their packages in a virtual environment name its interpreter:
 
@@ -39,7 +39,7 @@ make test PYTHON=.venv/bin/python
 | `make lib` | characterises every cell from its extracted netlist (`ovtri.char`, one worker per core) and writes build/lib/ovtri_CORNER.lib |
 | `make test` | `make library`, then the guard-rule check, pytest and `signoff run`, then prints signoff/pending |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed ones after a change to the cells |
-| `make datasheets RUN="..."` | writes doc/datasheets/ from the committed typical Liberty, the kit's Liberty and build/gds, with RUN naming the run that made lib/ |
+| `make datasheets RUN="..."` | writes doc/datasheets/ from the committed Liberty of every corner, the kit's Liberty of the same corners and build/gds, with RUN naming the run that made lib/ |
 | `make rules` | runs the guard-rule check over build/gds alone and writes build/rules/report.md |
 | `make foot` | runs the foot check over build/extracted alone |
 | `make speed-sweep` | runs the FO4 speed chains over phase steps of 0 to 70 ps at every corner, outside CI (`SPEED_JOBS` workers, default 2), and writes its tables to build/speed/ |
@@ -62,7 +62,7 @@ The project needs the `signoff` command, which judges the built library against 
 | ovtri/lef.py, ovtri/verilog.py | LEF finishing (class of each cell, SHAPE ABUTMENT on the supplies, antenna areas on Metal1 in the kit's form) and the Verilog models with their specify delays |
 | ovtri/char.py | the characteriser: arcs from the function, screening of side states, 7 by 7 delay, slew and energy tables, pin capacitance and leakage from ngspice |
 | ovtri/liberty.py, ovtri/templates/ | the Liberty writer (jinja2) and reader |
-| ovtri/datasheet.py | the datasheet pages, with the FO4 delay from the Liberty tables and a KLayout picture |
+| ovtri/datasheet.py | the datasheet pages, with the FO4 delay of every arc from the Liberty tables at every corner and a KLayout picture with pin names and a scale bar |
 | ovtri/rules.py | the guard-rule check (OVT rules) over the GDS, for every cell alone and every abutted pair, with a report of every drain and its nearest drain of another net |
 | ovtri/foot.py | the foot check: in each extracted OPL cell the CLK NMOS has one terminal on VSS, the CLK PMOS lies between VDD and Y, and no other device touches CLK |
 | ovtri/bench.py | our own ngspice runner for a bench deck at one corner |

@@ -28,7 +28,7 @@ Each arc's tables are 7 by 7 on the kit's index grid, which `ovtri.char` reads f
 | rise plus fall energy, pin capacitance, three leakage states | `signoff run` arcs | energy within 0.55 % in 9 items, every pin capacitance inside or within 0.1 % of the range over side states that ngspice gives in 21 items, and 23 leakage states equal as printed, against the check's factor of 1.35 (same run) |
 | leakage of a state that `signoff` does not simulate | a 4 ns transient of the held state, power from every source averaged over its second half (`tests/test_char.py`) | ovtri_oplnor3_1, !A&B&C&CLK at slow_1p08V_125C, 733.0 pW from both, ratio 1.000000 |
 | step and window constants | the same cells with four times the steps, at slow_1p08V_125C and typ_1p20V_25C | ovtri_oplnor3_1 and ovtri_oplinv_1, worst delay 0.11 %, slew 0.9 % and energy 0.82 fJ (7 % of 11.6 fJ, the NOR3's CLK rise at typ_1p20V_25C), a probe on the code of d27f445 with the step constants raised, not in CI |
-| FO4 delay of the datasheets | a second simulation of an extracted FO4 stage (`tests/test_datasheet.py`) | ovtri_inv_1 within 4 % on both edges, ovtri_oplnor3_1 fall within 5 %, and its rise 11 % short of the Liberty's 203 ps on the NOR3 order kept at 45 ps (222 ps on the order before), a listed miss (design review C8) |
+| FO4 delay of the datasheets | a second simulation of an extracted FO4 stage (`tests/test_datasheet.py`) | ovtri_inv_1 within 4 % on both edges, the CLK arc of ovtri_oplinv_1 within 3 % on both edges, ovtri_oplnor3_1 fall within 5 %, and its rise 11 % short of the Liberty's 203 ps on the NOR3 order kept at 45 ps (222 ps on the order before), a listed miss (design review C8) |
 | specify delays | the typical table entry at the second slew and second load (`tests/test_liberty.py`) | equal as printed |
 
 ## Run time
