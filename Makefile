@@ -6,15 +6,19 @@ CONFIG := signoff/ovtri.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_nor3_1
 SPEED_JOBS ?= 2
 
-.PHONY: library cells lib verilog datasheets block block-doc extract views test rules pytest foot signoff pending speed-sweep order-study clean
+.PHONY: library cells edge lib verilog datasheets block block-doc extract views test rules pytest foot signoff pending speed-sweep order-study clean
 
 # the Python packages are installed by .ci/run or by the user, never here
-library: cells extract lib verilog block
+library: cells extract edge lib verilog block
 
 cells:
 	@$(TIMED) cells $(PYTHON) -m ovtri.layout --build build
 
-# every cell at every corner, from the extracted netlists, one worker per core
+# the input edge from the extracted sg13g2_inv_1; signoff compares it with the committed signoff/edge.toml
+edge: extract
+	@$(TIMED) edge $(PYTHON) -m ovtri.edge --out build/edge/edge.toml
+
+# every cell at every corner, from the extracted netlists, one worker per core, driven by signoff/edge.toml
 lib: extract
 	@$(TIMED) char $(PYTHON) -m ovtri.char --out build/char
 	@$(TIMED) liberty $(PYTHON) -m ovtri.liberty --char build/char --out build/lib
@@ -42,11 +46,12 @@ block-doc: cells
 	@$(TIMED) block $(PYTHON) -m ovtri.block --out build/block --gds build/gds --doc doc/block.md --run "$(RUN)"
 
 # copy rebuilt views over the committed ones, for a commit
-views: cells verilog
+views: cells edge verilog
 	mkdir -p lib
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/edge/edge.toml signoff/edge.toml
 
 # pytest and signoff still run after a failed build step, so their reports show why
 test:

@@ -11,18 +11,18 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ovtri import bench, cells as c, speed
+from ovtri import bench, cells as c, edge as shaped, speed
 from ovtri.bench import BenchError
 from ovtri.liberty import DELAY_AT, SLEW_HIGH, SLEW_LOW, when
 from ovtri.verilog import IDENTIFIER, TOKEN
 
 START_S = 20e-12                   # quiet time before the first input edge
-SETTLE_NS = {"tt": 0.4, "ss": 0.8, "ff": 0.3}    # window after the input ramp, with no load
+SETTLE_NS = {"tt": 0.4, "ss": 0.8, "ff": 0.3}    # window after the input edge, with no load
 PER_PF_NS = {"tt": 40.0, "ss": 80.0, "ff": 30.0}  # and its growth with load
 SCREEN_STEPS = 300                 # a screening window holds at least this many internal steps
-RAMP_STEPS = 10                    # and an input ramp at least this many
+EDGE_STEPS = 6                     # and an input edge's 20 to 80 % time at least this many
 SLEW_STEPS = 20                    # a predicted output slew holds at least this many internal steps
-SETTLE_SLEWS = 4                   # a fitted window lasts this many predicted output slews past the ramp
+SETTLE_SLEWS = 4                   # a fitted window lasts this many predicted output slews past the edge
 MARGIN_S = 50e-12                  # and this much more
 SETTLED = 0.02                     # share of VDD from the rail at a window's end
 TAIL_S = 1e-12                     # run past the last window
@@ -181,21 +181,16 @@ class Run:
     largest: float     # s, largest internal step
 
     @property
-    def ramp(self):
-        """0 to 100 % time of the straight input ramp, in seconds."""
-        return self.slew / (SLEW_HIGH - SLEW_LOW) * 1e-9
-
-    @property
     def stop(self):
         return START_S + self.span
 
 
-def rough_span(process, slew_ns, load_pf):
+def rough_span(process, slew_ns, load_pf, waveform):
     """Window of an input edge that holds the slowest cell's output, for the screening runs."""
-    return (slew_ns / (SLEW_HIGH - SLEW_LOW) + SETTLE_NS[process] + PER_PF_NS[process] * load_pf) * 1e-9
+    return (waveform.length(slew_ns) + SETTLE_NS[process] + PER_PF_NS[process] * load_pf) * 1e-9
 
 
-def fitted_span(slew_ns, load_pf, grid, slews):
+def fitted_span(slew_ns, load_pf, grid, slews, waveform):
     """Window of an input edge and the output slew that bounds it, from the screened output slews.
 
     slews holds the output slews at the least input slew with the most load, at the most input
@@ -204,7 +199,11 @@ def fitted_span(slew_ns, load_pf, grid, slews):
     """
     heavy, light, quick = slews
     bound = quick + heavy * load_pf / grid.loads[-1] + light * slew_ns / grid.slews[-1]
-    return slew_ns / (SLEW_HIGH - SLEW_LOW) * 1e-9 + SETTLE_SLEWS * bound + MARGIN_S, bound
+    return waveform.length(slew_ns) * 1e-9 + SETTLE_SLEWS * bound + MARGIN_S, bound
+
+
+def largest_step(slew_ns, bound):
+    return min(bound / SLEW_STEPS, slew_ns * 1e-9 / EDGE_STEPS)
 
 
 # DECKS
@@ -218,7 +217,13 @@ def instance_line(cell, cell_ports, nets):
     return speed.instance("dut", cell.name, cell_ports, nets)
 
 
-def arc_deck(cell, cell_ports, netlist, corner, models, arc, runs):
+def edge_source(waveform, run, vdd):
+    start, end = (0.0, vdd) if run.edge == "rise" else (vdd, 0.0)
+    corners = [(0.0, start), *waveform.stretched(START_S, run.slew * 1e-9, start, end)]
+    return "[ " + " ".join(f"{time:.6g} {value:.6g}" for time, value in corners) + " ]"
+
+
+def arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform):
     """One transient per run, each from the operating point of its starting state."""
     side_pins = [pin for pin in cell.inputs if pin != arc.pin]
     nets = {pin: pin.lower() for pin in cell.inputs}
@@ -233,10 +238,9 @@ def arc_deck(cell, cell_ports, netlist, corner, models, arc, runs):
     vdd = corner.vdd
     for run in runs:
         out = output_edge(arc.sense, run.edge)
-        start, end = (0.0, vdd) if run.edge == "rise" else (vdd, 0.0)
         low, high = (SLEW_LOW, SLEW_HIGH) if out == "rise" else (SLEW_HIGH, SLEW_LOW)
         stop = run.stop
-        lines += [f"alter @vin[pwl] = [ 0 {start:g} {START_S:.6g} {start:g} {START_S + run.ramp:.6g} {end:g} ]",
+        lines += [f"alter @vin[pwl] = {edge_source(waveform, run, vdd)}",
                   f"alter cl {run.load * 1e-12:.6g}"]
         lines += [f"alter v{pin.lower()} {dict(run.state)[pin] * vdd:g}" for pin in side_pins]
         # the run goes on a little past its window, so that measures at its end find a point
@@ -355,18 +359,18 @@ def point_names(label):
     return [f"{label}_{name}" for name in MEASURES]
 
 
-def characterise_arc(cell, cell_ports, netlist, corner, grid, arc, run_dir, osdi, models):
+def characterise_arc(cell, cell_ports, netlist, corner, grid, arc, run_dir, osdi, models, waveform):
     # screening: every sensitising state at the grid's corners; the third fits the windows only
     points = ((grid.slews[0], grid.loads[-1]), (grid.slews[-1], grid.loads[0]), (grid.slews[0], grid.loads[0]))
     placed = []
     for index, state in enumerate(arc.states):
         for position, (slew_ns, load_pf) in enumerate(points):
-            span = rough_span(corner.process, slew_ns, load_pf)
+            span = rough_span(corner.process, slew_ns, load_pf, waveform)
             for edge in ("rise", "fall"):
                 placed.append((index, position, Run(f"s{index}p{position}{edge[0]}", state, slew_ns, load_pf,
                                                     edge, span, span / SCREEN_STEPS)))
     runs = [run for _, _, run in placed]
-    values = run_deck(arc_deck(cell, cell_ports, netlist, corner, models, arc, runs),
+    values = run_deck(arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform),
                       run_dir / "screen", [n for run in runs for n in point_names(run.label)], osdi)
     screened = {}
     for index, position, run in placed:
@@ -386,12 +390,11 @@ def characterise_arc(cell, cell_ports, netlist, corner, grid, arc, run_dir, osdi
             slews = [screened[(index, position, out)][1]["slew"] for position in range(len(points))]
             for i, slew_ns in enumerate(grid.slews):
                 for j, load_pf in enumerate(grid.loads):
-                    span, bound = fitted_span(slew_ns, load_pf, grid, slews)
-                    ramp = slew_ns / (SLEW_HIGH - SLEW_LOW) * 1e-9
-                    largest = min(bound / SLEW_STEPS, ramp / RAMP_STEPS)
+                    span, bound = fitted_span(slew_ns, load_pf, grid, slews, waveform)
+                    largest = largest_step(slew_ns, bound)
                     runs.append(Run(f"s{index}{out[0]}x{i}y{j}", arc.states[index], slew_ns, load_pf, edge,
                                     span, largest))
-    values = run_deck(arc_deck(cell, cell_ports, netlist, corner, models, arc, runs),
+    values = run_deck(arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform),
                       run_dir / "sweep", [n for run in runs for n in point_names(run.label)], osdi)
     measured = {run.label: point(values, run, corner, arc.sense) for run in runs}
     runs_by_label = {run.label: run for run in runs}
@@ -470,7 +473,7 @@ def job(kind, cell_name, corner_name, pin, out, extracted):
     if not found:
         raise CharError(f"{cell.name} has no arc from pin {pin}")
     arc = found[0]
-    return characterise_arc(cell, cell_ports, netlist, corner, grid, arc, run_dir, osdi, models)
+    return characterise_arc(cell, cell_ports, netlist, corner, grid, arc, run_dir, osdi, models, shaped.read())
 
 
 def timed_job(*entry):

@@ -12,6 +12,7 @@ from pathlib import Path
 from ovtri import bench
 from ovtri import cells as c
 from ovtri import char
+from ovtri import edge as shaped
 from ovtri import generator
 from ovtri import layout
 from ovtri import parasitics
@@ -22,7 +23,7 @@ from ovtri.bench import BenchError
 TYPICAL = "typ_1p20V_25C"
 CORNERS = (TYPICAL, "slow_1p08V_125C")   # the corners of the order rule
 WITHIN = 0.03                            # settled delay's share over the fastest that the rule accepts
-CONFIG = ("signoff/ovtri.toml", "signoff/ovtri.limits.toml")
+CONFIG = ("signoff/ovtri.toml", "signoff/ovtri.limits.toml", "signoff/edge.toml")
 EXTRACT_HANG_S = 600       # guards against a hung signoff extract only
 
 
@@ -185,7 +186,8 @@ def clk_capacitance(cell, netlist, run_dir, corner_name=TYPICAL):
     state = tuple(sorted((pin, int(pin == "A")) for pin in cell.inputs if pin != "CLK"))
     if state not in arc.states:
         raise OrderError(f"{cell.name}: A high does not sensitise CLK")
-    span = char.rough_span(corner.process, grid.slews[0], grid.loads[0])
+    waveform = shaped.read()
+    span = char.rough_span(corner.process, grid.slews[0], grid.loads[0], waveform)
     runs = [char.Run(f"clk{edge[0]}", state, grid.slews[0], grid.loads[0], edge, span, span / char.SCREEN_STEPS)
             for edge in ("rise", "fall")]
     try:
@@ -193,7 +195,7 @@ def clk_capacitance(cell, netlist, run_dir, corner_name=TYPICAL):
     except OSError as error:
         raise OrderError(f"netlist of {cell.name} not readable ({error})") from None
     cell_ports = speed.ports(text, cell.name, netlist)
-    deck = char.arc_deck(cell, cell_ports, netlist, corner, models, arc, runs)
+    deck = char.arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform)
     values = char.run_deck(deck, run_dir, [name for run in runs for name in char.point_names(run.label)], osdi)
     charges = [char.point(values, run, corner, arc.sense)["charge"] for run in runs]
     return sum(charges) / len(charges) / corner.vdd

@@ -5,9 +5,11 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 from ovtri import bench, char, liberty, speed
+from ovtri import edge as shaped
 from ovtri import cells as c
 from ovtri.bench import BenchError
 from ovtri.char import CharError
@@ -230,6 +232,8 @@ VDD = 1.2
 CORNER = bench.Corner(TYPICAL, "tt", VDD, 25.0)
 RISE = char.Run("r", (("B", 0),), 0.174, 0.039, "rise", 2e-9, 1e-12)
 FALL = char.Run("f", (("B", 0),), 0.174, 0.039, "fall", 3e-9, 1e-12)
+# 20 to 80 % in one time unit, 0 to 100 % in three
+EDGE = shaped.check([[0, 0], [0.5, 0.2], [1.5, 0.8], [3, 1]], "the test edge")
 
 
 def measures(run, **changed):
@@ -282,7 +286,7 @@ def test_output_edge_follows_the_sense(tmp_path, sense, edge, output):
 
     # the deck measures the same output edge
     deck = char.arc_deck(c.inv_1(), ["A", "Y", "VDD", "VSS"], tmp_path / "inv.spice", CORNER,
-                         tmp_path / "models.lib", char.Arc("A", sense, ((),)), [run]).splitlines()
+                         tmp_path / "models.lib", char.Arc("A", sense, ((),)), [run], EDGE).splitlines()
     first, last = (0.24, 0.96) if output == "rise" else (0.96, 0.24)
     assert f"meas tran m_delay trig v(a) val=0.6 {edge}=1 targ v(y) val=0.6 {output}=1" in deck
     assert f"meas tran m_first when v(y)={first:g} {output}=1" in deck
@@ -336,32 +340,42 @@ def test_internal_energy_leaves_out_leakage_and_load():
 
 def test_run_times():
     run = char.Run("r", (), 0.0186, 0.001, "rise", 1e-9, 1e-12)
-    assert run.ramp == near(31 * PS)
     assert run.stop == near(1.02e-9)
 
 
 @pytest.mark.parametrize("process, slew, load, expected", [
-    ("ss", 0.0186, 0.3, 24.831e-9),
-    ("tt", 2.5074, 0.001, 4.619e-9),
-    ("ff", 0.174, 0.039, 1.76e-9),
+    # an edge of three slews, the settling time and 80 ns per pF
+    ("ss", 0.0186, 0.3, 24.8558e-9),
+    ("tt", 2.5074, 0.001, 7.9622e-9),
+    ("ff", 0.174, 0.039, 1.992e-9),
 ])
 def test_rough_span(process, slew, load, expected):
-    assert char.rough_span(process, slew, load) == near(expected)
+    assert char.rough_span(process, slew, load, EDGE) == near(expected)
 
 
 @pytest.mark.parametrize("slew, load, slews, bound, span", [
-    # 20 ps + 0.9 ns x 0.001/0.3 + 0.5 ns, then a 4.179 ns ramp, four bounds and 50 ps
-    (2.5074, 0.001, (0.9e-9, 0.5e-9, 0.02e-9), 0.523e-9, 6.321e-9),
+    # 20 ps + 0.9 ns x 0.001/0.3 + 0.5 ns, then a 7.5222 ns edge, four bounds and 50 ps
+    (2.5074, 0.001, (0.9e-9, 0.5e-9, 0.02e-9), 0.523e-9, 9.6642e-9),
     # the two slews swapped: 20 ps + 0.5 ns x 0.001/0.3 + 0.9 ns
-    (2.5074, 0.001, (0.5e-9, 0.9e-9, 0.02e-9), 0.921666667e-9, 7.915666667e-9),
+    (2.5074, 0.001, (0.5e-9, 0.9e-9, 0.02e-9), 0.921666667e-9, 11.258866668e-9),
     # every slew whole at the far corner
-    (2.5074, 0.3, (0.9e-9, 0.5e-9, 0.02e-9), 1.42e-9, 9.909e-9),
-    # 20 ps + 0.9 ns x 0.13 + 0.5 ns x 0.174/2.5074, then a 0.29 ns ramp
-    (0.174, 0.039, (0.9e-9, 0.5e-9, 0.02e-9), 0.171697296e-9, 1.026789184e-9),
+    (2.5074, 0.3, (0.9e-9, 0.5e-9, 0.02e-9), 1.42e-9, 13.2522e-9),
+    # 20 ps + 0.9 ns x 0.13 + 0.5 ns x 0.174/2.5074, then a 0.522 ns edge
+    (0.174, 0.039, (0.9e-9, 0.5e-9, 0.02e-9), 0.171697296e-9, 1.258789184e-9),
 ])
 def test_fitted_span(slew, load, slews, bound, span):
-    found = char.fitted_span(slew, load, char.Grid(SLEWS, LOADS), slews)
+    found = char.fitted_span(slew, load, char.Grid(SLEWS, LOADS), slews, EDGE)
     assert found == near((span, bound), 1e-9)
+
+
+@pytest.mark.parametrize("slew, bound, expected", [
+    # a sixth of the 20 to 80 % time
+    (0.0186, 1e-9, 3.1 * PS),
+    # a twentieth of the bound
+    (2.5074, 2e-9, 100 * PS),
+])
+def test_largest_step(slew, bound, expected):
+    assert char.largest_step(slew, bound) == near(expected)
 
 
 # KIT GRID
@@ -545,7 +559,7 @@ def test_states_1_and_10_are_told_apart(tmp_path, monkeypatch):
     assert (dict(arc.states[1]), dict(arc.states[10])) == ({"B": 0, "C": 0, "D": 1, "E": 0},
                                                           {"B": 1, "C": 0, "D": 1, "E": 1})
     found = char.characterise_arc(WIDE, [*WIDE.inputs, "Y", "VDD", "VSS"], tmp_path / "wide.spice", CORNER, SMALL,
-                                  arc, tmp_path / "runs", [], tmp_path / "models.lib")
+                                  arc, tmp_path / "runs", [], tmp_path / "models.lib", EDGE)
     assert found["screened"] == {"rise": [dict(arc.states[10])], "fall": [dict(arc.states[1]), dict(arc.states[10])]}
 
     # at input slews 0.1 and 1 ns and loads 0.01 and 0.1 pF, state 10 gives 30 and 120 ps, state 1 31 and 121 ps
@@ -564,10 +578,10 @@ def test_states_1_and_10_are_told_apart(tmp_path, monkeypatch):
                                    for i in range(2) for j in range(2))
 
     # screened slews of state 10 falling: 42, 33 and 15 ps, so a bound of 15 + 42 + 3.3 ps at 0.1 ns and
-    # 0.1 pF, and a window of a 166.7 ps ramp, four bounds and 50 ps
-    assert sweep["s10fx0y1"][:7] == ["alter @vin[pwl] = [ 0 0 2e-11 0 1.86667e-10 1.2 ]", "alter cl 1e-13",
-                                     "alter vb 1.2", "alter vc 0", "alter vd 1.2", "alter ve 1.2",
-                                     "tran 3.015e-12 4.78867e-10"]
+    # 0.1 pF, and a window of the test edge's 300 ps, four bounds and 50 ps
+    assert sweep["s10fx0y1"][:7] == ["alter @vin[pwl] = [ 0 0 2e-11 0 7e-11 0.24 1.7e-10 0.96 3.2e-10 1.2 ]",
+                                     "alter cl 1e-13", "alter vb 1.2", "alter vc 0", "alter vd 1.2", "alter ve 1.2",
+                                     "tran 3.015e-12 6.122e-10"]
 
 
 def test_timed_job_counts_the_cpu_of_its_runs(tmp_path, monkeypatch):
@@ -651,21 +665,21 @@ def test_inverter_delays_rise_with_load(inverter):
 
 
 def test_inverter_first_delays(inverter):
-    # the fresh run gave 20.4 ps rising and 18.8 ps falling, the kit's sg13g2_inv_1 20.6 and 19.9 ps
+    # the fresh run gave 22.9 ps rising and 21.2 ps falling, the kit's sg13g2_inv_1 20.6 and 19.9 ps
     _, cell, _ = inverter
     tables = cell["arcs"][0]["tables"]
-    assert 18 * PS < tables["rise"]["delay"][0][0] < 23 * PS
-    assert 16.5 * PS < tables["fall"]["delay"][0][0] < 21 * PS
+    assert 21 * PS < tables["rise"]["delay"][0][0] < 24.5 * PS
+    assert 19.5 * PS < tables["fall"]["delay"][0][0] < 23 * PS
 
 
 def test_inverter_against_the_kit_inverter(inverter):
-    # sg13g2_inv_1 has the same widths, and the fresh run came within 15 % of its delays and 19 % of its slews
+    # sg13g2_inv_1 has the same widths, and the fresh run came within 11.6 % of its delays and 16.8 % of its slews
     _, cell, _ = inverter
     kit = kit_inverter()
     tables = cell["arcs"][0]["tables"]
-    for name, edge, kind, tolerance in (("cell_rise", "rise", "delay", 0.2), ("cell_fall", "fall", "delay", 0.2),
-                                        ("rise_transition", "rise", "slew", 0.25),
-                                        ("fall_transition", "fall", "slew", 0.25)):
+    for name, edge, kind, tolerance in (("cell_rise", "rise", "delay", 0.13), ("cell_fall", "fall", "delay", 0.13),
+                                        ("rise_transition", "rise", "slew", 0.18),
+                                        ("fall_transition", "fall", "slew", 0.18)):
         expected = liberty.arc_table(kit, "sg13g2_inv_1", "Y", "A", name)
         for i in range(7):
             for j in range(7):
@@ -743,3 +757,60 @@ def test_hot_leakage_against_a_held_transient(tmp_path):
     assert 0.4e-9 < operating < 1.5e-9, figures
     assert 0.4e-9 < transient < 1.5e-9, figures
     assert operating / transient == pytest.approx(1.0, abs=0.005), figures
+
+
+# ONE POINT AGAINST A REAL DRIVER
+
+DRIVEN = (1, 1)            # grid point (input slew 96.6 ps, load 23.4 fF) of the rising output
+EXTRA_FF = tuple(range(0, 65, 5))    # capacitance beside the pin, swept to find the index slew
+DRIVER_RAMP = 60 * PS
+
+
+def driven_deck(extra_ff):
+    """ovtri_inv_1 driven by the extracted sg13g2_inv_1 with extra capacitance on the pin, one run each."""
+    corner = bench.corner_by_name(TYPICAL)
+    models, _ = bench.kit_files()
+    driver, cell = extracted("sg13g2_inv_1"), extracted("ovtri_inv_1")
+    nets = {"A": "in", "Y": "a", "VDD": "vdd", "VSS": "vss"}
+    lines = [
+        "* ovtri_inv_1 driven by sg13g2_inv_1", *bench.header(corner, models),
+        f".include {driver.resolve()}", f".include {cell.resolve()}", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+        # the driver's input rises, so the pin falls and Y rises
+        f"Vin in 0 pwl(0 0 100p 0 {100 * PS + DRIVER_RAMP:g} {corner.vdd:g})",
+        speed.instance("driver", "sg13g2_inv_1", speed.ports(driver.read_text(), "sg13g2_inv_1", driver), nets),
+        speed.instance("dut", "ovtri_inv_1", speed.ports(cell.read_text(), "ovtri_inv_1", cell),
+                       {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "vss"}),
+        "Cx a 0 1f", f"Cl y 0 {LOADS[DRIVEN[1]] * 1e-12:g}", ".control"]
+    for index, extra in enumerate(extra_ff):
+        lines += [f"alter cx {extra * FS:.6g}", "tran 0.1p 1.5n 0 0.1p",
+                  f"meas tran first when v(a)={0.8 * corner.vdd:g} fall=1",
+                  f"meas tran last when v(a)={0.2 * corner.vdd:g} fall=1",
+                  f"meas tran delay trig v(a) val={0.5 * corner.vdd:g} fall=1 targ v(y) val={0.5 * corner.vdd:g} rise=1",
+                  f'echo "c{index}_last = $&last"', f'echo "c{index}_first = $&first"',
+                  f'echo "c{index}_delay = $&delay"', "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def driven(folder, extra_ff):
+    _, osdi = bench.kit_files()
+    log = bench.simulate(driven_deck(extra_ff), folder, osdi).read_text()
+    names = [f"c{index}_{name}" for index in range(len(extra_ff)) for name in ("last", "first", "delay")]
+    found = bench.figures(log, names)
+    return [(found[f"c{index}_last"] - found[f"c{index}_first"], found[f"c{index}_delay"])
+            for index in range(len(extra_ff))]
+
+
+def test_one_point_against_a_real_driver(inverter, tmp_path):
+    # 27.98 fF beside the pin gave 96.60 ps, and a delay of 128.15 ps against 129.62 ps in the table
+    _, cell, _ = inverter
+    target = SLEWS[DRIVEN[0]] * 1e-9
+    swept = driven(tmp_path / "sweep", [float(extra) for extra in EXTRA_FF])
+    slews = [slew for slew, _ in swept]
+    assert all(a < b for a, b in zip(slews, slews[1:])) and slews[0] < target < slews[-1], slews
+    extra = float(numpy.interp(target, slews, EXTRA_FF))
+    ((slew, delay),) = driven(tmp_path / "final", [extra])
+    table = cell["arcs"][0]["tables"]["rise"]["delay"][DRIVEN[0]][DRIVEN[1]]
+    figures = f"{extra:.2f} fF beside the pin, input slew {slew / PS:.2f} ps, delay {delay / PS:.2f} ps, " \
+              f"table {table / PS:.2f} ps"
+    assert slew == pytest.approx(target, rel=0.005), figures
+    assert delay == pytest.approx(table, rel=0.03), figures

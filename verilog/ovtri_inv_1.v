@@ -6,7 +6,7 @@ module ovtri_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.116807, 0.104138);
+    (A => Y) = (0.133102, 0.118874);
   endspecify
 endmodule
 `endcelldefine

@@ -7,8 +7,8 @@ module ovtri_oplinv_1 (A, CLK, Y);
   output Y;
   assign Y = ~(CLK & A);
   specify
-    (A => Y) = (0.117623, 0.125805);
-    (CLK => Y) = (0.124946, 0.122105);
+    (A => Y) = (0.13414, 0.142994);
+    (CLK => Y) = (0.142647, 0.126245);
   endspecify
 endmodule
 `endcelldefine

@@ -15,16 +15,22 @@ LEAKAGE = 1e-11                    # W, of leakage state 0, and one more for eac
 
 vdd = None
 rising = None
-ramp_ns = load_pf = 0.0
+slew_ns = load_pf = 0.0
 output = None
 sides = []
 for line in Path("run.sp").read_text().splitlines():
     if match := re.fullmatch(r"\.param vdd=(\S+)", line):
         vdd = float(match.group(1))
     elif match := re.fullmatch(r"alter @vin\[pwl\] = \[ (.*) \]", line):
-        times_levels = [float(value) for value in match.group(1).split()]
-        rising = times_levels[-1] > times_levels[1]
-        ramp_ns = (times_levels[4] - times_levels[2]) * 1e9
+        values = [float(value) for value in match.group(1).split()]
+        corners = list(zip(values[::2], values[1::2]))
+        begin, end = corners[0][1], corners[-1][1]
+        rising = end > begin
+        shares = [((value - begin) / (end - begin), time) for time, value in corners]
+        crossings = [next(t0 + (t1 - t0) * (level - s0) / (s1 - s0)
+                          for (s0, t0), (s1, t1) in zip(shares, shares[1:]) if s0 < level <= s1)
+                     for level in (0.2, 0.8)]
+        slew_ns = (crossings[1] - crossings[0]) * 1e9
         sides = []
     elif match := re.fullmatch(r"alter cl (\S+)", line):
         load_pf = float(match.group(1)) * 1e12
@@ -37,7 +43,6 @@ for line in Path("run.sp").read_text().splitlines():
         if leak := re.fullmatch(r"leak(\d+)_p", name):
             print(f"{name} = {LEAKAGE * (1 + int(leak.group(1)))!r}")
             continue
-        slew_ns = ramp_ns * 0.6
         base, per_pf, per_ns = DELAYS.get(output, {}).get("".join(sides), DEFAULT_DELAY)
         up = output == "rise"
         values = {
