@@ -913,15 +913,95 @@ pending key of the plan item that will cover it when nothing does yet.
        ``test_garbled_liberty_fails``,
        ``test_numbers_have_six_significant_digits`` and
        ``test_bad_point_fails``.
+   * - F2
+     - ``ovtri.char`` on the extracted sg13g2_inv_1 and sg13g2_nor3_1
+       gave delays and slews 0 to 7.0 % below the kit's tables at the
+       median and up to 19.7 % at worst, with a median above 5 % in nine
+       tables, every one on the NOR3's falling output (``make kit-check``
+       at 3c94f16). The straight input ramp has shorter tails than a
+       gate's output.
+     - high
+     - ``ovtri.edge`` makes the input edge from the extracted
+       sg13g2_inv_1 driving four copies of itself, the mean of its two
+       output edges at 17 shares of the swing, and ``ovtri.char``
+       stretches it to every index slew with ``numpy.interp``.
+       signoff/edge.toml holds the points, signoff/ovtri.toml includes it
+       as ``[models] waveform``, and the arcs check passes on it. Every
+       median is now within 2.2 %, but 21 tables keep a worst above 8 %
+       (17.8 % at most, at 1 fF), which ``plan:study:kit_check_worst``
+       holds. A first form with each copy loaded by four more put the
+       inverter's table 3.9 % above a real driver and was dropped.
+     - ``make kit-check`` at 3499001 (doc/characterisation.md),
+       ``tests/test_edge.py``, ``test_one_point_against_a_real_driver``
+       (129.62 ps in the table, 128.15 ps behind a real sg13g2_inv_1 with
+       the same 96.6 ps input slew).
+   * - K1
+     - ``ovtri.char`` could not run on kit cells. It found them by our
+       cell list only and read the area from build/lef/.
+     - medium
+     - The kit cells have descriptions of their own, apart from the
+       library and the plan, and their area is the SIZE in the kit's
+       LEF.
+     - ``tests/test_kitcheck.py``
+   * - K2
+     - The kit gives one leakage value for ``B&C`` on sg13g2_nor3_1, which
+       covers !A&B&C and A&B&C. At slow_1p08V_125C it lies 1.05 % from our
+       A&B&C and 16.45 % from our !A&B&C.
+     - low
+     - ``ovtri.kitcheck`` compares such a row with each state it covers
+       and says so in the report.
+     - ``tests/test_kitcheck.py``
+   * - F9
+     - The datasheets gave no CLK to Y delay, the typical corner only and
+       the arc from A only, never said that CLK low holds Y high, and
+       their picture had no pin names or scale.
+     - low
+     - Each page gives the FO4 delay of every arc, CLK included, at the
+       three corners beside the kit cell's, the sentence on precharge,
+       and a picture with the Metal1 pin names and a 1 um bar. The
+       look-up uses ``numpy.interp`` and gives the former function's
+       values on the committed Liberty.
+     - ``tests/test_datasheet.py`` (the CLK arc recomputed at every
+       corner, the former look-up at 369 points of six tables, the
+       labels and bar in the picture).
+   * - F11
+     - Pin capacitance is the charge over the whole window, so it does
+       not move with slew or load. On the kit inverter it gives 3.10 fF,
+       at the top of the kit's own range of 2.57 to 3.27 fF, and three of
+       the kit cells' rise or fall figures lie up to 0.6 fF above the
+       kit's range.
+     - low
+     - None. The full Miller charge is the safe figure for the driver's
+       delay, and doc/characterisation.md states the method.
+     - the capacitance rows of ``make kit-check`` at 3499001
+   * - C9
+     - With the shaped edge the tables grew by up to 10 %, and the FO4
+       delays that the datasheets read from them now lie above simulated
+       FO4 chains: ovtri_inv_1 rises in 67.6 ps against 76.9 ps (12.2 %)
+       and ovtri_oplnor3_1 in 180.6 ps against 211.9 ps (14.8 %). The
+       NOR3 chain's rise lies nearer the table's fall than its rise. The
+       table method loads the cell with four full Miller pin
+       capacitances, which is heavier than four copies that switch after
+       it.
+     - medium
+     - None in this change. The three cases are listed misses and
+       pending rows. The kit's figures on the same pages are read by the
+       same method from the kit's smaller capacitances.
+     - ``test_simulated_fo4_matches_the_liberty`` and
+       ``test_simulated_fo4_keeps_rise_and_fall_apart`` (xfail),
+       ``plan:case:datasheet_fo4_inv_rise``,
+       ``plan:case:datasheet_fo4_nor3_rise``
 
 What has been run so far is pytest, the guard-rule check ``make rules`` and
-``signoff run signoff/ovtri.toml`` on the six generated cells, with its seven
+``signoff run signoff/ovtri.toml`` on the six generated cells, with its eight
 ``[[fault]]`` entries and the speed bench at every corner, the step sweep
 ``make speed-sweep`` at commits 648f377, 62dba29, 99844ad and ae1868e, the
 order study ``make order-study`` at commits a60284d and 7051723, the characterisation
 ``make library`` with ``signoff run`` liberty, arcs, logic and rebuilt on
 its Liberty at commit d27f445, the routed block ``make block`` with
-``signoff run`` routed at commit 9e12a37, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
+``signoff run`` routed at commit 9e12a37, the kit check ``make kit-check`` at
+commits 3c94f16 and 3499001, the input edge ``make edge`` with ``signoff run``
+liberty, arcs, logic and rebuilt on the Liberty it drives at commit a66e878, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
 the extracted tap with one leaking device (``tests/test_tap_bench.py``). The
 generator probe behind rows G1 to G6 ran in a scratch clone and is not part
 of CI. No other bench or study behind the open rows has been run, because

@@ -6,7 +6,7 @@ module ovtri_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.133102, 0.118874);
+    (A => Y) = (0.129619, 0.116976);
   endspecify
 endmodule
 `endcelldefine

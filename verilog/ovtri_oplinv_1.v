@@ -7,8 +7,8 @@ module ovtri_oplinv_1 (A, CLK, Y);
   output Y;
   assign Y = ~(CLK & A);
   specify
-    (A => Y) = (0.13414, 0.142994);
-    (CLK => Y) = (0.142647, 0.126245);
+    (A => Y) = (0.130449, 0.138472);
+    (CLK => Y) = (0.137996, 0.127945);
   endspecify
 endmodule
 `endcelldefine

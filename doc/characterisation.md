@@ -10,13 +10,21 @@
 
 ## Method
 
-Each arc's tables are 7 by 7 on the kit's index grid, which `ovtri.char` reads from the kit's own Liberty of that corner (template TIMING_DELAY_7x7ds1, input slew 18.6 ps to 2.51 ns, load 1 fF to 300 fF). Delays are taken at 50 % of VDD and slews from 20 to 80 %, and the input is a straight ramp whose 20 to 80 % time is the index value, as in the kit's Liberty (slew_derate_from_library 1).
+Each arc's tables are 7 by 7 on the kit's index grid, which `ovtri.char` reads from the kit's own Liberty of that corner (template TIMING_DELAY_7x7ds1, input slew 18.6 ps to 2.51 ns, load 1 fF to 300 fF). Delays are taken at 50 % of VDD and slews from 20 to 80 %, and the 20 to 80 % time of the input edge is the index value, as in the kit's Liberty (slew_derate_from_library 1).
+
+### Input edge
+
+Every input edge has the shape of a gate's output. `ovtri.edge` (`make edge`) simulates the extracted sg13g2_inv_1 driving four copies of itself at typ_1p20V_25C. The driver's own input comes from a first sg13g2_inv_1 with a fanout of four, which a 20 ps ramp drives. Each output edge of the driver is normalised to VDD and sampled at 17 fixed shares of its swing (0.1, 1, 2, 5, 10 to 90 in steps of 10, 95, 98, 99 and 99.9 %), the first and last of which are taken as 0 and 100 %. Below 50 % the sample is the last time under the share, and from 50 % on the first time at or above it, because the copies pull the driver's tail back a little as they switch. Each edge is put in units of its own 20 to 80 % time from its 50 % point, and the shape is the mean of the rising and the falling edge. It reaches 50 % at 0.7425 and 100 % at 2.6013 of its 20 to 80 % time, where a straight ramp takes 0.8333 and 1.6667.
+
+The points are written to signoff/edge.toml, which signoff/ovtri.toml includes as `[models] waveform`, so the arcs check of `signoff` drives the same edge. `ovtri.char` reads the same file and stretches the points with `numpy.interp` so that each run's 20 to 80 % time is its index slew. One shape serves every corner. `make library` makes the edge again in build/edge/, and `signoff run` holds the committed file equal to it ([[rebuilt]]).
+
+A first form loaded each of the four copies with four more. Its tail was twice as long (100 % at 5.02 of the 20 to 80 % time), and the one-point check below put ovtri_inv_1's table 3.9 % above a real sg13g2_inv_1 driver, outside the check's 3 %. The form kept follows the plan's words, a driver with four copies of itself, and its table lies 1.1 % from the real driver.
 
 - Every input edge is its own transient, which starts from the operating point of its starting state. The PWL source and the load are changed with `alter`, so no run needs a `reset`. An earlier form ran both edges in one transient, and the second edge then started with the floating nodes of the NOR3's PMOS stack still where the first edge had left them. It gave the A rise at slow_1p08V_125C up to 4.5 % faster than a start from rest.
 - The slowest side state of each arc and output edge is chosen by screening every sensitising state at two grid points (least slew with most load, most slew with least load). A state that is slowest at either point is swept over the whole grid, and each table entry is that of the slowest swept state at that point. Only the CLK arc of ovtri_oplnor3_1 has more than one sensitising state (seven). Its fall is slowest with A alone high at every corner. Its rise is slowest with A and B high at one screening point and with A, B and C high at the other at typ_1p20V_25C and slow_1p08V_125C, so both are swept there.
-- A third screening point (least slew, least load) fits the windows. The output slews at the three points bound each grid point's output slew, and the window is the input ramp plus four such slews plus 50 ps. A run whose output is not within 2 % of VDD of its rail at the window's end fails, so a short window cannot pass.
-- The largest internal step is a twentieth of the bounding output slew and a tenth of the input ramp. All grid points of one arc run in one ngspice process, with one thread, in a run folder of their own, and the arcs run in a process pool as wide as the machine.
-- Pin capacitance is the charge drawn from the input source over the swing, over every swept run. `rise_capacitance` and `fall_capacitance` are the means for each input edge, and `capacitance` is their mean.
+- A third screening point (least slew, least load) fits the windows. The output slews at the three points bound each grid point's output slew, and the window is the stretched input edge plus four such slews plus 50 ps. A run whose output is not within 2 % of VDD of its rail at the window's end fails, so a short window cannot pass.
+- The largest internal step is a twentieth of the bounding output slew and a sixth of the input edge's 20 to 80 % time. All grid points of one arc run in one ngspice process, with one thread, in a run folder of their own, and the arcs run in a process pool as wide as the machine.
+- Pin capacitance is the charge drawn from the input source over the swing, over every swept run. `rise_capacitance` and `fall_capacitance` are the means for each input edge, and `capacitance` is their mean. The charge is taken over the whole window, so it holds the full Miller charge of the gate and does not move with slew or load. We keep it because the full charge is what the driver must move within its own delay, which makes it the safe figure for the driver's timing. The kit's Liberty gives a lower figure with a range beside it. On the kit's sg13g2_inv_1 at typ_1p20V_25C our method gives 3.10 fF, at the top of the kit's own range of 2.57 to 3.27 fF (capacitance rows below).
 - The internal energy of an edge is the supply energy over the run, less the leakage of the starting state over the run and, for a rising output, less VDD times the charge that flows into the load. The load's charge is integrated on the same time points as the supply current, so their integration errors cancel. It is written as `rise_power` for a rising output and `fall_power` for a falling one. A fast input edge couples charge back into VDD through the PMOS gate, so `fall_power` is slightly negative at the least slews (-0.63 fJ for ovtri_inv_1 at typ_1p20V_25C). The kit's tables split a cycle's energy more evenly between the edges, and the sum of the two edges is what `signoff` compares.
 - Leakage is the power from every source at the operating point of each input state, high inputs included. Gate leakage from the inputs matters at fast_1p32V_m40C, where the channels hardly leak. With all four inputs of ovtri_oplnor3_1 high it is 638 pW in all, against 32 pW from VDD alone. Every input state has a `leakage_power` group with its `when`, so OPL cells have their CLK-low and CLK-high states, and `cell_leakage_power` is the mean of the states.
 
@@ -30,6 +38,88 @@ Each arc's tables are 7 by 7 on the kit's index grid, which `ovtri.char` reads f
 | step and window constants | the same cells with four times the steps, at slow_1p08V_125C and typ_1p20V_25C | ovtri_oplnor3_1 and ovtri_oplinv_1, worst delay 0.11 %, slew 0.9 % and energy 0.82 fJ (7 % of 11.6 fJ, the NOR3's CLK rise at typ_1p20V_25C), a probe on the code of d27f445 with the step constants raised, not in CI |
 | FO4 delay of the datasheets | a second simulation of an extracted FO4 stage (`tests/test_datasheet.py`) | ovtri_inv_1 within 4 % on both edges, the CLK arc of ovtri_oplinv_1 within 3 % on both edges, ovtri_oplnor3_1 fall within 5 %, and its rise 11 % short of the Liberty's 203 ps on the NOR3 order kept at 45 ps (222 ps on the order before), a listed miss (design review C8) |
 | specify delays | the typical table entry at the second slew and second load (`tests/test_liberty.py`) | equal as printed |
+
+## Held to the kit
+
+`make kit-check` runs `ovtri.char`, the code that characterises our cells, on the kit's sg13g2_inv_1 and sg13g2_nor3_1 extracted by `signoff extract`, at typ_1p20V_25C and slow_1p08V_125C, and `ovtri.kitcheck` compares every table with the kit's Liberty of that corner, grid point by grid point. The error is (ours - kit) / kit. The median is that of the signed errors over the 49 points, and the worst is the largest absolute error with its sign. The check runs outside CI. Its report (build/kit-check/report.md) also holds a second run on the kit's schematic netlist.
+
+The straight ramp is the run of `make kit-check` at commit 3c94f16 on 2 cores, and the shaped edge the run at commit 3499001 on 4 cores (`KIT_JOBS=4`).
+
+| cell | corner | arc | table | ramp median (%) | ramp worst (%) | shaped median (%) | shaped worst (%) | shaped worst at (ns, pF) |
+|---|---|---|---|---:|---:|---:|---:|---|
+| sg13g2_inv_1 | typ_1p20V_25C | A | cell_rise | -3.50 | -9.37 | +0.23 | -7.73 | 2.5074, 0.0234 |
+| sg13g2_inv_1 | typ_1p20V_25C | A | rise_transition | -3.26 | -13.30 | -0.43 | -13.82 | 2.5074, 0.001 |
+| sg13g2_inv_1 | typ_1p20V_25C | A | cell_fall | -4.76 | -12.59 | -1.40 | -7.32 | 2.5074, 0.0234 |
+| sg13g2_inv_1 | typ_1p20V_25C | A | fall_transition | -4.41 | -18.58 | -0.78 | +12.93 | 0.0966, 0.001 |
+| sg13g2_nor3_1 | typ_1p20V_25C | A | cell_rise | -2.75 | -9.01 | -0.74 | -7.23 | 0.6408, 0.001 |
+| sg13g2_nor3_1 | typ_1p20V_25C | A | rise_transition | -0.22 | +4.18 | -0.01 | -17.84 | 2.5074, 0.001 |
+| sg13g2_nor3_1 | typ_1p20V_25C | A | cell_fall | -6.24 | -15.05 | -2.05 | -11.87 | 1.263, 0.001 |
+| sg13g2_nor3_1 | typ_1p20V_25C | A | fall_transition | -6.04 | -19.14 | -1.47 | -12.76 | 2.5074, 0.001 |
+| sg13g2_nor3_1 | typ_1p20V_25C | B | cell_rise | -2.26 | -6.35 | -0.20 | -6.16 | 2.5074, 0.001 |
+| sg13g2_nor3_1 | typ_1p20V_25C | B | rise_transition | -0.30 | -5.60 | -0.12 | -15.76 | 2.5074, 0.001 |
+| sg13g2_nor3_1 | typ_1p20V_25C | B | cell_fall | -5.46 | -14.06 | -2.12 | -8.17 | 0.6408, 0.001 |
+| sg13g2_nor3_1 | typ_1p20V_25C | B | fall_transition | -5.45 | -18.72 | -1.58 | -11.74 | 1.263, 0.001 |
+| sg13g2_nor3_1 | typ_1p20V_25C | C | cell_rise | -1.77 | +7.22 | +0.41 | +6.05 | 0.0966, 0.001 |
+| sg13g2_nor3_1 | typ_1p20V_25C | C | rise_transition | -0.22 | -8.14 | -0.14 | -12.30 | 2.5074, 0.001 |
+| sg13g2_nor3_1 | typ_1p20V_25C | C | cell_fall | -5.17 | -12.65 | -1.04 | +8.14 | 2.5074, 0.001 |
+| sg13g2_nor3_1 | typ_1p20V_25C | C | fall_transition | -4.88 | -18.55 | -1.30 | +15.96 | 0.0966, 0.001 |
+| sg13g2_inv_1 | slow_1p08V_125C | A | cell_rise | -3.19 | -9.61 | +0.66 | -6.18 | 0.6408, 0.001 |
+| sg13g2_inv_1 | slow_1p08V_125C | A | rise_transition | -1.22 | -14.05 | -0.19 | +16.18 | 0.0966, 0.001 |
+| sg13g2_inv_1 | slow_1p08V_125C | A | cell_fall | -4.96 | -12.18 | -1.02 | -6.90 | 0.6408, 0.001 |
+| sg13g2_inv_1 | slow_1p08V_125C | A | fall_transition | -3.60 | -19.44 | -0.55 | +15.44 | 0.0966, 0.001 |
+| sg13g2_nor3_1 | slow_1p08V_125C | A | cell_rise | -2.21 | -8.44 | -0.40 | -7.06 | 1.263, 0.001 |
+| sg13g2_nor3_1 | slow_1p08V_125C | A | rise_transition | -0.09 | +5.68 | +0.11 | -14.11 | 2.5074, 0.001 |
+| sg13g2_nor3_1 | slow_1p08V_125C | A | cell_fall | -6.96 | -13.34 | -1.51 | -12.71 | 2.5074, 0.001 |
+| sg13g2_nor3_1 | slow_1p08V_125C | A | fall_transition | -5.54 | -19.64 | -1.01 | -12.85 | 2.5074, 0.001 |
+| sg13g2_nor3_1 | slow_1p08V_125C | B | cell_rise | -1.76 | -6.51 | -0.04 | -6.09 | 2.5074, 0.001 |
+| sg13g2_nor3_1 | slow_1p08V_125C | B | rise_transition | -0.11 | -6.14 | +0.10 | +12.75 | 0.3294, 0.001 |
+| sg13g2_nor3_1 | slow_1p08V_125C | B | cell_fall | -5.50 | -12.74 | -1.47 | -9.34 | 1.263, 0.001 |
+| sg13g2_nor3_1 | slow_1p08V_125C | B | fall_transition | -4.41 | -19.67 | -0.94 | -13.53 | 2.5074, 0.001 |
+| sg13g2_nor3_1 | slow_1p08V_125C | C | cell_rise | -1.31 | +6.00 | +0.70 | +7.15 | 0.174, 0.001 |
+| sg13g2_nor3_1 | slow_1p08V_125C | C | rise_transition | -0.11 | -8.59 | +0.05 | +12.61 | 0.3294, 0.001 |
+| sg13g2_nor3_1 | slow_1p08V_125C | C | cell_fall | -5.06 | -12.29 | -1.06 | +5.85 | 0.0966, 0.001 |
+| sg13g2_nor3_1 | slow_1p08V_125C | C | fall_transition | -2.58 | -19.50 | -0.74 | +17.77 | 0.174, 0.001 |
+
+With the shaped edge every median lies within 2.2 %, against up to 7.0 % with the ramp, and no delay or slew table has a median above 5 %, where the ramp had nine (every one on the falling output of sg13g2_nor3_1). The worst errors did not come down as far. With the shaped edge they lie at the least load of 1 fF in 30 of the 32 tables, where the output follows the input's own shape most closely, and 21 of the 32 tables still have a worst above 8 % (17.8 % at most). The row `plan:study:kit_check_worst` in signoff/pending holds this.
+
+On the kit's schematic netlist the shaped edge gives medians within 1.6 %. The schematic netlist sets no `pre_layout`, so the device model takes its default of 1 and adds its own estimate of the layout, which puts the pin capacitance 22 to 36 % above the kit's. That run is therefore not a clean reference for capacitance.
+
+### Pin capacitance
+
+Run at commit 3499001, extracted netlists. Our figure is the full Miller charge over the swing (Method).
+
+| cell | corner | pin | attribute | ours (fF) | kit (fF) | error (%) | kit range (fF) | ours in range |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | typ_1p20V_25C | A | capacitance | 3.097 | 2.867 | +7.99 | none |  |
+| sg13g2_inv_1 | typ_1p20V_25C | A | rise_capacitance | 3.096 | 2.919 | +6.07 | 2.576 to 3.266 | yes |
+| sg13g2_inv_1 | typ_1p20V_25C | A | fall_capacitance | 3.097 | 2.816 | +9.98 | 2.570 to 3.245 | yes |
+| sg13g2_nor3_1 | typ_1p20V_25C | A | capacitance | 3.030 | 3.011 | +0.62 | none |  |
+| sg13g2_nor3_1 | typ_1p20V_25C | A | rise_capacitance | 2.998 | 2.970 | +0.93 | 2.787 to 3.243 | yes |
+| sg13g2_nor3_1 | typ_1p20V_25C | A | fall_capacitance | 3.061 | 3.052 | +0.31 | 2.650 to 3.429 | yes |
+| sg13g2_nor3_1 | typ_1p20V_25C | B | capacitance | 3.220 | 3.022 | +6.56 | none |  |
+| sg13g2_nor3_1 | typ_1p20V_25C | B | rise_capacitance | 3.192 | 3.013 | +5.95 | 2.642 to 3.401 | yes |
+| sg13g2_nor3_1 | typ_1p20V_25C | B | fall_capacitance | 3.249 | 3.032 | +7.16 | 2.607 to 3.378 | yes |
+| sg13g2_nor3_1 | typ_1p20V_25C | C | capacitance | 3.157 | 2.899 | +8.90 | none |  |
+| sg13g2_nor3_1 | typ_1p20V_25C | C | rise_capacitance | 3.156 | 2.976 | +6.06 | 2.414 to 3.512 | yes |
+| sg13g2_nor3_1 | typ_1p20V_25C | C | fall_capacitance | 3.157 | 2.821 | +11.91 | 2.566 to 3.018 | no |
+| sg13g2_inv_1 | slow_1p08V_125C | A | capacitance | 2.978 | 2.703 | +10.21 | none |  |
+| sg13g2_inv_1 | slow_1p08V_125C | A | rise_capacitance | 2.978 | 2.759 | +7.94 | 2.400 to 3.033 | yes |
+| sg13g2_inv_1 | slow_1p08V_125C | A | fall_capacitance | 2.979 | 2.646 | +12.57 | 2.383 to 2.971 | no |
+| sg13g2_nor3_1 | slow_1p08V_125C | A | capacitance | 2.903 | 2.807 | +3.40 | none |  |
+| sg13g2_nor3_1 | slow_1p08V_125C | A | rise_capacitance | 2.877 | 2.809 | +2.41 | 2.636 to 3.018 | yes |
+| sg13g2_nor3_1 | slow_1p08V_125C | A | fall_capacitance | 2.928 | 2.805 | +4.39 | 2.494 to 3.154 | yes |
+| sg13g2_nor3_1 | slow_1p08V_125C | B | capacitance | 3.097 | 2.826 | +9.59 | none |  |
+| sg13g2_nor3_1 | slow_1p08V_125C | B | rise_capacitance | 3.074 | 2.844 | +8.11 | 2.495 to 3.139 | yes |
+| sg13g2_nor3_1 | slow_1p08V_125C | B | fall_capacitance | 3.120 | 2.809 | +11.09 | 2.456 to 3.187 | yes |
+| sg13g2_nor3_1 | slow_1p08V_125C | C | capacitance | 3.036 | 2.738 | +10.92 | none |  |
+| sg13g2_nor3_1 | slow_1p08V_125C | C | rise_capacitance | 3.036 | 2.803 | +8.31 | 2.290 to 3.190 | yes |
+| sg13g2_nor3_1 | slow_1p08V_125C | C | fall_capacitance | 3.037 | 2.672 | +13.65 | 2.395 to 2.852 | no |
+
+Three of our rise or fall capacitances lie above the kit's own range, by at most 0.6 fF (the C fall of sg13g2_nor3_1 at both corners and the A fall of sg13g2_inv_1 at slow_1p08V_125C).
+
+### Leakage
+
+Every input state of ours is compared with the kit's `leakage_power` row whose `when` covers it. The kit gives one row for B&C on sg13g2_nor3_1, which covers both !A&B&C and A&B&C, so that row is compared with each. At slow_1p08V_125C its 218.5 pW lies 1.05 % from our A&B&C and 16.45 % from our !A&B&C, so the kit's value is that of A&B&C. Leakage does not depend on the input edge. Every other state of ours lies 0.58 to 13.91 % below the kit's, the larger gaps at typ_1p20V_25C (build/kit-check/report.md).
 
 ## Run time
 
