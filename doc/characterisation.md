@@ -36,7 +36,9 @@ A first form loaded each of the four copies with four more. Its tail was twice a
 | rise plus fall energy, pin capacitance, three leakage states | `signoff run` arcs | energy within 0.55 % in 9 items, every pin capacitance inside or within 0.1 % of the range over side states that ngspice gives in 21 items, and 23 leakage states equal as printed, against the check's factor of 1.35 (same run) |
 | leakage of a state that `signoff` does not simulate | a 4 ns transient of the held state, power from every source averaged over its second half (`tests/test_char.py`) | ovtri_oplnor3_1, !A&B&C&CLK at slow_1p08V_125C, 733.0 pW from both, ratio 1.000000 |
 | step and window constants | the same cells with four times the steps, at slow_1p08V_125C and typ_1p20V_25C | ovtri_oplnor3_1 and ovtri_oplinv_1, worst delay 0.11 %, slew 0.9 % and energy 0.82 fJ (7 % of 11.6 fJ, the NOR3's CLK rise at typ_1p20V_25C), a probe on the code of d27f445 with the step constants raised, not in CI |
-| FO4 delay of the datasheets | a second simulation of an extracted FO4 stage (`tests/test_datasheet.py`) | ovtri_inv_1 within 4 % on both edges, the CLK arc of ovtri_oplinv_1 within 3 % on both edges, ovtri_oplnor3_1 fall within 5 %, and its rise 11 % short of the Liberty's 203 ps on the NOR3 order kept at 45 ps (222 ps on the order before), a listed miss (design review C8) |
+| FO4 delay of the datasheets | a second simulation of an extracted FO4 chain (`tests/test_datasheet.py`) | on the Liberty of the shaped edge the chains lie below the tables: ovtri_inv_1 67.6 and 68.7 ps against 76.9 and 74.7 ps (rise 12.2 % short, a listed miss), ovtri_oplnor3_1 180.6 and 147.4 ps against 211.9 and 154.5 ps (rise 14.8 % short, a listed miss, and nearer the table's fall than its rise, a second listed miss), the CLK arc of ovtri_oplinv_1 83.4 and 78.8 ps against 89.0 and 85.4 ps, every other edge within the test's 10 % (design review C8, C9) |
+| a table point against a real driver | ovtri_inv_1 driven by the extracted sg13g2_inv_1 with 27.98 fF beside the pin, which gives the index slew of 96.6 ps, into 23.4 fF (`tests/test_char.py`) | 128.15 ps against 129.62 ps in the rising delay table, 1.1 % apart, against the test's 3 % |
+| input edge | the stretched points of a deck at the least and greatest index slews (`tests/test_edge.py`) | 20 to 80 % time equal to the index slew within 0.1 %, and the 50 % point where the delay measure triggers |
 | specify delays | the typical table entry at the second slew and second load (`tests/test_liberty.py`) | equal as printed |
 
 ## Held to the kit
