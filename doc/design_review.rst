@@ -28,7 +28,9 @@ with broken inputs and probe settings, and rows B6 to B10 by a reviewer
 who ran the flow with broken inputs and changed copies of its code in a
 scratch clone. Rows F3, F4, F5, F8 and F10 come from the section of
 *Design review of the ovtri plan* on the fourth review, and rows O3 and
-B11 to B13 were found while those repairs were built.
+B11 to B13 were found while those repairs were built. Rows F2, F9 and F11
+come from the same section, and rows K1, K2 and C9 were found while the
+input edge, the kit check and the datasheets of those rows were built.
 
 For each finding the table names the test or run that covers it, or the
 pending key of the plan item that will cover it when nothing does yet.

@@ -145,15 +145,18 @@ def test_numpy_look_up_is_exact_at_grid_points(ours):
 
 # FO4 FIXED POINT
 
-def test_fo4_of_a_hand_made_inverter(hand):
+def has_figures_of_handinv(found):
     # load 4 x 2.5 fF; rise slew 0.07 + 0.25 fall slew, fall slew 0.05 + 0.2 rise slew
     # give 33/380 and 25.6/380 ns, and the delays 0.06 + 0.5 x 25.6/380 and 0.04 + 0.4 x 33/380
-    found = d.fo4(hand, "handinv")
     assert found.load == pytest.approx(0.01, rel=1e-12)
     assert found.rise_slew == pytest.approx(33 / 380, abs=NS)
     assert found.fall_slew == pytest.approx(25.6 / 380, abs=NS)
     assert found.rise == pytest.approx(0.0936842105, abs=NS)
     assert found.fall == pytest.approx(0.0747368421, abs=NS)
+
+
+def test_fo4_of_a_hand_made_inverter(hand):
+    has_figures_of_handinv(d.fo4(hand, "handinv"))
 
 
 def test_fo4_follows_rise_and_fall_in_both_orders(hand):
@@ -186,12 +189,7 @@ def test_fo4_of_our_inverter_and_the_kit_inverter(ours, kit):
 @pytest.mark.parametrize("name", ["clock_combinational", "clock_edges", "clock_edges_reversed"])
 def test_fo4_of_a_clock_arc_in_either_form(clock_arcs, name):
     # the tables of handinv, so its figures; the load is 4 x pin A, not 4 x CLK
-    found = d.fo4(clock_arcs, name, "CLK")
-    assert found.load == pytest.approx(0.01, rel=1e-12)
-    assert found.rise_slew == pytest.approx(33 / 380, abs=NS)
-    assert found.fall_slew == pytest.approx(25.6 / 380, abs=NS)
-    assert found.rise == pytest.approx(0.0936842105, abs=NS)
-    assert found.fall == pytest.approx(0.0747368421, abs=NS)
+    has_figures_of_handinv(d.fo4(clock_arcs, name, "CLK"))
 
 
 def test_edge_groups_take_their_input_edge_from_the_timing_type(clock_arcs):

@@ -32,8 +32,8 @@ A first form loaded each of the four copies with four more. Its tail was twice a
 
 | figure | compared with | result |
 |---|---|---|
-| delay and slew tables | `signoff run` arcs, fresh ngspice at one grid point and at sharp bends | 72 items at the three corners, worst 0.75 % (slew of the ovtri_oplinv_1 A fall at fast_1p32V_m40C), against the check's 5 % (`.ci/run` on a fresh clone of d27f445, 2 cores) |
-| rise plus fall energy, pin capacitance, three leakage states | `signoff run` arcs | energy within 0.55 % in 9 items, every pin capacitance inside or within 0.1 % of the range over side states that ngspice gives in 21 items, and 23 leakage states equal as printed, against the check's factor of 1.35 (same run) |
+| delay and slew tables | `signoff run` arcs, fresh ngspice at one grid point and at sharp bends, driven by the same shaped edge (`[models] waveform`) | 72 items at the three corners, worst 0.78 % (slew of the ovtri_oplnor3_1 C rise at slow_1p08V_125C), and 12 items of the NOR3's CLK arc, which the check compares with the range over side states, all within the check's 5 % (`.ci/run` on a fresh clone of b35ee9c, 8 cores) |
+| rise plus fall energy, pin capacitance, three leakage states | `signoff run` arcs | energy within 0.45 % in 9 items, every pin capacitance inside or within 0.13 % of the range over side states that ngspice gives in 21 items, and 23 leakage states equal as printed, against the check's factor of 1.35 (same run) |
 | leakage of a state that `signoff` does not simulate | a 4 ns transient of the held state, power from every source averaged over its second half (`tests/test_char.py`) | ovtri_oplnor3_1, !A&B&C&CLK at slow_1p08V_125C, 733.0 pW from both, ratio 1.000000 |
 | step and window constants | the same cells with four times the steps, at slow_1p08V_125C and typ_1p20V_25C | ovtri_oplnor3_1 and ovtri_oplinv_1, worst delay 0.11 %, slew 0.9 % and energy 0.82 fJ (7 % of 11.6 fJ, the NOR3's CLK rise at typ_1p20V_25C), a probe on the code of d27f445 with the step constants raised, not in CI |
 | FO4 delay of the datasheets | a second simulation of an extracted FO4 chain (`tests/test_datasheet.py`) | on the Liberty of the shaped edge the chains lie below the tables: ovtri_inv_1 67.6 and 68.7 ps against 76.9 and 74.7 ps (rise 12.2 % short, a listed miss), ovtri_oplnor3_1 180.6 and 147.4 ps against 211.9 and 154.5 ps (rise 14.8 % short, a listed miss, and nearer the table's fall than its rise, a second listed miss), the CLK arc of ovtri_oplinv_1 83.4 and 78.8 ps against 89.0 and 85.4 ps, every other edge within the test's 10 % (design review C8, C9) |
@@ -125,6 +125,6 @@ Every input state of ours is compared with the kit's `leakage_power` row whose `
 
 ## Run time
 
-The six cells take 192 s of ngspice CPU at the three corners, of which ovtri_oplnor3_1 takes 145 s, ovtri_oplinv_1 35 s and ovtri_inv_1 10 s (`make library` on a clean clone of d27f445, 6 cores, 35 s wall). In the `.ci/run` of the same commit on 2 cores `make lib` took 108 s.
+The six cells take 222.5 s of ngspice CPU at the three corners, of which ovtri_oplnor3_1 takes 168.9 s, ovtri_oplinv_1 40.0 s and ovtri_inv_1 11.2 s (`.ci/run` on a fresh clone of b35ee9c, 8 cores, 36 s wall for `make lib`). The shaped input edge lasts 2.6 times its 20 to 80 % time where the ramp lasted 1.67 times, so the windows are longer, and the same cells took 192 s with the ramp (`make library` on a clean clone of d27f445, 6 cores). In the `.ci/run` of d27f445 on 2 cores `make lib` took 108 s.
 
-The cost is close to 0.011 s of CPU per device and transient. Counted that way, with one swept state per output edge where a cell has one sensitising state and half as many again where it has several, the whole planned library of 19 cells would need about 2500 s of CPU, or about 24 minutes on 2 cores. The drive-4 NOR3 and the two AOI22 drives take 60 % of it. This is twice the plan's budget of 12 minutes, and the row `plan:budget:characterisation` in signoff/pending holds it. A probe with half the steps saved 37 % of the time at 1.9 % slew error.
+The cost is close to 0.011 s of CPU per device and transient. Counted that way, with one swept state per output edge where a cell has one sensitising state and half as many again where it has several, the whole planned library of 19 cells would have needed about 2500 s of CPU with the ramp, or about 24 minutes on 2 cores, and the shaped edge adds about 16 % to that. The drive-4 NOR3 and the two AOI22 drives take 60 % of it. This is twice the plan's budget of 12 minutes, and the row `plan:budget:characterisation` in signoff/pending holds it. A probe with half the steps saved 37 % of the time at 1.9 % slew error.
