@@ -29,7 +29,7 @@ who ran the flow with broken inputs and changed copies of its code in a
 scratch clone. Rows F3, F4, F5, F8 and F10 come from the section of
 *Design review of the ovtri plan* on the fourth review, and rows O3 and
 B11 to B13 were found while those repairs were built. Rows F2, F9 and F11
-come from the same section, and rows K1, K2 and C9 were found while the
+come from the same section, and rows K1, K2, K3 and C9 were found while the
 input edge, the kit check and the datasheets of those rows were built.
 
 For each finding the table names the test or run that covers it, or the
@@ -953,6 +953,17 @@ pending key of the plan item that will cover it when nothing does yet.
      - ``ovtri.kitcheck`` compares such a row with each state it covers
        and says so in the report.
      - ``tests/test_kitcheck.py``
+   * - K3
+     - The Liberty reader took ``nan`` and ``inf`` in a table as numbers,
+       because ``float`` accepts them. A datasheet page would have printed
+       ``nan`` for such a delay, and the kit check refused them only by a
+       second loop of its own.
+     - low
+     - ``liberty.values`` refuses a value that is not finite, for every
+       reader, and the kit check's own loop is gone.
+     - ``test_garbled_table_fails``,
+       ``test_table_value_that_is_not_finite_fails``, and the ``nan``
+       case of ``tests/test_kitcheck.py``
    * - F9
      - The datasheets gave no CLK to Y delay, the typical corner only and
        the arc from A only, never said that CLK low holds Y high, and

@@ -126,9 +126,6 @@ def table(library, timing, kind, where):
     loads = index(group, template, "index_2", where)
     if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
         raise KitCheckError(f"{where}: values are not {len(slews)} rows of {len(loads)}")
-    for row in rows:
-        for value in row:
-            number(value, where)
     return slews, loads, rows
 
 

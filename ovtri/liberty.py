@@ -1,6 +1,7 @@
 """Write the Liberty files of the ovtri cells from ovtri.char results, and read Liberty back."""
 import argparse
 import json
+import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -204,9 +205,13 @@ def values(group):
     if not rows:
         raise LibertyError(f"table {group.kind} has no values")
     try:
-        return [[float(value) for value in row.split(",")] for row in rows]
+        found = [[float(value) for value in row.split(",")] for row in rows]
     except ValueError as error:
         raise LibertyError(f"table {group.kind} has a value that is not a number") from error
+    # float() takes nan and inf, which no table may hold
+    if not all(math.isfinite(value) for row in found for value in row):
+        raise LibertyError(f"table {group.kind} has a value that is not a finite number")
+    return found
 
 
 def arc_table(library, cell, pin, related, kind):

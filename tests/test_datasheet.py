@@ -306,6 +306,18 @@ def test_unreadable_liberty_fails(tmp_path, old, new, message):
         d.read_liberty(path)
 
 
+def test_table_value_that_is_not_finite_fails(tmp_path):
+    # the first row of handinv's cell_rise table, the first table after the cell's name
+    text = HAND.read_text()
+    start = text.index("cell (handinv) {")
+    at = text.index('"0.041, 0.073, 0.105"', start)
+    path = tmp_path / "nan.lib"
+    path.write_text(text[:at] + '"0.041, nan, 0.105"' + text[at + len('"0.041, 0.073, 0.105"'):])
+    with pytest.raises(DatasheetError, match=r"^handinv Y from A cell_rise: table cell_rise has a value that is not "
+                                             r"a finite number$"):
+        d.fo4(d.read_liberty(path), "handinv")
+
+
 # LEAKAGE
 
 def test_leakage_by_clock_level_in_both_orders(hand):

@@ -333,7 +333,7 @@ def test_garbled_file_fails():
 
 @pytest.mark.parametrize("name, old, new, message", [
     ("kit.lib", '"0.02, 0.05, 0.3", \\', '"0.02, 0.05, nan", \\',
-     r"^typ_1p20V_25C sg13g2_nor2_1 A to Y kit cell_rise: 'nan' is not a finite number$"),
+     r"^typ_1p20V_25C sg13g2_nor2_1 A to Y kit cell_rise: table cell_rise has a value that is not a finite number$"),
     ("kit.lib", '"0.02, 0.05, 0.3", \\', '"0.02, 0.05, 0", \\',
      r"^typ_1p20V_25C sg13g2_nor2_1 A to Y cell_rise at 0\.02 ns, 0\.1 pF: the kit's value 0 gives no "
      r"relative error$"),

@@ -273,6 +273,9 @@ def test_missing_arc_fails(hand, cell, pin, related, kind, message):
     (None, "table cell_rise has no values"),
     (["0.1, 0.2", "0.3, x"], "table cell_rise has a value that is not a number"),
     (["0.1, 0.2,"], "table cell_rise has a value that is not a number"),
+    (["0.1, 0.2", "0.3, nan"], "table cell_rise has a value that is not a finite number"),
+    (["0.1, inf", "0.3, 0.4"], "table cell_rise has a value that is not a finite number"),
+    (["0.1, 0.2", "-inf, 0.4"], "table cell_rise has a value that is not a finite number"),
 ])
 def test_garbled_table_fails(rows, message):
     group = liberty.Group("cell_rise", ["ovtri_delay_7x7"], {} if rows is None else {"values": rows})
