@@ -15,6 +15,22 @@ class Cell:
     pmos: Island = None
     nearest_kit: str = ""
     sites: int = None    # only for a cell with no devices
+    clock: str = ""      # the clock pin of an OPL cell: CLK low holds Y high
+    phase: bool = False  # a cell of the clock phases (ovtri_clkdly_1, ovtri_clkand_2)
+
+    @property
+    def dont_use(self):
+        """Generic synthesis never maps onto it: OPL and phase cells (architecture, Timing model) and cells
+        with no output."""
+        return bool(self.clock) or self.phase or not self.output
+
+    @property
+    def footprint(self):
+        """The function part of the name, ovtri_<function>_<drive>, as the kit's cell_footprint."""
+        parts = self.name.split("_")
+        if len(parts) != 3 or not parts[1]:
+            raise DescriptionError(f"cell name {self.name} is not <library>_<function>_<drive>")
+        return parts[1]
 
 
 # STATIC CELLS
@@ -50,14 +66,14 @@ def oplinv_1():
     return Cell("ovtri_oplinv_1", "!(CLK & A)", ("A", "CLK"), "Y",
                 island("VSS CLK n1 A Y", A=0.74, CLK=1.48),
                 island("VDD A Y CLK VDD", A=1.12, CLK=1.12),
-                "sg13g2_inv_1")
+                "sg13g2_inv_1", clock="CLK")
 
 
 def oplnor3_1():
     return Cell("ovtri_oplnor3_1", "!(CLK & (A | B | C))", ("A", "B", "C", "CLK"), "Y",
                 island("VSS CLK n1 A Y B n1 C Y", A=0.74, B=0.74, C=0.74, CLK=1.48),
                 island("VDD A p1 B p2 C Y CLK VDD", A=1.12, B=1.12, C=1.12, CLK=1.12),
-                "sg13g2_nor3_1")
+                "sg13g2_nor3_1", clock="CLK")
 
 
 # every cell of the plan, drawn or not

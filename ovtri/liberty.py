@@ -9,6 +9,8 @@ from pathlib import Path
 
 import jinja2
 
+from ovtri import cells as c
+
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 LIBRARY = "ovtri_{corner}"
 DIGITS = 6
@@ -17,6 +19,9 @@ DELAY_AT = 0.5                     # delay threshold, share of VDD
 TIMING = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
           ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew"))
 POWER = (("rise_power", "rise"), ("fall_power", "fall"))
+# A clock pin's arcs are edge arcs: CLK rising launches Y's fall (evaluation) and CLK falling Y's rise
+# (precharge), so that no phase passes through an OPL cell (architecture, Timing model).
+EDGES = (("rising_edge", "fall"), ("falling_edge", "rise"))
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 
 
@@ -39,7 +44,32 @@ def table(values, scale):
 
 # WRITER
 
+def description(cell):
+    try:
+        return c.described(cell["name"])
+    except c.DescriptionError as error:
+        raise LibertyError(str(error)) from None
+
+
+def timings(tables, edges):
+    return [{"name": name, "rows": table(tables[edge][kind], NS)} for name, edge, kind in TIMING if edge in edges]
+
+
+def timing_groups(cell, arc, clock):
+    """The timing groups of one input's arc: two edge arcs from the clock pin, else one combinational arc,
+    which holds only while the clock is high in a clocked cell."""
+    tables = arc["tables"]
+    if arc["pin"] != clock:
+        return [{"type": "combinational", "sense": arc["sense"], "when": clock,
+                 "timing": timings(tables, ("rise", "fall"))}]
+    if arc["sense"] != "negative_unate":
+        raise LibertyError(f"{cell['name']}: clock pin {clock} is {arc['sense']}, "
+                           f"not negative_unate as CLK low holds Y high")
+    return [{"type": kind, "sense": None, "when": "", "timing": timings(tables, (edge,))} for kind, edge in EDGES]
+
+
 def cell_view(cell):
+    described = description(cell)
     states = [{"when": when(entry["state"]), "value": number(entry["power"] * PW)} for entry in cell["leakage"]]
     if not states:
         raise LibertyError(f"{cell['name']} has no leakage state")
@@ -48,12 +78,17 @@ def cell_view(cell):
     missing = [pin for pin in cell["inputs"] if pin not in arcs]
     if missing:
         raise LibertyError(f"{cell['name']}: input {', '.join(missing)} has no arc")
+    clock = described.clock
+    if clock and clock not in cell["inputs"]:
+        raise LibertyError(f"{cell['name']}: clock pin {clock} is not an input "
+                           f"({', '.join(cell['inputs']) or 'none'})")
     pins = []
     for pin in cell["inputs"]:
         capacitance = arcs[pin]["capacitance"]
         rise, fall = capacitance["rise"], capacitance["fall"]
         pins.append({
             "name": pin,
+            "clock": pin == clock,
             "capacitance": number((rise["mean"] + fall["mean"]) / 2 * PF),
             "rise": number(rise["mean"] * PF),
             "fall": number(fall["mean"] * PF),
@@ -61,17 +96,17 @@ def cell_view(cell):
     views = []
     for pin in cell["inputs"]:
         arc = arcs[pin]
-        tables = arc["tables"]
         views.append({
             "pin": pin,
-            "sense": arc["sense"],
-            "timing": [{"name": name, "rows": table(tables[edge][kind], NS)} for name, edge, kind in TIMING],
-            "power": [{"name": name, "rows": table(tables[edge]["energy"], PJ)} for name, edge in POWER],
+            "groups": timing_groups(cell, arc, clock),
+            "power": [{"name": name, "rows": table(arc["tables"][edge]["energy"], PJ)} for name, edge in POWER],
         })
     return {
         "name": cell["name"],
         "area": number(cell["area"]),
+        "footprint": described.footprint,
         "unused": not cell["output"],
+        "dont_use": described.dont_use,
         "leakage": number(mean * PW),
         # one state with no input needs no condition
         "states": states if cell["inputs"] else [],
@@ -82,8 +117,17 @@ def cell_view(cell):
     }
 
 
+def largest_input_capacitance(cells):
+    """The largest input pin capacitance of the library, its default_input_pin_cap."""
+    found = [float(pin["capacitance"]) for cell in cells for pin in cell["pins"]]
+    if not found:
+        raise LibertyError("no cell has an input pin, so default_input_pin_cap has no value")
+    return number(max(found))
+
+
 def render(data):
     corner = data["corner"]
+    views = [cell_view(cell) for cell in data["cells"]]
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
                                      lstrip_blocks=True, undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
@@ -95,7 +139,8 @@ def render(data):
         delay_pct=number(DELAY_AT * 100),
         slew_low_pct=number(SLEW_LOW * 100),
         slew_high_pct=number(SLEW_HIGH * 100),
-        cells=[cell_view(cell) for cell in data["cells"]],
+        cells=views,
+        input_capacitance=largest_input_capacitance(views),
     )
 
 
@@ -219,6 +264,12 @@ def arc_table(library, cell, pin, related, kind):
     output = library.one("cell", cell).one("pin", pin)
     groups = "internal_power" if kind.endswith("_power") else "timing"
     found = [g for g in output.find(groups) if g.attributes.get("related_pin") == related]
+    if len(found) > 1:
+        # a clock pin has two timing groups, each with the tables of one output edge
+        found = [g for g in found if g.find(kind)]
+        if len(found) != 1:
+            raise LibertyError(f"{cell} pin {pin} has {len(found)} {groups} groups from {related} "
+                               f"with {kind}, not one")
     if len(found) != 1:
         raise LibertyError(f"{cell} pin {pin} has {len(found)} {groups} groups from {related}, not one")
     return values(found[0].one(kind))

@@ -102,7 +102,9 @@ def model(cell, library=None):
             raise c.DescriptionError(f"{cell.name}: a cell with inputs needs the typical Liberty for its specify block")
         lines.append("  specify\n")
         for pin, (rise, fall) in delays(library, cell).items():
-            lines.append(f"    ({pin} => {cell.output}) = ({rise:g}, {fall:g});\n")
+            # a data arc of an OPL cell holds only while its clock is high, as the Liberty's when says
+            condition = f"if ({cell.clock}) " if cell.clock and pin != cell.clock else ""
+            lines.append(f"    {condition}({pin} => {cell.output}) = ({rise:g}, {fall:g});\n")
         lines.append("  endspecify\n")
     lines.append("endmodule\n")
     lines.append("`endcelldefine\n")

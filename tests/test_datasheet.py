@@ -124,9 +124,17 @@ def look_up_points(grid, generator):
     return fixed + list(drawn)
 
 
+def group_with(library, name, pin, kind):
+    """The one timing group from pin that holds the table kind: a clock pin has an edge group per output edge."""
+    timings, where = d.timing_groups(library, name, pin)
+    found = [timing for timing in timings if timing.find(kind)]
+    assert len(found) == 1, f"{where}: {len(found)} timing groups with {kind}"
+    return found[0], where
+
+
 @pytest.mark.parametrize("name, pin, kind", FORMER_TABLES)
 def test_numpy_look_up_gives_the_former_values(ours, name, pin, kind):
-    timing, where = d.timing_group(ours, name, pin)
+    timing, where = group_with(ours, name, pin, kind)
     grid = d.table(ours, timing, kind, where)
     points = look_up_points(grid, numpy.random.default_rng(20))
     # the 7 by 7 grid gives 13 by 13 fixed points
@@ -239,10 +247,15 @@ def test_arc_from_a_missing_pin_fails(hand):
 def recomputed_fo4(library, name, pin):
     """The FO4 fixed point on the raw tables with the former look-up, in ns."""
     load = 4 * float(library.one("cell", name).one("pin", "A").attributes["capacitance"])
-    timing, where = d.timing_group(library, name, pin)
-    assert timing.attributes["timing_sense"] == "negative_unate"
-    grid = {kind: d.table(library, timing, kind, where)
-            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    grid = {}
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        timing, where = group_with(library, name, pin, kind)
+        # the rise comes from a falling input, and the fall from a rising one
+        expected = ("combinational", "falling_edge" if "rise" in kind else "rising_edge")
+        assert timing.attributes["timing_type"] == expected[pin == "CLK"], (where, kind)
+        if pin != "CLK":
+            assert timing.attributes["timing_sense"] == "negative_unate"
+        grid[kind] = d.table(library, timing, kind, where)
     rise_slew = fall_slew = grid["rise_transition"].slews[0]
     for _ in range(d.ROUNDS):
         rise_slew, fall_slew = (former_interpolate(grid["rise_transition"], fall_slew, load),

@@ -180,12 +180,13 @@ def test_when_strings(state, expected):
 
 
 def test_tie_and_tap_cells():
-    library = liberty.read(liberty.render(result(tie_and_tap())))
+    library = liberty.read(liberty.render(result([inverter(), *tie_and_tap()])))
     tie, tap = library.one("cell", "ovtri_tiehi_1"), library.one("cell", "ovtri_tap_1")
     assert tie.one("pin", "Y").attributes["function"] == "1"
     assert not tie.one("pin", "Y").groups
     assert (tap.attributes["dont_use"], tap.attributes["dont_touch"]) == ("true", "true")
-    assert not tap.find("pin") and "dont_use" not in tie.attributes
+    assert not tap.find("pin") and "dont_use" not in tie.attributes and "dont_touch" not in tie.attributes
+    assert (tie.attributes["cell_footprint"], tap.attributes["cell_footprint"]) == ("tiehi", "tap")
     assert (tie.attributes["cell_leakage_power"], tap.attributes["cell_leakage_power"]) == ("2", "0.5")
     assert not tie.find("leakage_power") and not tap.find("leakage_power")
 
@@ -283,6 +284,129 @@ def test_garbled_table_fails(rows, message):
         liberty.values(group)
 
 
+# TIMING MODEL OF THE OPL CELLS (architecture, Timing model)
+
+def opl_inverter(clock_sense="negative_unate", capacitance=(5.0, 5.2)):
+    """An OPL inverter whose A arc has the inverter's tables and whose CLK arc has offsets 7 to 12."""
+    cell = inverter()
+    cell.update(name="ovtri_oplinv_1", function="!(CLK & A)", inputs=["A", "CLK"], area=19.3536,
+                leakage=[{"state": {"A": a, "CLK": k}, "power": (1 + a + 2 * k) * 1e-11} for a in (0, 1) for k in (0, 1)])
+    cell["arcs"].append({
+        "pin": "CLK", "sense": clock_sense,
+        "tables": {
+            "rise": {"delay": scaled(7, PS), "slew": scaled(9, PS), "energy": scaled(11, 1e-17)},
+            "fall": {"delay": scaled(8, PS), "slew": scaled(10, PS), "energy": scaled(12, 1e-17)},
+        },
+        "capacitance": {"rise": {"mean": capacitance[0] * FS, "low": 4.9 * FS, "high": 5.3 * FS},
+                        "fall": {"mean": capacitance[1] * FS, "low": 5.1 * FS, "high": 5.4 * FS}},
+    })
+    return cell
+
+
+@pytest.fixture(scope="module")
+def clocked():
+    return liberty.read(liberty.render(result([inverter(), opl_inverter()])))
+
+
+def timings_from(library, cell, pin):
+    output = library.one("cell", cell).one("pin", "Y")
+    return [g for g in output.find("timing") if g.attributes.get("related_pin") == pin]
+
+
+def test_clock_pin_is_a_clock_and_data_pin_is_not(clocked):
+    cell = clocked.one("cell", "ovtri_oplinv_1")
+    assert cell.one("pin", "CLK").attributes["clock"] == "true"
+    assert "clock" not in cell.one("pin", "A").attributes
+    assert "clock" not in clocked.one("cell", "ovtri_inv_1").one("pin", "A").attributes
+
+
+def test_clock_arcs_are_edge_arcs_each_with_one_output_edge(clocked):
+    found = {g.attributes["timing_type"]: g for g in timings_from(clocked, "ovtri_oplinv_1", "CLK")}
+    assert sorted(found) == ["falling_edge", "rising_edge"]
+    rising, falling = found["rising_edge"], found["falling_edge"]
+    # CLK rising makes the fall (offsets 8 and 10), CLK falling the rise (offsets 7 and 9)
+    assert sorted(g.kind for g in rising.groups) == ["cell_fall", "fall_transition"]
+    assert sorted(g.kind for g in falling.groups) == ["cell_rise", "rise_transition"]
+    assert liberty.values(rising.one("cell_fall"))[0][0] == pytest.approx(0.801)
+    assert liberty.values(rising.one("fall_transition"))[6][6] == pytest.approx(1.067)
+    assert liberty.values(falling.one("cell_rise"))[1][1] == pytest.approx(0.712)
+    assert liberty.values(falling.one("rise_transition"))[2][3] == pytest.approx(0.924)
+    for group in (rising, falling):
+        assert "timing_sense" not in group.attributes and "when" not in group.attributes
+    assert liberty.arc_table(clocked, "ovtri_oplinv_1", "Y", "CLK", "cell_fall")[0][0] == pytest.approx(0.801)
+    assert liberty.arc_table(clocked, "ovtri_oplinv_1", "Y", "CLK", "cell_rise")[0][0] == pytest.approx(0.701)
+    (power,) = clocked.one("cell", "ovtri_oplinv_1").one("pin", "Y").find("internal_power")[1:]
+    assert power.attributes["related_pin"] == "CLK"
+    assert liberty.values(power.one("rise_power"))[0][0] == pytest.approx(1.101e-2)
+
+
+def test_data_arc_of_a_clocked_cell_holds_while_the_clock_is_high(clocked):
+    (data,) = timings_from(clocked, "ovtri_oplinv_1", "A")
+    assert (data.attributes["timing_type"], data.attributes["timing_sense"], data.attributes["when"]) == (
+        "combinational", "negative_unate", "CLK")
+    (plain,) = timings_from(clocked, "ovtri_inv_1", "A")
+    assert "when" not in plain.attributes
+
+
+def test_opl_cells_are_dont_use_and_have_their_footprint(clocked):
+    opl, static = clocked.one("cell", "ovtri_oplinv_1"), clocked.one("cell", "ovtri_inv_1")
+    assert opl.attributes["dont_use"] == "true" and "dont_touch" not in opl.attributes
+    assert "dont_use" not in static.attributes
+    assert (opl.attributes["cell_footprint"], static.attributes["cell_footprint"]) == ("oplinv", "inv")
+
+
+def test_header_limits(clocked):
+    header = clocked.attributes
+    assert (header["default_max_capacitance"], header["default_max_transition"]) == ("0.3", "2.5074")
+    # the largest input capacitance: CLK's mean of 5.0 and 5.2 fF
+    assert header["default_input_pin_cap"] == "0.0051"
+    for cell in ("ovtri_inv_1", "ovtri_oplinv_1"):
+        assert clocked.one("cell", cell).one("pin", "Y").attributes["max_capacitance"] == "0.3"
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((5.0, 5.2), (4.0, 4.4), "0.0051"), ((4.0, 4.4), (5.0, 5.2), "0.0051"),
+    ((2.0, 3.0), (2.0, 3.0), "0.0034"),   # the inverter's A, 3.5 and 3.3 fF
+])
+def test_default_input_capacitance_is_the_largest_in_either_order(first, second, expected):
+    one, other = opl_inverter(capacitance=first), opl_inverter(capacitance=second)
+    other["name"] = "ovtri_oplnor3_1"
+    library = liberty.read(liberty.render(result([one, other, inverter()])))
+    assert library.attributes["default_input_pin_cap"] == expected
+
+
+def test_clock_pin_that_is_not_negative_unate_fails():
+    with pytest.raises(LibertyError, match="^ovtri_oplinv_1: clock pin CLK is positive_unate, not negative_unate "
+                                           "as CLK low holds Y high$"):
+        liberty.render(result([opl_inverter("positive_unate")]))
+
+
+def test_clock_pin_with_no_arc_fails():
+    cell = opl_inverter()
+    cell["inputs"] = ["A"]
+    with pytest.raises(LibertyError, match=r"^ovtri_oplinv_1: clock pin CLK is not an input \(A\)$"):
+        liberty.render(result([cell]))
+
+
+def test_cell_with_no_description_fails():
+    cell = inverter()
+    cell["name"] = "nokit_inv_1"
+    with pytest.raises(LibertyError, match="^no cell description named nokit_inv_1$"):
+        liberty.render(result([cell]))
+
+
+def test_library_with_no_input_pin_fails():
+    with pytest.raises(LibertyError, match="^no cell has an input pin, so default_input_pin_cap has no value$"):
+        liberty.render(result(tie_and_tap()))
+
+
+def test_hand_made_clocked_liberty_reads_cleanly(tmp_path):
+    path = tmp_path / "clocked.lib"
+    path.write_text(liberty.render(result([inverter(), opl_inverter(), *tie_and_tap()])))
+    assert sta_output(path, tmp_path) == ""
+    assert yosys_output(path, tmp_path) == ""
+
+
 # COMMITTED LIBERTY
 
 def committed(corner):
@@ -325,6 +449,31 @@ def test_committed_liberty_reads_cleanly(corner, tmp_path):
     assert yosys_output(path, tmp_path) == ""
 
 
+@pytest.mark.parametrize("corner", list(bench.corners()))
+def test_committed_liberty_has_the_timing_model(corner):
+    library = liberty.read(committed(corner).read_text())
+    largest = 0
+    for cell in c.library():
+        group = library.one("cell", cell.name)
+        assert group.attributes["cell_footprint"] == cell.footprint
+        assert group.attributes.get("dont_use") == ("true" if cell.dont_use else None), cell.name
+        for pin in cell.inputs:
+            attributes = group.one("pin", pin).attributes
+            largest = max(largest, float(attributes["capacitance"]))
+            assert attributes.get("clock") == ("true" if pin == cell.clock else None), (cell.name, pin)
+            kinds = sorted((g.attributes["timing_type"], g.attributes.get("when"))
+                           for g in timings_from(library, cell.name, pin))
+            if pin == cell.clock:
+                assert kinds == [("falling_edge", None), ("rising_edge", None)], (cell.name, pin)
+            else:
+                assert kinds == [("combinational", cell.clock or None)], (cell.name, pin)
+        if cell.inputs:
+            assert group.one("pin", cell.output).attributes["max_capacitance"] == "0.3"
+    assert [cell.name for cell in c.library() if cell.clock] == ["ovtri_oplinv_1", "ovtri_oplnor3_1"]
+    assert float(library.attributes["default_input_pin_cap"]) == largest > 0.005
+    assert library.attributes["default_max_capacitance"] == "0.3"
+
+
 def test_hand_made_liberty_reads_cleanly(tmp_path):
     path = tmp_path / "hand.lib"
     path.write_text(liberty.render(result([inverter(), *tie_and_tap()])))
@@ -345,7 +494,7 @@ def test_tool_checks_see_a_warning_and_an_error(tmp_path):
 
 # VERILOG SPECIFY
 
-SPECIFY = re.compile(r"^    \((\w+) => (\w+)\) = \(([^,()]+), ([^,()]+)\);$", re.M)
+SPECIFY = re.compile(r"^    (?:if \((\w+)\) )?\((\w+) => (\w+)\) = \(([^,()]+), ([^,()]+)\);$", re.M)
 
 
 @pytest.fixture(scope="module")
@@ -357,7 +506,7 @@ def printed_value(library, cell, pin, kind):
     """Text of a table's entry at SPECIFY_INDEX, as the Liberty prints it."""
     i, j = verilog.SPECIFY_INDEX
     output = library.one("cell", cell.name).one("pin", cell.output)
-    (timing,) = [g for g in output.find("timing") if g.attributes.get("related_pin") == pin]
+    (timing,) = [g for g in output.find("timing") if g.attributes.get("related_pin") == pin and g.find(kind)]
     return timing.one(kind).attributes["values"][i].split(",")[j].strip()
 
 
@@ -367,9 +516,11 @@ def test_specify_delays_are_the_typical_liberty(typical, name):
     text = (COMMITTED_VERILOG / f"{name}.v").read_text()
     assert text.count("  specify\n") == 1 and text.count("  endspecify\n") == 1
     found = SPECIFY.findall(text)
-    assert [(pin, output) for pin, output, _, _ in found] == [(pin, cell.output) for pin in cell.inputs]
+    assert [(pin, output) for _, pin, output, _, _ in found] == [(pin, cell.output) for pin in cell.inputs]
+    # a data arc of an OPL cell holds while CLK is high, the clock arc always
+    assert [condition for condition, *_ in found] == ["" if pin == cell.clock else cell.clock for pin in cell.inputs]
     assert verilog.SPECIFY_INDEX == (1, 1)
-    for pin, _, rise, fall in found:
+    for _, pin, _, rise, fall in found:
         assert (rise, fall) == (printed_value(typical, cell, pin, "cell_rise"),
                                 printed_value(typical, cell, pin, "cell_fall")), f"{name} {pin}"
 

@@ -7,7 +7,7 @@ module ovtri_oplinv_1 (A, CLK, Y);
   output Y;
   assign Y = ~(CLK & A);
   specify
-    (A => Y) = (0.130449, 0.138472);
+    if (CLK) (A => Y) = (0.130449, 0.138472);
     (CLK => Y) = (0.137996, 0.127945);
   endspecify
 endmodule

@@ -9,9 +9,9 @@ module ovtri_oplnor3_1 (A, B, C, CLK, Y);
   output Y;
   assign Y = ~(CLK & (A | B | C));
   specify
-    (A => Y) = (0.300598, 0.149402);
-    (B => Y) = (0.299795, 0.146659);
-    (C => Y) = (0.292076, 0.143287);
+    if (CLK) (A => Y) = (0.300598, 0.149402);
+    if (CLK) (B => Y) = (0.299795, 0.146659);
+    if (CLK) (C => Y) = (0.292076, 0.143287);
     (CLK => Y) = (0.146797, 0.142836);
   endspecify
 endmodule
