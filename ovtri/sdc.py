@@ -188,7 +188,7 @@ def plan(netlist):
         elif driver.cell.name in TIES:
             held[instance.name] = TIES[driver.cell.name]
         else:
-            raise SdcError(f"{instance.name}/{pin} is on net {net}, driven by {driver.name}/{source}, a "
+            raise SdcError(f"{instance.name}/{pin} is on net {net}, driven by {driver.name}/{source} of cell "
                            f"{driver.cell.name}: no chain or input gives that phase")
     # the order of the phases: an OPL level on a phase drives a later phase's data inputs
     before = {port: set() for port in level.values()}

@@ -1,0 +1,350 @@
+"""Time the routed block in OpenSTA at every corner with the SDC of ovtri.sdc, beside ngspice."""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from ovtri import bench, sdc
+
+NETLIST = "build/block/block.v"
+ODB = "build/block/block.odb"
+OUT = "build/block/sta"
+LIBERTY = "lib/ovtri_{corner}.lib"
+RULES = "ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules"
+COMPARED = ("typ_1p20V_25C", "slow_1p08V_125C")    # the corners held to ngspice
+LEVELS = {"a": 0, "c": 0}     # a low makes chain2 and chain4 fall, so the last output falls on the last phase
+MODES = ("pins", "wire")      # pin loads only, as ngspice sees them; and with the OpenRCX SPEF
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+TIMEOUT_S = 300
+
+MARK = "ovtri sta:"
+CLOCK_ROW = re.compile(r"^(\S+)\s+(\d+\.\d+)\s+(\d+\.\d+)\s+(\d+\.\d+)(\s+\(generated\))?$")
+PIN_CLOCK = re.compile(rf"^{MARK} clock (\S+) ([01])$")
+ARRIVAL_ROW = re.compile(r"^(?:\((\S+) ([\^v])\))?\s*r (\S+):(\S+) f (\S+):(\S+)$")
+EDGES = {"r": "^", "f": "v"}
+STARTPOINT = re.compile(r"^Startpoint: (\S+) \((.+)\)$")
+PATH_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+) \((\S+)\)$")
+POWER_ROW = re.compile(r"^(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)%$")
+TOOL_ALARM = re.compile(r"^(Warning|Error)\b")
+
+
+class StaError(RuntimeError):
+    pass
+
+
+@dataclass
+class Timed:
+    pin: str
+    startpoint: str
+    launched: str         # as OpenSTA names the startpoint's kind
+    arrival: float        # ns, at the pin
+    edge: str             # ^ or v at the pin
+    text: str
+
+
+@dataclass
+class Latest:
+    pin: str
+    arrival: float        # ns, the latest at the pin of any event that a phase edge launches
+    clock: str
+    clock_edge: str       # ^ or v
+    edge: str             # ^ or v at the pin
+    events: list          # (clock, clock edge, pin edge, latest arrival), every clocked one
+    unclocked: list       # (pin edge, latest arrival) from inputs with no input delay
+
+
+# SCRIPT
+
+def script(liberty, netlist, top, sdc_path, spef, outputs, last):
+    lines = [f"read_liberty {liberty}", f"read_verilog {netlist}", f"link_design {top}", f"read_sdc {sdc_path}"]
+    if spef:
+        lines.append(f"read_spef {spef}")
+    lines += [f'puts "{MARK} clocks"', "report_clock_properties"]
+    for pin in outputs:
+        lines.append(f'puts "{MARK} clock {pin} [sta::is_clock [get_pins {{{pin}}}]]"')
+    for pin in last:
+        lines.append(f'puts "{MARK} arrival {pin}"')
+        lines.append(f"report_arrival -digits 4 {{{pin}}}")
+        for edge in ("rise", "fall"):
+            lines.append(f'puts "{MARK} path {pin} {edge}"')
+            lines.append(f"report_checks -unconstrained -path_delay max -{edge}_through [get_pins {{{pin}}}] "
+                         f"-format full_clock_expanded -digits 4")
+    lines += [f'puts "{MARK} power"', "report_power -digits 4", f'puts "{MARK} end"']
+    return "\n".join(lines) + "\n"
+
+
+def run_sta(text, folder, sta="sta"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.tcl").write_text(text)
+    try:
+        done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder, text=True,
+                              stdin=subprocess.DEVNULL, capture_output=True, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise StaError(f"{sta} is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise StaError(f"{sta} ran past {TIMEOUT_S} s in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "sta.log").write_text(log)
+    if done.returncode != 0:
+        raise StaError(f"{sta} exited with {done.returncode}, see {folder / 'sta.log'}")
+    alarms = [line for line in log.splitlines() if TOOL_ALARM.match(line)]
+    if alarms:
+        raise StaError(f"OpenSTA said: {alarms[0]} ({len(alarms)} warnings or errors), see {folder / 'sta.log'}")
+    return log
+
+
+# READER
+
+def sections(log):
+    """The report between each mark, by the mark's words."""
+    found, name = {}, None
+    for line in log.splitlines():
+        if line.startswith(MARK):
+            words = line[len(MARK):].split()
+            if words[0] == "clock":
+                found.setdefault("pins", []).append(line)
+                continue
+            name = " ".join(words)
+            if name in found:
+                raise StaError(f"section '{name}' is printed twice")
+            found[name] = []
+            continue
+        if name is not None:
+            found[name].append(line)
+    if "end" not in found:
+        raise StaError("the OpenSTA report stops before its end")
+    return found
+
+
+def clocks(lines):
+    table = {}
+    for line in lines:
+        match = CLOCK_ROW.match(line.strip())
+        if match:
+            name, period, rise, fall, generated = match.groups()
+            table[name] = {"period": float(period), "rise": float(rise), "fall": float(fall),
+                           "generated": bool(generated)}
+    if not table:
+        raise StaError("report_clock_properties lists no clock")
+    return table
+
+
+def clock_pins(lines):
+    found = {}
+    for line in lines:
+        match = PIN_CLOCK.match(line)
+        if not match:
+            raise StaError(f"unreadable clock line: '{line}'")
+        found[match.group(1)] = match.group(2) == "1"
+    return found
+
+
+def path(pin, lines):
+    """The path through pin, or None where OpenSTA finds none."""
+    text = "\n".join(lines).strip()
+    if text == "No paths found.":
+        return None
+    starts = [STARTPOINT.match(line) for line in lines if line.startswith("Startpoint:")]
+    if len(starts) != 1 or starts[0] is None:
+        raise StaError(f"the path through {pin} has {len(starts)} readable startpoints, not one")
+    at = [PATH_LINE.match(line) for line in lines]
+    at = [match for match in at if match and match.group(4) == pin]
+    if len(at) != 1:
+        raise StaError(f"the path through {pin} lists that pin {len(at)} times, not once")
+    _, time, edge, _, _ = at[0].groups()
+    return Timed(pin, starts[0].group(1), starts[0].group(2), float(time), edge, text)
+
+
+def latest(pin, lines):
+    """The latest clocked event at pin from report_arrival."""
+    events, unclocked = [], []
+    for line in lines:
+        if not line.strip():
+            continue
+        match = ARRIVAL_ROW.match(line.rstrip())
+        if not match:
+            raise StaError(f"unreadable arrival line for {pin}: '{line.strip()}'")
+        clock, clock_edge, *values = match.groups()
+        for (low, high), edge in zip((values[:2], values[2:]), "rf"):
+            if (low == "---") != (high == "---"):
+                raise StaError(f"unreadable arrival line for {pin}: '{line.strip()}'")
+            if high == "---":
+                continue
+            try:
+                value = float(high)
+            except ValueError:
+                raise StaError(f"unreadable arrival line for {pin}: '{line.strip()}'") from None
+            if clock is None:
+                unclocked.append((EDGES[edge], value))
+            else:
+                events.append((clock, clock_edge, EDGES[edge], value))
+    if not events:
+        raise StaError(f"no phase edge launches an event at {pin}")
+    clock, clock_edge, edge, value = max(events, key=lambda event: event[3])
+    return Latest(pin, value, clock, clock_edge, edge, events, unclocked)
+
+
+def power(lines):
+    table = {}
+    for line in lines:
+        match = POWER_ROW.match(line.strip())
+        if match and match.group(1) in (*POWER_GROUPS, "Total"):
+            name, internal, switching, leakage, total, share = match.groups()
+            try:
+                table[name] = {"total_w": float(total), "share_pct": float(share)}
+            except ValueError:
+                raise StaError(f"unreadable power row: '{line.strip()}'") from None
+    missing = [name for name in (*POWER_GROUPS, "Total") if name not in table]
+    if missing:
+        raise StaError(f"report_power has no row {', '.join(missing)}")
+    return table
+
+
+def read_report(log, last):
+    found = sections(log)
+    wanted = ["clocks", "power", *(f"arrival {pin}" for pin in last),
+              *(f"path {pin} {edge}" for pin in last for edge in ("rise", "fall"))]
+    for name in wanted:
+        if name not in found:
+            raise StaError(f"the OpenSTA report has no section '{name}'")
+    return {
+        "clocks": clocks(found["clocks"]),
+        "clock_pins": clock_pins(found.get("pins", [])),
+        "latest": {pin: latest(pin, found[f"arrival {pin}"]) for pin in last},
+        "paths": {(pin, edge): path(pin, found[f"path {pin} {edge}"]) for pin in last for edge in ("rise", "fall")},
+        "power": power(found["power"]),
+    }
+
+
+# BLOCK
+
+def opl_pins(found):
+    """Output pins of the OPL instances on a phase, and those of the latest phase."""
+    netlist = found.netlist
+    outputs = [f"{name}/{netlist.instance(name).cell.output}" for name in sorted(found.level)]
+    last = [f"{name}/{netlist.instance(name).cell.output}" for name, _ in found.last()]
+    if not last:
+        raise StaError(f"module {netlist.top} has no OPL instance on a phase")
+    return outputs, last
+
+
+def spef(odb, out, openroad="openroad"):
+    """OpenRCX with the kit's pattern rules on the routed block."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise StaError("PDK_ROOT is not set")
+    rules = Path(root) / RULES
+    if not rules.is_file():
+        raise StaError(f"OpenRCX rules not found at {rules}")
+    if not Path(odb).is_file():
+        raise StaError(f"routed block {odb} not found; run `make block`")
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    target = out / "block.spef"
+    target.unlink(missing_ok=True)
+    (out / "rcx.tcl").write_text("\n".join([
+        f"read_db {Path(odb).resolve()}",
+        "define_process_corner -ext_model_index 0 nominal",
+        f"extract_parasitics -ext_model_file {rules}",
+        f"write_spef {target.resolve()}", ""]))
+    try:
+        done = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", "rcx.tcl"], cwd=out, text=True,
+                              stdin=subprocess.DEVNULL, capture_output=True, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise StaError(f"{openroad} is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise StaError(f"OpenRCX ran past {TIMEOUT_S} s") from None
+    (out / "rcx.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not target.is_file():
+        raise StaError(f"OpenRCX wrote no SPEF (exit {done.returncode}), see {out / 'rcx.log'}")
+    return target
+
+
+def time_block(netlist_path, out, corners, spef_path=None):
+    """OpenSTA at each corner, with pin loads only and, given a SPEF, with the wire too."""
+    found = sdc.plan(sdc.read(Path(netlist_path).read_text()))
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    sdc_path = out / "block.sdc"
+    sdc_path.write_text(sdc.write(found, netlist_path))
+    outputs, last = opl_pins(found)
+    results = {}
+    for corner in corners:
+        liberty = Path(LIBERTY.format(corner=corner)).resolve()
+        if not liberty.is_file():
+            raise StaError(f"Liberty {liberty} not found")
+        for mode in MODES:
+            if mode == "wire" and spef_path is None:
+                continue
+            text = script(liberty, Path(netlist_path).resolve(), found.netlist.top, sdc_path.resolve(),
+                          Path(spef_path).resolve() if mode == "wire" else None, outputs, last)
+            log = run_sta(text, out / corner / mode)
+            results[(corner, mode)] = read_report(log, last)
+    return found, outputs, last, results
+
+
+def carriers(report):
+    """OPL output pins that carry a clock, by is_clock or by a path through them that starts at a clock port."""
+    found = {pin for pin, flag in report["clock_pins"].items() if flag}
+    found |= {pin for (pin, _), path in report["paths"].items() if path and path.launched.startswith("clock source")}
+    return sorted(found)
+
+
+def summary(results, last, arrivals):
+    rows = []
+    for (corner, mode), report in sorted(results.items()):
+        for pin in last:
+            event = report["latest"][pin]
+            path = report["paths"][(pin, "rise" if event.edge == "^" else "fall")]
+            rows.append({
+                "corner": corner, "mode": mode, "pin": pin, "arrival_ns": event.arrival, "edge": event.edge,
+                "clock": event.clock, "clock_edge": event.clock_edge,
+                "startpoint": path.startpoint if path else None, "launched": path.launched if path else None,
+                "ngspice_ns": arrivals.get(corner, {}).get(pin) if mode == "pins" else None,
+                "clocks": sorted(report["clocks"]), "carriers": carriers(report),
+                "power": report["power"],
+            })
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ovtri.sta", description=__doc__)
+    parser.add_argument("--netlist", default=NETLIST)
+    parser.add_argument("--odb", default=ODB)
+    parser.add_argument("--out", default=OUT)
+    args = parser.parse_args(argv)
+    from ovtri import arrival
+    try:
+        corners = list(bench.corners())
+        spef_path = spef(args.odb, args.out)
+        found, outputs, last, results = time_block(args.netlist, args.out, corners, spef_path)
+        arrivals = {}
+        for corner in COMPARED:
+            measured = arrival.measure(args.netlist, corner, LEVELS, Path(args.out) / corner / "ngspice")
+            arrivals[corner] = {f"{name}/{found.netlist.instance(name).cell.output}": measured[net]
+                                for name, net in found.last()}
+        rows = summary(results, last, arrivals)
+    except (OSError, sdc.SdcError, StaError, bench.BenchError) as error:
+        print(f"ovtri.sta: {error}", file=sys.stderr)
+        return 2
+    out = Path(args.out)
+    (out / "report.json").write_text(json.dumps(rows, indent=1) + "\n")
+    for (corner, mode), report in sorted(results.items()):
+        for (pin, edge), path in report["paths"].items():
+            text = path.text if path else "No paths found."
+            (out / corner / mode / f"path_{pin.replace('/', '_')}_{edge}.txt").write_text(text + "\n")
+    for row in rows:
+        compared = f", ngspice {row['ngspice_ns']:.4f} ns" if row["ngspice_ns"] is not None else ""
+        print(f"ovtri.sta: {row['corner']} {row['mode']}: {row['pin']} {row['edge']} at {row['arrival_ns']:.4f} ns "
+              f"from {row['clock']} {row['clock_edge']}{compared}; clock power {row['power']['Clock']['share_pct']:.1f} %; "
+              f"clocks on OPL outputs: {', '.join(row['carriers']) or 'none'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
