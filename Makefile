@@ -9,10 +9,10 @@ SPEED_JOBS ?= 2
 KIT_JOBS ?= 2
 KIT_CHECK := build/kit-check
 
-.PHONY: library cells edge lib verilog datasheets block block-doc extract views test rules pytest foot signoff pending speed-sweep order-study kit-check clean
+.PHONY: library cells edge lib verilog datasheets block block-sta block-doc extract views test rules pytest foot signoff pending speed-sweep order-study kit-check clean
 
 # the Python packages are installed by .ci/run or by the user, never here
-library: cells extract edge lib verilog block
+library: cells extract edge lib verilog block block-sta
 
 cells:
 	@$(TIMED) cells $(PYTHON) -m ovtri.layout --build build
@@ -43,6 +43,11 @@ datasheets: cells
 # the routed block: flow/block.tcl in OpenROAD on flow/block.v, streamed to build/block/block.gds
 block: cells
 	@$(TIMED) block $(PYTHON) -m ovtri.block --out build/block --gds build/gds
+
+# OpenSTA on the routed block at every corner with the SDC that ovtri.sdc writes for its netlist, with pin loads
+# and with the OpenRCX SPEF, and ngspice on the extracted cells with the same phases; report in build/block/sta
+block-sta: block extract
+	@$(TIMED) block-sta $(PYTHON) -m ovtri.sta --netlist build/block/block.v --odb build/block/block.odb --out build/block/sta
 
 # doc/block.md and its picture; RUN names the run, e.g. RUN="make block-doc on a clean clone of abc1234"
 block-doc: cells

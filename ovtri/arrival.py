@@ -18,22 +18,13 @@ PLAIN = re.compile(r"^[A-Za-z_]\w*$")
 
 # TIMING
 
-def ramp(transition):
-    """0 to 100 % time of a phase edge whose 20 to 80 % time is transition."""
-    return transition / 0.6
-
-
 def check_timing(plan, step, transition, period):
-    if not period > 0:
-        raise BenchError(f"period {period} ns is not above zero")
-    if step < 0:
-        raise BenchError(f"phase step {step} ns is negative")
     if not transition > 0:
         raise BenchError(f"phase transition {transition} ns is not above zero")
-    latest = max(plan.phases.values(), default=1)
-    if (latest - 1) * step + ramp(transition) >= period / 2:
-        raise BenchError(f"the last phase's rise ends {(latest - 1) * step + ramp(transition):g} ns after CLK "
-                         f"starts, not within CLK's high half of {period / 2:g} ns")
+    try:
+        sdc.check_clocking(plan, period, step, transition)
+    except sdc.SdcError as error:
+        raise BenchError(str(error)) from None
 
 
 def cycle_start(index, period):
@@ -43,7 +34,7 @@ def cycle_start(index, period):
 
 def phase_points(rank, step, transition, period):
     """PWL points in seconds of the phase of rank; every phase falls at the half period."""
-    edge = ramp(transition)
+    edge = sdc.ramp(transition)
     points = [(0.0, 0)]
     for index in range(CYCLES):
         start = cycle_start(index, period)

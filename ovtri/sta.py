@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ovtri import bench, sdc
+from ovtri import arrival, bench, sdc
 
 NETLIST = "build/block/block.v"
 ODB = "build/block/block.odb"
@@ -318,7 +318,6 @@ def main(argv=None):
     parser.add_argument("--odb", default=ODB)
     parser.add_argument("--out", default=OUT)
     args = parser.parse_args(argv)
-    from ovtri import arrival
     try:
         corners = list(bench.corners())
         spef_path = spef(args.odb, args.out)

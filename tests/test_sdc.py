@@ -105,8 +105,8 @@ def test_options_reach_the_constraints():
     (0.0, 0.045, 0.012, r"^period 0.0 ns is not above zero$"),
     (2.0, -0.001, 0.012, r"^phase step -0.001 ns is negative$"),
     (2.0, 0.045, -0.001, r"^phase transition -0.001 ns is negative$"),
-    # the last phase rises at 0.135 ns and its edge takes 0.012 ns: a period of 0.294 ns is just too short
-    (0.294, 0.045, 0.012, r"^the last phase rises 0.1350 ns after CLK, not within CLK's high half of 0.1470 ns$"),
+    # the last phase starts at 0.135 ns and its 0 to 100 % ramp takes 0.02 ns: a period of 0.31 ns is too short
+    (0.31, 0.045, 0.012, r"^the last phase's rise ends 0.155 ns after CLK starts, not within CLK's high half of 0.155 ns$"),
 ])
 def test_impossible_clocking_fails(period, step, transition, message):
     with pytest.raises(SdcError, match=message):
@@ -114,7 +114,7 @@ def test_impossible_clocking_fails(period, step, transition, message):
 
 
 def test_last_phase_just_within_the_high_half():
-    assert "-period 0.2960" in sdc.write(planned(BLOCK), "x", 0.296, 0.045, 0.012)
+    assert "-period 0.3120" in sdc.write(planned(BLOCK), "x", 0.312, 0.045, 0.012)
 
 
 # NETLISTS THAT FAIL

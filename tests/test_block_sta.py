@@ -1,0 +1,124 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from ovtri import bench, sdc, sta
+
+ROOT = Path(__file__).parents[1]
+OUT = ROOT / "build" / "block" / "sta"
+ROUTED = ROOT / "build" / "block" / "block.v"
+LIBERTY = str(ROOT / "lib" / "ovtri_{corner}.lib")
+TYPICAL, SLOW, FAST = "typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"
+PIN = "chain4/Y"
+PHASES = ["CLK", "clk2", "clk3", "clk4"]
+OPL_OUTPUTS = ["chain1/Y", "chain2/Y", "chain3/Y", "chain4/Y"]
+TOLERANCE = 0.10
+# latest clocked arrival at chain4/Y with pin loads, OpenSTA and ngspice, ns (make block-sta)
+ARRIVALS = {TYPICAL: (0.1705, 0.1661), SLOW: (0.1883, 0.183)}
+
+
+@pytest.fixture(scope="module")
+def rows():
+    path = OUT / "report.json"
+    assert path.is_file(), f"{path} is missing: `make block-sta` writes it"
+    return {(row["corner"], row["mode"]): row for row in json.loads(path.read_text())}
+
+
+def test_report_holds_every_corner_with_and_without_wire(rows):
+    assert sorted(rows) == sorted((corner, mode) for corner in bench.corners() for mode in sta.MODES)
+    assert all(row["pin"] == PIN for row in rows.values())
+
+
+def test_no_opl_output_carries_a_clock(rows):
+    for key, row in rows.items():
+        assert row["carriers"] == [], key
+        assert row["clocks"] == PHASES, key
+        assert (row["clock"], row["clock_edge"], row["edge"]) == ("clk4", "^", "v"), key
+        assert (row["startpoint"], row["launched"]) == ("chain4", "rising edge-triggered flip-flop clocked by clk4")
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_arrival_is_within_ten_percent_of_ngspice(rows, corner):
+    row = rows[(corner, "pins")]
+    assert sta.COMPARED == (TYPICAL, SLOW)
+    assert (row["arrival_ns"], round(row["ngspice_ns"], 4)) == ARRIVALS[corner]
+    assert abs(row["arrival_ns"] - row["ngspice_ns"]) <= TOLERANCE * row["ngspice_ns"]
+
+
+def test_wire_comes_after_the_pins_alone(rows):
+    for corner in bench.corners():
+        assert rows[(corner, "wire")]["arrival_ns"] > rows[(corner, "pins")]["arrival_ns"]
+        assert rows[(corner, "wire")]["ngspice_ns"] is None
+
+
+def test_no_power_is_clock_power(rows):
+    for key, row in rows.items():
+        assert row["power"]["Clock"]["share_pct"] == 0.0, key
+        assert row["power"]["Combinational"]["share_pct"] == 100.0, key
+
+
+# EACH RULE AGAINST ITS FAULT, on the routed netlist with pin loads
+
+def timed(folder, corner, drop=None, liberty_text=None):
+    found = sdc.plan(sdc.read(ROUTED.read_text()))
+    text = sdc.write(found, str(ROUTED))
+    if drop:
+        kept = [line for line in text.splitlines() if not line.startswith(drop)]
+        assert len(kept) < len(text.splitlines()), f"the SDC has no {drop}"
+        text = "\n".join(kept) + "\n"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "block.sdc").write_text(text)
+    liberty = LIBERTY.format(corner=corner)
+    if liberty_text is not None:
+        liberty = folder / "model.lib"
+        liberty.write_text(liberty_text)
+    outputs, last = sta.opl_pins(found)
+    assert (outputs, last) == (OPL_OUTPUTS, [PIN])
+    log = sta.run_sta(sta.script(Path(liberty).resolve(), ROUTED.resolve(), found.netlist.top,
+                                 (folder / "block.sdc").resolve(), None, outputs, last), folder)
+    return sta.read_report(log, last)
+
+
+def ngspice(rows, corner):
+    return rows[(corner, "pins")]["ngspice_ns"]
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_with_every_rule_a_rising_phase_only_makes_falls(rows, tmp_path, corner):
+    event = timed(tmp_path, corner)["latest"][PIN]
+    assert {edge for _, clock_edge, edge, _ in event.events} == {"v"}
+    assert event.arrival == ARRIVALS[corner][0]
+
+
+def test_without_the_false_path_the_precharge_is_the_arrival(rows, tmp_path):
+    event = timed(tmp_path, TYPICAL, drop="set_false_path")["latest"][PIN]
+    assert (event.clock, event.clock_edge, event.edge, event.arrival) == ("clk4", "v", "^", 1.1692)
+    assert event.arrival > (1 + TOLERANCE) * ngspice(rows, TYPICAL)
+
+
+def test_without_the_disabled_arcs_the_arrival_is_late(rows, tmp_path):
+    # at slow_1p08V_125C each data arc takes longer than the step, so the data path ends after clk4's fall
+    event = timed(tmp_path, SLOW, drop="set_disable_timing")["latest"][PIN]
+    assert (event.clock, event.clock_edge, event.edge, event.arrival) == ("CLK", "^", "^", 0.2168)
+    assert event.arrival > (1 + TOLERANCE) * ngspice(rows, SLOW)
+    # at typ_1p20V_25C the data path ends before it, and only a rise that no OPL output makes shows
+    typical = timed(tmp_path / "typical", TYPICAL, drop="set_disable_timing")["latest"][PIN]
+    assert ("CLK", "^", "^", 0.1361) in typical.events and typical.arrival == ARRIVALS[TYPICAL][0]
+
+
+def combinational_clock(text):
+    """The Liberty as it was before the timing model: CLK an ordinary input with combinational arcs."""
+    text, clocks = re.subn(r"\n +clock : true;", "", text)
+    text, edges = re.subn(r"timing_type : (rising|falling)_edge;",
+                          "timing_sense : negative_unate;\n        timing_type : combinational;", text)
+    assert (clocks, edges) == (2, 4)
+    return text
+
+
+def test_without_clock_pins_every_opl_output_carries_a_clock(tmp_path):
+    text = combinational_clock(Path(LIBERTY.format(corner=TYPICAL)).read_text())
+    report = timed(tmp_path, TYPICAL, liberty_text=text)
+    assert sta.carriers(report) == OPL_OUTPUTS
+    assert report["power"]["Clock"]["share_pct"] == 98.5
