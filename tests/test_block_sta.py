@@ -86,9 +86,9 @@ def ngspice(rows, corner):
 
 
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
-def test_with_every_rule_a_rising_phase_only_makes_falls(rows, tmp_path, corner):
+def test_with_every_rule_only_a_fall_on_a_rising_phase_arrives(rows, tmp_path, corner):
     event = timed(tmp_path, corner)["latest"][PIN]
-    assert {edge for _, clock_edge, edge, _ in event.events} == {"v"}
+    assert {(clock_edge, edge) for _, clock_edge, edge, _ in event.events} == {("^", "v")}
     assert event.arrival == ARRIVALS[corner][0]
 
 

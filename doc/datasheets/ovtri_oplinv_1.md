@@ -2,7 +2,7 @@
 
 # ovtri_oplinv_1
 
-The cell computes Y = `!(CLK & A)`. CLK low precharges Y and holds it high, and with CLK high the cell computes its function of A.
+The cell computes Y = `!(CLK & A)`. CLK low precharges Y and holds it high, and with CLK high the cell computes its function of A. The Liberty marks the cell dont_use, so synthesis never maps logic onto it. CLK is a clock pin whose rising edge launches the fall of the output and whose falling edge launches its rise, and `python -m ovtri.sdc` writes the constraints of a netlist that uses the cell.
 
 Input capacitances are given as rise / fall in fF.
 
