@@ -10,7 +10,9 @@ from ovtri import speed
 
 PERIOD_NS = 2.0
 STEP_NS = speed.STEP_PS / 1000                 # the speed bench's CI step
-TRANSITION_NS = 0.6 * speed.EDGE_PS / 1000     # 20 to 80 % of the speed bench's 0 to 100 % phase ramp
+# The least input slew of the Liberty grid: the speed bench's 12 ps phase edge lies below it, and OpenSTA
+# extrapolated the CLK arcs there without a word.
+TRANSITION_NS = 0.0186
 MASTER = "CLK"
 TIES = {"ovtri_tiehi_1": 1, "ovtri_tielo_1": 0}
 DIGITS = 4

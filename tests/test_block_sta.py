@@ -16,7 +16,7 @@ PHASES = ["CLK", "clk2", "clk3", "clk4"]
 OPL_OUTPUTS = ["chain1/Y", "chain2/Y", "chain3/Y", "chain4/Y"]
 TOLERANCE = 0.10
 # latest clocked arrival at chain4/Y with pin loads, OpenSTA and ngspice, ns (make block-sta)
-ARRIVALS = {TYPICAL: (0.1705, 0.1661), SLOW: (0.1883, 0.183)}
+ARRIVALS = {TYPICAL: (0.1722, 0.1685), SLOW: (0.1908, 0.1859)}
 
 
 @pytest.fixture(scope="module")
@@ -94,18 +94,18 @@ def test_with_every_rule_only_a_fall_on_a_rising_phase_arrives(rows, tmp_path, c
 
 def test_without_the_false_path_the_precharge_is_the_arrival(rows, tmp_path):
     event = timed(tmp_path, TYPICAL, drop="set_false_path")["latest"][PIN]
-    assert (event.clock, event.clock_edge, event.edge, event.arrival) == ("clk4", "v", "^", 1.1692)
+    assert (event.clock, event.clock_edge, event.edge, event.arrival) == ("clk4", "v", "^", 1.1718)
     assert event.arrival > (1 + TOLERANCE) * ngspice(rows, TYPICAL)
 
 
 def test_without_the_disabled_arcs_the_arrival_is_late(rows, tmp_path):
     # at slow_1p08V_125C each data arc takes longer than the step, so the data path ends after clk4's fall
     event = timed(tmp_path, SLOW, drop="set_disable_timing")["latest"][PIN]
-    assert (event.clock, event.clock_edge, event.edge, event.arrival) == ("CLK", "^", "^", 0.2168)
+    assert (event.clock, event.clock_edge, event.edge, event.arrival) == ("CLK", "^", "^", 0.2202)
     assert event.arrival > (1 + TOLERANCE) * ngspice(rows, SLOW)
     # at typ_1p20V_25C the data path ends before it, and only a rise that no OPL output makes shows
     typical = timed(tmp_path / "typical", TYPICAL, drop="set_disable_timing")["latest"][PIN]
-    assert ("CLK", "^", "^", 0.1361) in typical.events and typical.arrival == ARRIVALS[TYPICAL][0]
+    assert ("CLK", "^", "^", 0.1385) in typical.events and typical.arrival == ARRIVALS[TYPICAL][0]
 
 
 def combinational_clock(text):

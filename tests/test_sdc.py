@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ovtri import sdc, sta
+from ovtri import liberty, sdc, sta
 from ovtri.sdc import SdcError
 
 ROOT = Path(__file__).parents[1]
@@ -36,7 +36,7 @@ def test_block_sdc():
         "set_clock_latency -source 0.0900 [get_clocks clk3]",
         "create_generated_clock -name clk4 -source [get_ports clk1] -divide_by 1 [get_ports clk4]",
         "set_clock_latency -source 0.1350 [get_clocks clk4]",
-        "set_clock_transition 0.0120 [get_clocks {CLK clk2 clk3 clk4}]",
+        "set_clock_transition 0.0186 [get_clocks {CLK clk2 clk3 clk4}]",
         "set_false_path -fall_from [get_clocks {CLK clk2 clk3 clk4}]",
         "set_disable_timing -from A -to Y [get_cells {chain2}]",
         "set_disable_timing -from A -to Y [get_cells {chain3}]",
@@ -52,7 +52,13 @@ def test_block_plan():
     assert found.held == {"nor3_gate": 1}
     assert found.last() == [("chain4", "y4")]
     assert found.master == ["clk1"]
-    assert (sdc.STEP_NS, sdc.TRANSITION_NS, sdc.PERIOD_NS) == (0.045, 0.012, 2.0)
+    assert (sdc.STEP_NS, sdc.TRANSITION_NS, sdc.PERIOD_NS) == (0.045, 0.0186, 2.0)
+
+
+def test_phase_transition_is_the_least_slew_of_the_liberty():
+    library = liberty.read(TYPICAL_LIB.read_text())
+    template = library.one("lu_table_template", "ovtri_delay_7x7")
+    assert float(template.attributes["index_1"][0].split(",")[0]) == sdc.TRANSITION_NS
 
 
 def test_routed_netlist_gives_the_same_constraints():
@@ -81,7 +87,7 @@ def test_a_tied_clock_makes_a_static_gate():
     assert (found.phases, found.held, found.disabled) == ({"p1": 1}, {"held": 1}, [])
     assert body(sdc.write(found, "x")) == [
         "create_clock -name CLK -period 2.0000 -waveform {0 1.0000} [get_ports {p1}]",
-        "set_clock_transition 0.0120 [get_clocks {CLK}]",
+        "set_clock_transition 0.0186 [get_clocks {CLK}]",
         "set_false_path -fall_from [get_clocks {CLK}]",
     ]
 
@@ -215,9 +221,9 @@ def test_opensta_reads_the_constraints_of_two_branches(tmp_path):
     # B keeps its arc from the static inverter, so first/Y's fall on CLK reaches last/Y after p3's own fall;
     # a rise reaches last/Y only from input a, which has no input delay
     event = report["latest"]["last/Y"]
-    assert (event.clock, event.clock_edge, event.edge, event.arrival) == ("CLK", "^", "v", 0.1324)
-    assert event.events == [("CLK", "^", "v", 0.1324), ("p3", "^", "v", 0.126)]
-    assert event.unclocked == [("^", 0.1475), ("v", 0.1224)]
+    assert (event.clock, event.clock_edge, event.edge, event.arrival) == ("CLK", "^", "v", 0.1345)
+    assert event.events == [("CLK", "^", "v", 0.1345), ("p3", "^", "v", 0.1282)]
+    assert event.unclocked == [("^", 0.148), ("v", 0.1226)]
     rise = report["paths"][("last/Y", "rise")]
     assert (rise.startpoint, rise.launched, rise.edge) == ("a", "input port", "^")
     assert [line.split()[-2] for line in rise.text.splitlines() if line.strip().endswith(")") and "/" in line] == [
