@@ -30,7 +30,10 @@ scratch clone. Rows F3, F4, F5, F8 and F10 come from the section of
 *Design review of the ovtri plan* on the fourth review, and rows O3 and
 B11 to B13 were found while those repairs were built. Rows F2, F9 and F11
 come from the same section, and rows K1, K2, K3 and C9 were found while the
-input edge, the kit check and the datasheets of those rows were built.
+input edge, the kit check and the datasheets of those rows were built. Rows
+F1, F6, F7, T1, T2 and T5 come from the same section, and rows Q1 to Q8
+were found while the Liberty's timing model, ``ovtri.sdc``, ``ovtri.sta``
+and ``ovtri.arrival`` were built and run on the routed block.
 
 For each finding the table names the test or run that covers it, or the
 pending key of the plan item that will cover it when nothing does yet.
@@ -1004,6 +1007,146 @@ pending key of the plan item that will cover it when nothing does yet.
        ``test_simulated_fo4_keeps_rise_and_fall_apart`` (xfail),
        ``plan:case:datasheet_fo4_inv_rise``,
        ``plan:case:datasheet_fo4_nor3_rise``
+   * - F1
+     - Four phases of the chain of four OPL inverters declared as clocks in
+       OpenSTA: every phase propagated through the OPL outputs, the last
+       output carried all four clocks, the worst path listed no data cell,
+       and 99.1 % of the power was reported as clock power.
+     - high
+     - CLK of every OPL cell is a clock pin with ``rising_edge`` and
+       ``falling_edge`` arcs, the data arcs keep ``when : "CLK"``, and
+       ``ovtri.sdc`` writes the block's constraints (doc/timing.md). The
+       data inputs' fall checks against CLK are not built yet.
+     - ``test_no_opl_output_carries_a_clock`` and
+       ``test_without_clock_pins_every_opl_output_carries_a_clock`` (98.5 %
+       clock power with the Liberty before the model, 0 % with it), the
+       ``liberty_clock_combinational`` fault, ``plan:flow:opl_input_checks``
+   * - F6
+     - The Liberty had no ``max_capacitance``, ``default_max_transition`` or
+       ``default_max_capacitance``, and ``default_input_pin_cap`` was 0.
+     - medium
+     - Every output with arcs has ``max_capacitance`` of 300 fF, the header
+       the grid's largest load and slew, and ``default_input_pin_cap`` is
+       the library's largest input capacitance at that corner. Each cell has
+       a ``cell_footprint``.
+     - ``test_header_limits``,
+       ``test_default_input_capacitance_is_the_largest_in_either_order``,
+       ``test_committed_liberty_has_the_timing_model``, and
+       ``signoff run`` liberty
+   * - F7
+     - ABC mapped ``~(a&b)`` onto ``ovtri_oplinv_1`` with b on CLK when only
+       our Liberty was loaded. With the kit's Liberty loaded as well, ABC
+       still mapped ``~(d&(a|b|c))`` onto ``ovtri_oplnor3_1``.
+     - medium
+     - OPL cells are ``dont_use`` (``Cell.dont_use``), and so will be the
+       phase cells.
+     - ``tests/test_mapping.py`` (the kit's and our Liberty, committed and
+       written now, and a copy without ``dont_use`` that takes the OPL
+       NOR3), the ``opl_cells_usable`` fault
+   * - T1
+     - With one clock per phase set by waveform offsets, OpenSTA captured the
+       non-sequential check at 0.00 ns. With generated clocks, a precharge
+       path launched by a falling phase was checked against a later phase's
+       rise and gave -0.87 ns of slack that no circuit has.
+     - high
+     - ``ovtri.sdc`` makes every later phase a generated clock of CLK with
+       its step as source latency, and every falling phase edge a false
+       path.
+     - ``test_block_sdc``, ``test_without_the_false_path_the_precharge_is_the_arrival``
+       (1.1718 ns without it), the ``sdc_falling_phase_kept`` fault. The
+       waveform-offset case needs a non-sequential check and waits for the
+       OPL input checks (``plan:case:sdc_phase_clock_fault``)
+   * - T2
+     - OpenSTA ignores ``when`` in its path search, so through the data arcs
+       it timed every gate as switching.
+     - high
+     - ``ovtri.sdc`` disables the data arc from every input that an earlier
+       OPL level drives. Inputs from static logic or from an OPL cell held
+       by a tie keep their arcs.
+     - ``test_arrival_is_within_ten_percent_of_ngspice`` (0.1722 against
+       0.1685 ns at typ_1p20V_25C, 0.1908 against 0.1859 ns at
+       slow_1p08V_125C), ``test_without_the_disabled_arcs_the_arrival_is_late``
+       (0.2202 ns at slow_1p08V_125C), the ``sdc_opl_arcs_kept`` fault
+   * - T5
+     - The fallback ``set_sense -stop_propagation`` left clocks on the
+       outputs.
+     - medium
+     - No fallback is written. ``signoff run`` took the edge arcs in cells
+       with no storage group (liberty 99 of 99, arcs 146 of 146), so no
+       ``tool:`` row was needed.
+     - none needed
+   * - Q1
+     - ``report_checks -through`` gives the worst path to the endpoint, not
+       the latest event at the pin. The first reader took the block's
+       arrival from it and, without the disabled arcs at
+       typ_1p20V_25C, saw only the fall at 0.1705 ns where rises launched
+       by CLK and clk3 also reached chain4/Y.
+     - medium
+     - ``ovtri.sta`` reads ``report_arrival`` at the pin and takes the
+       latest event that a phase edge launches, with events from inputs
+       without an input delay kept apart.
+     - ``test_latest_event_in_either_order``,
+       ``test_unclocked_events_are_kept_apart``,
+       ``test_without_the_disabled_arcs_the_arrival_is_late``
+   * - Q2
+     - The SDC's first phase transition, the speed bench's 12 ps, lay below
+       the Liberty's least index slew of 18.6 ps, and OpenSTA extrapolated
+       the CLK arcs there without a warning.
+     - low
+     - The default phase transition is 18.6 ps, and ``ovtri.arrival``
+       drives ngspice with the same edge.
+     - ``test_phase_transition_is_the_least_slew_of_the_liberty``
+   * - Q3
+     - The SDC writer checked that the last phase fits in CLK's high half
+       with the 20 to 80 % transition, not with the full 0 to 100 % ramp
+       that ``ovtri.arrival`` drives.
+     - low
+     - ``sdc.check_clocking`` uses the full ramp, and ``ovtri.arrival``
+       calls it.
+     - ``test_impossible_clocking_fails``,
+       ``test_last_phase_just_within_the_high_half``,
+       ``test_phases_that_do_not_fit_fail``
+   * - Q4
+     - When a timed output never fell, ngspice wrote ``Error: measure``
+       lines, and the plain log check failed with a message that did not
+       name the output.
+     - low
+     - ``ovtri.arrival`` checks the rest of the log first and then names
+       the net that did not fall and the measured cycle.
+     - ``test_y4_held_high_fails``, ``test_bad_log_fails``
+   * - Q5
+     - SPICE reads names in lower case, so Verilog nets that differ only in
+       case, or a net named VDD, would merge in the arrival deck.
+     - medium
+     - ``ovtri.arrival`` refuses such nets and instances, and names that are
+       not plain identifiers.
+     - ``test_names_that_spice_would_merge_fail``
+   * - Q6
+     - Without the disabled arcs, the data path of today's block ends before
+       clk4's event at typ_1p20V_25C, so the late arrival of T2 shows only
+       at slow_1p08V_125C.
+     - low
+     - None needed. At typ_1p20V_25C the fault shows as rises at chain4/Y
+       launched by rising phases, which no OPL output makes in evaluation.
+     - ``test_with_every_rule_only_a_fall_on_a_rising_phase_arrives``,
+       ``test_without_the_disabled_arcs_the_arrival_is_late``
+   * - Q7
+     - The block's arrival is held to ngspice within 10 %, but 135 ps of it
+       is the ideal latency of clk4, which both share. The last level's own
+       delay is 37.2 ps in OpenSTA against 33.5 ps in ngspice at
+       typ_1p20V_25C (11 %) and 9.6 % more at slow_1p08V_125C.
+     - medium
+     - None in this change. The cause is not studied. The typical case is a
+       listed miss.
+     - ``test_last_level_delay_is_within_ten_percent_of_ngspice`` (xfail at
+       typ_1p20V_25C), ``plan:case:sta_last_level_delay``
+   * - Q8
+     - OpenSTA's power report uses its default activities, while an OPL
+       output that falls in evaluation rises again in every precharge.
+     - low
+     - None in this change. doc/timing.md says that a block's power figure
+       needs ``set_power_activity`` on those nets.
+     - not covered
 
 What has been run so far is pytest, the guard-rule check ``make rules`` and
 ``signoff run signoff/ovtri.toml`` on the six generated cells, with its eight
@@ -1014,7 +1157,9 @@ order study ``make order-study`` at commits a60284d and 7051723, the characteris
 its Liberty at commit d27f445, the routed block ``make block`` with
 ``signoff run`` routed at commit 9e12a37, the kit check ``make kit-check`` at
 commits 3c94f16 and 3499001, the input edge ``make edge`` with ``signoff run``
-liberty, arcs, logic and rebuilt on the Liberty it drives at commit a66e878, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
+liberty, arcs, logic and rebuilt on the Liberty it drives at commit a66e878,
+the block's timing ``make block-sta`` at commit c5377c3 with ``signoff run``
+liberty, arcs and logic on the Liberty of commit b16c755, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
 the extracted tap with one leaking device (``tests/test_tap_bench.py``). The
 generator probe behind rows G1 to G6 ran in a scratch clone and is not part
 of CI. No other bench or study behind the open rows has been run, because

@@ -47,6 +47,21 @@ def test_arrival_is_within_ten_percent_of_ngspice(rows, corner):
     assert abs(row["arrival_ns"] - row["ngspice_ns"]) <= TOLERANCE * row["ngspice_ns"]
 
 
+LAST_LATENCY_NS = 3 * sdc.STEP_NS     # clk4's source latency, which OpenSTA and ngspice share
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(TYPICAL, marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss plan:case:sta_last_level_delay: chain4's own delay after clk4 is 37.2 ps in OpenSTA "
+        "against 33.5 ps in ngspice, 11 % more"))),
+    SLOW,
+])
+def test_last_level_delay_is_within_ten_percent_of_ngspice(rows, corner):
+    row = rows[(corner, "pins")]
+    own, simulated = row["arrival_ns"] - LAST_LATENCY_NS, row["ngspice_ns"] - LAST_LATENCY_NS
+    assert abs(own - simulated) <= TOLERANCE * simulated, (round(own * 1e3, 1), round(simulated * 1e3, 1))
+
+
 def test_wire_comes_after_the_pins_alone(rows):
     for corner in bench.corners():
         assert rows[(corner, "wire")]["arrival_ns"] > rows[(corner, "pins")]["arrival_ns"]

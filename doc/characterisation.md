@@ -28,6 +28,17 @@ A first form loaded each of the four copies with four more. Its tail was twice a
 - The internal energy of an edge is the supply energy over the run, less the leakage of the starting state over the run and, for a rising output, less VDD times the charge that flows into the load. The load's charge is integrated on the same time points as the supply current, so their integration errors cancel. It is written as `rise_power` for a rising output and `fall_power` for a falling one. A fast input edge couples charge back into VDD through the PMOS gate, so `fall_power` is slightly negative at the least slews (-0.63 fJ for ovtri_inv_1 at typ_1p20V_25C). The kit's tables split a cycle's energy more evenly between the edges, and the sum of the two edges is what `signoff` compares.
 - Leakage is the power from every source at the operating point of each input state, high inputs included. Gate leakage from the inputs matters at fast_1p32V_m40C, where the channels hardly leak. With all four inputs of ovtri_oplnor3_1 high it is 638 pW in all, against 32 pW from VDD alone. Every input state has a `leakage_power` group with its `when`, so OPL cells have their CLK-low and CLK-high states, and `cell_leakage_power` is the mean of the states.
 
+## What the Liberty tells tools
+
+Beside the tables, the Liberty carries what timing, synthesis and placement tools read, as the kit's own Liberty does.
+
+- Every output with arcs has `max_capacitance` of 300 fF, the grid's largest load, and the header gives `default_max_capacitance` of 300 fF and `default_max_transition` of 2.5074 ns, the grid's largest slew. `default_input_pin_cap` is the largest input capacitance of the library at that corner (5.31 fF, the CLK pin of ovtri_oplnor3_1, at typ_1p20V_25C), because a tool that falls back on it should not underestimate a load.
+- Each cell has a `cell_footprint`, the function part of its name (`inv`, `oplinv`, `oplnor3`, `tiehi`, `tielo`, `tap`).
+- CLK of every OPL cell is a clock pin (`clock : true`). Its arcs are edge arcs: the `rising_edge` group holds only `cell_fall` and `fall_transition` (evaluation) and the `falling_edge` group only `cell_rise` and `rise_transition` (precharge), so a phase ends at the OPL cell as it would at a flip-flop's clock pin. The data arcs stay combinational and negative unate, with `when : "CLK"`, and the Verilog model's specify block gives them as `if (CLK)` paths.
+- OPL cells are `dont_use`, and the tap is `dont_use` and `dont_touch`. Designers place OPL cells, and `ovtri.sdc` writes the constraints of a netlist that uses them (doc/timing.md).
+
+`signoff run` read this model with the liberty check passing 99 of 99 items and the arcs check 146 of 146, the CLK arcs included (`signoff run --only liberty,arcs,logic` on the tree of commit b16c755), so no `tool:` row was needed. The OPL input checks (`non_seq_setup_rising`) are not in the Liberty yet.
+
 ## Checks
 
 | figure | compared with | result |

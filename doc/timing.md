@@ -1,0 +1,47 @@
+# Timing OPL cells in OpenSTA
+
+An OPL cell's CLK is a clock pin with edge arcs in our Liberty (doc/characterisation.md), so each phase stops at the cells it clocks. Three more things must be right before OpenSTA's figures for an OPL path mean anything, and a generic SDC gets each of them wrong. `ovtri.sdc` writes them for a Verilog netlist of our cells:
+
+    python -m ovtri.sdc NETLIST --out block.sdc [--period 2.0] [--step 0.045] [--transition 0.0186]
+
+- CLK is the one clock. It is created on the input port of the first phase, and every later phase input is a generated clock of CLK (`-divide_by 1`) whose source latency is its step, one step per level. Independent clocks with waveform offsets made OpenSTA capture a phase's non-sequential check at time 0 (design review T1).
+- The falling edge of every phase is a false path, because it launches only the precharge.
+- The data arc from every input that an earlier OPL level drives is disabled (`set_disable_timing -from PIN -to Y`). During evaluation such an input can only fall, and its fall only keeps Y high. OpenSTA ignores `when` in its path search and would otherwise time the gate as switching (design review T2). Inputs driven by static logic, or by an OPL cell whose CLK a tie holds, keep their arcs.
+
+The level of a phase is found from the netlist. A phase whose OPL cells are driven by OPL cells of other phases comes one step after the latest of them. The default step is the speed bench's CI step of 45 ps. The default phase transition is 18.6 ps (20 to 80 %), the least input slew of the Liberty grid, because OpenSTA extrapolated the CLK arcs without a warning at the speed bench's 12 ps. Input and output delays are left to the user.
+
+`ovtri.sdc` fails with a message on a netlist that it cannot read (an ANSI port list, a bus, an `assign`, a positional connection, a second module), on a cell that is not ours, on a CLK pin driven by anything but an input port or a tie, on two OPL levels of one phase, on phases that feed each other in a loop, and on a step and phase edge that do not fit in CLK's high half. Phases made on the chip by ovtri_clkdly_1 and ovtri_clkand_2 will be generated clocks through that chain once those cells exist (pending as `plan:flow:sdc_phase_chain`).
+
+## The block
+
+`make block-sta` (`ovtri.sta`) times the routed block's netlist (build/block/block.v) at the three corners with the SDC that `ovtri.sdc` writes for it. It runs once with pin loads only and once with the SPEF that OpenRCX extracts from the routed block with the kit's pattern rules (IHP_rcx_patterns.rules). `ovtri.arrival` simulates the same netlist in ngspice on the extracted cells, with the same ideal phases (the same step, and a straight 0 to 100 % ramp of 31 ps, which is 18.6 ps from 20 to 80 %) and no wire. Input a is held low, so chain2 and chain4 fall and the last output y4 falls on clk4. Each arrival is measured from CLK's 50 % point in the second of two cycles, because the first starts from an operating point that leaves the foot nodes near VDD.
+
+The arrival is the latest event at the last OPL output (chain4/Y) that a phase edge launches, read with `report_arrival`. Events from inputs without an input delay are listed apart. Everything below is from `make block-sta` on the tree of commit c5377c3.
+
+| corner | OpenSTA, pin loads (ns) | ngspice, no wire (ns) | OpenSTA over ngspice | OpenSTA with the SPEF (ns) |
+|---|---:|---:|---:|---:|
+| typ_1p20V_25C | 0.1722 | 0.1685 | +2.2 % | 0.1804 |
+| slow_1p08V_125C | 0.1908 | 0.1859 | +2.6 % | 0.2045 |
+| fast_1p32V_m40C | 0.1619 | not run | | 0.1674 |
+
+At every corner and in both runs the event is chain4/Y falling, launched by the rising edge of clk4, the only clocks are CLK and clk2 to clk4, and no OPL output carries a clock (`sta::is_clock` on every OPL output, and no path through chain4/Y starts at a clock port). `tests/test_block_sta.py` holds all of these, and the two arrivals within 10 % of ngspice.
+
+Note that 135 ps of each arrival is the ideal latency of clk4, which OpenSTA and ngspice share. The last level's own delay is 37.2 ps in OpenSTA against 33.5 ps in ngspice at typ_1p20V_25C (11 % more) and 55.8 against 50.9 ps at slow_1p08V_125C (9.6 % more). The tables load the cell with the full Miller capacitance of the NOR3's A pin, which may explain part of it, as in the datasheets' FO4 figures (design review C9). We have not studied it further.
+
+## Each rule against its fault
+
+`tests/test_block_sta.py` times copies of the block's SDC and Liberty, each without one rule, on the routed netlist with pin loads.
+
+| rule left out | what OpenSTA then reports at chain4/Y | the fault |
+|---|---|---|
+| none | only falls, launched by rising phases, the latest at 0.1722 ns (typ_1p20V_25C) | |
+| false path of the falling phases | the precharge rise launched by clk4 falling, at 1.1718 ns (typ_1p20V_25C) | an arrival 7.0 times ngspice's |
+| disabled arcs from earlier OPL levels | a rise launched by CLK through the data arcs at 0.2202 ns (slow_1p08V_125C) | an arrival 18 % after ngspice's |
+| CLK a clock pin with edge arcs (the Liberty before this model) | every OPL output carries a clock, and 98.5 % of the power is clock power (typ_1p20V_25C) | clocks on the outputs |
+| phases as generated clocks of CLK | not shown yet | a false negative slack needs a non-sequential check, which comes with the OPL input checks (pending as `plan:case:sdc_phase_clock_fault`) |
+
+Without the disabled arcs at typ_1p20V_25C each data arc is shorter than the step, so the data path ends before clk4's event, and the faults show only as rises at chain4/Y launched by CLK (0.1385 ns) and clk3 (0.1601 ns), which no OPL output makes during evaluation.
+
+## Power
+
+OpenSTA's power report puts the OPL cells among the combinational cells now (100 % combinational, 0 % clock at every corner), where the Liberty before this model gave 98.5 % clock power with pin loads and 98.6 % with the SPEF at typ_1p20V_25C. Both use OpenSTA's default activities. An OPL output that falls in evaluation rises again in every precharge, so a power figure for a real block needs `set_power_activity` on those nets.
