@@ -20,8 +20,7 @@ class Cell:
 
     @property
     def dont_use(self):
-        """Generic synthesis never maps onto it: OPL and phase cells (architecture, Timing model) and cells
-        with no output."""
+        """Generic synthesis never maps onto it: OPL and phase cells, and cells with no output."""
         return bool(self.clock) or self.phase or not self.output
 
     @property

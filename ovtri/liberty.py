@@ -20,7 +20,7 @@ TIMING = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
           ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew"))
 POWER = (("rise_power", "rise"), ("fall_power", "fall"))
 # A clock pin's arcs are edge arcs: CLK rising launches Y's fall (evaluation) and CLK falling Y's rise
-# (precharge), so that no phase passes through an OPL cell (architecture, Timing model).
+# (precharge), so that no phase passes through an OPL cell.
 EDGES = (("rising_edge", "fall"), ("falling_edge", "rise"))
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 

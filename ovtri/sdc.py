@@ -11,7 +11,7 @@ from ovtri import speed
 PERIOD_NS = 2.0
 STEP_NS = speed.STEP_PS / 1000                 # the speed bench's CI step
 # The least input slew of the Liberty grid: the speed bench's 12 ps phase edge lies below it, and OpenSTA
-# extrapolated the CLK arcs there without a word.
+# extrapolated the CLK arcs there without a warning.
 TRANSITION_NS = 0.0186
 MASTER = "CLK"
 TIES = {"ovtri_tiehi_1": 1, "ovtri_tielo_1": 0}
@@ -171,8 +171,8 @@ def plan(netlist):
     """Each OPL instance's phase, the phases' order and the data arcs to disable.
 
     During evaluation an input that an earlier OPL level drives can only fall, and its fall only keeps the
-    output high, so its arc is disabled; OpenSTA ignores `when` in its path search and would time every
-    gate as switching (design review T2). Inputs driven by static logic keep their arcs. A CLK pin must be
+    output high, so its arc is disabled. OpenSTA ignores `when` in its path search and would time every
+    gate as switching. Inputs driven by static logic keep their arcs. A CLK pin must be
     on an input port or a tie until the phase cells exist.
     """
     level, held = {}, {}
@@ -260,8 +260,8 @@ def write(found, source, period=PERIOD_NS, step=STEP_NS, transition=TRANSITION_N
     if not found.phases:
         lines.append("# no OPL cell is on a phase: no clock")
         return "\n".join(lines) + "\n"
-    # Independent clocks with waveform offsets made OpenSTA capture a phase's check at time 0 (design
-    # review T1), so the later phases are generated clocks of CLK with their step as source latency.
+    # Independent clocks with waveform offsets made OpenSTA capture a phase's check at time 0, so the
+    # later phases are generated clocks of CLK with their step as source latency.
     masters = found.master
     lines.append("# CLK, the first phase")
     lines.append(f"create_clock -name {MASTER} -period {number(period)} -waveform {{0 {number(period / 2)}}} "
