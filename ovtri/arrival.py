@@ -136,8 +136,21 @@ def cell_ports(netlist, extracted):
     return found
 
 
+def wire_lines(wires, nets):
+    """A grounded capacitor for each net's wire, in farads."""
+    known = {net for pins in nets.values() for pin, net in pins.items() if pin not in SUPPLIES}
+    lines = []
+    for net, farads in sorted((wires or {}).items()):
+        if net not in known:
+            raise BenchError(f"wire capacitance is given for {net}, which no simulated pin is on")
+        if not farads >= 0:
+            raise BenchError(f"wire capacitance {farads:g} F of net {net} is not zero or more")
+        lines.append(f"Cw_{net} {net} 0 {farads:.6g}")
+    return lines
+
+
 def deck(netlist, plan, corner, levels, step=sdc.STEP_NS, transition=sdc.TRANSITION_NS, period=sdc.PERIOD_NS,
-         extracted=speed.EXTRACTED):
+         extracted=speed.EXTRACTED, wires=None):
     check_timing(plan, step, transition, period)
     held = held_levels(netlist, plan, levels)
     nets = nets_of(netlist)
@@ -154,6 +167,9 @@ def deck(netlist, plan, corner, levels, step=sdc.STEP_NS, transition=sdc.TRANSIT
         lines.append(f"Vp_{port} {port} 0 {speed.pwl(phase_points(rank, step, transition, period))}")
     lines.append("* held inputs")
     lines += [f"Vp_{port} {port} 0 {'{vdd}' if level else 0}" for port, level in held.items()]
+    if wires:
+        lines.append("* wires, each lumped at its net")
+        lines += wire_lines(wires, nets)
     lines.append("* instances")
     for instance in netlist.instances:
         if instance.name in nets:
@@ -195,7 +211,7 @@ def arrivals(log, nets, period=sdc.PERIOD_NS):
 # RUN
 
 def measure(netlist_path, corner, levels, run_dir, step=sdc.STEP_NS, transition=sdc.TRANSITION_NS,
-            period=sdc.PERIOD_NS, extracted=speed.EXTRACTED, ngspice="ngspice"):
+            period=sdc.PERIOD_NS, extracted=speed.EXTRACTED, ngspice="ngspice", wires=None):
     """Arrival in ns of each last-phase OPL output after CLK's 50 % point."""
     try:
         text = Path(netlist_path).read_text()
@@ -208,8 +224,8 @@ def measure(netlist_path, corner, levels, run_dir, step=sdc.STEP_NS, transition=
         raise BenchError(f"{netlist_path}: {error}") from error
     chosen = bench.corner_by_name(corner)
     _, osdi = bench.kit_files()
-    log = bench.simulate(deck(netlist, found, chosen, levels, step, transition, period, extracted), run_dir, osdi,
-                         ngspice)
+    log = bench.simulate(deck(netlist, found, chosen, levels, step, transition, period, extracted, wires), run_dir,
+                         osdi, ngspice)
     try:
         times = arrivals(log.read_text(), measured_nets(found, nets_of(netlist)), period)
     except BenchError as error:

@@ -77,24 +77,31 @@ def script(liberty, netlist, top, sdc_path, spef, outputs, last):
     return "\n".join(lines) + "\n"
 
 
-def run_sta(text, folder, sta="sta"):
+def tcl(tool, label, script, text, folder, log_name):
+    """Run a Tcl script in OpenSTA or OpenROAD in its folder, and return the exit code and the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.tcl").write_text(text)
+    (folder / script).write_text(text)
     try:
-        done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=folder, text=True,
+        done = subprocess.run([tool, "-no_init", "-no_splash", "-exit", script], cwd=folder, text=True,
                               stdin=subprocess.DEVNULL, capture_output=True, timeout=TIMEOUT_S)
     except FileNotFoundError:
-        raise StaError(f"{sta} is not on PATH") from None
+        raise StaError(f"{tool} is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise StaError(f"{sta} ran past {TIMEOUT_S} s in {folder}") from None
+        raise StaError(f"{label} ran past {TIMEOUT_S} s in {folder}") from None
     log = done.stdout + done.stderr
-    (folder / "sta.log").write_text(log)
-    if done.returncode != 0:
-        raise StaError(f"{sta} exited with {done.returncode}, see {folder / 'sta.log'}")
+    (folder / log_name).write_text(log)
+    return done.returncode, log
+
+
+def run_sta(text, folder, sta="sta"):
+    returncode, log = tcl(sta, "OpenSTA", "run.tcl", text, folder, "sta.log")
+    where = Path(folder) / "sta.log"
+    if returncode != 0:
+        raise StaError(f"{sta} exited with {returncode}, see {where}")
     alarms = [line for line in log.splitlines() if TOOL_ALARM.match(line)]
     if alarms:
-        raise StaError(f"OpenSTA said: {alarms[0]} ({len(alarms)} warnings or errors), see {folder / 'sta.log'}")
+        raise StaError(f"OpenSTA said: {alarms[0]} ({len(alarms)} warnings or errors), see {where}")
     return log
 
 
@@ -247,22 +254,50 @@ def spef(odb, out, openroad="openroad"):
     out.mkdir(parents=True, exist_ok=True)
     target = out / "block.spef"
     target.unlink(missing_ok=True)
-    (out / "rcx.tcl").write_text("\n".join([
-        f"read_db {Path(odb).resolve()}",
-        "define_process_corner -ext_model_index 0 nominal",
-        f"extract_parasitics -ext_model_file {rules}",
-        f"write_spef {target.resolve()}", ""]))
-    try:
-        done = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", "rcx.tcl"], cwd=out, text=True,
-                              stdin=subprocess.DEVNULL, capture_output=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise StaError(f"{openroad} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StaError(f"OpenRCX ran past {TIMEOUT_S} s") from None
-    (out / "rcx.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not target.is_file():
-        raise StaError(f"OpenRCX wrote no SPEF (exit {done.returncode}), see {out / 'rcx.log'}")
+    script = "\n".join([f"read_db {Path(odb).resolve()}", "define_process_corner -ext_model_index 0 nominal",
+                        f"extract_parasitics -ext_model_file {rules}", f"write_spef {target.resolve()}", ""])
+    returncode, _ = tcl(openroad, "OpenRCX", "rcx.tcl", script, out, "rcx.log")
+    if returncode != 0 or not target.is_file():
+        raise StaError(f"OpenRCX wrote no SPEF (exit {returncode}), see {out / 'rcx.log'}")
     return target
+
+
+def net_capacitance(text):
+    """Total capacitance of each net of a SPEF, coupling included, in farads."""
+    units = {"PF": 1e-12, "FF": 1e-15}
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)\s*$", text, re.M)
+    if not unit or unit.group(2).upper() not in units:
+        raise StaError("the SPEF has no *C_UNIT in PF or FF")
+    try:
+        scale = float(unit.group(1)) * units[unit.group(2).upper()]
+    except ValueError:
+        raise StaError(f"unreadable *C_UNIT '{unit.group(0).strip()}'") from None
+    names = {}
+    mapped = re.search(r"^\*NAME_MAP\s*$(.*?)^(?=\*[A-Z])", text, re.M | re.S)
+    for line in (mapped.group(1).splitlines() if mapped else []):
+        if line.strip():
+            words = line.split()
+            if len(words) != 2 or not words[0].startswith("*"):
+                raise StaError(f"unreadable *NAME_MAP line '{line.strip()}'")
+            names[words[0]] = words[1]
+    found = {}
+    for line in re.findall(r"^\*D_NET\b.*$", text, re.M):
+        words = line.split()
+        if len(words) != 3:
+            raise StaError(f"unreadable line '{line.strip()}'")
+        name = names.get(words[1], words[1]) if words[1].startswith("*") else words[1]
+        if name.startswith("*"):
+            raise StaError(f"net {words[1]} is not in the SPEF's *NAME_MAP")
+        try:
+            total = float(words[2]) * scale
+        except ValueError:
+            raise StaError(f"unreadable line '{line.strip()}'") from None
+        if name in found:
+            raise StaError(f"net {name} has two *D_NET sections")
+        found[name] = total
+    if not found:
+        raise StaError("the SPEF has no *D_NET section")
+    return found
 
 
 def time_block(netlist_path, out, corners, spef_path=None):
@@ -305,7 +340,7 @@ def summary(results, last, arrivals):
                 "corner": corner, "mode": mode, "pin": pin, "arrival_ns": event.arrival, "edge": event.edge,
                 "clock": event.clock, "clock_edge": event.clock_edge,
                 "startpoint": path.startpoint if path else None, "launched": path.launched if path else None,
-                "ngspice_ns": arrivals.get(corner, {}).get(pin) if mode == "pins" else None,
+                "ngspice_ns": arrivals.get((corner, mode), {}).get(pin),
                 "clocks": sorted(report["clocks"]), "carriers": carriers(report),
                 "power": report["power"],
             })
@@ -322,11 +357,14 @@ def main(argv=None):
         corners = list(bench.corners())
         spef_path = spef(args.odb, args.out)
         found, outputs, last, results = time_block(args.netlist, args.out, corners, spef_path)
+        wires = net_capacitance(spef_path.read_text())
         arrivals = {}
         for corner in COMPARED:
-            measured = arrival.measure(args.netlist, corner, LEVELS, Path(args.out) / corner / "ngspice")
-            arrivals[corner] = {f"{name}/{found.netlist.instance(name).cell.output}": measured[net]
-                                for name, net in found.last()}
+            for mode, lumped in (("pins", None), ("wire", wires)):
+                measured = arrival.measure(args.netlist, corner, LEVELS, Path(args.out) / corner / mode / "ngspice",
+                                           wires=lumped)
+                arrivals[(corner, mode)] = {f"{name}/{found.netlist.instance(name).cell.output}": measured[net]
+                                            for name, net in found.last()}
         rows = summary(results, last, arrivals)
     except (OSError, sdc.SdcError, StaError, bench.BenchError) as error:
         print(f"ovtri.sta: {error}", file=sys.stderr)

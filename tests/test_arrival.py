@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -200,3 +201,23 @@ def test_command_refuses_bad_words(tmp_path, capsys, words, message):
     assert arrival.main(argv) == 2
     assert capsys.readouterr().err.startswith(message)
     assert not (tmp_path / "run").exists()
+
+
+# WIRES
+
+def test_wires_are_lumped_at_their_nets():
+    text = typical_deck(extracted=extracted(), wires={"y4": 2.711e-15, "n1": 1.671e-15})
+    lines = text.splitlines()
+    assert lines[lines.index("* wires, each lumped at its net") + 1:][:2] == ["Cw_n1 n1 0 1.671e-15",
+                                                                              "Cw_y4 y4 0 2.711e-15"]
+    assert not [line for line in typical_deck(extracted=extracted(), wires={}).splitlines() if line.startswith("C")]
+
+
+@pytest.mark.parametrize("wires, message", [
+    ({"nokit": 1e-15}, "wire capacitance is given for nokit, which no simulated pin is on"),
+    ({"y4": -1e-18}, "wire capacitance -1e-18 F of net y4 is not zero or more"),
+    ({"y4": float("nan")}, "wire capacitance nan F of net y4 is not zero or more"),
+])
+def test_bad_wire_fails(wires, message):
+    with pytest.raises(BenchError, match=f"^{re.escape(message)}$"):
+        typical_deck(extracted=extracted(), wires=wires)

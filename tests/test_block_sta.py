@@ -15,8 +15,10 @@ PIN = "chain4/Y"
 PHASES = ["CLK", "clk2", "clk3", "clk4"]
 OPL_OUTPUTS = ["chain1/Y", "chain2/Y", "chain3/Y", "chain4/Y"]
 TOLERANCE = 0.10
-# latest clocked arrival at chain4/Y with pin loads, OpenSTA and ngspice, ns (make block-sta)
+# latest clocked arrival at chain4/Y, OpenSTA and ngspice, ns (make block-sta): with pin loads, and with the
+# SPEF in OpenSTA and its net capacitance lumped at each net in ngspice
 ARRIVALS = {TYPICAL: (0.1722, 0.1685), SLOW: (0.1908, 0.1859)}
+WIRED = {TYPICAL: (0.1804, 0.1772), SLOW: (0.2045, 0.2004)}
 
 
 @pytest.fixture(scope="module")
@@ -40,10 +42,11 @@ def test_no_opl_output_carries_a_clock(rows):
 
 
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
-def test_arrival_is_within_ten_percent_of_ngspice(rows, corner):
-    row = rows[(corner, "pins")]
+@pytest.mark.parametrize("mode, pinned", [("pins", ARRIVALS), ("wire", WIRED)])
+def test_arrival_is_within_ten_percent_of_ngspice(rows, corner, mode, pinned):
+    row = rows[(corner, mode)]
     assert sta.COMPARED == (TYPICAL, SLOW)
-    assert (row["arrival_ns"], round(row["ngspice_ns"], 4)) == ARRIVALS[corner]
+    assert (row["arrival_ns"], round(row["ngspice_ns"], 4)) == pinned[corner]
     assert abs(row["arrival_ns"] - row["ngspice_ns"]) <= TOLERANCE * row["ngspice_ns"]
 
 
@@ -62,10 +65,21 @@ def test_last_level_delay_is_within_ten_percent_of_ngspice(rows, corner):
     assert abs(own - simulated) <= TOLERANCE * simulated, (round(own * 1e3, 1), round(simulated * 1e3, 1))
 
 
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_last_level_delay_with_the_wire_is_within_ten_percent_of_ngspice(rows, corner):
+    row = rows[(corner, "wire")]
+    own, simulated = row["arrival_ns"] - LAST_LATENCY_NS, row["ngspice_ns"] - LAST_LATENCY_NS
+    assert abs(own - simulated) <= TOLERANCE * simulated, (round(own * 1e3, 1), round(simulated * 1e3, 1))
+
+
 def test_wire_comes_after_the_pins_alone(rows):
     for corner in bench.corners():
         assert rows[(corner, "wire")]["arrival_ns"] > rows[(corner, "pins")]["arrival_ns"]
-        assert rows[(corner, "wire")]["ngspice_ns"] is None
+        simulated = [rows[(corner, mode)]["ngspice_ns"] for mode in sta.MODES]
+        if corner in sta.COMPARED:
+            assert simulated[1] > simulated[0]
+        else:
+            assert simulated == [None, None]
 
 
 def test_no_power_is_clock_power(rows):

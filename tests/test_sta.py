@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from ovtri import sta
@@ -138,3 +140,99 @@ def test_error_exit_of_opensta_fails(tmp_path):
 def test_missing_tool_fails(tmp_path):
     with pytest.raises(StaError, match="^nokit-sta is not on PATH$"):
         sta.run_sta("exit\n", tmp_path, sta="nokit-sta")
+
+
+# SPEF
+
+SPEF = """*SPEF "ieee 1481-1999"
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 y4
+*2 n1
+
+*PORTS
+y4 O
+
+*D_NET *1 0.0027
+*CONN
+*END
+
+*D_NET *2 0.00167
+*END
+
+*D_NET plain 0.001
+*END
+"""
+
+
+def test_net_capacitance_of_a_spef():
+    assert sta.net_capacitance(SPEF) == pytest.approx({"y4": 2.7e-15, "n1": 1.67e-15, "plain": 1e-15}, rel=1e-12)
+    femto = SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    assert sta.net_capacitance(femto)["y4"] == pytest.approx(2.7e-18, rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*C_UNIT 1 PF\n", "", "the SPEF has no *C_UNIT in PF or FF"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 NF", "the SPEF has no *C_UNIT in PF or FF"),
+    ("*C_UNIT 1 PF", "*C_UNIT one PF", "unreadable *C_UNIT '*C_UNIT one PF'"),
+    ("*2 n1\n", "", "net *2 is not in the SPEF's *NAME_MAP"),
+    ("*2 n1\n", "*2 n1 extra\n", "unreadable *NAME_MAP line '*2 n1 extra'"),
+    ("*D_NET *2 0.00167", "*D_NET *2 lots", "unreadable line '*D_NET *2 lots'"),
+    ("*D_NET *2 0.00167", "*D_NET *2", "unreadable line '*D_NET *2'"),
+    ("*D_NET plain 0.001", "*D_NET *1 0.001", "net y4 has two *D_NET sections"),
+])
+def test_garbled_spef_fails(old, new, message):
+    assert old in SPEF
+    with pytest.raises(StaError) as error:
+        sta.net_capacitance(SPEF.replace(old, new))
+    assert str(error.value) == message
+
+
+def test_spef_with_no_net_fails():
+    with pytest.raises(StaError, match=r"^the SPEF has no \*D_NET section$"):
+        sta.net_capacitance("*C_UNIT 1 PF\n")
+
+
+ROOT = Path(__file__).parents[1]
+ROUTED = ROOT / "build" / "block" / "block.odb"
+
+
+def test_openrcx_on_the_routed_block(tmp_path):
+    assert ROUTED.is_file(), f"{ROUTED} is missing: `make block` writes it"
+    found = sta.net_capacitance(sta.spef(ROUTED, tmp_path).read_text())
+    assert sorted(found) == ["a", "c", "clk1", "clk2", "clk3", "clk4", "n1", "n2", "n3", "nor_y", "one", "y", "y4",
+                             "zero"]
+    # a few um of Metal2 and Metal3 each: more than 0.3 fF and less than 10 fF
+    assert all(0.3e-15 < value < 10e-15 for value in found.values()), found
+
+
+def test_openrcx_without_the_routed_block_fails(tmp_path):
+    with pytest.raises(StaError, match=f"^routed block {tmp_path / 'none.odb'} not found; run `make block`$"):
+        sta.spef(tmp_path / "none.odb", tmp_path)
+
+
+def test_openrcx_without_the_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(StaError, match="^PDK_ROOT is not set$"):
+        sta.spef(ROUTED, tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(StaError, match="^OpenRCX rules not found at .*/ihp-sg13g2/libs.tech/librelane/openrcx/"
+                                       "IHP_rcx_patterns.rules$"):
+        sta.spef(ROUTED, tmp_path)
+
+
+def test_openrcx_without_openroad_fails(tmp_path):
+    with pytest.raises(StaError, match="^nokit-openroad is not on PATH$"):
+        sta.spef(ROUTED, tmp_path, openroad="nokit-openroad")
+
+
+def test_command_without_the_routed_block_fails(tmp_path, capsys):
+    assert sta.main(["--odb", str(tmp_path / "none.odb"), "--out", str(tmp_path)]) == 2
+    assert capsys.readouterr().err == f"ovtri.sta: routed block {tmp_path / 'none.odb'} not found; run `make block`\n"
+
+
+def test_corner_without_liberty_fails(tmp_path):
+    with pytest.raises(StaError, match=r"^Liberty .*/lib/ovtri_nokit_corner.lib not found$"):
+        sta.time_block(ROOT / "flow" / "block.v", tmp_path, ["nokit_corner"])
