@@ -1064,8 +1064,9 @@ pending key of the plan item that will cover it when nothing does yet.
        OPL level drives. Inputs from static logic or from an OPL cell held
        by a tie keep their arcs.
      - ``test_arrival_is_within_ten_percent_of_ngspice`` (0.1722 against
-       0.1685 ns at typ_1p20V_25C, 0.1908 against 0.1859 ns at
-       slow_1p08V_125C), ``test_without_the_disabled_arcs_the_arrival_is_late``
+       0.1685 ns at typ_1p20V_25C and 0.1908 against 0.1859 ns at
+       slow_1p08V_125C with pin loads, 0.1804 against 0.1772 ns and 0.2045
+       against 0.2004 ns with the wire), ``test_without_the_disabled_arcs_the_arrival_is_late``
        (0.2202 ns at slow_1p08V_125C), the ``sdc_opl_arcs_kept`` fault
    * - T5
      - The fallback ``set_sense -stop_propagation`` left clocks on the
@@ -1133,13 +1134,17 @@ pending key of the plan item that will cover it when nothing does yet.
    * - Q7
      - The block's arrival is held to ngspice within 10 %, but 135 ps of it
        is the ideal latency of clk4, which both share. The last level's own
-       delay is 37.2 ps in OpenSTA against 33.5 ps in ngspice at
-       typ_1p20V_25C (11 %) and 9.6 % more at slow_1p08V_125C.
+       delay with pin loads alone is 37.2 ps in OpenSTA against 33.5 ps in
+       ngspice at typ_1p20V_25C (11.0 %) and 9.6 % more at
+       slow_1p08V_125C. With the SPEF's wire it is 7.6 % and 6.3 % more.
      - medium
-     - None in this change. The cause is not studied. The typical case is a
-       listed miss.
+     - None in this change. The cause is not studied. The typical case with
+       pin loads is a listed miss. ``make block-sta`` also compares the
+       SPEF run with ngspice, with each net's capacitance lumped at it.
      - ``test_last_level_delay_is_within_ten_percent_of_ngspice`` (xfail at
-       typ_1p20V_25C), ``plan:case:sta_last_level_delay``
+       typ_1p20V_25C),
+       ``test_last_level_delay_with_the_wire_is_within_ten_percent_of_ngspice``,
+       ``plan:case:sta_last_level_delay``
    * - Q8
      - OpenSTA's power report uses its default activities, while an OPL
        output that falls in evaluation rises again in every precharge.
@@ -1158,7 +1163,7 @@ its Liberty at commit d27f445, the routed block ``make block`` with
 ``signoff run`` routed at commit 9e12a37, the kit check ``make kit-check`` at
 commits 3c94f16 and 3499001, the input edge ``make edge`` with ``signoff run``
 liberty, arcs, logic and rebuilt on the Liberty it drives at commit a66e878,
-the block's timing ``make block-sta`` at commit c5377c3 with ``signoff run``
+the block's timing ``make block-sta`` at commit 9297440 with ``signoff run``
 liberty, arcs and logic on the Liberty of commit b16c755, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
 the extracted tap with one leaking device (``tests/test_tap_bench.py``). The
 generator probe behind rows G1 to G6 ran in a scratch clone and is not part

@@ -35,7 +35,7 @@ make test PYTHON=.venv/bin/python
 |---|---|
 | `make library` | draws every cell, writes the LEF view, extracts the cells and the speed bench's kit cells with `signoff extract`, makes the input edge, characterises every cell at the three corners, writes the Liberty and Verilog views, places and routes the block and times it, all under build/ |
 | `make block` | places and routes the block (flow/block.tcl in OpenROAD on flow/block.v with the typical Liberty, run by `ovtri.block`), fails on any router violation, a cell without timing or an instance named by a Verilog keyword, and streams it with our cells' GDS to build/block/block.gds |
-| `make block-sta` | times the routed block in OpenSTA at the three corners with the SDC that `ovtri.sdc` writes for its netlist, with pin loads and with the SPEF of OpenRCX, simulates its OPL chain in ngspice with the same phases at typ_1p20V_25C and slow_1p08V_125C (`ovtri.arrival`), and writes the arrivals, paths, clocks and power to build/block/sta/ |
+| `make block-sta` | times the routed block in OpenSTA at the three corners with the SDC that `ovtri.sdc` writes for its netlist, with pin loads and with the SPEF of OpenRCX, simulates its OPL chain in ngspice with the same phases at typ_1p20V_25C and slow_1p08V_125C, with no wire and with the SPEF's net capacitance (`ovtri.arrival`), and writes the arrivals, paths, clocks and power to build/block/sta/ |
 | `make block-doc RUN="..."` | `make block`, then writes doc/block.md and its picture, with RUN naming the run, and the pins whose Metal1 is in pieces with the jumper that joins them |
 | `make edge` | simulates the extracted sg13g2_inv_1 driving four copies of itself and writes the input edge to build/edge/edge.toml, which `signoff run` holds equal to the committed signoff/edge.toml |
 | `make lib` | characterises every cell from its extracted netlist (`ovtri.char`, one worker per core, every input driven by the edge of signoff/edge.toml) and writes build/lib/ovtri_CORNER.lib |

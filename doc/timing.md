@@ -14,19 +14,22 @@ The level of a phase is found from the netlist. A phase whose OPL cells are driv
 
 ## The block
 
-`make block-sta` (`ovtri.sta`) times the routed block's netlist (build/block/block.v) at the three corners with the SDC that `ovtri.sdc` writes for it. It runs once with pin loads only and once with the SPEF that OpenRCX extracts from the routed block with the kit's pattern rules (IHP_rcx_patterns.rules). `ovtri.arrival` simulates the same netlist in ngspice on the extracted cells, with the same ideal phases (the same step, and a straight 0 to 100 % ramp of 31 ps, which is 18.6 ps from 20 to 80 %) and no wire. Input a is held low, so chain2 and chain4 fall and the last output y4 falls on clk4. Each arrival is measured from CLK's 50 % point in the second of two cycles, because the first starts from an operating point that leaves the foot nodes near VDD.
+`make block-sta` (`ovtri.sta`) times the routed block's netlist (build/block/block.v) at the three corners with the SDC that `ovtri.sdc` writes for it. It runs once with pin loads only and once with the SPEF that OpenRCX extracts from the routed block with the kit's pattern rules (IHP_rcx_patterns.rules). `ovtri.arrival` simulates the same netlist in ngspice on the extracted cells at typ_1p20V_25C and slow_1p08V_125C, with the same ideal phases (the same step, and a straight 0 to 100 % ramp of 31 ps, which is 18.6 ps from 20 to 80 %). It runs once with no wire and once with each net's total capacitance from the SPEF, coupling included, lumped at the net. Input a is held low, so chain2 and chain4 fall and the last output y4 falls on clk4. Each arrival is measured from CLK's 50 % point in the second of two cycles, because the first starts from an operating point that leaves the foot nodes near VDD.
 
-The arrival is the latest event at the last OPL output (chain4/Y) that a phase edge launches, read with `report_arrival`. Events from inputs without an input delay are listed apart. Everything below is from `make block-sta` on the tree of commit c5377c3.
+The arrival is the latest event at the last OPL output (chain4/Y) that a phase edge launches, read with `report_arrival`. Events from inputs without an input delay are listed apart. Everything below is from `make block-sta` on the tree of commit 9297440.
 
-| corner | OpenSTA, pin loads (ns) | ngspice, no wire (ns) | OpenSTA over ngspice | OpenSTA with the SPEF (ns) |
-|---|---:|---:|---:|---:|
-| typ_1p20V_25C | 0.1722 | 0.1685 | +2.2 % | 0.1804 |
-| slow_1p08V_125C | 0.1908 | 0.1859 | +2.6 % | 0.2045 |
-| fast_1p32V_m40C | 0.1619 | not run | | 0.1674 |
+| corner | loads | OpenSTA (ns) | ngspice (ns) | OpenSTA over ngspice | last level, OpenSTA against ngspice (ps) |
+|---|---|---:|---:|---:|---:|
+| typ_1p20V_25C | pins | 0.1722 | 0.1685 | +2.2 % | 37.2 against 33.5, +11.0 % |
+| typ_1p20V_25C | pins and wire | 0.1804 | 0.1772 | +1.8 % | 45.4 against 42.2, +7.6 % |
+| slow_1p08V_125C | pins | 0.1908 | 0.1859 | +2.6 % | 55.8 against 50.9, +9.6 % |
+| slow_1p08V_125C | pins and wire | 0.2045 | 0.2004 | +2.0 % | 69.5 against 65.4, +6.3 % |
+| fast_1p32V_m40C | pins | 0.1619 | not run | | |
+| fast_1p32V_m40C | pins and wire | 0.1674 | not run | | |
 
-At every corner and in both runs the event is chain4/Y falling, launched by the rising edge of clk4, the only clocks are CLK and clk2 to clk4, and no OPL output carries a clock (`sta::is_clock` on every OPL output, and no path through chain4/Y starts at a clock port). `tests/test_block_sta.py` holds all of these, and the two arrivals within 10 % of ngspice.
+At every corner and in both runs the event is chain4/Y falling, launched by the rising edge of clk4, the only clocks are CLK and clk2 to clk4, and no OPL output carries a clock (`sta::is_clock` on every OPL output, and no path through chain4/Y starts at a clock port). `tests/test_block_sta.py` holds all of these, and every arrival within 10 % of ngspice.
 
-Note that 135 ps of each arrival is the ideal latency of clk4, which OpenSTA and ngspice share. The last level's own delay is 37.2 ps in OpenSTA against 33.5 ps in ngspice at typ_1p20V_25C (11 % more) and 55.8 against 50.9 ps at slow_1p08V_125C (9.6 % more). The tables load the cell with the full Miller capacitance of the NOR3's A pin, which may explain part of it, as in the datasheets' FO4 figures (design review C9). We have not studied it further.
+Note that 135 ps of each arrival is the ideal latency of clk4, which OpenSTA and ngspice share, so the last level's own delay after clk4 is the sharper comparison. It is within 10 % everywhere except with pin loads alone at typ_1p20V_25C, where OpenSTA gives 11.0 % more (a listed miss, pending as `plan:case:sta_last_level_delay`). The tables load the cell with the full Miller capacitance of the NOR3's A pin, which may explain part of it, as in the datasheets' FO4 figures (design review C9), and a larger wire load hides it. We have not studied it further.
 
 ## Each rule against its fault
 
