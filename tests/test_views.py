@@ -400,3 +400,16 @@ def test_garbled_vvp_output_fails(text, reason):
 
 def test_read_levels_keys_by_state():
     assert read_levels("00 1\n01 1\n10 1\n11 0\n", 2) == {0: True, 1: True, 2: True, 3: False}
+
+
+def test_specify_delays_of_the_opl_inverter_in_icarus(tmp_path):
+    # CLK rises at 1 ns, falls at 2 ns; A rises at 4 ns with CLK high. Fall from CLK 0.127945 ns, rise from CLK
+    # 0.137996 ns and fall from A 0.138472 ns in the specify block, which Icarus rounds to 1 ps.
+    program = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(program),
+                               str(ROOT / "tests" / "cases" / "specify_oplinv.v"), str(COMMITTED / "ovtri_oplinv_1.v")],
+                              capture_output=True, text=True, timeout=60)
+    assert compiled.returncode == 0 and not compiled.stderr, f"iverilog failed: {compiled.stderr}"
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0
+    assert run.stdout.splitlines()[:4] == ["0.1380 1", "1.1280 0", "2.1380 1", "4.1380 0"]
