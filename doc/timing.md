@@ -47,4 +47,4 @@ Without the disabled arcs at typ_1p20V_25C each data arc is shorter than the ste
 
 ## Power
 
-OpenSTA's power report puts the OPL cells among the combinational cells now (100 % combinational, 0 % clock at every corner), where the Liberty before this model gave 98.5 % clock power with pin loads and 98.6 % with the SPEF at typ_1p20V_25C. Both use OpenSTA's default activities. An OPL output that falls in evaluation rises again in every precharge, so a power figure for a real block needs `set_power_activity` on those nets.
+OpenSTA's power report puts the OPL cells among the combinational cells now (100 % combinational, 0 % clock at every corner), where the typical Liberty of commit 0297952, before this model, gave 98.5 % clock power with pin loads and 98.6 % with the SPEF in a probe on the same netlist and SDC (not in CI). The test's copy of today's Liberty with combinational CLK arcs gives the same 98.5 %. Both use OpenSTA's default activities. An OPL output that falls in evaluation rises again in every precharge, so a power figure for a real block needs `set_power_activity` on those nets.
