@@ -70,6 +70,24 @@ def test_unconnected_output_gets_its_own_net_and_is_timed():
     assert 'echo "arrival_second_Y_open = $&arrival_second_Y_open"' in text
 
 
+@pytest.mark.parametrize("taken", ["second_Y_open", "SECOND_y_open"])
+def test_own_net_of_an_unconnected_output_that_is_taken_fails(taken):
+    # a port that differs only in case takes the net too, as SPICE reads names in lower case
+    text = (CASES / "arrival_open_output_taken.v").read_text().replace("second_Y_open", taken)
+    netlist, _ = block(text)
+    assert taken in netlist.inputs
+    with pytest.raises(BenchError) as error:
+        arrival.nets_of(netlist)
+    assert str(error.value) == "the net second_Y_open made for the unconnected second/Y is a net of the netlist"
+
+
+def test_netlist_with_no_phase_has_no_output_to_time():
+    text = "module plain (a, y);\n input a;\n output y;\n ovtri_inv_1 gate (.A(a), .Y(y));\nendmodule\n"
+    with pytest.raises(BenchError) as error:
+        typical_deck({"a": 0}, text=text, extracted=extracted())
+    assert str(error.value) == "no OPL cell of plain is on a phase, so no output is timed"
+
+
 @pytest.mark.parametrize("levels, message", [
     ({"a": 0}, "input port c has no level: give it 0 or 1"),
     ({"a": 0, "c": 2}, "level 2 of input port c is not 0 or 1"),
@@ -79,7 +97,7 @@ def test_unconnected_output_gets_its_own_net_and_is_timed():
     ({"a": 0, "c": 0, "b": 1}, "a level is given for b, which is not an input port of ovtri_block"),
 ])
 def test_bad_levels_fail(levels, message):
-    with pytest.raises(BenchError, match=message):
+    with pytest.raises(BenchError, match=f"^{re.escape(message)}$"):
         typical_deck(levels)
 
 
@@ -99,13 +117,18 @@ def test_extracted_netlist_with_other_ports_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("(n2)", "(N1)", "nets n1 and N1 differ only in case"),
+    ("(n2)", "(N1)", "nets n1 and N1 differ only in case, which SPICE does not tell apart"),
     ("n3", "VDD", "net VDD has the name of a supply of the deck"),
-    (".Y(n2)", ".Y(n2), .VDD(n3)", "instance chain2 connects VDD to net n3"),
+    (".Y(n2)", ".Y(n2), .VDD(n3)", "instance chain2 connects VDD to net n3: the deck ties supply pins to its "
+                                    "supplies"),
+    ("(n2)", "(\\n[2] )", "net \\n[2] is not a plain name, which the deck cannot write"),
+    ("chain2 (", "\\chain[2] (", "instance \\chain[2] is not a plain name, which the deck cannot write"),
 ])
 def test_names_that_spice_would_merge_fail(old, new, message):
-    with pytest.raises(BenchError, match=message):
+    assert old in BLOCK.read_text()
+    with pytest.raises(BenchError) as error:
         typical_deck(text=BLOCK.read_text().replace(old, new))
+    assert str(error.value) == message
 
 
 @pytest.mark.parametrize("step, transition, period, message", [
@@ -116,7 +139,7 @@ def test_names_that_spice_would_merge_fail(old, new, message):
     (0.045, 0.012, 0.0, "period 0.0 ns is not above zero"),
 ])
 def test_phases_that_do_not_fit_fail(step, transition, period, message):
-    with pytest.raises(BenchError, match=message):
+    with pytest.raises(BenchError, match=f"^{re.escape(message)}$"):
         typical_deck(step=step, transition=transition, period=period)
 
 

@@ -355,6 +355,13 @@ def test_opl_cells_are_dont_use_and_have_their_footprint(clocked):
     assert (opl.attributes["cell_footprint"], static.attributes["cell_footprint"]) == ("oplinv", "inv")
 
 
+@pytest.mark.parametrize("name", ["ovtri__1", "ovtri_inv", "ovtri_inv_1_x"])
+def test_footprint_of_a_name_with_no_function_part_fails(name):
+    with pytest.raises(c.DescriptionError) as error:
+        c.Cell(name, "!A", ("A",), "Y").footprint
+    assert str(error.value) == f"cell name {name} is not <library>_<function>_<drive>"
+
+
 def test_header_limits(clocked):
     header = clocked.attributes
     assert (header["default_max_capacitance"], header["default_max_transition"]) == ("0.3", "2.5074")

@@ -1,8 +1,9 @@
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from ovtri import sta
+from ovtri import sdc, sta
 from ovtri.sta import StaError
 
 MARK = sta.MARK
@@ -140,6 +141,25 @@ def test_error_exit_of_opensta_fails(tmp_path):
 def test_missing_tool_fails(tmp_path):
     with pytest.raises(StaError, match="^nokit-sta is not on PATH$"):
         sta.run_sta("exit\n", tmp_path, sta="nokit-sta")
+
+
+def test_tool_past_its_time_fails(tmp_path, monkeypatch):
+    # subprocess.run times out at once here, to avoid waiting TIMEOUT_S
+    def expired(command, **options):
+        raise subprocess.TimeoutExpired(command, options["timeout"])
+
+    monkeypatch.setattr(sta.subprocess, "run", expired)
+    with pytest.raises(StaError) as error:
+        sta.run_sta("exit\n", tmp_path)
+    assert str(error.value) == f"OpenSTA ran past 300 s in {tmp_path}"
+    assert not (tmp_path / "sta.log").exists()
+
+
+def test_netlist_with_no_phase_has_no_pin_to_time():
+    text = "module plain (a, y);\n input a;\n output y;\n ovtri_inv_1 gate (.A(a), .Y(y));\nendmodule\n"
+    with pytest.raises(StaError) as error:
+        sta.opl_pins(sdc.plan(sdc.read(text)))
+    assert str(error.value) == "module plain has no OPL instance on a phase"
 
 
 # SPEF
