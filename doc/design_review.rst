@@ -31,7 +31,7 @@ scratch clone. Rows F3, F4, F5, F8 and F10 come from the section of
 B11 to B13 were found while those repairs were built. Rows F2, F9 and F11
 come from the same section, and rows K1, K2, K3 and C9 were found while the
 input edge, the kit check and the datasheets of those rows were built. Rows
-F1, F6, F7, T1, T2 and T5 come from the same section, and rows Q1 to Q8
+F1, F6, F7, T1, T2 and T5 come from the same section, and rows Q1 to Q9
 were found while the Liberty's timing model, ``ovtri.sdc``, ``ovtri.sta``
 and ``ovtri.arrival`` were built and run on the routed block.
 
@@ -1152,6 +1152,26 @@ pending key of the plan item that will cover it when nothing does yet.
      - None in this change. doc/timing.md says that a block's power figure
        needs ``set_power_activity`` on those nets.
      - not covered
+   * - Q9
+     - Mutation draw, seed 26026, 120 of 444 single-point mutants over
+       ``ovtri/sdc.py``, the readers and runners of ``ovtri/sta.py`` and
+       ``ovtri/arrival.py``, the timing-model functions of
+       ``ovtri/liberty.py``, ``Cell.dont_use`` and ``Cell.footprint``,
+       ``datasheet.use`` and the ``if (CLK)`` condition of
+       ``verilog.model``: 109 killed, 11 survived, 1 of them equivalent.
+       The survivors were the raise of ``sta.opl_pins``, the time-out of
+       ``sta.tcl`` and its message, four messages of ``ovtri.arrival``
+       (one behind an unanchored match), the raise for a taken net of an
+       unconnected output, and the index of ``Cell.footprint``.
+     - low
+     - None in product code. A test for each of the ten.
+     - ``test_netlist_with_no_phase_has_no_pin_to_time``,
+       ``test_tool_past_its_time_fails``,
+       ``test_netlist_with_no_phase_has_no_output_to_time``,
+       ``test_own_net_of_an_unconnected_output_that_is_taken_fails``,
+       ``test_names_that_spice_would_merge_fail``,
+       ``test_bad_levels_fail``,
+       ``test_footprint_of_a_name_with_no_function_part_fails``
 
 What has been run so far is pytest, the guard-rule check ``make rules`` and
 ``signoff run signoff/ovtri.toml`` on the six generated cells, with its eight
