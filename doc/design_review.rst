@@ -31,9 +31,10 @@ scratch clone. Rows F3, F4, F5, F8 and F10 come from the section of
 B11 to B13 were found while those repairs were built. Rows F2, F9 and F11
 come from the same section, and rows K1, K2, K3 and C9 were found while the
 input edge, the kit check and the datasheets of those rows were built. Rows
-F1, F6, F7, T1, T2 and T5 come from the same section, and rows Q1 to Q9
+F1, F6, F7, T1, T2 and T5 come from the same section, and rows Q1 to Q8
 were found while the Liberty's timing model, ``ovtri.sdc``, ``ovtri.sta``
-and ``ovtri.arrival`` were built and run on the routed block.
+and ``ovtri.arrival`` were built and run on the routed block. Row Q9 is a
+mutation draw over that code.
 
 For each finding the table names the test or run that covers it, or the
 pending key of the plan item that will cover it when nothing does yet.
