@@ -3,6 +3,7 @@ import argparse
 import math
 import os
 import re
+import selectors
 import subprocess
 import sys
 import tomllib
@@ -172,6 +173,95 @@ def simulate(text, run_dir, osdi, ngspice="ngspice", timeout=BENCH_TIMEOUT):
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log_path}")
     return log_path
+
+
+class Session:
+    """One ngspice process in pipe mode in its own folder, given control lines and read back batch by batch.
+
+    Every line that it prints goes to run.log, and each batch's reply is searched for faults.
+    """
+    READY = "ovtri_session_ready"
+
+    def __init__(self, text, run_dir, osdi, ngspice="ngspice", hang=BENCH_TIMEOUT):
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.log_path = self.run_dir / "run.log"
+        self.hang = hang
+        init = ["set num_threads=1"] + [f"osdi {path}" for path in osdi]
+        (self.run_dir / ".spiceinit").write_text("\n".join(init) + "\n")
+        (self.run_dir / "run.sp").write_text(text)
+        self.log = self.log_path.open("w")
+        try:
+            self.process = subprocess.Popen([ngspice, "-p", "run.sp"], cwd=self.run_dir, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except FileNotFoundError as error:
+            self.log.close()
+            raise BenchError(f"cannot start ngspice ({error})") from error
+        self.selector = selectors.DefaultSelector()
+        self.selector.register(self.process.stdout, selectors.EVENT_READ)
+        self.pending = b""
+        self.send([])
+
+    def send(self, lines):
+        """The text that ngspice prints for these control lines."""
+        marker = f"{self.READY} {id(lines)}"
+        try:
+            self.process.stdin.write(("\n".join([*lines, f'echo "{marker}"']) + "\n").encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.close()
+            raise BenchError(f"ngspice stopped, see {self.log_path}") from None
+        reply = []
+        while True:
+            while b"\n" not in self.pending:
+                if not self.selector.select(timeout=self.hang):
+                    self.close()
+                    raise BenchError(f"ngspice gave no reply in {self.hang} s, see {self.log_path}")
+                chunk = os.read(self.process.stdout.fileno(), 65536)
+                if not chunk:
+                    self.log.write("".join(reply))
+                    self.close()
+                    raise BenchError(f"ngspice stopped before its reply, see {self.log_path}")
+                self.pending += chunk
+            line, self.pending = self.pending.split(b"\n", 1)
+            line = line.decode(errors="replace")
+            if line.strip() == marker:
+                break
+            reply.append(line + "\n")
+        text = "".join(reply)
+        self.log.write(text)
+        self.log.flush()
+        try:
+            check_log(text)
+        except BenchError as error:
+            raise BenchError(f"{error}, see {self.log_path}") from None
+        return text
+
+    def close(self):
+        if self.log.closed:
+            return self.process.returncode
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(timeout=self.hang)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.selector.close()
+        self.log.close()
+        return self.process.returncode
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        returncode = self.close()
+        if kind is None and returncode != 0:
+            raise BenchError(f"ngspice exited with {returncode}, see {self.log_path}")
 
 
 def run(deck, netlists, corner, run_dir, limits=LIMITS, ngspice="ngspice", timeout=BENCH_TIMEOUT):

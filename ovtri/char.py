@@ -11,7 +11,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ovtri import bench, cells as c, edge as shaped, speed
+from ovtri import bench, cells as c, checks, edge as shaped, speed
 from ovtri.bench import BenchError
 from ovtri.liberty import DELAY_AT, SLEW_HIGH, SLEW_LOW, when
 from ovtri.verilog import IDENTIFIER, TOKEN
@@ -30,6 +30,8 @@ HANG_S = 1800                      # guards against a hung ngspice only; windows
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 TEMPLATE = "TIMING_DELAY_7x7ds1"
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+COUNTS = {4: "four", 7: "seven"}
 EXTRACTED = bench.ROOT / "build" / "extracted"
 LEF = bench.ROOT / "build" / "lef"
 
@@ -56,8 +58,8 @@ class Arc:
 
 # KIT GRID
 
-def kit_grid(corner):
-    """Index grid of the kit's 7 by 7 delay template at this corner."""
+def kit_indexes(corner, template, size):
+    """index_1 and index_2 of one of the kit's templates at this corner."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CharError("PDK_ROOT is not set")
@@ -66,22 +68,32 @@ def kit_grid(corner):
         text = path.read_text()
     except OSError as error:
         raise CharError(f"kit Liberty of corner {corner} not readable ({error})") from error
-    match = re.search(rf"lu_table_template\s*\(\s*{TEMPLATE}\s*\)\s*\{{(.*?)\}}", text, re.S)
+    match = re.search(rf"lu_table_template\s*\(\s*{template}\s*\)\s*\{{(.*?)\}}", text, re.S)
     if not match:
-        raise CharError(f"{path} has no template {TEMPLATE}")
+        raise CharError(f"{path} has no template {template}")
     indexes = {}
     for key, values in re.findall(r"(index_[12])\s*\(\s*\"([^\"]*)\"\s*\)", match.group(1)):
         try:
             indexes[key] = tuple(float(value) for value in values.split(","))
         except ValueError as error:
-            raise CharError(f"{path}: garbled {key} in {TEMPLATE}") from error
+            raise CharError(f"{path}: garbled {key} in {template}") from error
     if set(indexes) != {"index_1", "index_2"}:
-        raise CharError(f"{path}: template {TEMPLATE} lacks index_1 or index_2")
-    grid = Grid(indexes["index_1"], indexes["index_2"])
-    for values in (grid.slews, grid.loads):
-        if len(values) != 7 or values[0] <= 0 or any(b <= a for a, b in zip(values, values[1:])):
-            raise CharError(f"{path}: template {TEMPLATE} is not seven rising positive values")
-    return grid
+        raise CharError(f"{path}: template {template} lacks index_1 or index_2")
+    found = indexes["index_1"], indexes["index_2"]
+    for values in found:
+        if len(values) != size or values[0] <= 0 or any(b <= a for a, b in zip(values, values[1:])):
+            raise CharError(f"{path}: template {template} is not {COUNTS[size]} rising positive values")
+    return found
+
+
+def kit_grid(corner):
+    """Index grid of the kit's 7 by 7 delay template at this corner."""
+    return Grid(*kit_indexes(corner, TEMPLATE, 7))
+
+
+def constraint_grid(corner):
+    """The kit's constraint grid: the constrained pin's 20 to 80 % times, then the related pin's, in ns."""
+    return kit_indexes(corner, CONSTRAINT_TEMPLATE, 4)
 
 
 # LOGIC
@@ -488,15 +500,36 @@ def job(kind, cell_name, corner_name, pin, out, extracted):
     if not netlist.is_file():
         raise CharError(f"extracted netlist {netlist} not found; run `make extract`")
     cell_ports = speed.ports(netlist.read_text(), cell.name, netlist)
-    run_dir = Path(out) / "runs" / corner_name / cell_name / (pin or "leakage")
+    run_dir = Path(out) / "runs" / corner_name / cell_name / {"arc": pin, "check": f"{pin}_check"}.get(kind, kind)
     if kind == "leakage":
         return characterise_leakage(cell, cell_ports, netlist, corner, run_dir, osdi, models)
     grid = kit_grid(corner_name)
+    if kind == "check":
+        return characterise_check(cell, cell_ports, netlist, corner, grid, pin, run_dir, osdi, models)
     found = [arc for arc in arcs(cell) if arc.pin == pin]
     if not found:
         raise CharError(f"{cell.name} has no arc from pin {pin}")
     arc = found[0]
     return characterise_arc(cell, cell_ports, netlist, corner, grid, arc, run_dir, osdi, models, shaped.read())
+
+
+def characterise_check(cell, cell_ports, netlist, corner, grid, pin, run_dir, osdi, models):
+    """The input check of a data pin against the clock, at the least load of the delay grid."""
+    found = [arc for arc in arcs(cell) if arc.pin == pin]
+    if not found:
+        raise CharError(f"{cell.name} has no arc from pin {pin}")
+    states = found[0].states
+    if len(states) != 1:
+        raise CharError(f"{cell.name} pin {pin}: {len(states)} side states sensitise it, and the input check "
+                        "takes the one state of a pin")
+    side = tuple((name, level) for name, level in states[0] if name != cell.clock)
+    return checks.characterise(cell, cell_ports, netlist, corner, constraint_grid(corner.name), grid.loads[0],
+                               pin, side, run_dir, osdi, models, shaped.read())
+
+
+def data_pins(cell):
+    """Inputs of an OPL cell that have a check against its clock."""
+    return [pin for pin in cell.inputs if cell.clock and pin != cell.clock]
 
 
 def timed_job(*entry):
@@ -514,12 +547,14 @@ def jobs(cell_names, corner_names):
             cell = c.described(name)
             found.append(("leakage", name, corner_name, ""))
             found += [("arc", name, corner_name, arc.pin) for arc in arcs(cell)]
-    # arcs of wide cells first, so that the pool stays full at the end
-    return sorted(found, key=lambda entry: (entry[0] != "arc", -len(c.described(entry[1]).inputs)))
+            found += [("check", name, corner_name, pin) for pin in data_pins(cell)]
+    # arcs and checks of wide cells first, so that the pool stays full at the end
+    return sorted(found, key=lambda entry: (entry[0] == "leakage", -len(c.described(entry[1]).inputs)))
 
 
 def characterise(cell_names, corner_names, out, extracted=EXTRACTED, lef_dir=LEF, workers=None, cpu=None):
-    """Results by corner; cpu, a dict if given, gets the ngspice CPU seconds of each cell."""
+    """Results by corner; cpu, a dict if given, gets the ngspice CPU seconds of each cell and of each kind of
+    job (arc, check, leakage)."""
     out = Path(out)
     todo = jobs(cell_names, corner_names)
     # the cores this process may run on, which taskset and CI limits narrow
@@ -529,8 +564,9 @@ def characterise(cell_names, corner_names, out, extracted=EXTRACTED, lef_dir=LEF
         done = {entry: future.result() for entry, future in futures.items()}
     results = {entry: result for entry, (result, _) in done.items()}
     if cpu is not None:
-        for (_, name, _, _), (_, seconds) in done.items():
+        for (kind, name, _, _), (_, seconds) in done.items():
             cpu[name] = cpu.get(name, 0.0) + seconds
+            cpu[kind] = cpu.get(kind, 0.0) + seconds
     corners = {}
     for corner_name in corner_names:
         corner = bench.corner_by_name(corner_name)
@@ -546,10 +582,12 @@ def characterise(cell_names, corner_names, out, extracted=EXTRACTED, lef_dir=LEF
                 "area": cell_area(name, lef_dir),
                 "leakage": results[("leakage", name, corner_name, "")],
                 "arcs": [results[("arc", name, corner_name, arc.pin)] for arc in arcs(cell)],
+                "checks": [results[("check", name, corner_name, pin)] for pin in data_pins(cell)],
             })
         corners[corner_name] = {
             "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
             "grid": {"slews": list(grid.slews), "loads": list(grid.loads)},
+            "constraint": [list(index) for index in constraint_grid(corner_name)],
             "cells": cells_out,
         }
     return corners
@@ -578,9 +616,12 @@ def main(argv=None):
         (out / f"{corner_name}.json").write_text(json.dumps(data, indent=1) + "\n")
     print(f"ovtri.char: {len(names)} cells at {len(corner_names)} corners in "
           f"{time.monotonic() - began:.0f} s, results in {out}")
+    kinds = {kind: cpu.pop(kind) for kind in ("arc", "check", "leakage") if kind in cpu}
     print("ovtri.char: ngspice CPU s by cell, all corners: "
           + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items())
           + f", {sum(cpu.values()):.1f} in all")
+    print("ovtri.char: ngspice CPU s by kind of job: "
+          + ", ".join(f"{kind} {seconds:.1f}" for kind, seconds in kinds.items()))
     return 0
 
 

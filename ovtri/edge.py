@@ -57,7 +57,11 @@ class Edge:
 
     def middle(self, slew):
         """Time of the 50 % point from the edge's start, stretched like length."""
-        return float(numpy.interp(DELAY_AT, self.shares, self.times)) / self.unit * slew
+        return self.at(DELAY_AT, slew)
+
+    def at(self, share, slew):
+        """Time from the edge's start at which it has covered share of its swing, stretched like length."""
+        return float(numpy.interp(share, self.shares, self.times)) / self.unit * slew
 
     def stretched(self, start, slew, begin, end):
         """(time, value) corners of the edge from begin to end, starting at start, with 20 to 80 % time slew."""

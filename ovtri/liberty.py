@@ -23,6 +23,8 @@ POWER = (("rise_power", "rise"), ("fall_power", "fall"))
 # (precharge), so that no phase passes through an OPL cell.
 EDGES = (("rising_edge", "fall"), ("falling_edge", "rise"))
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
+# OPL input checks: the data input's fall against the clock's rise
+CHECKS = {("non_seq_setup_rising", "fall"): "fall_constraint"}
 
 
 class LibertyError(ValueError):
@@ -82,6 +84,24 @@ def cell_view(cell):
     if clock and clock not in cell["inputs"]:
         raise LibertyError(f"{cell['name']}: clock pin {clock} is not an input "
                            f"({', '.join(cell['inputs']) or 'none'})")
+    checks = {}
+    for check in cell.get("checks", []):
+        if check["pin"] not in cell["inputs"] or check["pin"] == clock:
+            raise LibertyError(f"{cell['name']}: a check constrains {check['pin']}, which is not a data input")
+        if check["related"] != clock:
+            raise LibertyError(f"{cell['name']} pin {check['pin']}: a check is related to {check['related']}, "
+                               f"not to the clock {clock or '(none)'}")
+        if (check["type"], check["edge"]) not in CHECKS:
+            raise LibertyError(f"{cell['name']} pin {check['pin']}: no {check['edge']} check of type "
+                               f"{check['type']} is written")
+        checks.setdefault(check["pin"], []).append({
+            "type": check["type"], "related": check["related"],
+            "table": CHECKS[(check["type"], check["edge"])],
+            "rows": table(check["values"], NS)})
+    for pin in cell["inputs"]:
+        if clock and pin != clock and len(checks.get(pin, [])) != len(CHECKS):
+            raise LibertyError(f"{cell['name']}: data input {pin} has {len(checks.get(pin, []))} checks against "
+                               f"{clock}, not {len(CHECKS)}")
     pins = []
     for pin in cell["inputs"]:
         capacitance = arcs[pin]["capacitance"]
@@ -92,6 +112,7 @@ def cell_view(cell):
             "capacitance": number((rise["mean"] + fall["mean"]) / 2 * PF),
             "rise": number(rise["mean"] * PF),
             "fall": number(fall["mean"] * PF),
+            "checks": checks.get(pin, []),
         })
     views = []
     for pin in cell["inputs"]:
@@ -139,6 +160,8 @@ def render(data):
         delay_pct=number(DELAY_AT * 100),
         slew_low_pct=number(SLEW_LOW * 100),
         slew_high_pct=number(SLEW_HIGH * 100),
+        constraint={"index_1": [number(value) for value in data["constraint"][0]],
+                    "index_2": [number(value) for value in data["constraint"][1]]},
         cells=views,
         input_capacitance=largest_input_capacitance(views),
     )

@@ -139,13 +139,24 @@ def test_tie_and_tap_cells_have_no_arc(cell):
     assert char.arcs(cell) == []
 
 
-def test_jobs_hold_every_arc_and_one_leakage():
+@pytest.mark.parametrize("cell, pins", [(c.oplnor3_1(), ["A", "B", "C"]), (c.oplinv_1(), ["A"]), (c.inv_1(), [])])
+def test_data_pins_are_the_inputs_of_a_clocked_cell_but_its_clock(cell, pins):
+    assert char.data_pins(cell) == pins
+
+
+def test_constraint_grid_is_the_kit_one():
+    assert char.constraint_grid(TYPICAL) == ((0.0186, 0.51636, 1.263, 2.5074),) * 2
+
+
+def test_jobs_hold_every_arc_every_check_and_one_leakage():
     found = char.jobs(["ovtri_inv_1", "ovtri_oplnor3_1", "ovtri_tiehi_1"], [TYPICAL])
     assert sorted(found) == sorted([
         ("arc", "ovtri_inv_1", TYPICAL, "A"), ("leakage", "ovtri_inv_1", TYPICAL, ""),
         *(("arc", "ovtri_oplnor3_1", TYPICAL, pin) for pin in ("A", "B", "C", "CLK")),
+        *(("check", "ovtri_oplnor3_1", TYPICAL, pin) for pin in ("A", "B", "C")),
         ("leakage", "ovtri_oplnor3_1", TYPICAL, ""), ("leakage", "ovtri_tiehi_1", TYPICAL, "")])
     assert found[0] == ("arc", "ovtri_oplnor3_1", TYPICAL, "A")
+    assert found[4] == ("check", "ovtri_oplnor3_1", TYPICAL, "A")
     assert all(kind == "leakage" for kind, *_ in found[-3:])
 
 
@@ -616,7 +627,7 @@ def test_characterise_on_a_fake_ngspice(tmp_path, monkeypatch):
         assert arc["capacitance"]["fall"]["mean"] == near(3 * FS / vdd)
 
     # an arc and a leakage job of the inverter and a leakage job of the tie cell at each corner
-    assert cpu == {"ovtri_inv_1": 6.0, "ovtri_tiehi_1": 3.0}
+    assert cpu == {"ovtri_inv_1": 6.0, "ovtri_tiehi_1": 3.0, "arc": 3.0, "leakage": 6.0}
 
 
 # REAL RUN
@@ -652,7 +663,8 @@ def test_inverter_tables_are_seven_by_seven(inverter):
 
 def test_inverter_cpu_is_counted(inverter):
     _, _, cpu = inverter
-    assert list(cpu) == ["ovtri_inv_1"] and cpu["ovtri_inv_1"] > 0
+    assert sorted(cpu) == ["arc", "leakage", "ovtri_inv_1"] and cpu["ovtri_inv_1"] > 0
+    assert cpu["ovtri_inv_1"] == pytest.approx(cpu["arc"] + cpu["leakage"])
 
 
 def test_inverter_delays_rise_with_load(inverter):

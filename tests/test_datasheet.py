@@ -672,7 +672,7 @@ def garbled(folder, source):
     ("typ_as_slow", "the kit's Liberty sg13g2_stdcell_slow_1p08V_125C is at 1.08 V and 125 C, ours at 1.2 V and 25 C"),
     ("both_typ_as_slow", "Liberty ovtri_typ_1p20V_25C is at 1.2 V and 25 C, the corner slow_1p08V_125C at 1.08 V "
                          "and 125 C"),
-    ("garbled_fast", "ours/ovtri_fast_1p32V_m40C.lib: expected '}', found 'the end'"),
+    ("garbled_fast", "ours/ovtri_fast_1p32V_m40C.lib: expected ';', found 'the end'"),
     ("ours_as_kit", "Liberty ovtri_typ_1p20V_25C has 0 cells sg13g2_inv_1, not one"),
     ("no_gds", "nothing/ovtri_inv_1.gds: no such GDS"),
 ])

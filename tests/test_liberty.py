@@ -19,6 +19,7 @@ TYPICAL = "typ_1p20V_25C"
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+CONSTRAINT = [[0.0186, 0.51636, 1.263, 2.5074], [0.0186, 0.51636, 1.263, 2.5075]]
 PS = 1e-12
 FS = 1e-15
 TABLES = {"cell_rise": 1, "cell_fall": 2, "rise_transition": 3, "fall_transition": 4,
@@ -65,6 +66,7 @@ def result(cells=None):
     return {
         "corner": {"name": TYPICAL, "process": "tt", "vdd": 1.2, "temp": 25.0},
         "grid": {"slews": SLEWS, "loads": LOADS},
+        "constraint": CONSTRAINT,
         "cells": cells if cells is not None else [inverter()],
     }
 
@@ -300,7 +302,14 @@ def opl_inverter(clock_sense="negative_unate", capacitance=(5.0, 5.2)):
         "capacitance": {"rise": {"mean": capacitance[0] * FS, "low": 4.9 * FS, "high": 5.3 * FS},
                         "fall": {"mean": capacitance[1] * FS, "low": 5.1 * FS, "high": 5.4 * FS}},
     })
+    cell["checks"] = [setup_check("A")]
     return cell
+
+
+def setup_check(pin, related="CLK", kind="non_seq_setup_rising", edge="fall"):
+    """Values -10 ps times (4 i + j + 1): row i by the data slew, column j by the clock slew."""
+    return {"pin": pin, "related": related, "type": kind, "edge": edge, "state": {}, "load": 0.001,
+            "values": [[-(4 * i + j + 1) * 10 * PS for j in range(4)] for i in range(4)]}
 
 
 @pytest.fixture(scope="module")
@@ -574,3 +583,50 @@ def test_verilog_command_with_a_missing_liberty_fails(tmp_path):
     assert run.stderr == (f"ovtri.verilog: typical Liberty not readable ([Errno 2] No such file or directory: "
                           f"'{missing}'); run `make lib`\n")
     assert not list((tmp_path / "verilog").glob("*.v"))
+
+
+# OPL INPUT CHECKS
+
+def test_data_input_has_its_setup_check_against_the_clock(clocked):
+    pin = clocked.one("cell", "ovtri_oplinv_1").one("pin", "A")
+    (check,) = pin.find("timing")
+    assert check.attributes == {"related_pin": "CLK", "timing_type": "non_seq_setup_rising"}
+    (table,) = check.groups
+    assert (table.kind, table.args) == ("fall_constraint", ["ovtri_constraint_4x4"])
+    assert liberty.values(table)[1] == [-0.05, -0.06, -0.07, -0.08]
+    assert liberty.values(table)[0][3] == -0.04
+
+
+def test_constraint_template_takes_the_kit_order_of_the_slews(clocked):
+    template = clocked.one("lu_table_template", "ovtri_constraint_4x4")
+    assert template.attributes["variable_1"] == "constrained_pin_transition"
+    assert template.attributes["variable_2"] == "related_pin_transition"
+    assert template.attributes["index_1"] == ["0.0186, 0.51636, 1.263, 2.5074"]
+    assert template.attributes["index_2"] == ["0.0186, 0.51636, 1.263, 2.5075"]
+
+
+def test_clock_pin_and_static_cells_have_no_check(clocked):
+    assert not clocked.one("cell", "ovtri_oplinv_1").one("pin", "CLK").find("timing")
+    assert not clocked.one("cell", "ovtri_inv_1").one("pin", "A").find("timing")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"pin": "CLK"}, "ovtri_oplinv_1: a check constrains CLK, which is not a data input"),
+    ({"pin": "B"}, "ovtri_oplinv_1: a check constrains B, which is not a data input"),
+    ({"related": "A"}, "ovtri_oplinv_1 pin A: a check is related to A, not to the clock CLK"),
+    ({"type": "non_seq_hold_rising"}, "ovtri_oplinv_1 pin A: no fall check of type non_seq_hold_rising is written"),
+    ({"edge": "rise"}, "ovtri_oplinv_1 pin A: no rise check of type non_seq_setup_rising is written"),
+])
+def test_misplaced_check_fails(change, message):
+    cell = opl_inverter()
+    cell["checks"][0].update(change)
+    with pytest.raises(LibertyError, match=f"^{re.escape(message)}$"):
+        liberty.render(result([cell]))
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_data_input_without_exactly_one_check_fails(count):
+    cell = opl_inverter()
+    cell["checks"] = [setup_check("A")] * count
+    with pytest.raises(LibertyError, match=f"^ovtri_oplinv_1: data input A has {count} checks against CLK, not 1$"):
+        liberty.render(result([cell]))
