@@ -29,6 +29,9 @@ EDGES = {"r": "^", "f": "v"}
 STARTPOINT = re.compile(r"^Startpoint: (\S+) \((.+)\)$")
 PATH_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+) \((\S+)\)$")
 POWER_ROW = re.compile(r"^(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)%$")
+CHECK_GROUP = re.compile(r"^max_delay/setup group (\S+)$")
+CHECK_ROW = re.compile(r"^(\S+) \((\S+)\)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)$")
+CHECK_HEAD = re.compile(r"^(Required\s+Actual|Endpoint\s+Delay\s+Delay\s+Slack|-+)$")
 TOOL_ALARM = re.compile(r"^(Warning|Error)\b")
 
 
@@ -44,6 +47,15 @@ class Timed:
     arrival: float        # ns, at the pin
     edge: str             # ^ or v at the pin
     text: str
+
+
+@dataclass
+class Check:
+    endpoint: str         # the constrained pin
+    group: str            # the clock that captures it
+    required: float       # ns
+    arrival: float        # ns
+    slack: float          # ns
 
 
 @dataclass
@@ -73,7 +85,9 @@ def script(liberty, netlist, top, sdc_path, spef, outputs, last):
             lines.append(f'puts "{MARK} path {pin} {edge}"')
             lines.append(f"report_checks -unconstrained -path_delay max -{edge}_through [get_pins {{{pin}}}] "
                          f"-format full_clock_expanded -digits 4")
-    lines += [f'puts "{MARK} power"', "report_power -digits 4", f'puts "{MARK} end"']
+    lines += [f'puts "{MARK} checks"',
+              "report_checks -path_delay max -format end -group_path_count 1000 -digits 4",
+              f'puts "{MARK} power"', "report_power -digits 4", f'puts "{MARK} end"']
     return "\n".join(lines) + "\n"
 
 
@@ -212,9 +226,43 @@ def power(lines):
     return table
 
 
+def checks(lines):
+    """Every setup-type check of the design, from report_checks in its end format."""
+    found, groups = [], []
+    if [line.strip() for line in lines if line.strip()] == ["No paths found."]:
+        return found
+    for line in lines:
+        text = line.strip()
+        if not text or CHECK_HEAD.match(text):
+            continue
+        match = CHECK_GROUP.match(text)
+        if match:
+            groups.append(match.group(1))
+            continue
+        match = CHECK_ROW.match(text)
+        if not match or not groups:
+            raise StaError(f"unreadable check line: '{text}'")
+        endpoint, _, required, arrival, slack, verdict = match.groups()
+        check = Check(endpoint, groups[-1], float(required), float(arrival), float(slack))
+        if (check.slack < 0) != (verdict == "VIOLATED"):
+            raise StaError(f"check line says {verdict} of a slack of {slack}: '{text}'")
+        found.append(check)
+    empty = [group for group in groups if group not in {check.group for check in found}]
+    if empty:
+        raise StaError(f"check group {empty[0]} lists no endpoint")
+    return found
+
+
+def worst(found):
+    """The check with the least slack; of equal ones, the first endpoint by name."""
+    if not found:
+        raise StaError("the design has no check")
+    return min(found, key=lambda check: (check.slack, check.endpoint))
+
+
 def read_report(log, last):
     found = sections(log)
-    wanted = ["clocks", "power", *(f"arrival {pin}" for pin in last),
+    wanted = ["clocks", "checks", "power", *(f"arrival {pin}" for pin in last),
               *(f"path {pin} {edge}" for pin in last for edge in ("rise", "fall"))]
     for name in wanted:
         if name not in found:
@@ -224,6 +272,7 @@ def read_report(log, last):
         "clock_pins": clock_pins(found.get("pins", [])),
         "latest": {pin: latest(pin, found[f"arrival {pin}"]) for pin in last},
         "paths": {(pin, edge): path(pin, found[f"path {pin} {edge}"]) for pin in last for edge in ("rise", "fall")},
+        "checks": checks(found["checks"]),
         "power": power(found["power"]),
     }
 
@@ -336,12 +385,15 @@ def summary(results, last, arrivals):
         for pin in last:
             event = report["latest"][pin]
             path = report["paths"][(pin, "rise" if event.edge == "^" else "fall")]
+            check = worst(report["checks"])
             rows.append({
                 "corner": corner, "mode": mode, "pin": pin, "arrival_ns": event.arrival, "edge": event.edge,
                 "clock": event.clock, "clock_edge": event.clock_edge,
                 "startpoint": path.startpoint if path else None, "launched": path.launched if path else None,
                 "ngspice_ns": arrivals.get((corner, mode), {}).get(pin),
                 "clocks": sorted(report["clocks"]), "carriers": carriers(report),
+                "check_slack_ns": check.slack, "check_endpoint": check.endpoint, "check_clock": check.group,
+                "checks": len(report["checks"]),
                 "power": report["power"],
             })
     return rows
@@ -378,7 +430,9 @@ def main(argv=None):
     for row in rows:
         compared = f", ngspice {row['ngspice_ns']:.4f} ns" if row["ngspice_ns"] is not None else ""
         print(f"ovtri.sta: {row['corner']} {row['mode']}: {row['pin']} {row['edge']} at {row['arrival_ns']:.4f} ns "
-              f"from {row['clock']} {row['clock_edge']}{compared}; clock power {row['power']['Clock']['share_pct']:.1f} %; "
+              f"from {row['clock']} {row['clock_edge']}{compared}; worst of {row['checks']} checks "
+              f"{row['check_slack_ns']:.4f} ns at {row['check_endpoint']}; "
+              f"clock power {row['power']['Clock']['share_pct']:.1f} %; "
               f"clocks on OPL outputs: {', '.join(row['carriers']) or 'none'}")
     return 0
 

@@ -2,13 +2,15 @@ import json
 import re
 from pathlib import Path
 
+import numpy
 import pytest
 
-from ovtri import bench, sdc, sta
+from ovtri import bench, liberty, sdc, sta
 
 ROOT = Path(__file__).parents[1]
 OUT = ROOT / "build" / "block" / "sta"
 ROUTED = ROOT / "build" / "block" / "block.v"
+LATE_PHASE = Path(__file__).parent / "cases" / "block_late_phase.v"
 LIBERTY = str(ROOT / "lib" / "ovtri_{corner}.lib")
 TYPICAL, SLOW, FAST = "typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"
 PIN = "chain4/Y"
@@ -19,6 +21,10 @@ TOLERANCE = 0.10
 # SPEF in OpenSTA and its net capacitance lumped at each net in ngspice
 ARRIVALS = {TYPICAL: (0.1722, 0.1685), SLOW: (0.1908, 0.1859)}
 WIRED = {TYPICAL: (0.1804, 0.1772), SLOW: (0.2045, 0.2004)}
+# worst slack of the OPL input checks (ns) and its endpoint, make block-sta
+CHECKED = {(TYPICAL, "pins"): (0.0349, "chain2/A"), (TYPICAL, "wire"): (0.0298, "chain4/A"),
+           (SLOW, "pins"): (0.0289, "chain2/A"), (SLOW, "wire"): (0.0210, "chain4/A"),
+           (FAST, "pins"): (0.0377, "chain2/A"), (FAST, "wire"): (0.0340, "chain4/A")}
 
 
 @pytest.fixture(scope="module")
@@ -82,6 +88,13 @@ def test_wire_comes_after_the_pins_alone(rows):
             assert simulated == [None, None]
 
 
+def test_every_input_check_of_the_chain_has_slack(rows):
+    for key, row in rows.items():
+        assert (row["check_slack_ns"], row["check_endpoint"]) == CHECKED[key], key
+        assert row["check_clock"] == {"chain2/A": "clk2", "chain3/A": "clk3", "chain4/A": "clk4"}[row["check_endpoint"]]
+        assert row["checks"] == 3 and row["check_slack_ns"] >= 0, key
+
+
 def test_no_power_is_clock_power(rows):
     for key, row in rows.items():
         assert row["power"]["Clock"]["share_pct"] == 0.0, key
@@ -90,9 +103,13 @@ def test_no_power_is_clock_power(rows):
 
 # EACH RULE AGAINST ITS FAULT, on the routed netlist with pin loads
 
-def timed(folder, corner, drop=None, liberty_text=None):
+def timed(folder, corner, drop=None, liberty_text=None, netlist=ROUTED, edit=None):
+    """OpenSTA on netlist with the SDC that ovtri.sdc writes for the routed block, less the lines that start with
+    drop and changed by edit."""
     found = sdc.plan(sdc.read(ROUTED.read_text()))
     text = sdc.write(found, str(ROUTED))
+    if edit:
+        text = edit(text)
     if drop:
         kept = [line for line in text.splitlines() if not line.startswith(drop)]
         assert len(kept) < len(text.splitlines()), f"the SDC has no {drop}"
@@ -105,7 +122,7 @@ def timed(folder, corner, drop=None, liberty_text=None):
         liberty.write_text(liberty_text)
     outputs, last = sta.opl_pins(found)
     assert (outputs, last) == (OPL_OUTPUTS, [PIN])
-    log = sta.run_sta(sta.script(Path(liberty).resolve(), ROUTED.resolve(), found.netlist.top,
+    log = sta.run_sta(sta.script(Path(liberty).resolve(), netlist.resolve(), found.netlist.top,
                                  (folder / "block.sdc").resolve(), None, outputs, last), folder)
     return sta.read_report(log, last)
 
@@ -151,3 +168,76 @@ def test_without_clock_pins_every_opl_output_carries_a_clock(tmp_path):
     report = timed(tmp_path, TYPICAL, liberty_text=text)
     assert sta.carriers(report) == OPL_OUTPUTS
     assert report["power"]["Clock"]["share_pct"] == 98.5
+
+
+# THE OPL INPUT CHECKS IN THE BLOCK
+
+def slacks(report):
+    return {check.endpoint: check.slack for check in report["checks"]}
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW, FAST])
+def test_with_every_rule_no_input_check_fails(rows, tmp_path, corner):
+    report = timed(tmp_path, corner)
+    check = sta.worst(report["checks"])
+    assert (check.slack, check.endpoint) == CHECKED[(corner, "pins")]
+    assert min(slacks(report).values()) >= 0
+
+
+def test_gate_on_the_previous_levels_phase_fails_its_input_check(tmp_path):
+    # chain3 evaluates on clk2, so its input falls one level's delay after its phase rises
+    report = timed(tmp_path, TYPICAL, netlist=LATE_PHASE)
+    check = sta.worst(report["checks"])
+    assert (check.endpoint, check.group, check.slack) == ("chain3/A", "clk2", -0.0101)
+    assert slacks(report)["chain2/A"] == CHECKED[(TYPICAL, "pins")][0]
+
+
+def waveform_offsets(text):
+    """Each later phase as a clock of its own whose waveform starts at its step, as a generic SDC has it."""
+    text, generated = re.subn(r"create_generated_clock -name (\S+) .*\n", "", text)
+    text, offsets = re.subn(r"set_clock_latency -source (\S+) \[get_clocks (\S+)\]",
+                            lambda match: f"create_clock -name {match.group(2)} -period 2.0000 -waveform "
+                                          f"{{{match.group(1)} {1 + float(match.group(1)):.4f}}} "
+                                          f"[get_ports {match.group(2)}]", text)
+    assert generated == offsets == 3
+    return text
+
+
+def test_phases_as_waveform_offsets_capture_the_check_at_time_zero(tmp_path):
+    report = timed(tmp_path, TYPICAL, edit=waveform_offsets)
+    assert slacks(report) == {"chain2/A": -0.0101, "chain3/A": -0.0551, "chain4/A": -0.1001}
+    assert {check.required for check in report["checks"]} == {0.0271}
+
+
+def interpolated(group, kind, x, y, index):
+    """OpenSTA's bilinear look-up of a table, straight lines past its edges."""
+    rows = numpy.array(liberty.values(group.one(kind)))
+    first, second = index
+
+    def along(values, axis, at):
+        i = min(max(numpy.searchsorted(axis, at) - 1, 0), len(axis) - 2)
+        return values[i] + (values[i + 1] - values[i]) * (at - axis[i]) / (axis[i + 1] - axis[i])
+
+    return along([along(row, second, y) for row in rows], first, x)
+
+
+def test_check_slack_of_chain2_by_hand(rows):
+    # chain1 falls from CLK's rise into chain2/A's pin load; chain2's check takes chain1's fall transition
+    library = liberty.read(Path(LIBERTY.format(corner=TYPICAL)).read_text())
+    cell = library.one("cell", "ovtri_oplinv_1")
+    delays = [float(value) for value in library.one("lu_table_template", "ovtri_delay_7x7")
+              .attributes["index_1"][0].split(",")], [float(value) for value in library.one(
+                  "lu_table_template", "ovtri_delay_7x7").attributes["index_2"][0].split(",")]
+    checks = [[float(value) for value in library.one("lu_table_template", "ovtri_constraint_4x4")
+               .attributes[key][0].split(",")] for key in ("index_1", "index_2")]
+    load = float(cell.one("pin", "A").attributes["capacitance"])
+    (rising,) = [group for group in cell.one("pin", "Y").find("timing")
+                 if group.attributes["timing_type"] == "rising_edge"]
+    transition = float(sdc.TRANSITION_NS)
+    arrival = interpolated(rising, "cell_fall", transition, load, delays)
+    slew = interpolated(rising, "fall_transition", transition, load, delays)
+    (check,) = cell.one("pin", "A").find("timing")
+    constraint = interpolated(check, "fall_constraint", slew, transition, checks)
+    slack = sdc.STEP_NS - constraint - arrival
+    assert round(arrival, 4) == 0.0372
+    assert slack == pytest.approx(rows[(TYPICAL, "pins")]["check_slack_ns"], abs=0.0002)

@@ -9,7 +9,21 @@ from ovtri.sta import StaError
 MARK = sta.MARK
 
 
-def report_text(arrival=None, power=None, clocks=None, pins=None, rise="No paths found.", fall=None, end=True):
+CHECKS = [
+    "max_delay/setup group clk2", "",
+    "                                      Required    Actual",
+    "Endpoint                                 Delay     Delay     Slack",
+    "------------------------------------------------------------------",
+    "chain2/A (ovtri_oplinv_1)               0.0721    0.0372    0.0349 (MET)", "",
+    "max_delay/setup group clk3", "",
+    "                                      Required    Actual",
+    "Endpoint                                 Delay     Delay     Slack",
+    "------------------------------------------------------------------",
+    "chain3/A (ovtri_oplinv_1)               0.1171    0.0823    0.0348 (MET)"]
+
+
+def report_text(arrival=None, power=None, clocks=None, pins=None, rise="No paths found.", fall=None, end=True,
+                checks=CHECKS):
     arrival = arrival if arrival is not None else ["(clk4 ^) r ---:--- f 0.1705:0.1705"]
     clocks = clocks if clocks is not None else [
         "Clock                   Period          Waveform",
@@ -27,7 +41,8 @@ def report_text(arrival=None, power=None, clocks=None, pins=None, rise="No paths
                                    ("Clock", "0.00e+00", "0.0"), ("Macro", "0.00e+00", "0.0"),
                                    ("Pad", "0.00e+00", "0.0"), ("Total", "4.01e-06", "100.0"))]
     lines = [f"{MARK} clocks", *clocks, *pins, f"{MARK} arrival chain4/Y", *arrival,
-             f"{MARK} path chain4/Y rise", rise, f"{MARK} path chain4/Y fall", *fall, f"{MARK} power", *power]
+             f"{MARK} path chain4/Y rise", rise, f"{MARK} path chain4/Y fall", *fall, f"{MARK} checks", *checks,
+             f"{MARK} power", *power]
     if end:
         lines.append(f"{MARK} end")
     return "\n".join(lines) + "\n"
@@ -45,6 +60,53 @@ def test_report_is_read():
     assert (fall.startpoint, fall.arrival, fall.edge) == ("chain4", 0.1705, "v")
     assert report["power"]["Combinational"] == {"total_w": 4.01e-06, "share_pct": 100.0}
     assert sta.carriers(report) == []
+    assert report["checks"] == [sta.Check("chain2/A", "clk2", 0.0721, 0.0372, 0.0349),
+                                sta.Check("chain3/A", "clk3", 0.1171, 0.0823, 0.0348)]
+
+
+def check(endpoint, slack):
+    return sta.Check(endpoint, "clk2", 0.1, 0.1 - slack, slack)
+
+
+@pytest.mark.parametrize("found, expected", [
+    ([check("chain2/A", 0.0349), check("chain3/A", 0.0348)], "chain3/A"),
+    ([check("chain3/A", 0.0348), check("chain2/A", 0.0349)], "chain3/A"),
+    ([check("chain2/A", -0.0101), check("chain3/A", 0.0348)], "chain2/A"),
+    ([check("chain3/A", 0.0348), check("chain2/A", -0.0101)], "chain2/A"),
+    # of equal slacks, the first endpoint by name
+    ([check("chain3/A", 0.0348), check("chain2/A", 0.0348)], "chain2/A"),
+])
+def test_worst_check_is_the_least_slack_in_either_order(found, expected):
+    assert sta.worst(found).endpoint == expected
+
+
+@pytest.mark.parametrize("lines", [["No paths found.", ""], []])
+def test_design_with_no_check_fails(lines):
+    assert sta.checks(lines) == []
+    with pytest.raises(StaError, match="^the design has no check$"):
+        sta.worst(sta.checks(lines))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("chain2/A (ovtri_oplinv_1)               0.0721    0.0372    -0.0349 (MET)",
+     "check line says MET of a slack of -0.0349"),
+    ("chain2/A (ovtri_oplinv_1)               0.0721    0.0372    0.0349 (VIOLATED)",
+     "check line says VIOLATED of a slack of 0.0349"),
+    ("chain2/A (ovtri_oplinv_1)               0.0721    0.0372    0.0000 (VIOLATED)",
+     "check line says VIOLATED of a slack of 0.0000"),
+    ("chain2/A (ovtri_oplinv_1)               0.0721    0.0372    x (MET)", "unreadable check line"),
+    ("No paths found.", "unreadable check line: 'No paths found.'"),
+    ("", "check group clk2 lists no endpoint"),
+])
+def test_garbled_check_fails(line, message):
+    with pytest.raises(StaError) as error:
+        sta.checks([CHECKS[0], line])
+    assert str(error.value).startswith(message)
+
+
+def test_check_row_before_its_group_fails():
+    with pytest.raises(StaError, match="^unreadable check line: 'chain2/A"):
+        sta.checks(CHECKS[5:6])
 
 
 @pytest.mark.parametrize("rows, expected", [
@@ -105,9 +167,10 @@ def test_garbled_report_fails(change, message):
     assert str(error.value) == message
 
 
-def test_missing_section_fails():
-    text = report_text().replace(f"{MARK} power\n", f"{MARK} energy\n")
-    with pytest.raises(StaError, match="^the OpenSTA report has no section 'power'$"):
+@pytest.mark.parametrize("section", ["power", "checks"])
+def test_missing_section_fails(section):
+    text = report_text().replace(f"{MARK} {section}\n", f"{MARK} other\n")
+    with pytest.raises(StaError, match=f"^the OpenSTA report has no section '{section}'$"):
         sta.read_report(text, ["chain4/Y"])
 
 
