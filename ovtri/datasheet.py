@@ -25,6 +25,9 @@ EDGES = ("rise", "fall")
 EDGE_TYPES = {"rising_edge": "rise", "falling_edge": "fall"}    # timing_type: input edge
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
+CHECK_TYPE = "non_seq_setup_rising"
+CHECK_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+CHECK_SLEW = 0.51636       # ns, the data input's and CLK's 20 to 80 % time at which the page gives each check
 UNITS = (("time_unit", "1ns"), ("leakage_power_unit", "1pW"), ("capacitive_load_unit", ["1", "pf"]))
 ROUNDS = 100               # fixed-point rounds before the FO4 slew counts as diverged
 CONVERGED_NS = 1e-9
@@ -163,7 +166,7 @@ def index(table, template, key, where):
     return found
 
 
-def table(library, timing, kind, where):
+def table(library, timing, kind, where, variables=(SLEW_VARIABLE, LOAD_VARIABLE)):
     where = f"{where} {kind}"
     try:
         group = timing.one(kind)
@@ -175,10 +178,10 @@ def table(library, timing, kind, where):
     if len(templates) != 1:
         raise DatasheetError(f"{where}: {len(templates)} templates {group.args[0]}, not one")
     template = templates[0]
-    variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
-    if variables != (SLEW_VARIABLE, LOAD_VARIABLE):
-        raise DatasheetError(f"{where}: template {group.args[0]} has variables {', '.join(map(str, variables))}, "
-                             f"not {SLEW_VARIABLE}, {LOAD_VARIABLE}")
+    found = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+    if found != variables:
+        raise DatasheetError(f"{where}: template {group.args[0]} has variables {', '.join(map(str, found))}, "
+                             f"not {', '.join(variables)}")
     slews = index(group, template, "index_1", where)
     loads = index(group, template, "index_2", where)
     try:
@@ -317,6 +320,19 @@ def fo4(library, name, pin=FO4_PIN, fanout=FANOUT):
     return Fo4(load, delays["rise"], delays["fall"], slews["rise"], slews["fall"], rounds)
 
 
+# INPUT CHECKS
+
+def input_check(library, name, pin, clock=CLOCK, slew=CHECK_SLEW):
+    """How late pin may fall after the clock rises, in ns, with both edges slew in 20 to 80 % time."""
+    where = f"{name} pin {pin}"
+    timings = [timing for timing in pins(cell_group(library, name))[pin].find("timing")
+               if timing.attributes.get("timing_type") == CHECK_TYPE]
+    if len(timings) != 1 or timings[0].attributes.get("related_pin") != clock:
+        raise DatasheetError(f"{where}: {len(timings)} {CHECK_TYPE} groups, not one against {clock}")
+    grid = table(library, timings[0], "fall_constraint", f"{where} {CHECK_TYPE}", CHECK_VARIABLES)
+    return -interpolate(grid, slew, slew)
+
+
 # LEAKAGE
 
 @dataclass(frozen=True)
@@ -436,6 +452,7 @@ class Figures:
     kit_fo4: dict          # input pin: Fo4, or None where the kit cell has no such pin
     leakage: Leakage
     kit_leakage: Leakage
+    checks: dict           # data input of an OPL cell: how late it may fall after CLK rises, ns
 
 
 @dataclass(frozen=True)
@@ -573,7 +590,9 @@ def sheet(described, found):
             corner, {pin: (rise, fall) for pin, direction, rise, fall in rows if direction == "input"},
             {pin: fo4(ours, described.name, pin) for pin in described.inputs},
             {pin: kit_fo4(kit, kit_cells[corner], described, pin) for pin in described.inputs},
-            leakage(ours, described.name), leakage(kit, described.nearest_kit)))
+            leakage(ours, described.name), leakage(kit, described.nearest_kit),
+            {pin: input_check(ours, described.name, pin) for pin in described.inputs
+             if described.clock and pin != described.clock}))
     return Sheet(
         described.name, described.function, described.output,
         [(pin, direction) for pin, direction, *_ in pin_rows(next(iter(cells.values())), described)],
@@ -624,6 +643,11 @@ def page(cell, made_by, source):
                       f"capacitance of pin {FO4_PIN}, with the arc's own output slew as its input slew.")
     if any(figures.kit_fo4[pin] is None for figures in corners for pin in cell.inputs):
         lines[-1] += f" The kit's {cell.kit} has no {CLOCK} pin, so its {CLOCK} figures are shown as {MISSING}."
+    if corners[0].checks:
+        lines[-1] += (f" The latest fall of a data input is its Liberty check against {CLOCK} "
+                      f"({CHECK_TYPE}): the output, held high with 1 fF on it, keeps 0.7 VDD if the input falls "
+                      f"no later than this after {CLOCK}'s rise, both at 50 % of VDD. The kit's {cell.kit} has no "
+                      f"such check, so it is shown as {MISSING}.")
     lines += ["", "| figure | unit | " + " | ".join(f"ours {figures.corner} | kit {figures.corner}"
                                                    for figures in corners) + " |",
               "|---|---|" + "---:|" * (2 * len(corners))]
@@ -637,6 +661,9 @@ def page(cell, made_by, source):
             lines.append(row(f"FO4 {edge} delay {arc_text}", "ps",
                              [(delay(figures.fo4[pin], edge), delay(figures.kit_fo4[pin], edge))
                               for figures in corners], 1))
+    for pin in corners[0].checks:
+        lines.append(row(f"latest fall of {pin} after {CLOCK} rises, both in {CHECK_SLEW * PS:.0f} ps", "ps",
+                         [(figures.checks[pin] * PS, None) for figures in corners], 1))
     if corners[0].leakage.clock_low is not None:
         for level, key in (("low", "clock_low"), ("high", "clock_high")):
             lines.append(row(f"leakage, mean of the states with {CLOCK} {level}", "pW",

@@ -398,8 +398,41 @@ def test_page_of_an_opl_cell(found):
             f"| {leak[2]:.1f} | - |") in lines
     assert ("At each corner our ovtri_oplinv_1 stands beside the kit's sg13g2_inv_1. An FO4 delay is read from the "
             "tables of its arc at a load of 4 times the capacitance of pin A, with the arc's own output slew as its "
-            "input slew. The kit's sg13g2_inv_1 has no CLK pin, so its CLK figures are shown as -.") in lines
+            "input slew. The kit's sg13g2_inv_1 has no CLK pin, so its CLK figures are shown as -. The latest fall "
+            "of a data input is its Liberty check against CLK (non_seq_setup_rising): the output, held high with "
+            "1 fF on it, keeps 0.7 VDD if the input falls no later than this after CLK's rise, both at 50 % of "
+            "VDD. The kit's sg13g2_inv_1 has no such check, so it is shown as -.") in lines
+    checks = [-liberty.values(found[corner][0].one("cell", "ovtri_oplinv_1").one("pin", "A").one("timing")
+                              .one("fall_constraint"))[1][1] * 1e3 for corner in (TYPICAL, SLOW, FAST)]
+    assert (f"| latest fall of A after CLK rises, both in 516 ps | ps | {checks[0]:.1f} | - | {checks[1]:.1f} | - "
+            f"| {checks[2]:.1f} | - |") in lines
     assert lines[-1] == "The run."
+
+
+def test_input_check_is_read_at_the_middle_of_the_grid(found):
+    ours = found[TYPICAL][0]
+    assert d.input_check(ours, "ovtri_oplnor3_1", "B") * 1e3 == pytest.approx(157.1, abs=1.0)
+    # a point between the grid's, by hand from its four neighbours
+    table = liberty.values(ours.one("cell", "ovtri_oplinv_1").one("pin", "A").one("timing").one("fall_constraint"))
+    slews = (0.0186, 0.51636)
+    share = (0.3 - slews[0]) / (slews[1] - slews[0])
+    low = table[0][0] + share * (table[0][1] - table[0][0])
+    high = table[1][0] + share * (table[1][1] - table[1][0])
+    assert d.input_check(ours, "ovtri_oplinv_1", "A", slew=0.3) == pytest.approx(-(low + share * (high - low)))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("timing_type : non_seq_setup_rising;", "timing_type : non_seq_hold_rising;", 1),
+     "ovtri_oplinv_1 pin A: 0 non_seq_setup_rising groups, not one against CLK"),
+    (lambda text: text.replace("variable_1 : constrained_pin_transition;", "variable_1 : related_pin_transition;"),
+     "ovtri_oplinv_1 pin A non_seq_setup_rising fall_constraint: template ovtri_constraint_4x4 has variables "
+     "related_pin_transition, related_pin_transition, not constrained_pin_transition, related_pin_transition"),
+])
+def test_garbled_input_check_fails(found, edit, message):
+    text = (ROOT / "lib" / f"ovtri_{TYPICAL}.lib").read_text()
+    with pytest.raises(d.DatasheetError) as error:
+        d.input_check(liberty.read(edit(text)), "ovtri_oplinv_1", "A")
+    assert str(error.value) == message
 
 
 def test_page_of_the_nor3_names_the_side_states(found):
