@@ -12,7 +12,7 @@ QUIET_S = 20e-12           # before the first edge
 SETTLE_S = {"tt": 0.2e-9, "ss": 0.4e-9, "ff": 0.15e-9}    # for the output to fall or recover
 OFF = 0.9                  # share of its swing past which a falling input no longer lets the output fall
 STEPS = 150                # largest internal step, as a share of the window
-GUARD_S = 2e-12            # the check is stated this much earlier than the boundary found
+GUARD_S = 3e-12            # the check is stated this much earlier than the boundary found
 TOUCH_S = 1e-15            # a try this close to the window's end is at it
 
 # The first guess puts the input's 50 % point LEAD of its 20 to 80 % time after the held output, with the input

@@ -22,9 +22,9 @@ TOLERANCE = 0.10
 ARRIVALS = {TYPICAL: (0.1722, 0.1685), SLOW: (0.1908, 0.1859)}
 WIRED = {TYPICAL: (0.1804, 0.1772), SLOW: (0.2045, 0.2004)}
 # worst slack of the OPL input checks (ns) and its endpoint, make block-sta
-CHECKED = {(TYPICAL, "pins"): (0.0349, "chain2/A"), (TYPICAL, "wire"): (0.0298, "chain4/A"),
-           (SLOW, "pins"): (0.0289, "chain2/A"), (SLOW, "wire"): (0.0210, "chain4/A"),
-           (FAST, "pins"): (0.0377, "chain2/A"), (FAST, "wire"): (0.0340, "chain4/A")}
+CHECKED = {(TYPICAL, "pins"): (0.0339, "chain2/A"), (TYPICAL, "wire"): (0.0288, "chain4/A"),
+           (SLOW, "pins"): (0.0279, "chain2/A"), (SLOW, "wire"): (0.0200, "chain4/A"),
+           (FAST, "pins"): (0.0367, "chain2/A"), (FAST, "wire"): (0.0330, "chain4/A")}
 
 
 @pytest.fixture(scope="module")
@@ -188,7 +188,7 @@ def test_gate_on_the_previous_levels_phase_fails_its_input_check(tmp_path):
     # chain3 evaluates on clk2, so its input falls one level's delay after its phase rises
     report = timed(tmp_path, TYPICAL, netlist=LATE_PHASE)
     check = sta.worst(report["checks"])
-    assert (check.endpoint, check.group, check.slack) == ("chain3/A", "clk2", -0.0101)
+    assert (check.endpoint, check.group, check.slack) == ("chain3/A", "clk2", -0.0111)
     assert slacks(report)["chain2/A"] == CHECKED[(TYPICAL, "pins")][0]
 
 
@@ -205,8 +205,8 @@ def waveform_offsets(text):
 
 def test_phases_as_waveform_offsets_capture_the_check_at_time_zero(tmp_path):
     report = timed(tmp_path, TYPICAL, edit=waveform_offsets)
-    assert slacks(report) == {"chain2/A": -0.0101, "chain3/A": -0.0551, "chain4/A": -0.1001}
-    assert {check.required for check in report["checks"]} == {0.0271}
+    assert slacks(report) == {"chain2/A": -0.0111, "chain3/A": -0.0561, "chain4/A": -0.1011}
+    assert {check.required for check in report["checks"]} == {0.0261}
 
 
 def interpolated(group, kind, x, y, index):

@@ -175,13 +175,13 @@ def test_grid_on_a_fake_sag_takes_rows_by_the_input_and_columns_by_the_clock(tmp
     fake_ngspice(tmp_path, monkeypatch)
     found = fake_grid(tmp_path)
     slews = char.constraint_grid(TYPICAL)[0]
-    # the fake's boundary is 30 ps + 0.1 of the input's 20 to 80 % time + 0.02 of CLK's, stated 2 ps earlier
+    # the fake's boundary is 30 ps + 0.1 of the input's 20 to 80 % time + 0.02 of CLK's, stated 3 ps earlier
     for row, slew_in in enumerate(slews):
         for column, slew_clock in enumerate(slews):
-            expected = 2 * PS - (30 * PS + 0.1 * slew_in * 1e-9 + 0.02 * slew_clock * 1e-9)
+            expected = 3 * PS - (30 * PS + 0.1 * slew_in * 1e-9 + 0.02 * slew_clock * 1e-9)
             assert found["values"][row][column] == pytest.approx(expected, abs=0.5 * PS)
-    assert round(found["values"][3][0] / PS, 1) == -279.1
-    assert round(found["values"][0][3] / PS, 1) == -80.0
+    assert round(found["values"][3][0] / PS, 1) == -278.1
+    assert round(found["values"][0][3] / PS, 1) == -79.0
     assert all(len(point["tried"]) == 4 for row in found["points"] for point in row)
     assert {key: found[key] for key in ("pin", "related", "type", "edge", "load")} == {
         "pin": "A", "related": "CLK", "type": "non_seq_setup_rising", "edge": "fall", "load": 0.001}
@@ -244,11 +244,11 @@ def held(cell, pin, slew_in, slew_clock, delay, folder):
 # later, typ_1p20V_25C, from the Liberty of the checks' first run; the second point's slews differ, so that
 # rows and columns swapped show
 OWN = [
-    ("ovtri_oplinv_1", "A", 1, 1, -121.8, 0.710, 0.645),
-    ("ovtri_oplinv_1", "A", 3, 0, -153.0, 0.706, 0.680),
-    ("ovtri_oplnor3_1", "A", 1, 1, -169.0, 0.709, 0.662),
-    ("ovtri_oplnor3_1", "B", 1, 1, -157.1, 0.710, 0.659),
-    ("ovtri_oplnor3_1", "C", 1, 1, -142.6, 0.711, 0.654),
+    ("ovtri_oplinv_1", "A", 1, 1, -120.8, 0.716, 0.652),
+    ("ovtri_oplinv_1", "A", 3, 0, -152.0, 0.709, 0.683),
+    ("ovtri_oplnor3_1", "A", 1, 1, -168.0, 0.713, 0.667),
+    ("ovtri_oplnor3_1", "B", 1, 1, -156.1, 0.714, 0.664),
+    ("ovtri_oplnor3_1", "C", 1, 1, -141.6, 0.716, 0.660),
 ]
 
 
@@ -275,5 +275,5 @@ def test_output_holds_at_the_stated_check_and_sags_10_ps_later(library, tmp_path
           f"and {later:.3f} VDD 10 ps later")
     assert at >= FLOOR
     assert later < FLOOR
-    assert (value / PS, at, later) == (pytest.approx(check_ps, abs=1.0), pytest.approx(at_vdd, abs=0.005),
+    assert (value / PS, at, later) == (pytest.approx(check_ps, abs=0.5), pytest.approx(at_vdd, abs=0.005),
                                        pytest.approx(later_vdd, abs=0.005))

@@ -411,7 +411,7 @@ def test_page_of_an_opl_cell(found):
 
 def test_input_check_is_read_at_the_middle_of_the_grid(found):
     ours = found[TYPICAL][0]
-    assert d.input_check(ours, "ovtri_oplnor3_1", "B") * 1e3 == pytest.approx(157.1, abs=1.0)
+    assert d.input_check(ours, "ovtri_oplnor3_1", "B") * 1e3 == pytest.approx(156.1, abs=0.5)
     # a point between the grid's, by hand from its four neighbours
     table = liberty.values(ours.one("cell", "ovtri_oplinv_1").one("pin", "A").one("timing").one("fall_constraint"))
     slews = (0.0186, 0.51636)

@@ -37,7 +37,50 @@ Beside the tables, the Liberty carries what timing, synthesis and placement tool
 - CLK of every OPL cell is a clock pin (`clock : true`). Its arcs are edge arcs: the `rising_edge` group holds only `cell_fall` and `fall_transition` (evaluation) and the `falling_edge` group only `cell_rise` and `rise_transition` (precharge), so a phase ends at the OPL cell as it would at a flip-flop's clock pin. The data arcs stay combinational and negative unate, with `when : "CLK"`, and the Verilog model's specify block gives them as `if (CLK)` paths.
 - OPL cells are `dont_use`, and the tap is `dont_use` and `dont_touch`. Designers place OPL cells, and `ovtri.sdc` writes the constraints of a netlist that uses them (doc/timing.md).
 
-`signoff run` read this model with the liberty check passing 99 of 99 items and the arcs check 146 of 146, the CLK arcs included (`signoff run --only liberty,arcs,logic` on the tree of commit b16c755), so no `tool:` row was needed. The OPL input checks (`non_seq_setup_rising`) are not in the Liberty yet.
+`signoff run` read this model with the liberty check passing 99 of 99 items and the arcs check 146 of 146, the CLK arcs included (`signoff run --only liberty,arcs,logic` on the tree of commit b16c755), so no `tool:` row was needed.
+
+## OPL input checks
+
+A data input that falls after its OPL cell's phase has risen lets the held-high output sag. Each data input of an OPL cell therefore has a `non_seq_setup_rising` group against CLK with a `fall_constraint` table on the kit's constraint grid (CONSTRAINT_4x4, read from the kit's Liberty of each corner): rows by the input's 20 to 80 % time and columns by CLK's, both 18.6 ps to 2.51 ns, as the kit orders them. Its value is the latest fall of the input after CLK's rise, both at 50 % of VDD, that keeps the lowest held output at 0.7 VDD, with 1 fF on Y (the least load of the delay grid, where the sag is deepest) and the other inputs at the one level that lets the input switch Y (B and C low for the NOR3's A). It is negative where the input may fall after CLK rises, as OpenSTA reads a setup time. A rising data input only delays the fall and has no check. Both edges have the shaped input edge of the delay tables.
+
+- Each data input at each corner runs in one ngspice session (`ngspice -p`, one thread, its own run folder), which `ovtri.checks` feeds with `alter`, `tran` and `meas` lines and reads back run by run, so that each transient's input delay can follow from the ones before.
+- The lowest held output is the least V(Y) from the start of CLK's rise until the input has fallen by 90 % of its swing, plus 200 ps (400 ps at slow_1p08V_125C, 150 ps at fast_1p32V_m40C). The largest internal step is a 150th of the window.
+- The search window of each point runs from the input being low before CLK starts to rise, to the input starting to fall after CLK is high and that settling time has passed. For each CLK slew, a first run at the window's late end must sag below the floor, and it gives the time after CLK's 50 % point at which Y, with the input still high, falls through 0.7 VDD.
+- The first guess of each point puts the input's 50 % point 5 % of its 20 to 80 % time after that time. Until two runs bracket the boundary, each step follows the slope of the last two runs (at first a fall of 0.4 VDD over 15 % of the slower edge's 20 to 80 % time plus 10 ps), and is at least a quarter and at most one of those widths long, never past the window. Once bracketed, each run interpolates the lowest held output linearly within the tightest bracket. A point takes at most four transients, the late-end run counted in the first row.
+- The table holds the interpolated boundary less 3 ps, which covers the interpolation and the coarse internal step (below).
+- A point whose runs do not bracket the boundary within four transients fails with a message that names the cell, pin, corner and point and says whether every delay tried kept the floor or none did, and whether the window's end was reached. No boundary value is written for it. A run whose log lacks its figure fails the same way.
+- A pin that more than one state of the other inputs lets switch Y is refused for now. The cells of today have one such state for every data input, and the AOI22 of the core step has three for each (pending as `plan:flow:opl_check_states`).
+
+`signoff` notes the checks as an entry type that it does not simulate, so `tests/test_checks.py` holds one grid point of every cell's check in a fresh transient of its own deck (batch ngspice, 1 ps internal step, the whole window). At the stated time the lowest held output must be at least 0.7 VDD, and 10 ps later it must be below. The points and figures are from the typical Liberty written by `make lib` on the tree of commit TREE_PLACEHOLDER.
+
+| cell | pin | input, CLK (ns) | check (ps) | lowest held output at it (VDD) | 10 ps later (VDD) |
+|---|---|---|---:|---:|---:|
+| ovtri_oplinv_1 | A | 0.51636, 0.51636 | -120.8 | 0.716 | 0.652 |
+| ovtri_oplinv_1 | A | 2.5074, 0.0186 | -152.0 | 0.709 | 0.683 |
+| ovtri_oplnor3_1 | A | 0.51636, 0.51636 | -168.0 | 0.713 | 0.667 |
+| ovtri_oplnor3_1 | B | 0.51636, 0.51636 | -156.1 | 0.714 | 0.664 |
+| ovtri_oplnor3_1 | C | 0.51636, 0.51636 | -141.6 | 0.716 | 0.660 |
+
+The second point's slews differ, so that a writer that swapped rows and columns would fail (its entry with the slews swapped is -4.7 ps). A copy of the Liberty writer that flips the sign of every check fails this test (the fault `opl_check_sign_flip`).
+
+Each check at the middle of the grid (0.51636 ns for both edges), from the same run:
+
+| cell | pin | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
+|---|---|---:|---:|---:|
+| ovtri_oplinv_1 | A | -120.8 | -175.9 | -86.8 |
+| ovtri_oplnor3_1 | A | -168.0 | -243.2 | -116.5 |
+| ovtri_oplnor3_1 | B | -156.1 | -227.2 | -107.0 |
+| ovtri_oplnor3_1 | C | -141.6 | -207.8 | -96.1 |
+
+Every check of today's cells is negative but one corner of the grid at fast_1p32V_m40C, where a fast input and a CLK edge of 2.5 ns give +32.7 ps for ovtri_oplinv_1 and +17.9 ps for the NOR3's C: with so slow a phase edge, Y has fallen through the floor well before CLK's 50 % point.
+
+### Accuracy and cost of the search
+
+The search was shaped on a probe (not in CI) that swept each of the 16 points of every data input of today's cells at the three corners with 25 delays across the window and 25 more across the crossing, 9,600 transients in all. Replayed on those curves with the rules above, the boundary came within 1.9 ps early and 0.06 ps late of the curves' own crossing at all 192 points. A first form that spent one run of every point on the window's late end and guessed from it alone missed by up to 56 ps, at a slow input with a fast CLK edge, where the sag's curve bends sharply just above the floor.
+
+The largest internal step was then held against a 2,000th of the window. On ovtri_oplnor3_1's A at slow_1p08V_125C a 150th moved no boundary by more than 1.7 ps and a 300th by 0.6 ps, for about a third more CPU. On ovtri_oplinv_1's A at typ_1p20V_25C a 200th moved none by more than 1.4 ps and a 300th by 1.0 ps. Last, the test's own deck (1 ps step, whole window) found each boundary of those two inputs by bisection to 0.25 ps at all 32 points (a probe, not in CI). The search's boundary lay from 1.4 ps earlier to 2.4 ps later than the bisection's, the later ones at the slow input slews, where the window is longest and its step coarsest. The 3 ps guard covers that, and the own test above holds its points with 0.009 to 0.016 VDD to spare. In the same probe the test's deck stopped once with "timestep too small" at the end of a 2.5 ns CLK edge at slow_1p08V_125C (1 ps step; it ran with a step of 0.9 ps). No run of `ovtri.checks` has stopped so, but a run that does fails the characterisation.
+
+The checks of today's four data inputs at three corners took 60.8 s of ngspice CPU, about 30 s on 2 cores, in a run of `python -m ovtri.char --jobs 2` on 2 cores of the tree of commit 4bd4473 (149 s wall for the whole library, tables and checks). That is 9.9 ms a device and transient. Counted that way, the 24 data inputs of the planned library over every drive (398 inputs times devices, 64 transients a data input and corner) would take about 760 s of CPU, 6.3 minutes on 2 cores, where the plan gives the checks 3 minutes (pending as `plan:budget:characterisation`).
 
 ## Checks
 

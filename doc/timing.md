@@ -4,7 +4,7 @@ An OPL cell's CLK is a clock pin with edge arcs in our Liberty (doc/characterisa
 
     python -m ovtri.sdc NETLIST --out block.sdc [--period 2.0] [--step 0.045] [--transition 0.0186]
 
-- CLK is the one clock. It is created on the input port of the first phase, and every later phase input is a generated clock of CLK (`-divide_by 1`) whose source latency is its step, one step per level. Independent clocks with waveform offsets made OpenSTA capture a phase's non-sequential check at time 0 (design review T1).
+- CLK is the one clock. It is created on the input port of the first phase, and every later phase input is a generated clock of CLK (`-divide_by 1`) whose source latency is its step, one step per level. Independent clocks with waveform offsets make OpenSTA capture every OPL input check at time 0 (design review T1, and the table below).
 - The falling edge of every phase is a false path, because it launches only the precharge.
 - The data arc from every input that an earlier OPL level drives is disabled (`set_disable_timing -from PIN -to Y`). During evaluation such an input can only fall, and its fall only keeps Y high. OpenSTA ignores `when` in its path search and would otherwise time the gate as switching (design review T2). Inputs driven by static logic, or by an OPL cell whose CLK a tie holds, keep their arcs.
 
@@ -31,17 +31,34 @@ At every corner and in both runs the event is chain4/Y falling, launched by the 
 
 Note that 135 ps of each arrival is the ideal latency of clk4, which OpenSTA and ngspice share, so the last level's own delay after clk4 is the sharper comparison. It is within 10 % everywhere except with pin loads alone at typ_1p20V_25C, where OpenSTA gives 11.0 % more (a listed miss, pending as `plan:case:sta_last_level_delay`). The tables load the cell with the full Miller capacitance of the NOR3's A pin, which may explain part of it, as in the datasheets' FO4 figures (design review C9), and a larger wire load hides it. We have not studied it further.
 
+## OPL input checks
+
+Each data input of an OPL cell has a `non_seq_setup_rising` fall constraint against CLK in the Liberty (doc/characterisation.md, OPL input checks). OpenSTA checks the input's fall against the rise of the phase on the cell's CLK: the data required time is the phase's latency less the constraint, which is negative where the input may fall after the phase rises. `make block-sta` reads every setup-type check with `report_checks -format end` and reports the least slack and its pin. The block's three checks are those of chain2/A to chain4/A, each against its own phase.
+
+| corner | loads | worst check slack (ns) | at |
+|---|---|---:|---|
+| typ_1p20V_25C | pins | 0.0339 | chain2/A |
+| typ_1p20V_25C | pins and wire | 0.0288 | chain4/A |
+| slow_1p08V_125C | pins | 0.0279 | chain2/A |
+| slow_1p08V_125C | pins and wire | 0.0200 | chain4/A |
+| fast_1p32V_m40C | pins | 0.0367 | chain2/A |
+| fast_1p32V_m40C | pins and wire | 0.0330 | chain4/A |
+
+These are from `make block-sta` on the tree of commit TREE_PLACEHOLDER. With pin loads at typ_1p20V_25C chain1 falls 37.2 ps after CLK and chain2 may take its input's fall until 26.1 ps after clk2 rises, 45 ps after CLK, so 33.9 ps are left. A hand calculation from the typical Liberty (chain1's fall and fall transition at chain2/A's capacitance and an 18.6 ps phase, then chain2's check at that transition) gives the same slack within 0.2 ps (`tests/test_block_sta.py`). The checks are taken at 1 fF on Y, where the held output sags most, so these slacks are safe for the block's heavier loads.
+
+A copy of flow/block.v with chain3 on clk2, chain2's phase (tests/cases/block_late_phase.v), timed with the block's SDC, fails chain3's check by 11.1 ps at typ_1p20V_25C, because chain3's input falls 37.2 ps after its phase rises.
+
 ## Each rule against its fault
 
 `tests/test_block_sta.py` times copies of the block's SDC and Liberty, each without one rule, on the routed netlist with pin loads.
 
-| rule left out | what OpenSTA then reports at chain4/Y | the fault |
+| rule left out | what OpenSTA then reports | the fault |
 |---|---|---|
 | none | only falls, launched by rising phases, the latest at 0.1722 ns (typ_1p20V_25C) | |
 | false path of the falling phases | the precharge rise launched by clk4 falling, at 1.1718 ns (typ_1p20V_25C) | an arrival 7.0 times ngspice's |
 | disabled arcs from earlier OPL levels | a rise launched by CLK through the data arcs at 0.2202 ns (slow_1p08V_125C) | an arrival 18 % after ngspice's |
 | CLK a clock pin with edge arcs (the Liberty before this model) | every OPL output carries a clock, and 98.5 % of the power is clock power (typ_1p20V_25C) | clocks on the outputs |
-| phases as generated clocks of CLK | not shown yet | a false negative slack needs a non-sequential check, which comes with the OPL input checks (pending as `plan:case:sdc_phase_clock_fault`) |
+| phases as generated clocks of CLK | every input check captured at time 0, with slacks of -0.0111, -0.0561 and -0.1011 ns at chain2/A to chain4/A (typ_1p20V_25C) | a false failure of every check; the fault `sdc_phases_as_waveform_offsets` |
 
 Without the disabled arcs at typ_1p20V_25C each data arc is shorter than the step, so the data path ends before clk4's event, and the faults show only as rises at chain4/Y launched by CLK (0.1385 ns) and clk3 (0.1601 ns), which no OPL output makes during evaluation.
 
