@@ -35,10 +35,10 @@ make test PYTHON=.venv/bin/python
 |---|---|
 | `make library` | draws every cell, writes the LEF view, extracts the cells and the speed bench's kit cells with `signoff extract`, makes the input edge, characterises every cell at the three corners, writes the Liberty and Verilog views, places and routes the block and times it, all under build/ |
 | `make block` | places and routes the block (flow/block.tcl in OpenROAD on flow/block.v with the typical Liberty, run by `ovtri.block`), fails on any router violation, a cell without timing or an instance named by a Verilog keyword, and streams it with our cells' GDS to build/block/block.gds |
-| `make block-sta` | times the routed block in OpenSTA at the three corners with the SDC that `ovtri.sdc` writes for its netlist, with pin loads and with the SPEF of OpenRCX, simulates its OPL chain in ngspice with the same phases at typ_1p20V_25C and slow_1p08V_125C, with no wire and with the SPEF's net capacitance (`ovtri.arrival`), and writes the arrivals, paths, clocks and power to build/block/sta/ |
+| `make block-sta` | times the routed block in OpenSTA at the three corners with the SDC that `ovtri.sdc` writes for its netlist, with pin loads and with the SPEF of OpenRCX, simulates its OPL chain in ngspice with the same phases at typ_1p20V_25C and slow_1p08V_125C, with no wire and with the SPEF's net capacitance (`ovtri.arrival`), and writes the arrivals, paths, clocks, the worst slack of the OPL input checks and power to build/block/sta/ |
 | `make block-doc RUN="..."` | `make block`, then writes doc/block.md and its picture, with RUN naming the run, and the pins whose Metal1 is in pieces with the jumper that joins them |
 | `make edge` | simulates the extracted sg13g2_inv_1 driving four copies of itself and writes the input edge to build/edge/edge.toml, which `signoff run` holds equal to the committed signoff/edge.toml |
-| `make lib` | characterises every cell from its extracted netlist (`ovtri.char`, one worker per core, every input driven by the edge of signoff/edge.toml) and writes build/lib/ovtri_CORNER.lib |
+| `make lib` | characterises every cell from its extracted netlist (`ovtri.char`, one worker per core, every input driven by the edge of signoff/edge.toml), with the input checks of every OPL data input against CLK (`ovtri.checks`), and writes build/lib/ovtri_CORNER.lib |
 | `make test` | `make library`, then the guard-rule check, pytest and `signoff run`, then prints signoff/pending |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog and input edge over the committed ones after a change to the cells |
 | `make datasheets RUN="..."` | writes doc/datasheets/ from the committed Liberty of every corner, the kit's Liberty of the same corners and build/gds, with RUN naming the run that made lib/ |
@@ -65,18 +65,19 @@ The project needs the `signoff` command, which judges the built library against 
 | ovtri/lef.py, ovtri/verilog.py | LEF finishing (class of each cell, SHAPE ABUTMENT on the supplies, antenna areas on Metal1 in the kit's form) and the Verilog models with their specify delays |
 | ovtri/edge.py | the input edge of characterisation: the output of the extracted sg13g2_inv_1 driving four copies of itself, sampled at fixed shares of its swing |
 | ovtri/char.py | the characteriser: arcs from the function, screening of side states, 7 by 7 delay, slew and energy tables driven by the shaped input edge, pin capacitance and leakage from ngspice |
+| ovtri/checks.py | the OPL input checks: how late each data input may fall after CLK rises, found by an interpolating search of at most four transients a grid point in one ngspice session a data input and corner |
 | ovtri/liberty.py, ovtri/templates/ | the Liberty writer (jinja2) and reader |
 | ovtri/datasheet.py | the datasheet pages, with the FO4 delay of every arc from the Liberty tables at every corner and a KLayout picture with pin names and a scale bar |
 | ovtri/rules.py | the guard-rule check (OVT rules) over the GDS, for every cell alone and every abutted pair, with a report of every drain and its nearest drain of another net |
 | ovtri/foot.py | the foot check: in each extracted OPL cell the CLK NMOS has one terminal on VSS, the CLK PMOS lies between VDD and Y, and no other device touches CLK |
-| ovtri/bench.py | our own ngspice runner for a bench deck at one corner |
+| ovtri/bench.py | our own ngspice runner for a bench deck at one corner, and an ngspice session in pipe mode that takes control lines run by run |
 | ovtri/speed.py | the FO4 speed bench: OPL chains on ideal phases against kit chains, one unmeasured evaluation first, its sweep and its figures |
 | ovtri/parasitics.py | per-net wiring capacitance and source/drain diffusion of an extracted cell, and the table of the OPL nets beside the kit cells' |
 | ovtri/kitcheck.py | the kit check: our Liberty of the kit cells read back beside the kit's own, table by table, with the kit's leakage rows that cover several states compared with each |
 | ovtri/orders.py | the diffusion order study: every order of an OPL cell's islands that the generator draws, extracted, timed and weighed by the order rule |
 | ovtri/block.py, ovtri/stream.py | the routed block: runs the OpenROAD flow, reads its figures, the router's report and the wire lengths, and streams the routed DEF to GDS with KLayout |
 | ovtri/sdc.py | the SDC of a Verilog netlist of our cells: CLK and the phases as generated clocks with their step, the falling phases false, and the data arcs from earlier OPL levels disabled (`python -m ovtri.sdc NETLIST`) |
-| ovtri/sta.py, ovtri/arrival.py | the block's timing: OpenRCX and OpenSTA runs and their reports, and the ngspice arrival of the last OPL outputs on ideal phases |
+| ovtri/sta.py, ovtri/arrival.py | the block's timing: OpenRCX and OpenSTA runs and their reports (arrivals, paths, check slacks, power), and the ngspice arrival of the last OPL outputs on ideal phases |
 | flow/ | the block's OpenROAD script (block.tcl) and its netlist (block.v), written by hand |
 | cells/ | schematics in CDL, written by hand |
 | lef/, lib/, verilog/ | committed views, equal to the rebuilt ones |
@@ -87,8 +88,8 @@ The project needs the `signoff` command, which judges the built library against 
 | scripts/timed | runs a build step and prints its wall time |
 | .ci/run | the CI entry: installs what the build uses and runs `make test` |
 | doc/design_review.rst | the review table with the test or run for each finding |
-| doc/characterisation.md | how the Liberty is measured, its checks and its run time |
+| doc/characterisation.md | how the Liberty is measured, the OPL input checks, the Liberty's own checks and its run time |
 | doc/datasheets/ | one generated page and layout picture per cell |
 | doc/block.md | the routed block's figures and picture, generated by `make block-doc` |
-| doc/timing.md | how OPL cells are timed in OpenSTA, the SDC rules, the block's arrivals beside ngspice and each rule's fault |
+| doc/timing.md | how OPL cells are timed in OpenSTA, the SDC rules, the block's arrivals beside ngspice, its input check slacks and each rule's fault |
 | doc/speed.md | the speed bench, its figures at the CI step, the step sweep, the capacitance on the OPL nets, the diffusion order study and the areas beside the kit cells |
