@@ -34,7 +34,10 @@ input edge, the kit check and the datasheets of those rows were built. Rows
 F1, F6, F7, T1, T2 and T5 come from the same section, and rows Q1 to Q8
 were found while the Liberty's timing model, ``ovtri.sdc``, ``ovtri.sta``
 and ``ovtri.arrival`` were built and run on the routed block. Row Q9 is a
-mutation draw over that code.
+mutation draw over that code. Rows T3 and T4 come from the same section,
+and rows I1 to I5 were found while the OPL input checks (``ovtri.checks``)
+and the block's check slack were built, by probes of the search against
+dense sweeps and a fine bisection, and by their tests.
 
 For each finding the table names the test or run that covers it, or the
 pending key of the plan item that will cover it when nothing does yet.
@@ -1054,9 +1057,11 @@ pending key of the plan item that will cover it when nothing does yet.
        its step as source latency, and every falling phase edge a false
        path.
      - ``test_block_sdc``, ``test_without_the_false_path_the_precharge_is_the_arrival``
-       (1.1718 ns without it), the ``sdc_falling_phase_kept`` fault. The
-       waveform-offset case needs a non-sequential check and waits for the
-       OPL input checks (``plan:case:sdc_phase_clock_fault``)
+       (1.1718 ns without it), the ``sdc_falling_phase_kept`` fault, and
+       ``test_phases_as_waveform_offsets_capture_the_check_at_time_zero``
+       (-0.0111 to -0.1011 ns at the block's three input checks, where
+       generated clocks give +0.0339 ns and more) with the
+       ``sdc_phases_as_waveform_offsets`` fault
    * - T2
      - OpenSTA ignores ``when`` in its path search, so through the data arcs
        it timed every gate as switching.
@@ -1069,6 +1074,31 @@ pending key of the plan item that will cover it when nothing does yet.
        slow_1p08V_125C with pin loads, 0.1804 against 0.1772 ns and 0.2045
        against 0.2004 ns with the wire), ``test_without_the_disabled_arcs_the_arrival_is_late``
        (0.2202 ns at slow_1p08V_125C), the ``sdc_opl_arcs_kept`` fault
+   * - T3
+     - The OPL input checks need 16 points at three corners for 24 data
+       inputs over all drives; a bisection of 8 runs a point would take 8.6
+       to 18 minutes on 2 cores.
+     - high
+     - ``ovtri.checks`` takes at most four transients a grid point,
+       interpolating the lowest held output, in one ngspice session a data
+       input and corner. Today's four data inputs take 60.8 s of CPU, about
+       30 s on 2 cores. At 9.9 ms a device and transient the planned library
+       would take 6.3 minutes on 2 cores, against 3.
+     - ``tests/test_checks.py`` (the search on made-up curves, at most four
+       calls), the run of ``python -m ovtri.char --jobs 2`` on 2 cores in
+       doc/characterisation.md; the time is open in
+       ``plan:budget:characterisation``
+   * - T4
+     - ``signoff`` does not simulate non-sequential checks, so a check
+       written with its sign flipped passes ``signoff run``.
+     - medium
+     - Our own test holds one grid point of every data input's check in a
+       fresh transient of its own deck: the held output keeps 0.7 VDD at the
+       stated time and sags below it 10 ps later. A second point of
+       ovtri_oplinv_1 has unequal slews, so swapped rows and columns fail.
+     - ``test_output_holds_at_the_stated_check_and_sags_10_ps_later``
+       (0.709 to 0.716 VDD at the check, 0.652 to 0.683 VDD 10 ps later),
+       the ``opl_check_sign_flip`` fault
    * - T5
      - The fallback ``set_sense -stop_propagation`` left clocks on the
        outputs.
@@ -1173,6 +1203,61 @@ pending key of the plan item that will cover it when nothing does yet.
        ``test_names_that_spice_would_merge_fail``,
        ``test_bad_levels_fail``,
        ``test_footprint_of_a_name_with_no_function_part_fails``
+   * - I1
+     - A search that spent one run of every point on the window's late end
+       and guessed the boundary from the output's fall there alone missed
+       the boundary by up to 56 ps in a replay on probe curves, at a slow
+       input with a fast CLK edge, where the sag's curve bends just above
+       the floor.
+     - high
+     - The late-end run is taken once for each CLK slew. Each point starts
+       at the output's floor crossing plus 5 % of the input's 20 to 80 %
+       time and steps by the slope of its last two runs, bounded by a knee
+       width that grows with the slower edge. The replay on the same 192
+       curves gave 1.9 ps early to 0.06 ps late.
+     - ``test_search_finds_a_boundary_near_its_guess`` and the other search
+       tests of ``tests/test_checks.py``; the probe in doc/characterisation.md
+   * - I2
+     - Against a bisection to 0.25 ps with the own test's deck (1 ps step,
+       whole window), the search's boundary lay up to 2.4 ps late at slow
+       input slews, where its step (a 150th of the window) is coarsest. A
+       check stated at the boundary itself held 0.698 to 0.700 VDD at four
+       of the own test's five points.
+     - medium
+     - Every check is stated 3 ps before the boundary found.
+     - ``test_output_holds_at_the_stated_check_and_sags_10_ps_later``; the
+       32-point bisection probe in doc/characterisation.md (not in CI)
+   * - I3
+     - The own test's deck stopped once with "timestep too small" at the
+       end of a 2.5 ns CLK edge at slow_1p08V_125C with a 1 ps step, in the
+       bisection probe. ``ngspice`` options (gear, reltol, abstol, gmin,
+       rshunt) did not clear it; a 0.9 ps step did.
+     - low
+     - None: every such stop fails the run that meets it, in the
+       characteriser and in the test, and no run of ``ovtri.checks`` or of
+       the own test has met one.
+     - ``bench.FAULTS`` (the stop is an error of the log)
+   * - I4
+     - A data input that several states of the other inputs let switch Y
+       (every data input of the AOI22) has no rule for the state of the
+       deepest sag.
+     - medium
+     - ``ovtri.char`` refuses such a pin with a message until the rule comes
+       with the AOI22.
+     - ``test_pin_with_several_sensitising_states_is_refused``;
+       ``plan:flow:opl_check_states``
+   * - I5
+     - OpenSTA reports a data input check of the block with its setup time
+       added to the phase's latency; read wrongly, a slack would take the
+       constraint's sign the other way.
+     - medium
+     - ``ovtri.sta`` reads OpenSTA's own slacks from ``report_checks
+       -format end`` and reports the least.
+     - ``test_check_slack_of_chain2_by_hand`` (chain1's fall and
+       transition and chain2's check looked up in the typical Liberty give
+       OpenSTA's 0.0339 ns within 0.2 ps),
+       ``test_gate_on_the_previous_levels_phase_fails_its_input_check``
+       (-0.0111 ns at chain3/A)
 
 What has been run so far is pytest, the guard-rule check ``make rules`` and
 ``signoff run signoff/ovtri.toml`` on the six generated cells, with its eight
@@ -1185,7 +1270,9 @@ its Liberty at commit d27f445, the routed block ``make block`` with
 commits 3c94f16 and 3499001, the input edge ``make edge`` with ``signoff run``
 liberty, arcs, logic and rebuilt on the Liberty it drives at commit a66e878,
 the block's timing ``make block-sta`` at commit 9297440 with ``signoff run``
-liberty, arcs and logic on the Liberty of commit b16c755, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
+liberty, arcs and logic on the Liberty of commit b16c755, the OPL input
+checks in ``make lib`` and ``make block-sta`` with ``signoff run`` liberty
+and arcs at commit 4bd4473, and the tap's bench deck through our own runner ``ovtri.bench`` on a copy of
 the extracted tap with one leaking device (``tests/test_tap_bench.py``). The
 generator probe behind rows G1 to G6 ran in a scratch clone and is not part
 of CI. No other bench or study behind the open rows has been run, because
