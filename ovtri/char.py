@@ -622,6 +622,13 @@ def main(argv=None):
           + f", {sum(cpu.values()):.1f} in all")
     print("ovtri.char: ngspice CPU s by kind of job: "
           + ", ".join(f"{kind} {seconds:.1f}" for kind, seconds in kinds.items()))
+    for corner_name, data in found.items():
+        rows, columns = data["constraint"]
+        for cell in data["cells"]:
+            if cell["checks"]:
+                pin, value = checks.worst(cell["checks"], 1, 1)
+                print(f"ovtri.char: {cell['name']} at {corner_name}: latest input check {pin}, {value * 1e12:.1f} ps "
+                      f"at {rows[1]} ns and {columns[1]} ns")
     return 0
 
 

@@ -826,3 +826,21 @@ def test_one_point_against_a_real_driver(inverter, tmp_path):
               f"table {table / PS:.2f} ps"
     assert slew == pytest.approx(target, rel=0.005), figures
     assert delay == pytest.approx(table, rel=0.03), figures
+
+
+def test_command_prints_each_opl_cells_latest_input_check(tmp_path, monkeypatch, capsys):
+    def values(offset):
+        return [[(offset - 4 * i - j) * PS for j in range(4)] for i in range(4)]
+
+    def found(names, corners, out, extracted, workers=None, cpu=None):
+        cpu.update({"ovtri_oplnor3_1": 2.0, "check": 1.5, "arc": 0.5})
+        cell = {"name": "ovtri_oplnor3_1", "checks": [{"pin": "A", "values": values(-10)},
+                                                      {"pin": "B", "values": values(-20)}]}
+        return {TYPICAL: {"constraint": [[0.0186, 0.51636], [0.0186, 0.6]], "cells": [cell]}}
+
+    monkeypatch.setattr(char, "characterise", found)
+    assert char.main(["--cells", "ovtri_oplnor3_1", "--corners", TYPICAL, "--out", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2:] == ["ovtri.char: ngspice CPU s by kind of job: arc 0.5, check 1.5",
+                          "ovtri.char: ovtri_oplnor3_1 at typ_1p20V_25C: latest input check A, -15.0 ps at 0.51636 ns "
+                          "and 0.6 ns"]
