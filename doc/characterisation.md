@@ -94,6 +94,8 @@ The checks of today's four data inputs at three corners took 60.8 s of ngspice C
 | a table point against a real driver | ovtri_inv_1 driven by the extracted sg13g2_inv_1 with 27.98 fF beside the pin, which gives the index slew of 96.6 ps, into 23.4 fF (`tests/test_char.py`) | 128.15 ps against 129.62 ps in the rising delay table, 1.1 % apart, against the test's 3 % |
 | input edge | the stretched points of a deck at the least and greatest index slews (`tests/test_edge.py`) | 20 to 80 % time equal to the index slew within 0.1 %, and the 50 % point where the delay measure triggers |
 | specify delays | the typical table entry at the second slew and second load (`tests/test_liberty.py`) | equal as printed |
+| OPL input checks, which `signoff` notes as not simulated | a fresh transient of the own test's deck at the stated check and 10 ps later, one grid point of every data input at typ_1p20V_25C (`tests/test_checks.py`) | held output 0.709 to 0.716 VDD at the check and 0.652 to 0.683 VDD 10 ps later, against the floor of 0.7 VDD (OPL input checks, above) |
+| worst check slack of the block | a hand calculation from the typical Liberty (`tests/test_block_sta.py`) | OpenSTA's 0.0339 ns at chain2/A within 0.2 ps (doc/timing.md) |
 
 ## Held to the kit
 
