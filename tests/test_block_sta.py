@@ -10,7 +10,7 @@ from ovtri import bench, liberty, sdc, sta
 ROOT = Path(__file__).parents[1]
 OUT = ROOT / "build" / "block" / "sta"
 ROUTED = ROOT / "build" / "block" / "block.v"
-LATE_PHASE = Path(__file__).parent / "cases" / "block_late_phase.v"
+BLOCK = ROOT / "flow" / "block.v"
 LIBERTY = str(ROOT / "lib" / "ovtri_{corner}.lib")
 TYPICAL, SLOW, FAST = "typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"
 PIN = "chain4/Y"
@@ -185,8 +185,12 @@ def test_with_every_rule_no_input_check_fails(rows, tmp_path, corner):
 
 
 def test_gate_on_the_previous_levels_phase_fails_its_input_check(tmp_path):
-    # chain3 evaluates on clk2, so its input falls one level's delay after its phase rises
-    report = timed(tmp_path, TYPICAL, netlist=LATE_PHASE)
+    # a copy of the block with chain3 on clk2, so that its input falls one level's delay after its phase rises
+    text, moved = re.subn(r"(chain3 \(\.A\(n2\), \.CLK\()clk3\)", r"\1clk2)", BLOCK.read_text())
+    assert moved == 1
+    late = tmp_path / "block_late_phase.v"
+    late.write_text(text)
+    report = timed(tmp_path, TYPICAL, netlist=late)
     check = sta.worst(report["checks"])
     assert (check.endpoint, check.group, check.slack) == ("chain3/A", "clk2", -0.0111)
     assert slacks(report)["chain2/A"] == CHECKED[(TYPICAL, "pins")][0]

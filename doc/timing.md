@@ -46,7 +46,7 @@ Each data input of an OPL cell has a `non_seq_setup_rising` fall constraint agai
 
 These are from `make block-sta` on the tree of commit TREE_PLACEHOLDER. With pin loads at typ_1p20V_25C chain1 falls 37.2 ps after CLK and chain2 may take its input's fall until 26.1 ps after clk2 rises, 45 ps after CLK, so 33.9 ps are left. A hand calculation from the typical Liberty (chain1's fall and fall transition at chain2/A's capacitance and an 18.6 ps phase, then chain2's check at that transition) gives the same slack within 0.2 ps (`tests/test_block_sta.py`). The checks are taken at 1 fF on Y, where the held output sags most, so these slacks are safe for the block's heavier loads.
 
-A copy of flow/block.v with chain3 on clk2, chain2's phase (tests/cases/block_late_phase.v), timed with the block's SDC, fails chain3's check by 11.1 ps at typ_1p20V_25C, because chain3's input falls 37.2 ps after its phase rises.
+A copy of flow/block.v with chain3 on clk2, chain2's phase, timed with the block's SDC (`tests/test_block_sta.py`), fails chain3's check by 11.1 ps at typ_1p20V_25C, because chain3's input falls 37.2 ps after its phase rises.
 
 ## Each rule against its fault
 
