@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -103,6 +104,40 @@ def test_search_takes_at_most_the_tries_it_is_given():
     assert len(calls) == 3 and len(found.tried) == 3
 
 
+def test_search_steps_at_least_a_quarter_knee_and_its_result_is_frozen():
+    probe, calls = sag(41 * PS)
+    found = checks.search(probe, 40 * PS, 20 * PS, SPAN)
+    # 0.730 VDD at 40 ps asks for a step of 1.5 ps, raised to a quarter of the 20 ps knee
+    assert [round(delay / PS, 3) for delay in calls] == [40.0, 45.0, 41.01, 41.0]
+    assert found.delay == pytest.approx(41 * PS, abs=0.001 * PS)
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        found.delay = 0.0
+
+
+def test_search_follows_the_measured_slope_until_it_brackets():
+    probe, calls = sag(60 * PS, 40 * PS)
+    found = checks.search(probe, 30 * PS, 20 * PS, SPAN)
+    # 1.081 VDD at 30 ps gives a first step of 19.054 ps; 0.860 VDD there is a slope of 0.0116 VDD/ps, so the
+    # second step is 13.820 ps, where the first guess's slope of 0.02 VDD/ps would give 8.011 ps
+    assert [round(delay / PS, 3) for delay in calls] == [30.0, 49.054, 62.874, 59.948]
+    assert found.delay == pytest.approx(60 * PS, abs=0.01 * PS)
+
+
+def test_output_exactly_at_the_floor_is_kept():
+    calls = []
+    with pytest.raises(CheckError, match=r"^every delay tried kept the floor, up to 15\.0 ps \(4 tries\)$"):
+        checks.search(lambda delay: calls.append(delay) or FLOOR, 0.0, 20 * PS, SPAN)
+    assert [round(delay / PS, 3) for delay in calls] == [0.0, 5.0, 10.0, 15.0]
+
+
+def test_try_exactly_one_touch_short_of_the_end_is_not_at_it():
+    calls = []
+    span = Window(-100 * PS, checks.TOUCH_S)
+    with pytest.raises(CheckError, match=r"^every delay tried kept the floor, up to the window's end \(2 tries\)$"):
+        checks.search(lambda delay: calls.append(delay) or 0.9, 0.0, 20 * PS, span)
+    assert calls == [0.0, checks.TOUCH_S]
+
+
 # BOUNDARY AND WORST
 
 @pytest.mark.parametrize("tried", [
@@ -148,6 +183,96 @@ def test_window_by_hand():
     assert span.early == near(-(0.7425 * 0.2 + (2.6013 - 0.7425) * 0.1) * 1e-9 - 20 * PS, 1e-4)
     assert span.late == near(((2.6013 - 0.7425) * 0.2 + 0.7425 * 0.1) * 1e-9 + 200 * PS, 1e-4)
     assert (round(span.early / PS, 2), round(span.late / PS, 2)) == (-354.38, 646.01)
+
+
+@pytest.mark.parametrize("slews", [(0.1, 0.2), (0.2, 0.1)])
+def test_knee_by_hand_takes_the_slower_edge(slews):
+    # 0.15 of 0.2 ns, and 10 ps
+    assert checks.knee(*slews) == near(40 * PS)
+
+
+# BENCH ON A STUB SESSION
+
+class Stub:
+    """An edge whose 50 % point is exactly QUIET_S after its start, so that sums of it stay exact."""
+
+    def length(self, slew):
+        return 0.0
+
+    def middle(self, slew):
+        return checks.QUIET_S / 1e-9
+
+    def at(self, share, slew):
+        return 0.0
+
+
+class Replies:
+    """A session that answers each measure with a fixed level, and keeps the batches sent."""
+
+    log_path = Path("run.log")
+
+    def __init__(self, low_v, cross_s=1e-9):
+        self.low_v, self.cross_s, self.batches = low_v, cross_s, []
+
+    def send(self, lines):
+        self.batches.append(lines)
+        if any(line.startswith("meas tran m_low ") for line in lines):
+            return f"low = {self.low_v!r}\n"
+        if any(line.startswith("meas tran m_cross ") for line in lines):
+            return f"cross = {self.cross_s!r}\n"
+        return ""
+
+
+def probe_bench(session=None, waveform=None):
+    return checks.Bench(session, bench.corner_by_name(TYPICAL), waveform or shaped.read(), "here")
+
+
+def test_edges_by_hand_with_the_input_ending_after_and_before_clk_middle():
+    # 50 % at 0.7425, 90 % at 1.5862 and 100 % at 2.6013 of the 20 to 80 % time; input 0.1 ns, CLK 0.2 ns
+    clock_start = (20 + 260.13 + 40) * PS
+    clock_middle = clock_start + 148.5 * PS
+    late = probe_bench().edges(0.1, 0.2, 100 * PS)
+    assert late == pytest.approx((clock_start, clock_middle, clock_middle + 100 * PS - 74.25 * PS,
+                                  clock_middle + 25.75 * PS + 158.62 * PS + 200 * PS), abs=0.01 * PS)
+    early = probe_bench().edges(0.1, 0.2, -100 * PS)
+    assert early == pytest.approx((clock_start, clock_middle, clock_middle - 174.25 * PS, clock_middle + 200 * PS),
+                                  abs=0.01 * PS)
+    assert [round(value / PS, 2) for value in late] == [320.13, 468.63, 494.38, 853.0]
+    assert [round(value / PS, 2) for value in early] == [320.13, 468.63, 294.38, 668.63]
+
+
+def test_input_edge_at_the_quiet_start_is_taken_and_earlier_fails():
+    assert probe_bench(waveform=Stub()).edges(0.1, 0.2, -2 * checks.QUIET_S)[2] == checks.QUIET_S
+    with pytest.raises(CheckError, match=r"^here: the input's edge would start at 20\.0 ps, before the quiet start$"):
+        probe_bench(waveform=Stub()).edges(0.1, 0.2, math.nextafter(-2 * checks.QUIET_S, -1.0))
+    with pytest.raises(CheckError, match=r"^here: the input's edge would start at 19\.9 ps, before the quiet start$"):
+        probe_bench(waveform=Stub()).edges(0.1, 0.2, -2 * checks.QUIET_S - 0.1 * PS)
+
+
+@pytest.mark.parametrize("low_v, crossing, expected", [
+    (0.6, False, (0.5, None)),
+    (0.9, True, (0.75, None)),
+    (0.6, True, (0.5, 1e-9 - (20 + 260.13 + 40 + 148.5) * PS)),
+])
+def test_run_measures_the_crossing_only_when_asked_and_sagged(low_v, crossing, expected):
+    session = Replies(low_v)
+    found = probe_bench(session).run(0.1, 0.2, 0.0, crossing)
+    crossed = None if expected[1] is None else pytest.approx(expected[1], abs=0.01 * PS)
+    assert found == (pytest.approx(expected[0]), crossed)
+    measures = [line.split()[2] for batch in session.batches for line in batch if line.startswith("meas ")]
+    assert measures == (["m_low", "m_cross"] if expected[1] is not None else ["m_low"])
+    assert session.batches[-1] == ["destroy all"]
+
+
+def test_deck_holds_the_data_input_high_and_the_side_inputs_at_their_levels(tmp_path):
+    text = checks.deck(c.described("ovtri_oplnor3_1"), ["A", "B", "C", "CLK", "Y", "VDD", "VSS"],
+                       tmp_path / "cell.spice", bench.corner_by_name("slow_1p08V_125C"), tmp_path / "models.lib",
+                       "B", (("A", 0), ("C", 1)), 0.0234)
+    assert text.splitlines() == [
+        "* ovtri_oplnor3_1 B against CLK, slow_1p08V_125C", f".lib {tmp_path}/models.lib mos_ss", ".temp 125",
+        ".param vdd=1.08", ".option seed=1", f".include {tmp_path}/cell.spice", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+        "Vclk clk 0 pwl(0 0 1 0)", "Vin b 0 pwl(0 1.08 1 1.08)", "Va a 0 0", "Vc c 0 1.08", "Cl y 0 2.34e-14",
+        "Xdut a b c clk y vdd vss ovtri_oplnor3_1", ".end"]
 
 
 # THE WHOLE GRID ON A FAKE NGSPICE
@@ -196,6 +321,36 @@ def test_run_that_ends_without_its_figure_fails(tmp_path, monkeypatch, missing):
         fake_grid(tmp_path)
 
 
+FIRST = re.escape("ovtri_oplinv_1 A typ_1p20V_25C at 0.0186 ns, 0.0186 ns")
+
+
+def test_boundary_just_past_the_first_window_end_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    # the fake's boundary at 0.0186 ns and 0.0186 ns lies 1 ps past the window's end of 248.38 ps; across a knee
+    # of 11.86 ps the output is at 0.7 + 0.6 tanh(1 / 11.86) = 0.750 VDD there
+    end = checks.window(0.0186, 0.0186, shaped.read(), "tt").late
+    monkeypatch.setenv("CHECKS_FAKE_BASE", repr(float(end + 1 * PS - 0.12 * 0.0186e-9)))
+    with pytest.raises(CheckError, match=rf"^{FIRST}: every delay keeps the floor, the window's end included "
+                                         r"\(lowest 0\.750 VDD\)$"):
+        fake_grid(tmp_path)
+
+
+@pytest.mark.parametrize("past, message", [
+    (0.1 * PS, "the output reaches the floor only after the input starts to fall at the window's end, so the window "
+             "is too short"),
+    (-0.1 * PS, r"no delay tried kept the floor, down to 209\.8 ps \(3 tries\)"),
+])
+def test_floor_reached_just_after_the_last_input_edge_starts_fails(tmp_path, monkeypatch, past, message):
+    fake_ngspice(tmp_path, monkeypatch)
+    # at the window's end of 248.38 ps the input starts to fall 234.57 ps after CLK's 50 %; an output at the floor
+    # 0.1 ps before that passes, and the search that follows starts too far from the boundary to reach it
+    shape = shaped.read()
+    start = checks.window(0.0186, 0.0186, shape, "tt").late - shape.middle(0.0186) * 1e-9
+    monkeypatch.setenv("CHECKS_FAKE_CROSS", repr(float(start + past)))
+    with pytest.raises(CheckError, match=rf"^{FIRST}: {message}$"):
+        fake_grid(tmp_path)
+
+
 def test_pin_with_several_sensitising_states_is_refused(tmp_path):
     wide = c.Cell("ovtri_wide", "!(CLK & (A & B | C))", ("A", "B", "C", "CLK"), "Y", clock="CLK")
     assert len(char.arcs(wide)[2].states) == 3
@@ -203,6 +358,25 @@ def test_pin_with_several_sensitising_states_is_refused(tmp_path):
                                              "check takes the one state of a pin$"):
         char.characterise_check(wide, [], tmp_path / "cell.spice", bench.corner_by_name(TYPICAL),
                                 char.kit_grid(TYPICAL), "C", tmp_path, [], tmp_path / "models.lib")
+
+
+def test_check_job_of_a_nor3_input_holds_the_other_inputs_low(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    found = char.characterise_check(c.described("ovtri_oplnor3_1"), ["A", "B", "C", "CLK", "Y", "VDD", "VSS"],
+                                    tmp_path / "cell.spice", bench.corner_by_name(TYPICAL), char.kit_grid(TYPICAL),
+                                    "B", tmp_path / "run", [], tmp_path / "models.lib")
+    assert {key: found[key] for key in ("pin", "related", "type", "edge", "state", "load")} == {
+        "pin": "B", "related": "CLK", "type": "non_seq_setup_rising", "edge": "fall", "state": {"A": 0, "C": 0},
+        "load": 0.001}
+    assert round(found["values"][3][0] / PS, 1) == -278.1
+    assert "Va a 0 0" in (tmp_path / "run" / "run.sp").read_text().splitlines()
+
+
+def test_check_of_a_pin_with_no_arc_fails(tmp_path):
+    with pytest.raises(char.CharError, match="^ovtri_oplinv_1 has no arc from pin B$"):
+        char.characterise_check(c.described("ovtri_oplinv_1"), [], tmp_path / "cell.spice",
+                                bench.corner_by_name(TYPICAL), char.kit_grid(TYPICAL), "B", tmp_path, [],
+                                tmp_path / "models.lib")
 
 
 # OWN TEST OF THE CHECK THAT THE LIBERTY WRITES NOW, IN A FRESH TRANSIENT

@@ -1,3 +1,4 @@
+import sys
 import tomllib
 from pathlib import Path
 
@@ -161,6 +162,65 @@ def test_error_line_fails_though_ngspice_exits_cleanly(tmp_path):
     broken = deck(tmp_path, "let leak = i(Vnone)", 'echo "supply_na = 0"')
     with pytest.raises(bench.BenchError, match='ngspice reported an error: Error: RHS "i\\(vnone\\)" invalid'):
         bench.run(broken, [TAP], ANY_CORNER, tmp_path / "run")
+
+
+# ngspice session
+
+SESSION_DECK = "* session test\nVdd vdd 0 1\nR1 vdd 0 1k\n.end\n"
+
+
+def session_fake(folder, monkeypatch, mode):
+    path = folder / "session-ngspice"
+    path.write_text(f'#!/bin/sh\ntest "$1" = -p && test -f run.sp || exit 9\n'
+                    f'exec {sys.executable} {CASES / "session_fake_ngspice.py"}\n')
+    path.chmod(0o755)
+    monkeypatch.setenv("SESSION_FAKE", mode)
+    return str(path)
+
+
+def test_session_runs_in_a_folder_that_exists(tmp_path):
+    with bench.Session(SESSION_DECK, tmp_path, []) as session:
+        reply = session.send(["op", "let milliamps = abs(i(vdd)) * 1e3", 'echo "load_ma = $&milliamps"'])
+    assert bench.figures(reply) == {"load_ma": pytest.approx(1.0)}
+    assert "load_ma = 1" in (tmp_path / "run.log").read_text()
+
+
+def test_session_error_line_fails_and_names_the_log(tmp_path):
+    with bench.Session(SESSION_DECK, tmp_path / "run", []) as session:
+        with pytest.raises(bench.BenchError, match=r"^ngspice reported an error: Error: measure limited to tran, "
+                                                   rf"dc, sp, or ac analysis, see {tmp_path}/run/run\.log$"):
+            session.send(["op", "meas tran m_low min v(vdd)"])
+
+
+def test_session_exit_status_fails_after_every_reply(tmp_path, monkeypatch):
+    ngspice = session_fake(tmp_path, monkeypatch, "exit")
+    with pytest.raises(bench.BenchError, match=rf"^ngspice exited with 3, see {tmp_path}/run/run\.log$"):
+        with bench.Session(SESSION_DECK, tmp_path / "run", [], ngspice) as session:
+            assert session.send(['echo "low = 1"']) == "low = 1\n"
+
+
+def test_session_with_no_reply_fails_at_its_hang_limit(tmp_path, monkeypatch):
+    ngspice = session_fake(tmp_path, monkeypatch, "silent")
+    session = bench.Session(SESSION_DECK, tmp_path / "run", [], ngspice, hang=0.3)
+    with pytest.raises(bench.BenchError, match=rf"^ngspice gave no reply in 0\.3 s, see {tmp_path}/run/run\.log$"):
+        session.send(['echo "low = 1"'])
+    assert session.process.returncode == 0
+
+
+def test_session_that_quits_before_its_reply_fails(tmp_path):
+    session = bench.Session(SESSION_DECK, tmp_path / "run", [])
+    with pytest.raises(bench.BenchError, match=rf"^ngspice stopped before its reply, see {tmp_path}/run/run\.log$"):
+        session.send(['echo "low = 1"', "quit"])
+    assert "low = 1" in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_session_whose_ngspice_is_gone_fails(tmp_path):
+    session = bench.Session(SESSION_DECK, tmp_path / "run", [])
+    session.process.kill()
+    session.process.wait()
+    with pytest.raises(bench.BenchError, match=rf"^ngspice stopped, see {tmp_path}/run/run\.log$"):
+        session.send(["op"])
+    assert session.log.closed
 
 
 # printed figures

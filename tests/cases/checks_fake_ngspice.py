@@ -5,9 +5,10 @@ import sys
 
 # An ngspice in pipe mode for the OPL input check: the lowest held output follows a made-up sag curve of the
 # input's delay after CLK's 50 % point, whose boundary is BASE + PER_IN x input slew + PER_CLOCK x CLK slew.
-BASE, PER_IN, PER_CLOCK = 30e-12, 0.1, 0.02      # s, s per s, s per s
+BASE = float(os.environ.get("CHECKS_FAKE_BASE", "30e-12"))       # s
+PER_IN, PER_CLOCK = 0.1, 0.02                     # s per s
 KNEE_S, KNEE = 10e-12, 0.1                # the sag's knee: KNEE_S + KNEE x the slower edge's 20 to 80 % time
-CROSS_S = 25e-12                                  # the output reaches the floor this long after CLK's 50 %
+CROSS_S = float(os.environ.get("CHECKS_FAKE_CROSS", "25e-12"))    # s from CLK's 50 % to the output at the floor
 FLOOR = 0.7
 MISSING = os.environ.get("CHECKS_FAKE_MISSING", "")
 
