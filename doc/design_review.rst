@@ -37,7 +37,8 @@ and ``ovtri.arrival`` were built and run on the routed block. Row Q9 is a
 mutation draw over that code. Rows T3 and T4 come from the same section,
 and rows I1 to I5 were found while the OPL input checks (``ovtri.checks``)
 and the block's check slack were built, by probes of the search against
-dense sweeps and a fine bisection, and by their tests.
+dense sweeps and a fine bisection, and by their tests. Row Q10 is a
+mutation draw over that code.
 
 For each finding the table names the test or run that covers it, or the
 pending key of the plan item that will cover it when nothing does yet.
@@ -1258,6 +1259,25 @@ pending key of the plan item that will cover it when nothing does yet.
        OpenSTA's 0.0339 ns within 0.2 ps),
        ``test_gate_on_the_previous_levels_phase_fails_its_input_check``
        (-0.0111 ns at chain3/A)
+   * - Q10
+     - Mutation draw, seed 27027, 100 mutants over ovtri/checks.py (46),
+       the check parts of ovtri/sta.py (10), ovtri/liberty.py (5),
+       ovtri/datasheet.py (4) and ovtri/char.py (15), and the ngspice
+       session of ovtri/bench.py (20). The tests before the draw killed 76.
+       One mutant is equivalent (a read size of 65537 bytes in place of
+       65536). The 23 survivors included the quiet-start guard of
+       ``Bench.edges``, the measured slope of the search never taken, the
+       knee constants, the least step, the touch of the window's end, the
+       load of the deck, the check job's result, and every error path of
+       the session, none of which a test reached.
+     - low
+     - None in product code. A test for each of the 23, among them the
+       first run's two window limits on the fake ngspice and every failure
+       of the session on a fake ngspice in pipe mode.
+     - ``tests/test_checks.py`` (``test_search_follows_the_measured_slope_until_it_brackets``,
+       ``test_edges_by_hand_with_the_input_ending_after_and_before_clk_middle``
+       and the others of commit ebda7bf), ``tests/test_tap_bench.py``
+       (the ``test_session_*`` tests)
 
 What has been run so far is pytest, the guard-rule check ``make rules`` and
 ``signoff run signoff/ovtri.toml`` on the six generated cells, with its eight
