@@ -2,6 +2,7 @@
 import argparse
 import itertools
 import json
+import math
 import os
 import re
 import resource
@@ -20,8 +21,8 @@ START_S = 20e-12                   # quiet time before the first input edge
 SETTLE_NS = {"tt": 0.4, "ss": 0.8, "ff": 0.3}    # window after the input edge, with no load
 PER_PF_NS = {"tt": 40.0, "ss": 80.0, "ff": 30.0}  # and its growth with load
 SCREEN_STEPS = 300                 # a screening window holds at least this many internal steps
-EDGE_STEPS = 6                     # and an input edge's 20 to 80 % time at least this many
-SLEW_STEPS = 20                    # a predicted output slew holds at least this many internal steps
+EDGE_STEPS = 3                     # an input edge's 20 to 80 % time holds at least this many PWL segments
+SLEW_STEPS = 10                    # a predicted output slew holds at least this many internal steps
 SETTLE_SLEWS = 4                   # a fitted window lasts this many predicted output slews past the edge
 MARGIN_S = 50e-12                  # and this much more
 SETTLED = 0.02                     # share of VDD from the rail at a window's end
@@ -203,8 +204,21 @@ def fitted_span(slew_ns, load_pf, grid, slews, waveform):
     return waveform.length(slew_ns) * 1e-9 + SETTLE_SLEWS * bound + MARGIN_S, bound
 
 
-def largest_step(slew_ns, bound):
-    return min(bound / SLEW_STEPS, slew_ns * 1e-9 / EDGE_STEPS)
+def largest_step(bound):
+    return bound / SLEW_STEPS
+
+
+def split(corners, step):
+    """The same polyline with corners at most step apart.
+
+    ngspice takes a time point at every corner of a PWL source, so the corners hold the input edge to its own
+    step while the largest internal step follows the slower output.
+    """
+    found = [corners[0]]
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        parts = max(1, math.ceil((t1 - t0) / step * (1 - 1e-9)))
+        found += [(t0 + (t1 - t0) * k / parts, v0 + (v1 - v0) * k / parts) for k in range(1, parts + 1)]
+    return found
 
 
 # DECKS
@@ -220,7 +234,8 @@ def instance_line(cell, cell_ports, nets):
 
 def edge_source(waveform, run, vdd):
     start, end = (0.0, vdd) if run.edge == "rise" else (vdd, 0.0)
-    corners = [(0.0, start), *waveform.stretched(START_S, run.slew * 1e-9, start, end)]
+    edge = split(waveform.stretched(START_S, run.slew * 1e-9, start, end), run.slew * 1e-9 / EDGE_STEPS)
+    corners = [(0.0, start), *edge]
     return "[ " + " ".join(f"{time:.6g} {value:.6g}" for time, value in corners) + " ]"
 
 
@@ -392,7 +407,7 @@ def characterise_arc(cell, cell_ports, netlist, corner, grid, arc, run_dir, osdi
             for i, slew_ns in enumerate(grid.slews):
                 for j, load_pf in enumerate(grid.loads):
                     span, bound = fitted_span(slew_ns, load_pf, grid, slews, waveform)
-                    largest = largest_step(slew_ns, bound)
+                    largest = largest_step(bound)
                     runs.append(Run(f"s{index}{out[0]}x{i}y{j}", arc.states[index], slew_ns, load_pf, edge,
                                     span, largest))
     values = run_deck(arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform),

@@ -368,14 +368,48 @@ def test_fitted_span(slew, load, slews, bound, span):
     assert found == near((span, bound), 1e-9)
 
 
-@pytest.mark.parametrize("slew, bound, expected", [
-    # a sixth of the 20 to 80 % time
-    (0.0186, 1e-9, 3.1 * PS),
-    # a twentieth of the bound
-    (2.5074, 2e-9, 100 * PS),
+@pytest.mark.parametrize("bound, expected", [
+    # a tenth of the bound, whatever the input edge
+    (1e-9, 100 * PS),
+    (60.3 * PS, 6.03 * PS),
 ])
-def test_largest_step(slew, bound, expected):
-    assert char.largest_step(slew, bound) == near(expected)
+def test_largest_step(bound, expected):
+    assert char.largest_step(bound) == near(expected)
+
+
+@pytest.mark.parametrize("length, parts", [
+    # a segment of exactly the step, or a hair over it from rounding, stays whole; one just past it is halved
+    (30 * PS, 1),
+    (30 * PS * (1 + 1e-12), 1),
+    (30 * PS * (1 + 1e-6), 2),
+    (90 * PS, 3),
+    (91 * PS, 4),
+])
+def test_split_segment_just_past_the_step(length, parts):
+    found = char.split([(10 * PS, 1.2), (10 * PS + length, 0.0)], 30 * PS)
+    assert len(found) == parts + 1
+    assert found[0] == (10 * PS, 1.2) and found[-1] == (near(10 * PS + length), near(0.0))
+    # the corners stay on the line, equally spaced
+    for k, (time, value) in enumerate(found):
+        assert time == near(10 * PS + length * k / parts)
+        assert value == pytest.approx(1.2 - 1.2 * k / parts, abs=1e-15)
+
+
+def test_split_keeps_every_corner_of_a_bent_edge():
+    corners = [(0.0, 0.0), (50 * PS, 0.24), (60 * PS, 0.96), (200 * PS, 1.2)]
+    found = char.split(corners, 40 * PS)
+    assert [entry for entry in found if entry in corners] == corners
+    assert len(found) == 2 + 1 + 4 + 1
+    assert max(b[0] - a[0] for a, b in zip(found, found[1:])) <= 40 * PS
+
+
+def test_deck_edge_has_a_corner_every_third_of_its_slew():
+    run = char.Run("r", (), 0.1, 0.1, "rise", 1e-9, 1e-12)
+    values = [float(value) for value in char.edge_source(EDGE, run, 1.2).strip("[ ]").split()]
+    times = values[::2]
+    # six significant digits in the deck
+    assert max(b - a for a, b in zip(times[1:], times[2:])) <= 0.1e-9 / 3 * (1 + 1e-4)
+    assert (times[0], times[1], times[-1]) == (0.0, char.START_S, near(char.START_S + 0.3e-9))
 
 
 # KIT GRID
@@ -578,10 +612,13 @@ def test_states_1_and_10_are_told_apart(tmp_path, monkeypatch):
                                    for i in range(2) for j in range(2))
 
     # screened slews of state 10 falling: 42, 33 and 15 ps, so a bound of 15 + 42 + 3.3 ps at 0.1 ns and
-    # 0.1 pF, and a window of the test edge's 300 ps, four bounds and 50 ps
-    assert sweep["s10fx0y1"][:7] == ["alter @vin[pwl] = [ 0 0 2e-11 0 7e-11 0.24 1.7e-10 0.96 3.2e-10 1.2 ]",
+    # 0.1 pF, and a window of the test edge's 300 ps, four bounds and 50 ps; the edge's corners are split to
+    # 33.3 ps at most, and the largest step is a tenth of the bound
+    assert sweep["s10fx0y1"][:7] == ["alter @vin[pwl] = [ 0 0 2e-11 0 4.5e-11 0.12 7e-11 0.24 1.03333e-10 0.48 "
+                                     "1.36667e-10 0.72 1.7e-10 0.96 2e-10 1.008 2.3e-10 1.056 2.6e-10 1.104 "
+                                     "2.9e-10 1.152 3.2e-10 1.2 ]",
                                      "alter cl 1e-13", "alter vb 1.2", "alter vc 0", "alter vd 1.2", "alter ve 1.2",
-                                     "tran 3.015e-12 6.122e-10"]
+                                     "tran 6.03e-12 6.122e-10"]
 
 
 def test_timed_job_counts_the_cpu_of_its_runs(tmp_path, monkeypatch):
@@ -801,7 +838,7 @@ def driven(folder, extra_ff):
 
 
 def test_one_point_against_a_real_driver(inverter, tmp_path):
-    # 27.98 fF beside the pin gave 96.60 ps, and a delay of 128.15 ps against 129.62 ps in the table
+    # 27.98 fF beside the pin gave 96.60 ps, and a delay of 128.15 ps against 129.60 ps in the table
     _, cell, _ = inverter
     target = SLEWS[DRIVEN[0]] * 1e-9
     swept = driven(tmp_path / "sweep", [float(extra) for extra in EXTRA_FF])
