@@ -122,7 +122,8 @@ def arc_changes(reference, candidate, grid, where):
     changes = []
     for kind, out, key in TABLES:
         tables = [field(field(field(arc, "tables", where), out, where), key, where) for arc in (reference, candidate)]
-        states = [field(field(field(arc, "tables", where), out, where), "state", where) for arc in (reference, candidate)]
+        states = [field(field(field(arc, "tables", where), out, where), "state", where)
+                  for arc in (reference, candidate)]
         shape = [len(grid["slews"])] + [len(grid["loads"])] * len(grid["slews"])
         for label, table in zip(("reference", "candidate"), states):
             if not isinstance(table, list) or [len(table)] + [len(row) for row in table] != shape:
