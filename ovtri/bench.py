@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,6 +17,7 @@ PROCESSES = ("tt", "ss", "ff")
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 BENCH_TIMEOUT = 300
+READY = "ngspice ready for the piped lines"    # echoed by a deck that converse runs
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
@@ -151,8 +153,8 @@ def figures(log, names=None, noun="figure", error=BenchError):
     return found
 
 
-def simulate(text, run_dir, osdi, ngspice="ngspice", timeout=BENCH_TIMEOUT):
-    """Run one deck in batch in its own folder and return the path of its log."""
+def prepare(text, run_dir, osdi):
+    """Run folder with the deck and its .spiceinit, and the path of its log, which no earlier run left."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     log_path = run_dir / "run.log"
@@ -160,6 +162,13 @@ def simulate(text, run_dir, osdi, ngspice="ngspice", timeout=BENCH_TIMEOUT):
     init = ["set num_threads=1"] + [f"osdi {path}" for path in osdi]
     (run_dir / ".spiceinit").write_text("\n".join(init) + "\n")
     (run_dir / "run.sp").write_text(text)
+    return log_path
+
+
+def simulate(text, run_dir, osdi, ngspice="ngspice", timeout=BENCH_TIMEOUT):
+    """Run one deck in batch in its own folder and return the path of its log."""
+    run_dir = Path(run_dir)
+    log_path = prepare(text, run_dir, osdi)
 
     try:
         with log_path.open("w") as log:
@@ -171,6 +180,68 @@ def simulate(text, run_dir, osdi, ngspice="ngspice", timeout=BENCH_TIMEOUT):
         raise BenchError(f"ngspice ran past {timeout} s, see {log_path}") from error
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log_path}")
+    return log_path
+
+
+def converse(text, run_dir, osdi, answer, ngspice="ngspice", timeout=BENCH_TIMEOUT):
+    """Run a deck, then the control lines that answer makes from its log, in one ngspice process.
+
+    The deck's control block must end by echoing READY. ngspice then waits in pipe mode and sources the lines
+    as a control script (piped.sp beside the deck), so the models and the circuit load once. The log holds both
+    parts.
+    """
+    run_dir = Path(run_dir)
+    log_path = prepare(text, run_dir, osdi)
+    (run_dir / "piped.sp").unlink(missing_ok=True)
+    try:
+        process = subprocess.Popen([ngspice, "-p", "run.sp"], cwd=run_dir, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=0)
+    except FileNotFoundError as error:
+        raise BenchError(f"cannot start ngspice ({error})") from error
+    late = []
+
+    def stop():
+        late.append(True)
+        process.kill()
+
+    timer = threading.Timer(timeout, stop)
+    timer.start()
+    first = []
+    try:
+        # unbuffered lines, so that nothing ngspice prints after READY is read ahead and lost to communicate
+        for line in iter(process.stdout.readline, b""):
+            first.append(line)
+            if line.rstrip(b"\r\n") == READY.encode():
+                break
+        else:
+            process.wait()
+            log_path.write_bytes(b"".join(first))
+            if late:
+                raise BenchError(f"ngspice ran past {timeout} s, see {log_path}")
+            try:
+                check_log(log_path.read_text(errors="replace"))
+            except BenchError as error:
+                raise BenchError(f"{error}, see {log_path}") from error
+            if process.returncode != 0:
+                raise BenchError(f"ngspice exited with {process.returncode}, see {log_path}")
+            raise BenchError(f"ngspice ended before its deck did, see {log_path}")
+        try:
+            lines = answer(b"".join(first).decode(errors="replace"))
+        except BaseException:
+            process.kill()
+            process.wait()
+            log_path.write_bytes(b"".join(first))
+            raise
+        # a script file, because ngspice reads its piped input one character at a time, at a system call each
+        (run_dir / "piped.sp").write_text("*ng_script\n" + lines)
+        rest, _ = process.communicate(b"source piped.sp\nquit\n")
+    finally:
+        timer.cancel()
+    log_path.write_bytes(b"".join(first) + rest)
+    if late:
+        raise BenchError(f"ngspice ran past {timeout} s, see {log_path}")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited with {process.returncode}, see {log_path}")
     return log_path
 
 

@@ -239,8 +239,8 @@ def edge_source(waveform, run, vdd):
     return "[ " + " ".join(f"{time:.6g} {value:.6g}" for time, value in corners) + " ]"
 
 
-def arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform):
-    """One transient per run, each from the operating point of its starting state."""
+def arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform, more=()):
+    """One transient per run, each from the operating point of its starting state, then the lines more."""
     side_pins = [pin for pin in cell.inputs if pin != arc.pin]
     nets = {pin: pin.lower() for pin in cell.inputs}
     nets.update({cell.output: "y", "VDD": "vdd", "VSS": "vss"})
@@ -250,8 +250,18 @@ def arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform):
               "Vl y yl 0",
               f"Cl yl 0 {1e-15:g}",
               instance_line(cell, cell_ports, nets),
-              ".control"]
+              ".control",
+              *run_lines(cell, corner, arc, runs, waveform),
+              *more,
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_lines(cell, corner, arc, runs, waveform):
+    """Control lines of the runs, for a deck or for ngspice's input once the deck has run."""
+    side_pins = [pin for pin in cell.inputs if pin != arc.pin]
     vdd = corner.vdd
+    lines = []
     for run in runs:
         out = output_edge(arc.sense, run.edge)
         low, high = (SLEW_LOW, SLEW_HIGH) if out == "rise" else (SLEW_HIGH, SLEW_LOW)
@@ -276,8 +286,7 @@ def arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform):
         ]
         lines += [f'echo "{run.label}_{name} = $&m_{name}"' for name in MEASURES]
         lines.append("destroy all")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def leakage_deck(cell, cell_ports, netlist, corner, models, states):
@@ -365,8 +374,12 @@ def slowest(screen):
 
 def run_deck(text, run_dir, names, osdi):
     log = bench.simulate(text, run_dir, osdi, timeout=HANG_S)
+    return logged(log.read_text(), names, log)
+
+
+def logged(text, names, log):
     try:
-        return printed(log.read_text(), names)
+        return printed(text, names)
     except BenchError as error:
         raise CharError(f"{error}, see {log}") from error
 
@@ -385,33 +398,38 @@ def characterise_arc(cell, cell_ports, netlist, corner, grid, arc, run_dir, osdi
             for edge in ("rise", "fall"):
                 placed.append((index, position, Run(f"s{index}p{position}{edge[0]}", state, slew_ns, load_pf,
                                                     edge, span, span / SCREEN_STEPS)))
-    runs = [run for _, _, run in placed]
-    values = run_deck(arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform),
-                      run_dir / "screen", [n for run in runs for n in point_names(run.label)], osdi)
+    screen_runs = [run for _, _, run in placed]
     screened = {}
-    for index, position, run in placed:
-        found = point(values, run, corner, arc.sense)
-        screened[(index, position, found["output"])] = (run, found)
     chosen = {}
-    for out in ("rise", "fall"):
-        screen = {index: [screened[(index, position, out)][1]["delay"] for position in (0, 1)]
-                  for index in range(len(arc.states))}
-        chosen[out] = slowest(screen)
-
-    # sweep of the chosen states over the whole grid, each output edge alone, windows fitted
     runs = []
-    for out in ("rise", "fall"):
-        for index in chosen[out]:
-            edge = screened[(index, 0, out)][0].edge
-            slews = [screened[(index, position, out)][1]["slew"] for position in range(len(points))]
-            for i, slew_ns in enumerate(grid.slews):
-                for j, load_pf in enumerate(grid.loads):
-                    span, bound = fitted_span(slew_ns, load_pf, grid, slews, waveform)
-                    largest = largest_step(bound)
-                    runs.append(Run(f"s{index}{out[0]}x{i}y{j}", arc.states[index], slew_ns, load_pf, edge,
-                                    span, largest))
-    values = run_deck(arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform),
-                      run_dir / "sweep", [n for run in runs for n in point_names(run.label)], osdi)
+
+    def sweep(log):
+        """Control lines of the sweep, from the screening that the log holds."""
+        values = logged(log, [n for run in screen_runs for n in point_names(run.label)], Path(run_dir) / "run.log")
+        for index, position, run in placed:
+            found = point(values, run, corner, arc.sense)
+            screened[(index, position, found["output"])] = (run, found)
+        for out in ("rise", "fall"):
+            screen = {index: [screened[(index, position, out)][1]["delay"] for position in (0, 1)]
+                      for index in range(len(arc.states))}
+            chosen[out] = slowest(screen)
+
+        # the chosen states over the whole grid, each output edge alone, windows fitted
+        for out in ("rise", "fall"):
+            for index in chosen[out]:
+                edge = screened[(index, 0, out)][0].edge
+                slews = [screened[(index, position, out)][1]["slew"] for position in range(len(points))]
+                for i, slew_ns in enumerate(grid.slews):
+                    for j, load_pf in enumerate(grid.loads):
+                        span, bound = fitted_span(slew_ns, load_pf, grid, slews, waveform)
+                        runs.append(Run(f"s{index}{out[0]}x{i}y{j}", arc.states[index], slew_ns, load_pf, edge,
+                                        span, largest_step(bound)))
+        return "\n".join(run_lines(cell, corner, arc, runs, waveform)) + "\n"
+
+    # screening and sweep in one ngspice process, so that the models load once
+    deck = arc_deck(cell, cell_ports, netlist, corner, models, arc, screen_runs, waveform, [f'echo "{bench.READY}"'])
+    log = bench.converse(deck, run_dir, osdi, sweep, timeout=HANG_S)
+    values = logged(log.read_text(), [n for run in runs for n in point_names(run.label)], log)
     measured = {run.label: point(values, run, corner, arc.sense) for run in runs}
     runs_by_label = {run.label: run for run in runs}
 

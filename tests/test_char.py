@@ -544,9 +544,80 @@ def test_failed_leakage_run_fails(tmp_path, monkeypatch, script, message):
 def test_failed_arc_run_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Error: measure  m_delay  trig(TRIG) : out of interval'")
     extracted("ovtri_inv_1")
-    with pytest.raises(CharError, match=r"^ngspice reported an error: Error: measure  m_delay  trig\(TRIG\) : out of "
-                                        r"interval, see .*/ovtri_inv_1/A/screen/run.log$"):
+    with pytest.raises(BenchError, match=r"^ngspice reported an error: Error: measure  m_delay  trig\(TRIG\) : out of "
+                                         r"interval, see .*/ovtri_inv_1/A/run.log$"):
         char.job("arc", "ovtri_inv_1", TYPICAL, "A", tmp_path / "out", EXTRACTED)
+
+
+# ONE NGSPICE PROCESS FOR A DECK AND THE LINES PIPED AFTER IT
+
+READY_DECK = f'* t\n.control\necho "a_x = 1"\necho "{bench.READY}"\n.endc\n.end\n'
+# answers each line of a sourced script but its first with a figure of that name
+PIPE_SCRIPT = ('test "$1" = -p || exit 8\n'
+               'echo "a_x = 1"\necho "{ready}"\n'
+               'while read -r line; do case "$line" in\n'
+               '  quit) exit {status};;\n'
+               '  source\\ *) tail -n +2 "${{line#source }}" | while read -r name; do echo "$name = 2"; done;;\n'
+               '  *) exit 7;;\n'
+               'esac; done')
+
+
+def pipe_ngspice(folder, monkeypatch, status=0):
+    fake_ngspice(folder, monkeypatch, PIPE_SCRIPT.format(ready=bench.READY, status=status))
+
+
+def test_piped_lines_follow_the_deck_in_one_process(tmp_path, monkeypatch):
+    pipe_ngspice(tmp_path, monkeypatch)
+    seen = []
+
+    def answer(log):
+        seen.append(log)
+        return "b_y\nc_z\n"
+
+    log = bench.converse(READY_DECK, tmp_path / "run", [], answer)
+    assert seen == [f"a_x = 1\n{bench.READY}\n"]
+    assert bench.figures(log.read_text()) == {"a_x": 1.0, "b_y": 2.0, "c_z": 2.0}
+    assert (tmp_path / "run" / "piped.sp").read_text() == "*ng_script\nb_y\nc_z\n"
+    assert (tmp_path / "run" / "run.sp").read_text() == READY_DECK
+
+
+def test_piped_run_that_fails_at_its_end_fails(tmp_path, monkeypatch):
+    pipe_ngspice(tmp_path, monkeypatch, status=3)
+    with pytest.raises(BenchError, match=r"^ngspice exited with 3, see .*/run/run.log$"):
+        bench.converse(READY_DECK, tmp_path / "run", [], lambda log: "b_y\n")
+    assert (tmp_path / "run" / "run.log").read_text() == f"a_x = 1\n{bench.READY}\nb_y = 2\n"
+
+
+@pytest.mark.parametrize("script, message", [
+    ("echo 'a_x = 1'", r"^ngspice ended before its deck did, see .*/run/run.log$"),
+    ("echo 'Error: no such vector a'\nexit 1", r"^ngspice reported an error: Error: no such vector a, see .*/run.log$"),
+    ("exit 4", r"^ngspice exited with 4, see .*/run/run.log$"),
+])
+def test_deck_that_ends_before_ready_fails(tmp_path, monkeypatch, script, message):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    asked = []
+    with pytest.raises(BenchError, match=message):
+        bench.converse(READY_DECK, tmp_path / "run", [], asked.append)
+    assert asked == []
+
+
+def test_answer_that_fails_stops_ngspice(tmp_path, monkeypatch):
+    pipe_ngspice(tmp_path, monkeypatch)
+
+    def answer(log):
+        raise CharError("no screening")
+
+    with pytest.raises(CharError, match="^no screening$"):
+        bench.converse(READY_DECK, tmp_path / "run", [], answer, timeout=20)
+    assert (tmp_path / "run" / "run.log").read_text() == f"a_x = 1\n{bench.READY}\n"
+    assert not (tmp_path / "run" / "piped.sp").exists()
+
+
+@pytest.mark.parametrize("script", ["exec sleep 5", f'echo "{bench.READY}"\nexec sleep 5'])
+def test_hung_ngspice_is_stopped_in_either_part(tmp_path, monkeypatch, script):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(BenchError, match=r"^ngspice ran past 0.5 s, see .*/run/run.log$"):
+        bench.converse(READY_DECK, tmp_path / "run", [], lambda log: "b_y\n", timeout=0.5)
 
 
 def test_failed_run_fails_the_whole_characterisation(tmp_path, monkeypatch):
@@ -606,7 +677,7 @@ def test_states_1_and_10_are_told_apart(tmp_path, monkeypatch):
         assert found["capacitance"][edge] == near({"mean": 2.5 * FS, "low": 2.5 * FS, "high": 2.5 * FS})
 
     # 15 states at three points and two edges, then three chosen states at four points
-    screen, sweep = blocks(tmp_path / "runs" / "screen" / "run.sp"), blocks(tmp_path / "runs" / "sweep" / "run.sp")
+    screen, sweep = blocks(tmp_path / "runs" / "run.sp"), blocks(tmp_path / "runs" / "piped.sp")
     assert len(screen) == 90 and {"s1p0r", "s10p0r", "s14p2f"} <= set(screen)
     assert sorted(sweep) == sorted(f"s{state}{out}x{i}y{j}" for state, out in ((1, "f"), (10, "f"), (10, "r"))
                                    for i in range(2) for j in range(2))

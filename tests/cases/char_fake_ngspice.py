@@ -1,6 +1,8 @@
+import itertools
 import json
 import os
 import re
+import sys
 from pathlib import Path
 
 # delay of a run: base + per_pf x load + per_ns x input slew, by output edge and side levels
@@ -18,8 +20,25 @@ rising = None
 slew_ns = load_pf = 0.0
 output = None
 sides = []
-for line in Path("run.sp").read_text().splitlines():
-    if match := re.fullmatch(r"\.param vdd=(\S+)", line):
+
+
+def commands(lines):
+    """Lines of the deck and of the input, with every sourced script in its place."""
+    for line in lines:
+        if match := re.fullmatch(r"source (\S+)", line):
+            yield from commands(Path(match.group(1)).read_text().splitlines())
+        else:
+            yield line
+
+
+# in pipe mode (-p) the lines that follow the deck come from the input, once the deck has echoed its last line
+piped = (line.rstrip("\n") for line in sys.stdin) if "-p" in sys.argv else ()
+for line in commands(itertools.chain(Path("run.sp").read_text().splitlines(), piped)):
+    if match := re.fullmatch(r'echo "([^=$]*)"', line):
+        print(match.group(1), flush=True)
+    elif line == "quit":
+        break
+    elif match := re.fullmatch(r"\.param vdd=(\S+)", line):
         vdd = float(match.group(1))
     elif match := re.fullmatch(r"alter @vin\[pwl\] = \[ (.*) \]", line):
         values = [float(value) for value in match.group(1).split()]
