@@ -20,7 +20,8 @@ from ovtri.verilog import IDENTIFIER, TOKEN
 START_S = 20e-12                   # quiet time before the first input edge
 SETTLE_NS = {"tt": 0.4, "ss": 0.8, "ff": 0.3}    # window after the input edge, with no load
 PER_PF_NS = {"tt": 40.0, "ss": 80.0, "ff": 30.0}  # and its growth with load
-SCREEN_STEPS = 300                 # a screening window holds at least this many internal steps
+SCREEN_STEPS = 300                 # a screening window that chooses between side states holds this many steps
+FIT_STEPS = 100                    # and one that only fits the sweep's windows this many
 EDGE_STEPS = 3                     # an input edge's 20 to 80 % time holds at least this many PWL segments
 SLEW_STEPS = 10                    # a predicted output slew holds at least this many internal steps
 SETTLE_SLEWS = 4                   # a fitted window lasts this many predicted output slews past the edge
@@ -395,9 +396,10 @@ def characterise_arc(cell, cell_ports, netlist, corner, grid, arc, run_dir, osdi
     for index, state in enumerate(arc.states):
         for position, (slew_ns, load_pf) in enumerate(points):
             span = rough_span(corner.process, slew_ns, load_pf, waveform)
+            steps = SCREEN_STEPS if len(arc.states) > 1 and position < 2 else FIT_STEPS
             for edge in ("rise", "fall"):
                 placed.append((index, position, Run(f"s{index}p{position}{edge[0]}", state, slew_ns, load_pf,
-                                                    edge, span, span / SCREEN_STEPS)))
+                                                    edge, span, span / steps)))
     screen_runs = [run for _, _, run in placed]
     screened = {}
     chosen = {}

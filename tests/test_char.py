@@ -679,6 +679,9 @@ def test_states_1_and_10_are_told_apart(tmp_path, monkeypatch):
     # 15 states at three points and two edges, then three chosen states at four points
     screen, sweep = blocks(tmp_path / "runs" / "run.sp"), blocks(tmp_path / "runs" / "piped.sp")
     assert len(screen) == 90 and {"s1p0r", "s10p0r", "s14p2f"} <= set(screen)
+    # a window of 4.7 ns at 0.1 ns and 0.1 pF in 300 steps, where the states are compared, and of 1.1 ns at the
+    # third point in 100, which only fits windows
+    assert "tran 1.567e-11 4.721e-09" in screen["s1p0r"] and "tran 1.1e-11 1.121e-09" in screen["s1p2r"]
     assert sorted(sweep) == sorted(f"s{state}{out}x{i}y{j}" for state, out in ((1, "f"), (10, "f"), (10, "r"))
                                    for i in range(2) for j in range(2))
 
@@ -690,6 +693,18 @@ def test_states_1_and_10_are_told_apart(tmp_path, monkeypatch):
                                      "2.9e-10 1.152 3.2e-10 1.2 ]",
                                      "alter cl 1e-13", "alter vb 1.2", "alter vc 0", "alter vd 1.2", "alter ve 1.2",
                                      "tran 6.03e-12 6.122e-10"]
+
+
+def test_arc_of_one_state_screens_to_fit_windows_only(tmp_path, monkeypatch):
+    fake_spice(tmp_path, monkeypatch)
+    (arc,) = char.arcs(c.inv_1())
+    found = char.characterise_arc(c.inv_1(), ["A", "Y", "VDD", "VSS"], tmp_path / "inv.spice", CORNER, SMALL, arc,
+                                  tmp_path / "runs", [], tmp_path / "models.lib", EDGE)
+    assert found["screened"] == {"rise": [{}], "fall": [{}]}
+    screen = blocks(tmp_path / "runs" / "run.sp")
+    # 4.7 ns at the first point, 3.8 ns at the second and 1.1 ns at the third, each in 100 steps
+    assert [[line for line in screen[f"s0p{position}f"] if line.startswith("tran ")] for position in range(3)] == [
+        ["tran 4.7e-11 4.721e-09"], ["tran 3.8e-11 3.821e-09"], ["tran 1.1e-11 1.121e-09"]]
 
 
 def test_timed_job_counts_the_cpu_of_its_runs(tmp_path, monkeypatch):
