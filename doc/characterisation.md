@@ -23,7 +23,9 @@ A first form loaded each of the four copies with four more. Its tail was twice a
 - Every input edge is its own transient, which starts from the operating point of its starting state. The PWL source and the load are changed with `alter`, so no run needs a `reset`. An earlier form ran both edges in one transient, and the second edge then started with the floating nodes of the NOR3's PMOS stack still where the first edge had left them. It gave the A rise at slow_1p08V_125C up to 4.5 % faster than a start from rest.
 - The slowest side state of each arc and output edge is chosen by screening every sensitising state at two grid points (least slew with most load, most slew with least load). A state that is slowest at either point is swept over the whole grid, and each table entry is that of the slowest swept state at that point. Only the CLK arc of ovtri_oplnor3_1 has more than one sensitising state (seven). Its fall is slowest with A alone high at every corner. Its rise is slowest with A and B high at one screening point and with A, B and C high at the other at typ_1p20V_25C and slow_1p08V_125C, so both are swept there.
 - A third screening point (least slew, least load) fits the windows. The output slews at the three points bound each grid point's output slew, and the window is the stretched input edge plus four such slews plus 50 ps. A run whose output is not within 2 % of VDD of its rail at the window's end fails, so a short window cannot pass.
-- The largest internal step is a twentieth of the bounding output slew and a sixth of the input edge's 20 to 80 % time. All grid points of one arc run in one ngspice process, with one thread, in a run folder of their own, and the arcs run in a process pool as wide as the machine.
+- The largest internal step is a tenth of the bounding output slew. The input edge is held by the corners of its PWL source instead, because ngspice takes a time point at every corner and restarts with a short step after it. Where two corners of the stretched shape lie more than a third of the 20 to 80 % time apart, corners on the same line are added between them. In the sweep of the ovtri_oplnor3_1 A arc at typ_1p20V_25C (code of b49cd1d, both output edges, every grid point) this put 26 to 107 time points in the input's 20 to 80 % swing and 8 to 30 in the output's.
+- The screening runs that compare side states (the first two points) hold 300 internal steps in their window, and those that only fit the windows 100. An arc with one sensitising state compares none.
+- The screening and the sweep of one arc run in one ngspice process, with one thread, in a run folder of its own. The deck holds the screening, and once it has printed, `ovtri.char` writes the sweep as a control script (piped.sp) and has the waiting ngspice source it, so the models load once an arc. The arcs run in a process pool as wide as the machine.
 - Pin capacitance is the charge drawn from the input source over the swing, over every swept run. `rise_capacitance` and `fall_capacitance` are the means for each input edge, and `capacitance` is their mean. The charge is taken over the whole window, so it holds the full Miller charge of the gate and does not move with slew or load. We keep it because the full charge is what the driver must move within its own delay, which makes it the safe figure for the driver's timing. The kit's Liberty gives a lower figure with a range beside it. On the kit's sg13g2_inv_1 at typ_1p20V_25C our method gives 3.10 fF, at the top of the kit's own range of 2.57 to 3.27 fF (capacitance rows below).
 - The internal energy of an edge is the supply energy over the run, less the leakage of the starting state over the run and, for a rising output, less VDD times the charge that flows into the load. The load's charge is integrated on the same time points as the supply current, so their integration errors cancel. It is written as `rise_power` for a rising output and `fall_power` for a falling one. A fast input edge couples charge back into VDD through the PMOS gate, so `fall_power` is slightly negative at the least slews (-0.63 fJ for ovtri_inv_1 at typ_1p20V_25C). The kit's tables split a cycle's energy more evenly between the edges, and the sum of the two edges is what `signoff` compares.
 - Leakage is the power from every source at the operating point of each input state, high inputs included. Gate leakage from the inputs matters at fast_1p32V_m40C, where the channels hardly leak. With all four inputs of ovtri_oplnor3_1 high it is 638 pW in all, against 32 pW from VDD alone. Every input state has a `leakage_power` group with its `when`, so OPL cells have their CLK-low and CLK-high states, and `cell_leakage_power` is the mean of the states.
@@ -47,8 +49,9 @@ Beside the tables, the Liberty carries what timing, synthesis and placement tool
 | rise plus fall energy, pin capacitance, three leakage states | `signoff run` arcs | energy within 0.45 % in 9 items, every pin capacitance inside or within 0.13 % of the range over side states that ngspice gives in 21 items, and 23 leakage states equal as printed, against the check's factor of 1.35 (same run) |
 | leakage of a state that `signoff` does not simulate | a 4 ns transient of the held state, power from every source averaged over its second half (`tests/test_char.py`) | ovtri_oplnor3_1, !A&B&C&CLK at slow_1p08V_125C, 733.0 pW from both, ratio 1.000000 |
 | step and window constants | the same cells with four times the steps, at slow_1p08V_125C and typ_1p20V_25C | ovtri_oplnor3_1 and ovtri_oplinv_1, worst delay 0.11 %, slew 0.9 % and energy 0.82 fJ (7 % of 11.6 fJ, the NOR3's CLK rise at typ_1p20V_25C), a probe on the code of d27f445 with the step constants raised, not in CI |
+| step rule of b49cd1d | the tables of the rule before it (e64b3f0), every value of the six cells at the three corners (`python -m ovtri.compare`) | worst delay 0.27 %, slew 0.72 %, energy 0.39 % of the table's largest value and pin capacitance 0.05 % where the side state held, medians 0.02 %, 0.15 %, 0.01 % and 0.03 % (Run time) |
 | FO4 delay of the datasheets | a second simulation of an extracted FO4 chain (`tests/test_datasheet.py`) | on the Liberty of the shaped edge the chains lie below the tables: ovtri_inv_1 67.6 and 68.7 ps against 76.9 and 74.7 ps (rise 12.2 % short, a listed miss), ovtri_oplnor3_1 180.6 and 147.4 ps against 211.9 and 154.5 ps (rise 14.8 % short, a listed miss, and nearer the table's fall than its rise, a second listed miss), the CLK arc of ovtri_oplinv_1 83.4 and 78.8 ps against 89.0 and 85.4 ps, every other edge within the test's 10 % (design review C8, C9) |
-| a table point against a real driver | ovtri_inv_1 driven by the extracted sg13g2_inv_1 with 27.98 fF beside the pin, which gives the index slew of 96.6 ps, into 23.4 fF (`tests/test_char.py`) | 128.15 ps against 129.62 ps in the rising delay table, 1.1 % apart, against the test's 3 % |
+| a table point against a real driver | ovtri_inv_1 driven by the extracted sg13g2_inv_1 with 27.98 fF beside the pin, which gives the index slew of 96.6 ps, into 23.4 fF (`tests/test_char.py`) | 128.15 ps against 129.60 ps in the rising delay table, 1.1 % apart, against the test's 3 % |
 | input edge | the stretched points of a deck at the least and greatest index slews (`tests/test_edge.py`) | 20 to 80 % time equal to the index slew within 0.1 %, and the 50 % point where the delay measure triggers |
 | specify delays | the typical table entry at the second slew and second load (`tests/test_liberty.py`) | equal as printed |
 
@@ -136,6 +139,34 @@ Every input state of ours is compared with the kit's `leakage_power` row whose `
 
 ## Run time
 
-The six cells take 222.5 s of ngspice CPU at the three corners, of which ovtri_oplnor3_1 takes 168.9 s, ovtri_oplinv_1 40.0 s and ovtri_inv_1 11.2 s (`.ci/run` on a fresh clone of b35ee9c, 8 cores, 36 s wall for `make lib`). The shaped input edge lasts 2.6 times its 20 to 80 % time where the ramp lasted 1.67 times, so the windows are longer, and the same cells took 192 s with the ramp (`make library` on a clean clone of d27f445, 6 cores). In the `.ci/run` of d27f445 on 2 cores `make lib` took 108 s.
+Almost all of the cost is transient analysis inside ngspice. A probe (not in CI) ran every arc deck of e64b3f0 again with ngspice's resource counts after each transient. No time point was rejected, so the largest internal step set the count of time points nearly everywhere. A run took about its window over its largest step, plus four or five time points after each corner of the input edge, at 2.2 to 2.5 Newton iterations a point. Each ngspice process also spent about 0.2 s of CPU reading the kit's model library before its first run.
 
-The cost is close to 0.011 s of CPU per device and transient. Counted that way, with one swept state per output edge where a cell has one sensitising state and half as many again where it has several, the whole planned library of 19 cells would have needed about 2500 s of CPU with the ramp, or about 24 minutes on 2 cores, and the shaped edge adds about 16 % to that. The drive-4 NOR3 and the two AOI22 drives take 60 % of it. This is twice the plan's budget of 12 minutes, and the row `plan:budget:characterisation` in signoff/pending holds it. A probe with half the steps saved 37 % of the time at 1.9 % slew error.
+The rule of e64b3f0 held the largest step to a sixth of the input edge's 20 to 80 % time over the whole window. At the least input slew (18.6 ps) that was 3.1 ps through windows of up to 25 ns, so the grid's first row took a third of the sweep's time, and its point with the most load took 12 % alone (2549 time points a run, against about 190 in the middle of the grid). Screening took 10 % of the transient time, and 28 % in the CLK arc of ovtri_oplnor3_1, which screens seven states.
+
+Each cut below was run on the six cells at the three corners on 2 cores (`taskset -c 6,7 python -m ovtri.char --jobs 2`). The machine shares its cache and memory with other work, and the CPU of the unchanged code varied from 200 to 233 s over seven runs. So each cost is also given as the Newton iterations of every transient times the devices of its cell, a count that does not vary, and the kept setting was timed by running its decks and those of e64b3f0 in turn, job by job, on the same cores. The changes are those of `python -m ovtri.compare` against the tables of e64b3f0, at the points where the swept side state held. The worst energy change is given as a share of the table's largest value, because energies cross zero at the least slews.
+
+| setting | device iterations (millions) | CPU on 2 cores (s) | delay worst (%) | slew worst (%) | energy worst (%) | capacitance worst (%) |
+|---|---:|---:|---:|---:|---:|---:|
+| e64b3f0 | 15.89 | 200 to 233 | | | | |
+| input edge held by its corners, split to a sixth of its 20 to 80 % time | 12.22 | 175.0 | 0.04 | 0.09 | 0.13 | 0.02 |
+| the same, split to a third | 11.19 | 173.2 | 0.04 | 0.07 | 0.11 | 0.01 |
+| the same, not split | 11.06 | 164.6 | 0.04 | 0.07 | 0.12 | 0.02 |
+| a third of the input edge, over the whole window | 13.22 | 186.1 | 0.04 | 0.06 | 0.05 | 0.01 |
+| a tenth of the output slew bound, with the rule of e64b3f0 | 13.37 | 196.8 | 0.27 | 0.58 | 0.27 | 0.04 |
+| both halved, with the rule of e64b3f0 | 10.53 | 166.1 | 0.27 | 0.58 | 0.29 | 0.05 |
+| windows of three output slews | 14.15 | 221.7 | 0.00 | 0.00 | 0.80 | 0.14 |
+| 25 ps of margin | 15.80 | 220.3 | 0.00 | 0.00 | 0.34 | 0.01 |
+| 100 screening steps everywhere | 14.68 | 199.7 | 3.0 (a state dropped) | 20 (a state dropped) | 0.06 | 0.06 |
+| corners split to a third, a tenth of the output slew bound | 8.23 | 136.0 | 0.27 | 0.58 | 0.28 | 0.05 |
+| the same, a twelfth | 8.77 | 135.6 | 0.14 | 0.44 | 0.29 | 0.03 |
+| the same, a tenth, with windows of three output slews | 8.02 | 125.9 | 0.27 | 0.58 | 0.84 | 0.11 |
+| the same, a tenth, screening and sweep in one process | 8.23 | 105.7 | 0.27 | 0.58 | 0.28 | 0.05 |
+| the same, screening that only fits windows at 100 steps (kept, b49cd1d) | 7.74 | 91.7 to 118.1 | 0.27 | 0.72 | 0.39 | 0.05 |
+| kept, an eighth of the output slew bound | 7.24 | 113.1 | 0.47 | 0.96 | 0.42 | 0.06 |
+| kept, with the three screened points taken into the tables | 7.72 | 138.7 | 0.34 | 0.92 | 3.11 | 0.06 |
+
+The kept setting holds the input edge by its own corners, takes a tenth of the output slew bound as the largest step, runs screening and sweep in one process and screens at 100 steps where no side states are compared (Method). Its worst delay change is 0.27 % (the CLK fall of ovtri_oplnor3_1 at fast_1p32V_m40C, 2.51 ns and 1 fF), its worst slew change 0.72 % (the CLK rise of ovtri_oplinv_1 at fast_1p32V_m40C, same point), and the medians are 0.02 % for delays and 0.15 % for slews. Four table points of the NOR3's CLK rise took the other of its two swept states. Their delays moved by 0.10 % at most, but the table takes the slew and energy of whichever state is slower, so these points moved by up to 2.4 % in slew and 5.5 % of the table in energy. Run in turn with the decks of e64b3f0 on the same cores, its decks took 47.3 and 51.2 % less CPU in two probes. One process an arc saved 3.5 % of the CPU of e64b3f0 with the tables unchanged to the last digit. With the liberty and arcs checks of `signoff run` its Liberty passed 99 of 99 and 146 of 146 items, the worst table item 0.59 % from ngspice (0.79 % for the Liberty of e64b3f0 on the same items).
+
+We dropped the rest for these reasons. Fewer screening steps where states are compared dropped one of the two swept states of the NOR3's CLK rise at typ_1p20V_25C, and the table lost up to 3.0 % of delay where that state was the slower. Shorter windows cut the tail of the supply and input charge (energy 0.8 % of the table, capacitance 0.14 %) and saved no CPU that the noise did not hide once the steps were cut. An eighth of the output slew bound saved no measurable CPU more and doubled the slew change. Taking the three screened points into the tables moved `fall_power` by 3.1 % of the table at the least slew and load. Both edges of a point in one transient were not tried again, because an earlier form gave errors of up to 4.5 % (Method).
+
+The cost of e64b3f0 was close to 0.011 s of CPU per device and transient. Counted that way, with one swept state per output edge where a cell has one sensitising state and half as many again where it has several, the whole planned library of 19 cells comes to 13.6 times the device transients of the six cells. The drive-4 NOR3 and the two AOI22 drives take 60 % of it. On this machine the six cells took 110.6 s on 2 cores with e64b3f0 (mean of seven runs) and 48 to 62 s with b49cd1d (three runs), so the whole library would take about 25 minutes before and 11 to 14 minutes after. Scaled from the 28 minutes that the `.ci/run` of b35ee9c gave for the shaped edge, the two timed probes give 13.7 to 14.8 minutes. The budget of the tables is 15 minutes on 2 cores, beside 3 minutes for the OPL input checks.
