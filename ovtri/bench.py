@@ -152,8 +152,8 @@ def figures(log, names=None, noun="figure", error=BenchError):
     return found
 
 
-def simulate(text, run_dir, osdi, ngspice="ngspice", timeout=BENCH_TIMEOUT):
-    """Run one deck in batch in its own folder and return the path of its log."""
+def prepare(text, run_dir, osdi):
+    """Run folder with the deck and its .spiceinit, and the path of its log, which no earlier run left."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     log_path = run_dir / "run.log"
@@ -161,6 +161,13 @@ def simulate(text, run_dir, osdi, ngspice="ngspice", timeout=BENCH_TIMEOUT):
     init = ["set num_threads=1"] + [f"osdi {path}" for path in osdi]
     (run_dir / ".spiceinit").write_text("\n".join(init) + "\n")
     (run_dir / "run.sp").write_text(text)
+    return log_path
+
+
+def simulate(text, run_dir, osdi, ngspice="ngspice", timeout=BENCH_TIMEOUT):
+    """Run one deck in batch in its own folder and return the path of its log."""
+    run_dir = Path(run_dir)
+    log_path = prepare(text, run_dir, osdi)
 
     try:
         with log_path.open("w") as log:
@@ -178,18 +185,15 @@ def simulate(text, run_dir, osdi, ngspice="ngspice", timeout=BENCH_TIMEOUT):
 class Session:
     """One ngspice process in pipe mode in its own folder, given control lines and read back batch by batch.
 
-    Every line that it prints goes to run.log, and each batch's reply is searched for faults.
+    Every line that it prints goes to run.log, and each batch's reply is searched for faults. What the deck's
+    own control block prints is the opening reply.
     """
     READY = "ovtri_session_ready"
 
     def __init__(self, text, run_dir, osdi, ngspice="ngspice", hang=BENCH_TIMEOUT):
         self.run_dir = Path(run_dir)
-        self.run_dir.mkdir(parents=True, exist_ok=True)
-        self.log_path = self.run_dir / "run.log"
+        self.log_path = prepare(text, self.run_dir, osdi)
         self.hang = hang
-        init = ["set num_threads=1"] + [f"osdi {path}" for path in osdi]
-        (self.run_dir / ".spiceinit").write_text("\n".join(init) + "\n")
-        (self.run_dir / "run.sp").write_text(text)
         self.log = self.log_path.open("w")
         try:
             self.process = subprocess.Popen([ngspice, "-p", "run.sp"], cwd=self.run_dir, stdin=subprocess.PIPE,
@@ -200,7 +204,11 @@ class Session:
         self.selector = selectors.DefaultSelector()
         self.selector.register(self.process.stdout, selectors.EVENT_READ)
         self.pending = b""
-        self.send([])
+        try:
+            self.opening = self.send([])
+        except BaseException:
+            self.close()
+            raise
 
     def send(self, lines):
         """The text that ngspice prints for these control lines."""
@@ -209,8 +217,7 @@ class Session:
             self.process.stdin.write(("\n".join([*lines, f'echo "{marker}"']) + "\n").encode())
             self.process.stdin.flush()
         except BrokenPipeError:
-            self.close()
-            raise BenchError(f"ngspice stopped, see {self.log_path}") from None
+            self.ended(self.rest())
         reply = []
         while True:
             while b"\n" not in self.pending:
@@ -219,9 +226,7 @@ class Session:
                     raise BenchError(f"ngspice gave no reply in {self.hang} s, see {self.log_path}")
                 chunk = os.read(self.process.stdout.fileno(), 65536)
                 if not chunk:
-                    self.log.write("".join(reply))
-                    self.close()
-                    raise BenchError(f"ngspice stopped before its reply, see {self.log_path}")
+                    self.ended("".join(reply))
                 self.pending += chunk
             line, self.pending = self.pending.split(b"\n", 1)
             line = line.decode(errors="replace")
@@ -236,6 +241,34 @@ class Session:
         except BenchError as error:
             raise BenchError(f"{error}, see {self.log_path}") from None
         return text
+
+    def rest(self):
+        """What ngspice printed before it closed its input, up to its end or the hang limit."""
+        found = self.pending
+        while self.selector.select(timeout=self.hang):
+            chunk = os.read(self.process.stdout.fileno(), 65536)
+            if not chunk:
+                break
+            found += chunk
+        return found.decode(errors="replace")
+
+    def ended(self, reply):
+        """Fail for an ngspice that stopped before its reply, with the first fault that its last words show."""
+        self.log.write(reply)
+        returncode = self.close()
+        try:
+            check_log(reply)
+        except BenchError as error:
+            raise BenchError(f"{error}, see {self.log_path}") from None
+        if returncode:
+            raise BenchError(f"ngspice exited with {returncode} before its reply, see {self.log_path}")
+        raise BenchError(f"ngspice stopped before its reply, see {self.log_path}")
+
+    def source(self, lines, name="piped.sp"):
+        """Run control lines as a script beside the deck, because ngspice reads piped input one character at a
+        time, at a system call each."""
+        (self.run_dir / name).write_text("*ng_script\n" + lines)
+        return self.send([f"source {name}"])
 
     def close(self):
         if self.log.closed:
@@ -262,6 +295,15 @@ class Session:
         returncode = self.close()
         if kind is None and returncode != 0:
             raise BenchError(f"ngspice exited with {returncode}, see {self.log_path}")
+
+
+def converse(text, run_dir, osdi, answer, ngspice="ngspice", timeout=BENCH_TIMEOUT):
+    """Run a deck, then the control lines that answer makes from what its control block printed, in one
+    ngspice session, so that the models and the circuit load once. The log holds both parts."""
+    (Path(run_dir) / "piped.sp").unlink(missing_ok=True)
+    with Session(text, run_dir, osdi, ngspice, hang=timeout) as session:
+        session.source(answer(session.opening))
+    return session.log_path
 
 
 def run(deck, netlists, corner, run_dir, limits=LIMITS, ngspice="ngspice", timeout=BENCH_TIMEOUT):

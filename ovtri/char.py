@@ -2,6 +2,7 @@
 import argparse
 import itertools
 import json
+import math
 import os
 import re
 import resource
@@ -19,9 +20,10 @@ from ovtri.verilog import IDENTIFIER, TOKEN
 START_S = 20e-12                   # quiet time before the first input edge
 SETTLE_NS = {"tt": 0.4, "ss": 0.8, "ff": 0.3}    # window after the input edge, with no load
 PER_PF_NS = {"tt": 40.0, "ss": 80.0, "ff": 30.0}  # and its growth with load
-SCREEN_STEPS = 300                 # a screening window holds at least this many internal steps
-EDGE_STEPS = 6                     # and an input edge's 20 to 80 % time at least this many
-SLEW_STEPS = 20                    # a predicted output slew holds at least this many internal steps
+SCREEN_STEPS = 300                 # a screening window that chooses between side states holds this many steps
+FIT_STEPS = 100                    # and one that only fits the sweep's windows this many
+EDGE_STEPS = 3                     # an input edge's 20 to 80 % time holds at least this many PWL segments
+SLEW_STEPS = 10                    # a predicted output slew holds at least this many internal steps
 SETTLE_SLEWS = 4                   # a fitted window lasts this many predicted output slews past the edge
 MARGIN_S = 50e-12                  # and this much more
 SETTLED = 0.02                     # share of VDD from the rail at a window's end
@@ -215,8 +217,21 @@ def fitted_span(slew_ns, load_pf, grid, slews, waveform):
     return waveform.length(slew_ns) * 1e-9 + SETTLE_SLEWS * bound + MARGIN_S, bound
 
 
-def largest_step(slew_ns, bound):
-    return min(bound / SLEW_STEPS, slew_ns * 1e-9 / EDGE_STEPS)
+def largest_step(bound):
+    return bound / SLEW_STEPS
+
+
+def split(corners, step):
+    """The same polyline with corners at most step apart.
+
+    ngspice takes a time point at every corner of a PWL source, so the corners hold the input edge to its own
+    step while the largest internal step follows the slower output.
+    """
+    found = [corners[0]]
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        parts = max(1, math.ceil((t1 - t0) / step * (1 - 1e-9)))
+        found += [(t0 + (t1 - t0) * k / parts, v0 + (v1 - v0) * k / parts) for k in range(1, parts + 1)]
+    return found
 
 
 # DECKS
@@ -232,7 +247,8 @@ def instance_line(cell, cell_ports, nets):
 
 def edge_source(waveform, run, vdd):
     start, end = (0.0, vdd) if run.edge == "rise" else (vdd, 0.0)
-    corners = [(0.0, start), *waveform.stretched(START_S, run.slew * 1e-9, start, end)]
+    edge = split(waveform.stretched(START_S, run.slew * 1e-9, start, end), run.slew * 1e-9 / EDGE_STEPS)
+    corners = [(0.0, start), *edge]
     return "[ " + " ".join(f"{time:.6g} {value:.6g}" for time, value in corners) + " ]"
 
 
@@ -247,8 +263,17 @@ def arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform):
               "Vl y yl 0",
               f"Cl yl 0 {1e-15:g}",
               instance_line(cell, cell_ports, nets),
-              ".control"]
+              ".control",
+              *run_lines(cell, corner, arc, runs, waveform),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_lines(cell, corner, arc, runs, waveform):
+    """Control lines of the runs, for a deck or for ngspice's input once the deck has run."""
+    side_pins = [pin for pin in cell.inputs if pin != arc.pin]
     vdd = corner.vdd
+    lines = []
     for run in runs:
         out = output_edge(arc.sense, run.edge)
         low, high = (SLEW_LOW, SLEW_HIGH) if out == "rise" else (SLEW_HIGH, SLEW_LOW)
@@ -273,8 +298,7 @@ def arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform):
         ]
         lines += [f'echo "{run.label}_{name} = $&m_{name}"' for name in MEASURES]
         lines.append("destroy all")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def leakage_deck(cell, cell_ports, netlist, corner, models, states):
@@ -362,8 +386,12 @@ def slowest(screen):
 
 def run_deck(text, run_dir, names, osdi):
     log = bench.simulate(text, run_dir, osdi, timeout=HANG_S)
+    return logged(log.read_text(), names, log)
+
+
+def logged(text, names, log):
     try:
-        return printed(log.read_text(), names)
+        return printed(text, names)
     except BenchError as error:
         raise CharError(f"{error}, see {log}") from error
 
@@ -379,36 +407,42 @@ def characterise_arc(cell, cell_ports, netlist, corner, grid, arc, run_dir, osdi
     for index, state in enumerate(arc.states):
         for position, (slew_ns, load_pf) in enumerate(points):
             span = rough_span(corner.process, slew_ns, load_pf, waveform)
+            steps = SCREEN_STEPS if len(arc.states) > 1 and position < 2 else FIT_STEPS
             for edge in ("rise", "fall"):
                 placed.append((index, position, Run(f"s{index}p{position}{edge[0]}", state, slew_ns, load_pf,
-                                                    edge, span, span / SCREEN_STEPS)))
-    runs = [run for _, _, run in placed]
-    values = run_deck(arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform),
-                      run_dir / "screen", [n for run in runs for n in point_names(run.label)], osdi)
+                                                    edge, span, span / steps)))
+    screen_runs = [run for _, _, run in placed]
     screened = {}
-    for index, position, run in placed:
-        found = point(values, run, corner, arc.sense)
-        screened[(index, position, found["output"])] = (run, found)
     chosen = {}
-    for out in ("rise", "fall"):
-        screen = {index: [screened[(index, position, out)][1]["delay"] for position in (0, 1)]
-                  for index in range(len(arc.states))}
-        chosen[out] = slowest(screen)
-
-    # sweep of the chosen states over the whole grid, each output edge alone, windows fitted
     runs = []
-    for out in ("rise", "fall"):
-        for index in chosen[out]:
-            edge = screened[(index, 0, out)][0].edge
-            slews = [screened[(index, position, out)][1]["slew"] for position in range(len(points))]
-            for i, slew_ns in enumerate(grid.slews):
-                for j, load_pf in enumerate(grid.loads):
-                    span, bound = fitted_span(slew_ns, load_pf, grid, slews, waveform)
-                    largest = largest_step(slew_ns, bound)
-                    runs.append(Run(f"s{index}{out[0]}x{i}y{j}", arc.states[index], slew_ns, load_pf, edge,
-                                    span, largest))
-    values = run_deck(arc_deck(cell, cell_ports, netlist, corner, models, arc, runs, waveform),
-                      run_dir / "sweep", [n for run in runs for n in point_names(run.label)], osdi)
+
+    def sweep(log):
+        """Control lines of the sweep, from the screening that the log holds."""
+        values = logged(log, [n for run in screen_runs for n in point_names(run.label)], Path(run_dir) / "run.log")
+        for index, position, run in placed:
+            found = point(values, run, corner, arc.sense)
+            screened[(index, position, found["output"])] = (run, found)
+        for out in ("rise", "fall"):
+            screen = {index: [screened[(index, position, out)][1]["delay"] for position in (0, 1)]
+                      for index in range(len(arc.states))}
+            chosen[out] = slowest(screen)
+
+        # the chosen states over the whole grid, each output edge alone, windows fitted
+        for out in ("rise", "fall"):
+            for index in chosen[out]:
+                edge = screened[(index, 0, out)][0].edge
+                slews = [screened[(index, position, out)][1]["slew"] for position in range(len(points))]
+                for i, slew_ns in enumerate(grid.slews):
+                    for j, load_pf in enumerate(grid.loads):
+                        span, bound = fitted_span(slew_ns, load_pf, grid, slews, waveform)
+                        runs.append(Run(f"s{index}{out[0]}x{i}y{j}", arc.states[index], slew_ns, load_pf, edge,
+                                        span, largest_step(bound)))
+        return "\n".join(run_lines(cell, corner, arc, runs, waveform)) + "\n"
+
+    # screening and sweep in one ngspice process, so that the models load once
+    deck = arc_deck(cell, cell_ports, netlist, corner, models, arc, screen_runs, waveform)
+    log = bench.converse(deck, run_dir, osdi, sweep, timeout=HANG_S)
+    values = logged(log.read_text(), [n for run in runs for n in point_names(run.label)], log)
     measured = {run.label: point(values, run, corner, arc.sense) for run in runs}
     runs_by_label = {run.label: run for run in runs}
 

@@ -379,14 +379,48 @@ def test_fitted_span(slew, load, slews, bound, span):
     assert found == near((span, bound), 1e-9)
 
 
-@pytest.mark.parametrize("slew, bound, expected", [
-    # a sixth of the 20 to 80 % time
-    (0.0186, 1e-9, 3.1 * PS),
-    # a twentieth of the bound
-    (2.5074, 2e-9, 100 * PS),
+@pytest.mark.parametrize("bound, expected", [
+    # a tenth of the bound, whatever the input edge
+    (1e-9, 100 * PS),
+    (60.3 * PS, 6.03 * PS),
 ])
-def test_largest_step(slew, bound, expected):
-    assert char.largest_step(slew, bound) == near(expected)
+def test_largest_step(bound, expected):
+    assert char.largest_step(bound) == near(expected)
+
+
+@pytest.mark.parametrize("length, parts", [
+    # a segment of exactly the step, or a hair over it from rounding, stays whole; one just past it is halved
+    (30 * PS, 1),
+    (30 * PS * (1 + 1e-12), 1),
+    (30 * PS * (1 + 1e-6), 2),
+    (90 * PS, 3),
+    (91 * PS, 4),
+])
+def test_split_segment_just_past_the_step(length, parts):
+    found = char.split([(10 * PS, 1.2), (10 * PS + length, 0.0)], 30 * PS)
+    assert len(found) == parts + 1
+    assert found[0] == (10 * PS, 1.2) and found[-1] == (near(10 * PS + length), near(0.0))
+    # the corners stay on the line, equally spaced
+    for k, (time, value) in enumerate(found):
+        assert time == near(10 * PS + length * k / parts)
+        assert value == pytest.approx(1.2 - 1.2 * k / parts, abs=1e-15)
+
+
+def test_split_keeps_every_corner_of_a_bent_edge():
+    corners = [(0.0, 0.0), (50 * PS, 0.24), (60 * PS, 0.96), (200 * PS, 1.2)]
+    found = char.split(corners, 40 * PS)
+    assert [entry for entry in found if entry in corners] == corners
+    assert len(found) == 2 + 1 + 4 + 1
+    assert max(b[0] - a[0] for a, b in zip(found, found[1:])) <= 40 * PS
+
+
+def test_deck_edge_has_a_corner_every_third_of_its_slew():
+    run = char.Run("r", (), 0.1, 0.1, "rise", 1e-9, 1e-12)
+    values = [float(value) for value in char.edge_source(EDGE, run, 1.2).strip("[ ]").split()]
+    times = values[::2]
+    # six significant digits in the deck
+    assert max(b - a for a, b in zip(times[1:], times[2:])) <= 0.1e-9 / 3 * (1 + 1e-4)
+    assert (times[0], times[1], times[-1]) == (0.0, char.START_S, near(char.START_S + 0.3e-9))
 
 
 # KIT GRID
@@ -521,15 +555,87 @@ def test_failed_leakage_run_fails(tmp_path, monkeypatch, script, message):
 def test_failed_arc_run_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Error: measure  m_delay  trig(TRIG) : out of interval'")
     extracted("ovtri_inv_1")
-    with pytest.raises(CharError, match=r"^ngspice reported an error: Error: measure  m_delay  trig\(TRIG\) : out of "
-                                        r"interval, see .*/ovtri_inv_1/A/screen/run.log$"):
+    with pytest.raises(BenchError, match=r"^ngspice reported an error: Error: measure  m_delay  trig\(TRIG\) : out of "
+                                         r"interval, see .*/ovtri_inv_1/A/run.log$"):
         char.job("arc", "ovtri_inv_1", TYPICAL, "A", tmp_path / "out", EXTRACTED)
+
+
+# ONE NGSPICE PROCESS FOR A DECK AND THE LINES PIPED AFTER IT
+
+READY_DECK = '* t\n.control\necho "a_x = 1"\n.endc\n.end\n'
+# answers the session's echoes, and each line of a sourced script but its first with a figure of that name
+PIPE_SCRIPT = ('test "$1" = -p || exit 8\n'
+               'echo "a_x = 1"\n'
+               'while read -r line; do case "$line" in\n'
+               '  quit) exit {status};;\n'
+               '  echo\\ *) eval "$line";;\n'
+               '  source\\ *) tail -n +2 "${{line#source }}" | while read -r name; do echo "$name = 2"; done;;\n'
+               '  *) exit 7;;\n'
+               'esac; done')
+
+
+def pipe_ngspice(folder, monkeypatch, status=0):
+    fake_ngspice(folder, monkeypatch, PIPE_SCRIPT.format(status=status))
+
+
+def test_piped_lines_follow_the_deck_in_one_process(tmp_path, monkeypatch):
+    pipe_ngspice(tmp_path, monkeypatch)
+    seen = []
+
+    def answer(log):
+        seen.append(log)
+        return "b_y\nc_z\n"
+
+    log = bench.converse(READY_DECK, tmp_path / "run", [], answer)
+    assert seen == ["a_x = 1\n"]
+    assert bench.figures(log.read_text()) == {"a_x": 1.0, "b_y": 2.0, "c_z": 2.0}
+    assert (tmp_path / "run" / "piped.sp").read_text() == "*ng_script\nb_y\nc_z\n"
+    assert (tmp_path / "run" / "run.sp").read_text() == READY_DECK
+
+
+def test_piped_run_that_fails_at_its_end_fails(tmp_path, monkeypatch):
+    pipe_ngspice(tmp_path, monkeypatch, status=3)
+    with pytest.raises(BenchError, match=r"^ngspice exited with 3, see .*/run/run.log$"):
+        bench.converse(READY_DECK, tmp_path / "run", [], lambda log: "b_y\n")
+    assert (tmp_path / "run" / "run.log").read_text() == "a_x = 1\nb_y = 2\n"
+
+
+@pytest.mark.parametrize("script, message", [
+    ("echo 'a_x = 1'", r"^ngspice stopped before its reply, see .*/run/run.log$"),
+    ("echo 'Error: no such vector a'\nexit 1", r"^ngspice reported an error: Error: no such vector a, see .*/run.log$"),
+    ("exit 4", r"^ngspice exited with 4 before its reply, see .*/run/run.log$"),
+])
+def test_deck_that_ends_before_ready_fails(tmp_path, monkeypatch, script, message):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    asked = []
+    with pytest.raises(BenchError, match=message):
+        bench.converse(READY_DECK, tmp_path / "run", [], asked.append)
+    assert asked == []
+
+
+def test_answer_that_fails_stops_ngspice(tmp_path, monkeypatch):
+    pipe_ngspice(tmp_path, monkeypatch)
+
+    def answer(log):
+        raise CharError("no screening")
+
+    with pytest.raises(CharError, match="^no screening$"):
+        bench.converse(READY_DECK, tmp_path / "run", [], answer, timeout=20)
+    assert (tmp_path / "run" / "run.log").read_text() == "a_x = 1\n"
+    assert not (tmp_path / "run" / "piped.sp").exists()
+
+
+@pytest.mark.parametrize("script", ["exec sleep 5", 'read -r line\neval "$line"\nexec sleep 5'])
+def test_hung_ngspice_is_stopped_in_either_part(tmp_path, monkeypatch, script):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(BenchError, match=r"^ngspice gave no reply in 0.5 s, see .*/run/run.log$"):
+        bench.converse(READY_DECK, tmp_path / "run", [], lambda log: "b_y\n", timeout=0.5)
 
 
 def test_failed_run_fails_the_whole_characterisation(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "exit 1")
     extracted("ovtri_inv_1")
-    with pytest.raises(BenchError, match="^ngspice exited with 1, see "):
+    with pytest.raises(BenchError, match=r"^ngspice exited with 1 before its reply, see .*/ovtri_inv_1/A/run.log$"):
         char.characterise(["ovtri_inv_1"], [TYPICAL], tmp_path / "out", workers=1)
     assert not list((tmp_path / "out").glob("*.json"))
 
@@ -583,16 +689,34 @@ def test_states_1_and_10_are_told_apart(tmp_path, monkeypatch):
         assert found["capacitance"][edge] == near({"mean": 2.5 * FS, "low": 2.5 * FS, "high": 2.5 * FS})
 
     # 15 states at three points and two edges, then three chosen states at four points
-    screen, sweep = blocks(tmp_path / "runs" / "screen" / "run.sp"), blocks(tmp_path / "runs" / "sweep" / "run.sp")
+    screen, sweep = blocks(tmp_path / "runs" / "run.sp"), blocks(tmp_path / "runs" / "piped.sp")
     assert len(screen) == 90 and {"s1p0r", "s10p0r", "s14p2f"} <= set(screen)
+    # a window of 4.7 ns at 0.1 ns and 0.1 pF in 300 steps, where the states are compared, and of 1.1 ns at the
+    # third point in 100, which only fits windows
+    assert "tran 1.567e-11 4.721e-09" in screen["s1p0r"] and "tran 1.1e-11 1.121e-09" in screen["s1p2r"]
     assert sorted(sweep) == sorted(f"s{state}{out}x{i}y{j}" for state, out in ((1, "f"), (10, "f"), (10, "r"))
                                    for i in range(2) for j in range(2))
 
     # screened slews of state 10 falling: 42, 33 and 15 ps, so a bound of 15 + 42 + 3.3 ps at 0.1 ns and
-    # 0.1 pF, and a window of the test edge's 300 ps, four bounds and 50 ps
-    assert sweep["s10fx0y1"][:7] == ["alter @vin[pwl] = [ 0 0 2e-11 0 7e-11 0.24 1.7e-10 0.96 3.2e-10 1.2 ]",
+    # 0.1 pF, and a window of the test edge's 300 ps, four bounds and 50 ps; the edge's corners are split to
+    # 33.3 ps at most, and the largest step is a tenth of the bound
+    assert sweep["s10fx0y1"][:7] == ["alter @vin[pwl] = [ 0 0 2e-11 0 4.5e-11 0.12 7e-11 0.24 1.03333e-10 0.48 "
+                                     "1.36667e-10 0.72 1.7e-10 0.96 2e-10 1.008 2.3e-10 1.056 2.6e-10 1.104 "
+                                     "2.9e-10 1.152 3.2e-10 1.2 ]",
                                      "alter cl 1e-13", "alter vb 1.2", "alter vc 0", "alter vd 1.2", "alter ve 1.2",
-                                     "tran 3.015e-12 6.122e-10"]
+                                     "tran 6.03e-12 6.122e-10"]
+
+
+def test_arc_of_one_state_screens_to_fit_windows_only(tmp_path, monkeypatch):
+    fake_spice(tmp_path, monkeypatch)
+    (arc,) = char.arcs(c.inv_1())
+    found = char.characterise_arc(c.inv_1(), ["A", "Y", "VDD", "VSS"], tmp_path / "inv.spice", CORNER, SMALL, arc,
+                                  tmp_path / "runs", [], tmp_path / "models.lib", EDGE)
+    assert found["screened"] == {"rise": [{}], "fall": [{}]}
+    screen = blocks(tmp_path / "runs" / "run.sp")
+    # 4.7 ns at the first point, 3.8 ns at the second and 1.1 ns at the third, each in 100 steps
+    assert [[line for line in screen[f"s0p{position}f"] if line.startswith("tran ")] for position in range(3)] == [
+        ["tran 4.7e-11 4.721e-09"], ["tran 3.8e-11 3.821e-09"], ["tran 1.1e-11 1.121e-09"]]
 
 
 def test_timed_job_counts_the_cpu_of_its_runs(tmp_path, monkeypatch):
@@ -813,7 +937,7 @@ def driven(folder, extra_ff):
 
 
 def test_one_point_against_a_real_driver(inverter, tmp_path):
-    # 27.98 fF beside the pin gave 96.60 ps, and a delay of 128.15 ps against 129.62 ps in the table
+    # 27.98 fF beside the pin gave 96.60 ps, and a delay of 128.15 ps against 129.60 ps in the table
     _, cell, _ = inverter
     target = SLEWS[DRIVEN[0]] * 1e-9
     swept = driven(tmp_path / "sweep", [float(extra) for extra in EXTRA_FF])

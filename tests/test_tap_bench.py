@@ -218,7 +218,7 @@ def test_session_whose_ngspice_is_gone_fails(tmp_path):
     session = bench.Session(SESSION_DECK, tmp_path / "run", [])
     session.process.kill()
     session.process.wait()
-    with pytest.raises(bench.BenchError, match=rf"^ngspice stopped, see {tmp_path}/run/run\.log$"):
+    with pytest.raises(bench.BenchError, match=rf"^ngspice exited with -9 before its reply, see {tmp_path}/run/run\.log$"):
         session.send(["op"])
     assert session.log.closed
 
