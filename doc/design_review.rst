@@ -1074,7 +1074,7 @@ pending key of the plan item that will cover it when nothing does yet.
        0.1685 ns at typ_1p20V_25C and 0.1908 against 0.1859 ns at
        slow_1p08V_125C with pin loads, 0.1804 against 0.1772 ns and 0.2045
        against 0.2004 ns with the wire), ``test_without_the_disabled_arcs_the_arrival_is_late``
-       (0.2202 ns at slow_1p08V_125C), the ``sdc_opl_arcs_kept`` fault
+       (0.2203 ns at slow_1p08V_125C), the ``sdc_opl_arcs_kept`` fault
    * - T3
      - The OPL input checks need 16 points at three corners for 24 data
        inputs over all drives; a bisection of 8 runs a point would take 8.6

@@ -147,11 +147,11 @@ def test_without_the_false_path_the_precharge_is_the_arrival(rows, tmp_path):
 def test_without_the_disabled_arcs_the_arrival_is_late(rows, tmp_path):
     # at slow_1p08V_125C each data arc takes longer than the step, so the data path ends after clk4's fall
     event = timed(tmp_path, SLOW, drop="set_disable_timing")["latest"][PIN]
-    assert (event.clock, event.clock_edge, event.edge, event.arrival) == ("CLK", "^", "^", 0.2202)
+    assert (event.clock, event.clock_edge, event.edge, event.arrival) == ("CLK", "^", "^", 0.2203)
     assert event.arrival > (1 + TOLERANCE) * ngspice(rows, SLOW)
     # at typ_1p20V_25C the data path ends before it, and only a rise that no OPL output makes shows
     typical = timed(tmp_path / "typical", TYPICAL, drop="set_disable_timing")["latest"][PIN]
-    assert ("CLK", "^", "^", 0.1385) in typical.events and typical.arrival == ARRIVALS[TYPICAL][0]
+    assert ("CLK", "^", "^", 0.1386) in typical.events and typical.arrival == ARRIVALS[TYPICAL][0]
 
 
 def combinational_clock(text):

@@ -266,7 +266,7 @@ def recomputed_fo4(library, name, pin):
 
 def test_clock_arc_of_our_opl_inverter_recomputed_from_the_liberty(found):
     # rise and fall (ps) on the committed Liberty, to the page's 0.1 ps
-    pinned = {TYPICAL: (89.0, 85.4), SLOW: (143.5, 141.0), FAST: (57.4, 55.8)}
+    pinned = {TYPICAL: (89.1, 85.5), SLOW: (143.7, 141.1), FAST: (57.5, 55.8)}
     for corner, (rise, fall) in pinned.items():
         ours = found[corner][0]
         derived = d.fo4(ours, "ovtri_oplinv_1", "CLK")
@@ -275,8 +275,8 @@ def test_clock_arc_of_our_opl_inverter_recomputed_from_the_liberty(found):
         assert (round(derived.rise * 1e3, 1), round(derived.fall * 1e3, 1)) == (rise, fall)
     sheet = d.sheet(c.by_name("ovtri_oplinv_1"), found)
     lines = d.page(sheet, "the command", "The run.").splitlines()
-    assert "| FO4 rise delay from CLK, A high | ps | 89.0 | - | 143.5 | - | 57.4 | - |" in lines
-    assert "| FO4 fall delay from CLK, A high | ps | 85.4 | - | 141.0 | - | 55.8 | - |" in lines
+    assert "| FO4 rise delay from CLK, A high | ps | 89.1 | - | 143.7 | - | 57.5 | - |" in lines
+    assert "| FO4 fall delay from CLK, A high | ps | 85.5 | - | 141.1 | - | 55.8 | - |" in lines
 
 
 # BROKEN LIBERTY
@@ -384,7 +384,7 @@ def test_page_of_an_opl_cell(found):
         rise, fall = float(pin["rise_capacitance"]) * 1e3, float(pin["fall_capacitance"]) * 1e3
         capacitances.append(f"{rise:.2f} / {fall:.2f}")
     assert f"| CLK | input | {' | '.join(capacitances)} |" in lines
-    assert "| CLK | input | 5.22 / 5.09 | 5.03 / 4.91 | 5.41 / 5.29 |" in lines
+    assert "| CLK | input | 5.22 / 5.09 | 5.03 / 4.91 | 5.42 / 5.29 |" in lines
     assert "| area (um2) | 19.35 | 5.44 |" in lines
     assert ("| figure | unit | ours typ_1p20V_25C | kit typ_1p20V_25C | ours slow_1p08V_125C | kit slow_1p08V_125C "
             "| ours fast_1p32V_m40C | kit fast_1p32V_m40C |") in lines
@@ -757,8 +757,8 @@ FO4_SIDES = {("ovtri_inv_1", "A"): {}, ("ovtri_oplnor3_1", "A"): {"B": "vss", "C
              ("ovtri_oplinv_1", "A"): {"CLK": "vdd"}, ("ovtri_oplinv_1", "CLK"): {"A": "vdd"}}
 CHAINS = (("ovtri_inv_1", "A"), ("ovtri_oplnor3_1", "A"), ("ovtri_oplinv_1", "CLK"))
 # On the Liberty of the shaped input edge the chains come out below the tables: ovtri_inv_1 67.6 ps rising
-# and 68.7 ps falling against 76.9 and 74.7 ps, ovtri_oplnor3_1 180.6 and 147.4 ps against 211.9 and 154.5 ps,
-# and the CLK chain of ovtri_oplinv_1 83.4 and 78.8 ps against 89.0 and 85.4 ps. A factor of 2 fails. A swap
+# and 68.7 ps falling against 77.0 and 74.8 ps, ovtri_oplnor3_1 180.6 and 147.4 ps against 212.1 and 154.6 ps,
+# and the CLK chain of ovtri_oplinv_1 83.4 and 78.8 ps against 89.1 and 85.5 ps. A factor of 2 fails. A swap
 # of rise and fall is caught by the NOR3's fall, because its two tables differ by 37 %.
 FO4_TOLERANCE = 0.10
 WINDOW_S = 1.5e-9          # one input edge each, the slower NOR3 chain settles in 1.2 ns
@@ -829,11 +829,11 @@ def simulated(tmp_path_factory):
 
 @pytest.mark.parametrize("name, pin, edge", [
     pytest.param("ovtri_inv_1", "A", "rise", marks=pytest.mark.xfail(strict=True, reason=(
-        "the chain rises in 67.6 ps, 12.2 % short of the Liberty's 76.9 ps, whose lumped load of four full "
+        "the chain rises in 67.6 ps, 12.2 % short of the Liberty's 77.0 ps, whose lumped load of four full "
         "Miller pin capacitances is heavier than four switching copies"))),
     ("ovtri_inv_1", "A", "fall"),
     pytest.param("ovtri_oplnor3_1", "A", "rise", marks=pytest.mark.xfail(strict=True, reason=(
-        "the chain of the NOR3 order kept at 45 ps rises in 180.6 ps, 14.8 % short of the Liberty's 211.9 ps"))),
+        "the chain of the NOR3 order kept at 45 ps rises in 180.6 ps, 14.9 % short of the Liberty's 212.1 ps"))),
     ("ovtri_oplnor3_1", "A", "fall"),
     ("ovtri_oplinv_1", "CLK", "rise"),
     ("ovtri_oplinv_1", "CLK", "fall"),
@@ -845,9 +845,9 @@ def test_simulated_fo4_matches_the_liberty(simulated, ours, name, pin, edge):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the NOR3 chain rises in 180.6 ps, nearer the Liberty's fall of 154.5 ps than its rise of 211.9 ps"))
+    "the NOR3 chain rises in 180.6 ps, nearer the Liberty's fall of 154.6 ps than its rise of 212.1 ps"))
 def test_simulated_fo4_keeps_rise_and_fall_apart(simulated, ours):
-    # the Liberty gives 211.9 ps rising and 154.5 ps falling, the chain 180.6 and 147.4 ps
+    # the Liberty gives 212.1 ps rising and 154.6 ps falling, the chain 180.6 and 147.4 ps
     found = simulated["ovtri_oplnor3_1", "A"]
     derived = d.fo4(ours, "ovtri_oplnor3_1")
     assert derived.rise > 1.3 * derived.fall

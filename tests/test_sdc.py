@@ -221,9 +221,9 @@ def test_opensta_reads_the_constraints_of_two_branches(tmp_path):
     # B keeps its arc from the static inverter, so first/Y's fall on CLK reaches last/Y after p3's own fall;
     # a rise reaches last/Y only from input a, which has no input delay
     event = report["latest"]["last/Y"]
-    assert (event.clock, event.clock_edge, event.edge, event.arrival) == ("CLK", "^", "v", 0.1345)
-    assert event.events == [("CLK", "^", "v", 0.1345), ("p3", "^", "v", 0.1282)]
-    assert event.unclocked == [("^", 0.148), ("v", 0.1226)]
+    assert (event.clock, event.clock_edge, event.edge, event.arrival) == ("CLK", "^", "v", 0.1346)
+    assert event.events == [("CLK", "^", "v", 0.1346), ("p3", "^", "v", 0.1282)]
+    assert event.unclocked == [("^", 0.1481), ("v", 0.1227)]
     rise = report["paths"][("last/Y", "rise")]
     assert (rise.startpoint, rise.launched, rise.edge) == ("a", "input port", "^")
     assert [line.split()[-2] for line in rise.text.splitlines() if line.strip().endswith(")") and "/" in line] == [

@@ -6,7 +6,7 @@ module ovtri_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.129619, 0.116976);
+    (A => Y) = (0.1296, 0.116957);
   endspecify
 endmodule
 `endcelldefine

@@ -7,8 +7,8 @@ module ovtri_oplinv_1 (A, CLK, Y);
   output Y;
   assign Y = ~(CLK & A);
   specify
-    if (CLK) (A => Y) = (0.130449, 0.138472);
-    (CLK => Y) = (0.137996, 0.127945);
+    if (CLK) (A => Y) = (0.130428, 0.138448);
+    (CLK => Y) = (0.13797, 0.127963);
   endspecify
 endmodule
 `endcelldefine

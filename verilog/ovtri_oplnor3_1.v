@@ -9,10 +9,10 @@ module ovtri_oplnor3_1 (A, B, C, CLK, Y);
   output Y;
   assign Y = ~(CLK & (A | B | C));
   specify
-    if (CLK) (A => Y) = (0.300598, 0.149402);
-    if (CLK) (B => Y) = (0.299795, 0.146659);
-    if (CLK) (C => Y) = (0.292076, 0.143287);
-    (CLK => Y) = (0.146797, 0.142836);
+    if (CLK) (A => Y) = (0.300726, 0.149384);
+    if (CLK) (B => Y) = (0.2999, 0.146638);
+    if (CLK) (C => Y) = (0.292131, 0.143273);
+    (CLK => Y) = (0.146777, 0.142851);
   endspecify
 endmodule
 `endcelldefine

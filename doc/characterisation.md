@@ -93,7 +93,7 @@ The checks of today's four data inputs at three corners took 60.8 s of ngspice C
 | leakage of a state that `signoff` does not simulate | a 4 ns transient of the held state, power from every source averaged over its second half (`tests/test_char.py`) | ovtri_oplnor3_1, !A&B&C&CLK at slow_1p08V_125C, 733.0 pW from both, ratio 1.000000 |
 | step and window constants | the same cells with four times the steps, at slow_1p08V_125C and typ_1p20V_25C | ovtri_oplnor3_1 and ovtri_oplinv_1, worst delay 0.11 %, slew 0.9 % and energy 0.82 fJ (7 % of 11.6 fJ, the NOR3's CLK rise at typ_1p20V_25C), a probe on the code of d27f445 with the step constants raised, not in CI |
 | step rule of b49cd1d | the tables of the rule before it (e64b3f0), every value of the six cells at the three corners (`python -m ovtri.compare`) | worst delay 0.27 %, slew 0.72 %, energy 0.39 % of the table's largest value and pin capacitance 0.05 % where the side state held, medians 0.02 %, 0.15 %, 0.01 % and 0.03 % (Run time) |
-| FO4 delay of the datasheets | a second simulation of an extracted FO4 chain (`tests/test_datasheet.py`) | on the Liberty of the shaped edge the chains lie below the tables: ovtri_inv_1 67.6 and 68.7 ps against 76.9 and 74.7 ps (rise 12.2 % short, a listed miss), ovtri_oplnor3_1 180.6 and 147.4 ps against 211.9 and 154.5 ps (rise 14.8 % short, a listed miss, and nearer the table's fall than its rise, a second listed miss), the CLK arc of ovtri_oplinv_1 83.4 and 78.8 ps against 89.0 and 85.4 ps, every other edge within the test's 10 % (design review C8, C9) |
+| FO4 delay of the datasheets | a second simulation of an extracted FO4 chain (`tests/test_datasheet.py`) | on the Liberty of the shaped edge the chains lie below the tables: ovtri_inv_1 67.6 and 68.7 ps against 77.0 and 74.8 ps (rise 12.2 % short, a listed miss), ovtri_oplnor3_1 180.6 and 147.4 ps against 212.1 and 154.6 ps (rise 14.9 % short, a listed miss, and nearer the table's fall than its rise, a second listed miss), the CLK arc of ovtri_oplinv_1 83.4 and 78.8 ps against 89.1 and 85.5 ps, every other edge within the test's 10 % (design review C8, C9) |
 | a table point against a real driver | ovtri_inv_1 driven by the extracted sg13g2_inv_1 with 27.98 fF beside the pin, which gives the index slew of 96.6 ps, into 23.4 fF (`tests/test_char.py`) | 128.15 ps against 129.60 ps in the rising delay table, 1.1 % apart, against the test's 3 % |
 | input edge | the stretched points of a deck at the least and greatest index slews (`tests/test_edge.py`) | 20 to 80 % time equal to the index slew within 0.1 %, and the 50 % point where the delay measure triggers |
 | specify delays | the typical table entry at the second slew and second load (`tests/test_liberty.py`) | equal as printed |

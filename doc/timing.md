@@ -56,11 +56,11 @@ A copy of flow/block.v with chain3 on clk2, chain2's phase, timed with the block
 |---|---|---|
 | none | only falls, launched by rising phases, the latest at 0.1722 ns (typ_1p20V_25C) | |
 | false path of the falling phases | the precharge rise launched by clk4 falling, at 1.1718 ns (typ_1p20V_25C) | an arrival 7.0 times ngspice's |
-| disabled arcs from earlier OPL levels | a rise launched by CLK through the data arcs at 0.2202 ns (slow_1p08V_125C) | an arrival 18 % after ngspice's |
+| disabled arcs from earlier OPL levels | a rise launched by CLK through the data arcs at 0.2203 ns (slow_1p08V_125C) | an arrival 18 % after ngspice's |
 | CLK a clock pin with edge arcs (the Liberty before this model) | every OPL output carries a clock, and 98.5 % of the power is clock power (typ_1p20V_25C) | clocks on the outputs |
 | phases as generated clocks of CLK | every input check captured at time 0, with slacks of -0.0111, -0.0561 and -0.1011 ns at chain2/A to chain4/A (typ_1p20V_25C) | a false failure of every check; the fault `sdc_phases_as_waveform_offsets` |
 
-Without the disabled arcs at typ_1p20V_25C each data arc is shorter than the step, so the data path ends before clk4's event, and the faults show only as rises at chain4/Y launched by CLK (0.1385 ns) and clk3 (0.1601 ns), which no OPL output makes during evaluation.
+Without the disabled arcs at typ_1p20V_25C each data arc is shorter than the step, so the data path ends before clk4's event, and the faults show only as rises at chain4/Y launched by CLK (0.1386 ns) and clk3 (0.1601 ns), which no OPL output makes during evaluation.
 
 ## Power
 
