@@ -53,7 +53,7 @@ A data input that falls after its OPL cell's phase has risen lets the held-high 
 - A point whose runs do not bracket the boundary within four transients fails with a message that names the cell, pin, corner and point and says whether every delay tried kept the floor or none did, and whether the window's end was reached. No boundary value is written for it. A run whose log lacks its figure fails the same way.
 - A pin that more than one state of the other inputs lets switch Y is refused for now. The cells of today have one such state for every data input, and the AOI22 of the core step has three for each (pending as `plan:flow:opl_check_states`).
 
-`signoff` notes the checks as an entry type that it does not simulate, so `tests/test_checks.py` holds one grid point of every cell's check in a fresh transient of its own deck (batch ngspice, 1 ps internal step, the whole window). At the stated time the lowest held output must be at least 0.7 VDD, and 10 ps later it must be below. The points and figures are from the typical Liberty written by `make lib` on the tree of commit TREE_PLACEHOLDER.
+`signoff` notes the checks as an entry type that it does not simulate, so `tests/test_checks.py` holds one grid point of every cell's check in a fresh transient of its own deck (batch ngspice, 1 ps internal step, the whole window). At the stated time the lowest held output must be at least 0.7 VDD, and 10 ps later it must be below. The points and figures are from the typical Liberty written by `python -m ovtri.char` on the tree of commit 24e89a6 (2 cores), which the committed lib/ holds.
 
 | cell | pin | input, CLK (ns) | check (ps) | lowest held output at it (VDD) | 10 ps later (VDD) |
 |---|---|---|---:|---:|---:|
@@ -82,7 +82,7 @@ The search was shaped on a probe (not in CI) that swept each of the 16 points of
 
 The largest internal step was then held against a 2,000th of the window. On ovtri_oplnor3_1's A at slow_1p08V_125C a 150th moved no boundary by more than 1.7 ps and a 300th by 0.6 ps, for about a third more CPU. On ovtri_oplinv_1's A at typ_1p20V_25C a 200th moved none by more than 1.4 ps and a 300th by 1.0 ps. Last, the test's own deck (1 ps step, whole window) found each boundary of those two inputs by bisection to 0.25 ps at all 32 points (a probe, not in CI). The search's boundary lay from 1.4 ps earlier to 2.4 ps later than the bisection's, the later ones at the slow input slews, where the window is longest and its step coarsest. The 3 ps guard covers that, and the own test above holds its points with 0.009 to 0.016 VDD to spare. In the same probe the test's deck stopped once with "timestep too small" at the end of a 2.5 ns CLK edge at slow_1p08V_125C (1 ps step; it ran with a step of 0.9 ps). No run of `ovtri.checks` has stopped so, but a run that does fails the characterisation.
 
-The checks of today's four data inputs at three corners took 60.8 s of ngspice CPU, about 30 s on 2 cores, in a run of `python -m ovtri.char --jobs 2` on 2 cores of the tree of commit 4bd4473 (149 s wall for the whole library, tables and checks). That is 9.9 ms a device and transient. Counted that way, the 24 data inputs of the planned library over every drive (398 inputs times devices, 64 transients a data input and corner) would take about 760 s of CPU, 6.3 minutes on 2 cores, where the plan gives the checks 3 minutes (pending as `plan:budget:characterisation`).
+The checks of today's four data inputs at three corners took 56.6 s of ngspice CPU, about 28 s on 2 cores, in a run of `python -m ovtri.char --jobs 2` on 2 cores of the tree of commit 24e89a6, which took 87 s wall for the whole library, tables and checks (105.0 s of CPU for the tables, 4.7 s for leakage). An earlier run on the tree of commit 4bd4473, before the tables' cost cut, gave 60.8 s for the checks. That is 9.2 ms a device and transient. Counted that way, the 24 data inputs of the planned library over every drive (398 inputs times devices, 64 transients a data input and corner) would take about 700 s of CPU, 5.9 minutes on 2 cores, where the plan gives the checks 3 minutes (pending as `plan:budget:characterisation`).
 
 ## Checks
 
@@ -214,4 +214,4 @@ The kept setting holds the input edge by its own corners, takes a tenth of the o
 
 We dropped the rest for these reasons. Fewer screening steps where states are compared dropped one of the two swept states of the NOR3's CLK rise at typ_1p20V_25C, and the table lost up to 3.0 % of delay where that state was the slower. Shorter windows cut the tail of the supply and input charge (energy 0.8 % of the table, capacitance 0.14 %) and saved no CPU that the noise did not hide once the steps were cut. An eighth of the output slew bound saved no measurable CPU more and doubled the slew change. Taking the three screened points into the tables moved `fall_power` by 3.1 % of the table at the least slew and load. Both edges of a point in one transient were not tried again, because an earlier form gave errors of up to 4.5 % (Method).
 
-The cost of e64b3f0 was close to 0.011 s of CPU per device and transient. Counted that way, with one swept state per output edge where a cell has one sensitising state and half as many again where it has several, the whole planned library of 19 cells comes to 13.6 times the device transients of the six cells. The drive-4 NOR3 and the two AOI22 drives take 60 % of it. On this machine the six cells took 110.6 s on 2 cores with e64b3f0 (mean of seven runs) and 48 to 62 s with b49cd1d (three runs), so the whole library would take about 25 minutes before and 11 to 14 minutes after. Scaled from the 28 minutes that the `.ci/run` of b35ee9c gave for the shaped edge, the two timed probes give 13.7 to 14.8 minutes. The budget of the tables is 15 minutes on 2 cores, beside 3 minutes for the OPL input checks.
+The cost of e64b3f0 was close to 0.011 s of CPU per device and transient. Counted that way, with one swept state per output edge where a cell has one sensitising state and half as many again where it has several, the whole planned library of 19 cells comes to 13.6 times the device transients of the six cells. The drive-4 NOR3 and the two AOI22 drives take 60 % of it. On this machine the six cells took 110.6 s on 2 cores with e64b3f0 (mean of seven runs) and 48 to 62 s with b49cd1d (three runs), so the whole library would take about 25 minutes before and 11 to 14 minutes after. Scaled from the 28 minutes that the `.ci/run` of b35ee9c gave for the shaped edge, the two timed probes give 13.7 to 14.8 minutes. The plan gives the tables and the OPL input checks 18 minutes together on 2 cores, 15 and 3 in design review T3 (14 and 4, the checks with the CLK pulse widths, in its budget table). With the checks' 5.9 minutes (OPL input checks, above) the whole library would take 17 to 21 minutes of characterisation on 2 cores, against the 18 minutes of both budgets together. The tables were cut first, as the plan asks, and the checks stay above their own 3 minutes (pending as `plan:budget:characterisation`). The checks' own cost is set by the count of transients (at most four a point) and by about 50 ms of ngspice overhead a transient. A largest step of a 300th of the window in place of a 150th would cost about a third more (OPL input checks, Accuracy and cost of the search).

@@ -16,7 +16,7 @@ The level of a phase is found from the netlist. A phase whose OPL cells are driv
 
 `make block-sta` (`ovtri.sta`) times the routed block's netlist (build/block/block.v) at the three corners with the SDC that `ovtri.sdc` writes for it. It runs once with pin loads only and once with the SPEF that OpenRCX extracts from the routed block with the kit's pattern rules (IHP_rcx_patterns.rules). `ovtri.arrival` simulates the same netlist in ngspice on the extracted cells at typ_1p20V_25C and slow_1p08V_125C, with the same ideal phases (the same step, and a straight 0 to 100 % ramp of 31 ps, which is 18.6 ps from 20 to 80 %). It runs once with no wire and once with each net's total capacitance from the SPEF, coupling included, lumped at the net. Input a is held low, so chain2 and chain4 fall and the last output y4 falls on clk4. Each arrival is measured from CLK's 50 % point in the second of two cycles, because the first starts from an operating point that leaves the foot nodes near VDD.
 
-The arrival is the latest event at the last OPL output (chain4/Y) that a phase edge launches, read with `report_arrival`. Events from inputs without an input delay are listed apart. Everything below is from `make block-sta` on the tree of commit 9297440.
+The arrival is the latest event at the last OPL output (chain4/Y) that a phase edge launches, read with `report_arrival`. Events from inputs without an input delay are listed apart. Everything below is from `make block-sta` on the tree of commit 989969b, whose arrivals equal those of commit 9297440 but for 0.1675 ns in place of 0.1674 ns at fast_1p32V_m40C with the wire, after the tables' cost cut.
 
 | corner | loads | OpenSTA (ns) | ngspice (ns) | OpenSTA over ngspice | last level, OpenSTA against ngspice (ps) |
 |---|---|---:|---:|---:|---:|
@@ -25,7 +25,7 @@ The arrival is the latest event at the last OPL output (chain4/Y) that a phase e
 | slow_1p08V_125C | pins | 0.1908 | 0.1859 | +2.6 % | 55.8 against 50.9, +9.6 % |
 | slow_1p08V_125C | pins and wire | 0.2045 | 0.2004 | +2.0 % | 69.5 against 65.4, +6.3 % |
 | fast_1p32V_m40C | pins | 0.1619 | not run | | |
-| fast_1p32V_m40C | pins and wire | 0.1674 | not run | | |
+| fast_1p32V_m40C | pins and wire | 0.1675 | not run | | |
 
 At every corner and in both runs the event is chain4/Y falling, launched by the rising edge of clk4, the only clocks are CLK and clk2 to clk4, and no OPL output carries a clock (`sta::is_clock` on every OPL output, and no path through chain4/Y starts at a clock port). `tests/test_block_sta.py` holds all of these, and every arrival within 10 % of ngspice.
 
@@ -44,7 +44,7 @@ Each data input of an OPL cell has a `non_seq_setup_rising` fall constraint agai
 | fast_1p32V_m40C | pins | 0.0367 | chain2/A |
 | fast_1p32V_m40C | pins and wire | 0.0330 | chain4/A |
 
-These are from `make block-sta` on the tree of commit TREE_PLACEHOLDER. With pin loads at typ_1p20V_25C chain1 falls 37.2 ps after CLK and chain2 may take its input's fall until 26.1 ps after clk2 rises, 45 ps after CLK, so 33.9 ps are left. A hand calculation from the typical Liberty (chain1's fall and fall transition at chain2/A's capacitance and an 18.6 ps phase, then chain2's check at that transition) gives the same slack within 0.2 ps (`tests/test_block_sta.py`). The checks are taken at 1 fF on Y, where the held output sags most, so these slacks are safe for the block's heavier loads.
+These are from `make block-sta` on the tree of commit 989969b. With pin loads at typ_1p20V_25C chain1 falls 37.2 ps after CLK and chain2 may take its input's fall until 26.1 ps after clk2 rises, 45 ps after CLK, so 33.9 ps are left. A hand calculation from the typical Liberty (chain1's fall and fall transition at chain2/A's capacitance and an 18.6 ps phase, then chain2's check at that transition) gives the same slack within 0.2 ps (`tests/test_block_sta.py`). The checks are taken at 1 fF on Y, where the held output sags most, so these slacks are safe for the block's heavier loads.
 
 A copy of flow/block.v with chain3 on clk2, chain2's phase, timed with the block's SDC (`tests/test_block_sta.py`), fails chain3's check by 11.1 ps at typ_1p20V_25C, because chain3's input falls 37.2 ps after its phase rises.
 
