@@ -678,9 +678,19 @@ pending key of the plan item that will cover it when nothing does yet.
        library would take about 24 minutes on 2 cores, where the plan's
        budget is 12.
      - medium
-     - None yet. Half the steps would save a third of the time at 1.9 %
-       slew error. The estimate stands in ``signoff/pending``.
-     - ``plan:budget:characterisation``.
+     - The input edge is held by its own PWL corners, split to a third of
+       its 20 to 80 % time, and the largest step is a tenth of the output
+       slew bound. Screening and sweep of an arc share one ngspice session,
+       and screening runs that only fit windows take 100 steps. Where the
+       side state held, the tables moved by at most 0.27 % in delay and
+       0.72 % in slew, for about half the CPU. The whole library projects to
+       11 to 14 minutes on 2 cores (13.7 to 14.8 scaled from the ``.ci/run``
+       of b35ee9c), and with the OPL input checks to 17 to 21 minutes
+       against 18.
+     - ``python -m ovtri.compare`` against the tables of e64b3f0,
+       ``signoff run`` liberty and arcs (99 and 146 items) on the new
+       Liberty, doc/characterisation.md (Run time);
+       ``plan:budget:characterisation``.
    * - C6
      - The second simulation of the datasheets' FO4 delay ran only
        ``ovtri_inv_1``, whose rise and fall differ by 4 %, so a swapped
@@ -1012,6 +1022,20 @@ pending key of the plan item that will cover it when nothing does yet.
        ``test_simulated_fo4_keeps_rise_and_fall_apart`` (xfail),
        ``plan:case:datasheet_fo4_inv_rise``,
        ``plan:case:datasheet_fo4_nor3_rise``
+   * - C10
+     - The two states swept for the CLK rise of ovtri_oplnor3_1 lie 0.07 %
+       apart at one screening point. With 100 screening steps where states
+       are compared, one was dropped and the table lost up to 3.0 % of
+       delay where it was the slower, and any numerical change can flip the
+       choice. With the cost cut, four table points took the other state,
+       which moved their slew by up to 2.4 % and energy by 5.5 % of the
+       table.
+     - medium
+     - None yet. Screening runs that compare states keep 300 steps.
+       Sweeping every state within a tolerance of the slowest would remove
+       the hazard.
+     - doc/characterisation.md (Run time, the row of 100 screening steps
+       everywhere)
    * - F1
      - Four phases of the chain of four OPL inverters declared as clocks in
        OpenSTA: every phase propagated through the OPL outputs, the last
