@@ -48,7 +48,7 @@ make test PYTHON=.venv/bin/python
 | `make order-study` | draws every diffusion order of the OPL cells, extracts each, measures its CLK pin and runs it on the speed bench at typ_1p20V_25C and slow_1p08V_125C, outside CI, keeps the order with the fewest sites within 3 % of the fastest at both corners and then the least CLK capacitance, and writes its tables to build/orders/ |
 | `make kit-check` | characterises the kit's sg13g2_inv_1 and sg13g2_nor3_1 with `ovtri.char` at typ_1p20V_25C and slow_1p08V_125C, from their extracted netlists and from the kit's schematic netlist, outside CI (`KIT_JOBS` workers, default 2), and writes the median and worst error of every table, pin capacitance and leakage state against the kit's Liberty to build/kit-check/report.md |
 
-`make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. A `.ci/run` on a fresh clone of commit 690eff8, with an empty HOME on 2 cores (`taskset -c 0,1`, while two other runs used the other six cores), took 537 s in all. Of that, the characterisation `make lib` took 116 s, the routed block `make block` 3 s, pytest 193 s and `signoff run` 209 s, in which the logic check (139 s), the Liberty and arcs checks (151 s), the spec check with the speed bench (153 s), the routed block's DRC and LVS (66 s) and the eight planted faults (53 s) share the two cores. Most of the pytest time is ngspice: the speed chains at the typical corner, the warm-evaluation test, one variant of the order study at two corners, the FO4 chains of the datasheet check and one inverter characterisation.
+`make test` goes on to pytest and `signoff run` after a failed build step, so that their reports show the cause, and still exits non-zero. A fresh `make test` ends in `SIGNOFF OPEN`, followed by the pending rows. A `.ci/run` on a fresh clone of commit 0653367, with an empty HOME on 2 cores (`taskset -c 0,1`, while another run used the other six cores), took 612 s in all. Of that, the characterisation `make lib` took 88 s, the delay tables and the OPL input checks together, `make block-sta` 20 s, pytest 243 s and `signoff run` 234 s, in which the arcs check (123 s), the logic check (116 s), the spec check with the speed bench (117 s), the abutment check (75 s), the routed block's DRC and LVS (65 s) and the 17 planted faults (109 s) share the two cores. Most of the pytest time is ngspice: the speed chains at the typical corner, the warm-evaluation test, one variant of the order study at two corners, the FO4 chains of the datasheet check, the own test of the OPL input checks and one inverter characterisation.
 
 ## Sign-off
 
