@@ -214,4 +214,4 @@ The kept setting holds the input edge by its own corners, takes a tenth of the o
 
 We dropped the rest for these reasons. Fewer screening steps where states are compared dropped one of the two swept states of the NOR3's CLK rise at typ_1p20V_25C, and the table lost up to 3.0 % of delay where that state was the slower. Shorter windows cut the tail of the supply and input charge (energy 0.8 % of the table, capacitance 0.14 %) and saved no CPU that the noise did not hide once the steps were cut. An eighth of the output slew bound saved no measurable CPU more and doubled the slew change. Taking the three screened points into the tables moved `fall_power` by 3.1 % of the table at the least slew and load. Both edges of a point in one transient were not tried again, because an earlier form gave errors of up to 4.5 % (Method).
 
-The cost of e64b3f0 was close to 0.011 s of CPU per device and transient. Counted that way, with one swept state per output edge where a cell has one sensitising state and half as many again where it has several, the whole planned library of 19 cells comes to 13.6 times the device transients of the six cells. The drive-4 NOR3 and the two AOI22 drives take 60 % of it. On this machine the six cells took 110.6 s on 2 cores with e64b3f0 (mean of seven runs) and 48 to 62 s with b49cd1d (three runs), so the whole library would take about 25 minutes before and 11 to 14 minutes after. Scaled from the 28 minutes that the `.ci/run` of b35ee9c gave for the shaped edge, the two timed probes give 13.7 to 14.8 minutes. The plan gives the tables and the OPL input checks 18 minutes together on 2 cores, 15 and 3 in design review T3 (14 and 4, the checks with the CLK pulse widths, in its budget table). With the checks' 5.9 minutes (OPL input checks, above) the whole library would take 17 to 21 minutes of characterisation on 2 cores, against the 18 minutes of both budgets together. The tables were cut first, as the plan asks, and the checks stay above their own 3 minutes (pending as `plan:budget:characterisation`). In a `.ci/run` on a fresh clone of commit 0653367 on 2 cores, `make lib` took 88 s for the six cells, tables and checks together, where the `.ci/run` of e64b3f0 on 2 cores took 65 s for the tables alone. The checks' own cost is set by the count of transients (at most four a point) and by about 50 ms of ngspice overhead a transient. A largest step of a 300th of the window in place of a 150th would cost about a third more (OPL input checks, Accuracy and cost of the search).
+The cost of e64b3f0 was close to 0.011 s of CPU per device and transient. Counted that way, with one swept state per output edge where a cell has one sensitising state and half as many again where it has several, the whole planned library of 19 cells comes to 13.6 times the device transients of the six cells. The drive-4 NOR3 and the two AOI22 drives take 60 % of it. On this machine the six cells took 110.6 s on 2 cores with e64b3f0 (mean of seven runs) and 48 to 62 s with b49cd1d (three runs), so the whole library would take about 25 minutes before and 11 to 14 minutes after. Scaled from the 28 minutes that the `.ci/run` of b35ee9c gave for the shaped edge, the two timed probes give 13.7 to 14.8 minutes. The plan gives the tables and the OPL input checks 18 minutes together on 2 cores, 15 and 3 in design review T3 (14 and 4, the checks with the CLK pulse widths, in its budget table). With the checks' 5.9 minutes (OPL input checks, above) the whole library would take 17 to 21 minutes of characterisation on 2 cores, against the 18 minutes of both budgets together. The tables were cut first, as the plan asks, and the checks stay above their own 3 minutes (pending as `plan:budget:characterisation`). In a `.ci/run` on a fresh clone of commit 0653367 on 2 cores, `make lib` took 88 s for the six cells, tables and checks together, where a `.ci/run` of e64b3f0 on 2 cores took 65 s for the tables alone (architecture, Budgets). The checks' own cost is set by the count of transients (at most four a point) and by about 50 ms of ngspice overhead a transient. A largest step of a 300th of the window in place of a 150th would cost about a third more (OPL input checks, Accuracy and cost of the search).
