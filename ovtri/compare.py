@@ -1,4 +1,5 @@
-"""Change of every table value, pin capacitance and leakage state of one ovtri.char run against a reference run."""
+"""Change of every table value, OPL input check, pin capacitance and leakage state of one ovtri.char run against a
+reference run."""
 import argparse
 import json
 import math
@@ -17,7 +18,8 @@ TABLES = (
     ("fall_power", "fall", "energy"),
 )
 CAPACITANCES = (("rise_capacitance", "rise"), ("fall_capacitance", "fall"))
-KINDS = tuple(name for name, _, _ in TABLES) + tuple(name for name, _ in CAPACITANCES) + ("leakage",)
+CHECK = "non_seq_setup_rising"
+KINDS = tuple(name for name, _, _ in TABLES) + (CHECK,) + tuple(name for name, _ in CAPACITANCES) + ("leakage",)
 
 
 class CompareError(RuntimeError):
@@ -54,7 +56,10 @@ def load(folder):
     for path in paths:
         try:
             data = json.loads(path.read_text())
-            found[path.stem] = (data["grid"], data["cells"])
+            grid = dict(data["grid"])
+            if "constraint" in data:
+                grid["constraint"] = data["constraint"]
+            found[path.stem] = (grid, data["cells"])
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise CompareError(f"{path} is not a result of ovtri.char ({error!r})") from error
     return found
@@ -99,20 +104,20 @@ def relative(candidate, reference, scale, where):
     return (candidate - reference) / abs(scale) * 100
 
 
-def table_changes(kind, key, reference, candidate, moved, grid, where):
+def table_changes(kind, key, reference, candidate, moved, grid, where, units=("ns", "pF")):
     slews, loads = grid["slews"], grid["loads"]
     rows = {}
     for label, rows_of in (("reference", reference), ("candidate", candidate)):
         if len(rows_of) != len(slews) or any(len(row) != len(loads) for row in rows_of):
             raise CompareError(f"{where} {kind}: the {label} table is not {len(slews)} by {len(loads)}")
         rows[label] = [[number(value, f"{where} {kind} {label}") for value in row] for row in rows_of]
-    # energies cross zero at the least slews, so they are scaled by the table's largest value
-    largest = max(abs(value) for row in rows["reference"] for value in row) if key == "energy" else None
+    # energies and checks cross zero, so they are scaled by the table's largest value
+    largest = max(abs(value) for row in rows["reference"] for value in row) if key in ("energy", CHECK) else None
     changes = []
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             ref = rows["reference"][i][j]
-            point = f"{where} at {slew:g} ns, {load:g} pF"
+            point = f"{where} at {slew:g} {units[0]}, {load:g} {units[1]}"
             change = relative(rows["candidate"][i][j], ref, largest or ref, point)
             changes.append(Change(kind, point, change, moved[i][j]))
     return changes
@@ -137,6 +142,22 @@ def arc_changes(reference, candidate, grid, where):
     return changes
 
 
+def check_changes(reference, candidate, grid, where):
+    """Changes of the OPL input checks of one cell, each scaled by the largest check of its table."""
+    ref_checks, cand_checks = (by_name(cell.get("checks", []), "pin", where) for cell in (reference, candidate))
+    matched(ref_checks, cand_checks, "input checks of", where)
+    if not ref_checks:
+        return []
+    constraint = field(grid, "constraint", where)
+    shape = {"slews": field(constraint, 0, where), "loads": field(constraint, 1, where)}
+    found = []
+    for pin, ref_check in ref_checks.items():
+        tables = [field(check, "values", f"{where} {pin}") for check in (ref_check, cand_checks[pin])]
+        moved = [[False] * len(shape["loads"]) for _ in shape["slews"]]
+        found += table_changes(CHECK, CHECK, *tables, moved, shape, f"{where} {pin}", ("ns", "ns"))
+    return found
+
+
 def changes(reference, candidate):
     """Every change in reading order (corner, cell, pin)."""
     matched(reference, candidate, "corners", "results")
@@ -155,6 +176,7 @@ def changes(reference, candidate):
             matched(ref_arcs, cand_arcs, "arcs from", where)
             for pin, ref_arc in ref_arcs.items():
                 found += arc_changes(ref_arc, cand_arcs[pin], grid, f"{where} {pin}")
+            found += check_changes(ref_cell, cand_cell, grid, where)
             ref_leak, cand_leak = (field(cell, "leakage", where) for cell in (ref_cell, cand_cell))
             if len(ref_leak) != len(cand_leak):
                 raise CompareError(f"{where}: {len(ref_leak)} leakage states in the reference, {len(cand_leak)} "

@@ -104,7 +104,9 @@ def test_report_names_each_kind_in_order():
     arc_of(candidate)["tables"]["rise"]["slew"][1][1] = 4.2e-11
     lines = compare.report(compare.summary(compare.changes(result(), candidate))).splitlines()
     assert len(lines) == 11
-    assert [line.split(" | ")[0] for line in lines[2:]] == [f"| {kind}" for kind in compare.KINDS]
+    # a result with no OPL cell has no input check
+    assert [line.split(" | ")[0] for line in lines[2:]] == [f"| {kind}" for kind in compare.KINDS
+                                                            if kind != compare.CHECK]
     point = f"{CORNER} ovtri_inv_1 A at 2.5074 ns, 0.3 pF"
     assert lines[3] == f"| rise_transition | 4 | 0.000 | +5.000 | {point} | 0 | +5.000 | {point} |"
 
@@ -179,3 +181,40 @@ def test_empty_folder_fails(tmp_path, capsys):
     (tmp_path / "new").mkdir()
     assert compare.main([str(write(tmp_path / "ref", result())), str(tmp_path / "new")]) == 2
     assert capsys.readouterr().err == f"ovtri.compare: {tmp_path / 'new'} holds no results of ovtri.char\n"
+
+
+def checked(offset=0.0):
+    """The result with an OPL input check of pin A on a 2 by 2 constraint grid, -10 to +20 ps."""
+    found = result()
+    grid, cells = found[CORNER]
+    grid = {**grid, "constraint": [[0.0186, 2.5074], [0.0186, 2.5074]]}
+    cells[0]["checks"] = [{"pin": "A", "values": [[-10e-12 + offset, 5e-12], [20e-12, 0.0]]}]
+    return {CORNER: (grid, cells)}
+
+
+def test_check_change_is_scaled_by_the_table_largest_check():
+    candidate = checked()
+    candidate[CORNER][1][0]["checks"][0]["values"][1][1] = 1e-12
+    entry = by_kind(compare.changes(checked(), candidate))["non_seq_setup_rising"]
+    # 1 ps on a check of 0 ps, of the table's largest 20 ps
+    assert (entry.count, entry.worst.percent) == (4, near(5.0))
+    assert entry.worst.where == f"{CORNER} ovtri_inv_1 A at 2.5074 ns, 2.5074 ns"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_on_one_side_only_fails(order):
+    bare = checked()
+    del bare[CORNER][1][0]["checks"]
+    reference, candidate = [checked(), bare][::order]
+    lists = ["A", ""][::order]
+    with pytest.raises(CompareError, match=f"^{CORNER} ovtri_inv_1: input checks of {lists[0]} in the reference, "
+                                           f"{lists[1]} in the candidate$"):
+        compare.changes(reference, candidate)
+
+
+def test_checks_without_their_grid_fail():
+    reference = checked()
+    del reference[CORNER][0]["constraint"]
+    candidate = copy.deepcopy(reference)
+    with pytest.raises(CompareError, match=f"^{CORNER} ovtri_inv_1: no constraint$"):
+        compare.changes(reference, candidate)

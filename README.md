@@ -65,7 +65,7 @@ The project needs the `signoff` command, which judges the built library against 
 | ovtri/lef.py, ovtri/verilog.py | LEF finishing (class of each cell, SHAPE ABUTMENT on the supplies, antenna areas on Metal1 in the kit's form) and the Verilog models with their specify delays |
 | ovtri/edge.py | the input edge of characterisation: the output of the extracted sg13g2_inv_1 driving four copies of itself, sampled at fixed shares of its swing |
 | ovtri/char.py | the characteriser: arcs from the function, screening of side states, 7 by 7 delay, slew and energy tables driven by the shaped input edge, pin capacitance and leakage from ngspice |
-| ovtri/compare.py | the change of every delay, slew and energy table value, pin capacitance and leakage state of one `ovtri.char` run against another (`python -m ovtri.compare`), by which the cost cuts of the tables were weighed |
+| ovtri/compare.py | the change of every delay, slew and energy table value, OPL input check, pin capacitance and leakage state of one `ovtri.char` run against another (`python -m ovtri.compare`), by which the cost cuts of the tables were weighed |
 | ovtri/checks.py | the OPL input checks: how late each data input may fall after CLK rises, found by an interpolating search of at most four transients a grid point in one ngspice session a data input and corner |
 | ovtri/liberty.py, ovtri/templates/ | the Liberty writer (jinja2) and reader |
 | ovtri/datasheet.py | the datasheet pages, with the FO4 delay of every arc from the Liberty tables at every corner and a KLayout picture with pin names and a scale bar |
